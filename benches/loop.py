@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+"""Closed-loop transistor bench at N = 24."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
+from model.rawfile import read_raw  # noqa: E402
+from model.spur import reference_spur_dbc  # noqa: E402
+from model.waveform import crossings, frequency, phase_errors  # noqa: E402
+
+N = 24
+F_REF = 50e6
+F_OUT = N * F_REF
+STEP_S = 200e-12
+STEP_AT = 0.1e-6
+STOP = 1.5e-6
+LAST_CYCLES = 10
+TARGET_BANDWIDTH = 1.7e6
+DIVIDE_BITS = {"p3": 1, "p2": 0, "p1": 0, "p0": 0, "ext": 0}
+SAMPLING_DELAY = 0.5 / F_REF
+
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+WORK = Path(os.environ.get("SIGNOFF_DIR", "."))
+VDD = float(os.environ["SIGNOFF_VDD"])
+CORNER = os.environ.get("SIGNOFF_CORNER", "?")
+VMID = VDD / 2
+VLOW = 0.4
+VHIGH = VDD - 0.4
+
+# DCC capacitor start, from the dcc bench's settled state
+DCC_START = 0.9 * VDD / 1.8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def includes():
+    spice = ROOT / "spice"
+    return "\n".join([f'.include "{HEADER}"', f'.include "{NETLIST}"',
+                      f'.include "{spice / "divider.sp"}"', f'.include "{spice / "dcc.sp"}"',
+                      f'.include "{spice / "ermdutysynth.sp"}"'])
+
+
+def levels(bits):
+    return "\n".join(f"v{name} {name} 0 {VDD if value else 0}" for name, value in bits.items())
+
+
+def oscillator_enable():
+    """Release the ring 0.5 ns into the run, so every start is the same."""
+    return f"vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {VDD})"
+
+
+def run_ngspice(name, deck):
+    """Run one deck and return its log; any ngspice error fails the bench."""
+    path = WORK / f"{name}.sp"
+    path.write_text(deck)
+    log = WORK / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = re.findall(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", text)
+    bad = [line for line in bad if "no error" not in line.lower()]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
+    return text
+
+
+def values(text, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"no value {name} in the log")
+    return [float(value) for value in found]
+
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def pump_bits(code):
+    return {f"icp{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def open_loop_deck(title, band, vctrl, stop, save, extra=""):
+    """The whole IP with the pump off and the PFD held, vctrl and C1 preset."""
+    controls = {"pd": 0, "pfd_rst": 1, "cp_en": 0, "preset_en": 0, "preset_sel1": 0,
+                "preset_sel0": 1, "dcc_en": 1, **band_bits(band), **pump_bits(5), **DIVIDE_BITS,
+                **{f"dacp{bit}": 0 for bit in range(4)}, **{f"dacn{bit}": 0 for bit in range(4)}}
+    return f"""* {title}
+{includes()}
+vsupply vdd 0 {VDD}
+{levels(controls)}
+{oscillator_enable()}
+rref ref 0 50
+xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
++ band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
++ out fb inwin vdd 0 ermdutysynth
+cout out 0 0.5p
+cfb fb 0 10f
+cinwin inwin 0 5f
+.ic v(xip.vctrl)={vctrl} v(xip.xlf.c1)={vctrl} v(xip.xdcc.vcp)={DCC_START} v(xip.xdcc.vcn)={DCC_START}
+.option method=trap
+{extra}
+.control
+set num_threads=1
+save {save}
+tran 10p {stop}
+{{measures}}
+.endc
+.end
+"""
+
+
+def oscillator_frequency(band, vctrl):
+    """Frequency of the divider output times N, with the loop open and vctrl held by C1."""
+    deck = open_loop_deck(f"open loop band {band} vctrl {vctrl:.3f}", band, vctrl, "45n", "v(xip.ckp)")
+    deck = deck.replace("{measures}", "meas tran tfirst when v(xip.ckp)={0} rise=1 td=10n\n"
+                        "meas tran tlast when v(xip.ckp)={0} rise=11 td=10n\n"
+                        "let fosc = 10/(tlast - tfirst)\nprint fosc".format(VDD / 2))
+    text = run_ngspice(f"vco_b{band}_{vctrl:.3f}", deck)
+    return values(text, "fosc")[-1]
+
+
+def choose_band():
+    """Binary search at vmid, as the start-up logic does, then the nearer neighbour."""
+    band, tried = 0, {}
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        tried[trial] = oscillator_frequency(trial, VMID)
+        progress(f"band {trial} at vmid: {tried[trial] / 1e6:.1f} MHz")
+        if tried[trial] <= F_OUT:
+            band = trial
+    if band not in tried:
+        tried[band] = oscillator_frequency(band, VMID)
+    neighbour = band + 1 if tried[band] < F_OUT else band - 1
+    if 0 <= neighbour <= 15 and neighbour not in tried:
+        tried[neighbour] = oscillator_frequency(neighbour, VMID)
+    return min(tried, key=lambda key: abs(tried[key] - F_OUT)), tried
+
+
+def tuning(band):
+    """Lock voltage and gain from the tuning curve around 1200 MHz."""
+    points = np.linspace(VLOW, VHIGH, 5)
+    freqs = np.array([oscillator_frequency(band, v) for v in points])
+    progress("tuning: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in zip(points, freqs)))
+    if not (freqs.min() < F_OUT < freqs.max()):
+        raise BenchError(f"band {band} does not reach {F_OUT / 1e6:.0f} MHz inside {VLOW} to {VHIGH:.2f} V")
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"band {band} tuning is not monotonic")
+    vlock = float(np.interp(F_OUT, freqs, points))
+    near = [vlock - 0.05, vlock + 0.05]
+    fine = [oscillator_frequency(band, v) for v in near]
+    kvco = (fine[1] - fine[0]) / (near[1] - near[0])
+    vlock = near[0] + (F_OUT - fine[0]) / kvco
+    return vlock, kvco
+
+
+def pump_current(code, vout):
+    """Up and down currents into a held output at the lock voltage."""
+    controls = {"cp_en": 1, **pump_bits(code), "pd": 0}
+    deck = f"""* pump current code {code}
+{includes()}
+vsupply vdd 0 {VDD}
+{levels(controls)}
+xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp out vdd 0 cp
+vup up 0 {{upv}}
+vupb upb 0 {{vdd - upv}}
+vdn dn 0 {{dnv}}
+vdnb dnb 0 {{vdd - dnv}}
+vout out 0 {vout}
+.param upv={VDD} dnv=0
+cload1 iref_vco 0 1f
+.control
+set num_threads=1
+op
+let iup = i(vout)
+print iup
+alterparam upv=0
+alterparam dnv={VDD}
+reset
+op
+let idn = -i(vout)
+print idn
+.endc
+.end
+"""
+    text = run_ngspice(f"pump_{code}", deck)
+    return values(text, "iup")[-1], values(text, "idn")[-1]
+
+
+def filter_values():
+    """R, C1 and C2 fitted to the filter's admittance from an AC sweep."""
+    controls = {"preset_en": 0, "preset_sel1": 0, "preset_sel0": 1}
+    deck = f"""* loop filter admittance
+{includes()}
+vsupply vdd 0 {VDD}
+{levels(controls)}
+xlf vctrl preset_en preset_sel1 preset_sel0 vmid vmid vmid vdd 0 loop_filter
+vmidtap vmid 0 {VMID}
+vdrive vctrl 0 dc {VMID} ac 1
+.control
+set num_threads=1
+ac dec 20 10k 1g
+let y = -i(vdrive)
+wrdata filter_ac.txt real(y) imag(y)
+.endc
+.end
+"""
+    run_ngspice("filter", deck)
+    data = np.loadtxt(WORK / "filter_ac.txt")
+    omega = 2 * np.pi * data[:, 0]
+    admittance = data[:, 1] + 1j * data[:, 3]
+    return fit_filter(omega, admittance)
+
+
+def fit_filter(omega, admittance):
+    from scipy.optimize import least_squares
+
+    def model(x):
+        r, c1, c2 = np.exp(x)
+        s = 1j * omega
+        return s * c2 + s * c1 / (1 + s * r * c1)
+
+    def residual(x):
+        error = (model(x) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, np.log([20e3, 22e-12, 0.8e-12]))
+    worst = np.max(np.abs(residual(fit.x)))
+    if worst > 0.05:
+        raise BenchError(f"the filter does not fit R + C1 || C2 (worst error {worst:.1%})")
+    return tuple(np.exp(fit.x))
+
+
+def reference_edges(first_edge):
+    """Rising-edge times of the reference, earlier by the step after STEP_AT."""
+    times = first_edge + np.arange(0, int(STOP * F_REF) + 2) / F_REF
+    return np.where(times >= STEP_AT, times - STEP_S, times)
+
+
+def reference_source(edges):
+    """A PWL source with 0.2 ns edges and half-period pulses, through 50 ohm."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        if edge - 0.1e-9 <= points[-1][0]:
+            continue
+        points += [(edge - 0.1e-9, 0.0), (edge + 0.1e-9, VDD), (edge + 0.5 / F_REF - 0.1e-9, VDD), (edge + 0.5 / F_REF + 0.1e-9, 0.0)]
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"vrefsrc refsrc 0 pwl({body})\nrref refsrc ref 50"
+
+
+def closed_loop_deck(band, code, vlock, edges, stop, save):
+    controls = {"pd": 0, "pfd_rst": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0,
+                "preset_sel0": 1, "dcc_en": 1, **band_bits(band), **pump_bits(code), **DIVIDE_BITS,
+                **{f"dacp{bit}": 0 for bit in range(4)}, **{f"dacn{bit}": 0 for bit in range(4)}}
+    source = reference_source(edges) if len(edges) else "vrefsrc ref 0 0"
+    return f"""* closed loop band {band} code {code}
+{includes()}
+vsupply vdd 0 {VDD}
+{levels(controls)}
+{oscillator_enable()}
+{source}
+xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
++ band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
++ out fb inwin vdd 0 ermdutysynth
+cout out 0 0.5p
+cfb fb 0 10f
+cinwin inwin 0 5f
+.ic v(xip.vctrl)={vlock} v(xip.xlf.c1)={vlock} v(xip.xdcc.vcp)={DCC_START} v(xip.xdcc.vcn)={DCC_START}
+.option method=trap
+.control
+set num_threads=1
+save {save}
+tran 10p {stop} 0 {1 / F_OUT / 50:.4e}
+write loop.raw
+rusage all
+.endc
+.end
+"""
+
+
+def refbuf_delay():
+    deck = f"""* reference buffer delay
+{includes()}
+vsupply vdd 0 {VDD}
+vrefsrc refsrc 0 pulse(0 {VDD} 2n 0.2n 0.2n 9.8n 20n)
+rref refsrc ref 50
+xrefbuf ref refck vdd 0 refbuf
+cpfd refck 0 5f
+.control
+set num_threads=1
+tran 2p 30n
+meas tran tdelay trig v(ref) val={VDD / 2} rise=2 targ v(refck) val={VDD / 2} rise=2
+print tdelay
+.endc
+.end
+"""
+    return values(run_ngspice("refbuf", deck), "tdelay")[-1]
+
+
+def main():
+    progress(f"corner {CORNER}, vdd {VDD} V")
+    band, tried = choose_band()
+    vlock, kvco = tuning(band)
+    progress(f"band {band}, lock at {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+
+    r, c1, c2 = filter_values()
+    unit = np.mean(pump_current(5, vlock)) / 5
+    code = int(np.clip(round(2 * np.pi * N * TARGET_BANDWIDTH / (r * kvco * unit)), 1, 15))
+    iup, idn = pump_current(code, vlock)
+    icp = (iup + idn) / 2
+    progress(f"R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, code {code}, "
+             f"Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA")
+
+    # Align the first reference edge with the first divider edge of the same start
+    delay = refbuf_delay()
+    text = run_ngspice("align", closed_loop_deck(band, code, vlock, [], "40n", "v(fb)").replace("write loop.raw", "write align.raw"))
+    raw = read_raw(WORK / "align.raw")
+    fb_edges = crossings(raw["time"], raw["v(fb)"], VDD / 2, "rise")
+    if len(fb_edges) < 1:
+        raise BenchError("no divider edge in the first 40 ns")
+    edges = reference_edges(fb_edges[0] - delay)
+    progress(f"first divider edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer delay {delay * 1e12:.1f} ps")
+
+    # Run the whole transistor loop
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = run_ngspice("loop", closed_loop_deck(band, code, vlock, edges, f"{STOP:.3e}",
+                                                "v(ref) v(xip.refck) v(fb) v(out) v(xip.vctrl) i(vsupply)"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    raw = read_raw(WORK / "loop.raw")
+    time = raw["time"]
+
+    ref_edges = crossings(time, raw["v(xip.refck)"], VDD / 2, "rise")
+    fb_edges = crossings(time, raw["v(fb)"], VDD / 2, "rise")
+    errors = phase_errors(ref_edges, fb_edges)
+    after_step = ref_edges >= STEP_AT
+    if after_step.sum() < LAST_CYCLES + 2:
+        raise BenchError("too few reference edges after the step")
+    start_error = errors[after_step][0]
+    last = slice(-LAST_CYCLES, None)
+    window = (ref_edges[last][0], ref_edges[-1])
+
+    out_freq = frequency(time, raw["v(out)"], VDD / 2, *window)
+    out_edges = crossings(time, raw["v(out)"], VDD / 2, "rise")
+    out_edges = out_edges[(out_edges >= window[0]) & (out_edges <= window[1])]
+    spur = reference_spur_dbc(out_edges, F_REF)
+    inside = (time >= window[0]) & (time <= window[1])
+    supply = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
+
+    # Compare with the linear model of the same step
+    parameters = LoopParameters(kvco_hz_per_v=kvco, icp_a=icp, r_ohm=r, c1_f=c1, c2_f=c2, n=N,
+                                f_ref_hz=F_REF, delay_s=SAMPLING_DELAY)
+    bandwidth, margin = crossover(parameters)
+    step_times = ref_edges[after_step] - ref_edges[after_step][0]
+    model = phase_step_response(parameters, STEP_S, step_times)
+    model_error = model_error_pct(step_times, errors[after_step], step_times, model, STEP_S)
+
+    report("start_error_ps", abs(start_error) * 1e12)
+    report("phase_error_ps", np.max(np.abs(errors[last])) * 1e12)
+    report("freq_error_ppm", abs(out_freq / F_OUT - 1) * 1e6)
+    report("spur_dbc", spur)
+    report("power_mw", supply * VDD * 1e3)
+    report("model_error_pct", model_error)
+    report("band", band)
+    report("icp_code", code)
+    report("vlock_v", vlock)
+    report("kvco_mhz_per_v", kvco / 1e6)
+    report("icp_ua", icp * 1e6)
+    report("icp_mismatch_pct", abs(iup - idn) / icp * 100)
+    report("r_kohm", r / 1e3)
+    report("c1_pf", c1 * 1e12)
+    report("c2_pf", c2 * 1e12)
+    report("model_bw_mhz", bandwidth / 1e6)
+    report("model_pm_deg", margin)
+    report("vctrl_end_v", float(np.mean(raw["v(xip.vctrl)"][inside])))
+    report("time_points", values(text, "Transient timepoints")[-1])
+    report("cpu_s", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    np.savetxt(WORK / "phase_error.txt", np.column_stack([ref_edges, errors]), header="reference edge (s), fb minus ref (s)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

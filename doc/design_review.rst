@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below has a failing case worked through the plan's own numbers, a fix that the plan now carries, and the test or run that covers it. No limit of the specification was eased. A second round of cases (L1 to L5) was found later by reading the plan against the specification, and each was checked against the built blocks where one exists.
+
+Status words: *built* means the covering bench or row exists in this repository and runs in CI; *pending* means the part that will carry the check is not built yet, and the named key stands in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - The counter counts the divider output, so the count difference from vlo to vhi is about 12.8 at both N = 12 and 24. A pump code proportional to N over that difference doubles the bandwidth from N = 12 to 24, and no constant meets 1 to 3 MHz at both N with two counts of error.
+     - high
+     - Code = round(K / count difference) with no N term. The pump's unit current comes from the same V/R reference as the VCO, so Icp·R stays constant over corners.
+     - Pump unit current from ``iref_cp`` (V/R) in ``cp`` and ``bias_cgm``: built. Logic bench case (same code at N = 12 and 24) and model rows ``bandwidth_n12``, ``bandwidth_n24``, ``phase_margin_n12``, ``phase_margin_n24`` printed at both count-error extremes: pending (``logic``, ``fitted_model``).
+   * - R2
+     - Thirty-two windows of 32 cycles with an exact count take 20.5 µs, so cold start is about 32 µs. An exact count bounds the frequency error only to 3%. Returning vctrl from vhi to vmid through R was not budgeted.
+     - high
+     - The PFD reports ``inwin``. Lock is declared after 32 cycles of ``inwin`` and one exact count. The preset drives C1 directly. Budget 13.6 µs.
+     - ``inwin`` in ``pfd`` and the preset path in ``loop_filter``: built. Model row ``cold_lock`` and the logic cases (2% frequency offset and a 5 ns phase error must not assert lock): pending (``fitted_model``, ``logic``).
+   * - R3
+     - With a ±30% spread the top band is 1155 MHz at ss_hot_low. A constant-gm starving current moves as 1/(µR²), so coverage would need 5:1.
+     - high
+     - Starving current referred to a vdd-proportional voltage across res_high_po, so the frequency follows 1/(R·C). Bands from at most 440 to at least 1750 MHz at tt, fine range of at least 22%.
+     - ``vco`` bench rows ``band_low_edge``, ``band_high_edge``, ``band_overlap`` at three corners: built. Crossing runs of the ``vco`` bench: pending (``crossings``).
+   * - R4
+     - A four-step binary search can end on a band that cannot reach N, and a threshold of "more than the fine range" lets a band four counts short pass, so the loop rails and no error is reported.
+     - high
+     - A fifth window on the neighbour, keep the band nearest the target at vmid, accept only with a count to spare at vlo and vhi, try the other neighbour once, then ``cal_error``.
+     - The loop bench picks its preset band by the same search at vmid: built. Logic bench with shifted band maps: pending (``logic``).
+   * - R5
+     - Sensing out against outb cancels the pulse-width distortion that both chains share, so 12.5 ps of rise-fall skew uses the whole 1.5% at 1200 MHz unseen.
+     - medium
+     - The DCC pump senses the output pin alone against vdd/2 from a res_high_po divider. The outb chain is dropped.
+     - ``dcc_pump`` senses ``out`` against a res_high_po divider, and the ``dcc`` bench prints the pin's duty: built. The skewed-buffer run on a copy at ss_hot_low and ff_cold_high: pending (``dcc_buffer_skew``).
+   * - R6
+     - With no PFD reset or pump enable, the pump drives vctrl about half the time into a ladder of 2.7 kΩ or more during calibration: 74 mV of error, 15% low count difference.
+     - medium
+     - ``pfd_rst`` and ``cp_en`` from the logic, ladder taps through followers, the preset drives vctrl and C1 directly, 0.3 µs settle.
+     - ``pfd`` reset, ``cp`` enable, the followers in ``bias_cgm`` and the preset switches in ``loop_filter``: built. The ``preset`` bench (vctrl error over each count window below 10 mV) is a project row: see ``signoff/pending`` for its status.
+   * - R7
+     - The loop bench's CPU time was a best case: 20 to 33 minutes a corner against the 30-minute rule.
+     - medium
+     - Start from vctrl and C1 preset by ``.ic`` at the lock voltage measured at that corner, step at 0.1 µs, stop at 1.5 µs, only the measurements that the comparison needs.
+     - The ``loop`` bench prints ``time_points`` and ``cpu_s`` at each corner, and the README records them: built.
+   * - R8
+     - Half a reference period of sampling delay costs 10.8° at 3 MHz. C1 = 16 pF gives 53 to 57° over the R and C corners.
+     - medium
+     - C1 = 22 pF, C2 = 0.8 pF. The model includes the sampling delay.
+     - ``loop_filter`` values and the linear model in ``model.loop_model`` with the 10 ns delay, compared by ``loop.model_error_pct``: built. Model rows ``phase_margin_n12`` and ``phase_margin_n24``: pending (``fitted_model``).
+   * - R9
+     - Two 0.5 pF chains take about 8 mW, not 6.
+     - medium
+     - With one chain (R5) the buffer drives 0.5 pF: 5 mW budget, about 12.5 mW for the IP.
+     - ``loop.power_mw`` at tt: built.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The lock window sampled only 1 ns after ref. A divider edge that leads ref by up to about 19 ns sets dn, the late ref edge sets up, the reset clears both, and the sample reads in-window. Lock could be declared with nanoseconds of error.
+     - high
+     - ``pfd`` samples up and dn twice, 1 ns after ref and 1 ns after fb, and reports ``inwin`` only when both samples read low.
+     - ``pfd`` bench cases with fb leading and lagging by 0.5 and 5 ns: built. Lock declaration in the logic: pending (``logic``).
+   * - L2
+     - With 4% overlap between bands, a wanted frequency 2% from both edges can fail the band check in both bands, since counts near the edges read 65 or 66 and 62 or 63. At N = 12 and ff_cold_high the lowest edge counts 62.6. A retry adds 3.2 µs to 13.6 µs.
+     - medium
+     - Calibrate with the divider at 8, which doubles the counts, set the pump code from K·N over the count difference, sweep band position and counter phase in the model, and budget the retry.
+     - Pending (``band_check_counts``): the logic and the model are not built.
+   * - L3
+     - No budget line covers bias current noise. One mirror device at 50 µA gives 5.7 ps rms through the loop, three of them about 10 ps, so the total reaches 12 ps while the budget prints 4.6 ps.
+     - high
+     - Add the ``.noise`` of ``iref`` through ``bias_cgm`` and the VCO mirrors to ``jitter_ps`` through the simulated frequency sensitivity to current, with its own budget line.
+     - Pending (``jitter_bias_noise``): the jitter estimate is part of the fitted model.
+   * - L4
+     - With correction disabled the plan left vcp and vcn floating. A leftover 50 mV moves the duty by 50%, and 1 nA of unequal leakage stops the clock in about 250 µs while ``locked`` stays high.
+     - high
+     - ``dcc_pump`` with ``en`` low connects vcp and vcn together at their normal common-mode voltage.
+     - ``dcc`` bench prints ``off_duty_pct`` from unequal starting voltages with correction off: built.
+   * - L5
+     - The duty rows could pass on schematics with no DRC, LVS or extraction of the drawn integrator pair and pump, and the planted layout fault would have no run to catch it.
+     - medium
+     - A configuration of kind analog for the integrator pair and pump, whose extracted netlist the ``dcc``, ``dcc_adjust`` and ``loop`` decks use, failing when it is missing.
+     - Pending (``dcc_layout``): the duty rows are schematic figures until the layout exists.
