@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
 from model.spur import reference_spur_dbc  # noqa: E402
-from model.waveform import crossings, frequency, phase_errors  # noqa: E402
+from model.waveform import crossings, frequency, paired_reference_edges, phase_errors  # noqa: E402
 
 N = 24
 F_REF = 50e6
@@ -352,8 +352,8 @@ def main():
     raw = read_raw(WORK / "loop.raw")
     time = raw["time"]
 
-    ref_edges = crossings(time, raw["v(xip.refck)"], VDD / 2, "rise")
     fb_edges = crossings(time, raw["v(fb)"], VDD / 2, "rise")
+    ref_edges = paired_reference_edges(crossings(time, raw["v(xip.refck)"], VDD / 2, "rise"), fb_edges)
     errors = phase_errors(ref_edges, fb_edges)
     after_step = ref_edges >= STEP_AT
     if after_step.sum() < LAST_CYCLES + 2:
