@@ -41,6 +41,9 @@ VHIGH = VDD - 0.4
 # DCC capacitor start, from the dcc bench's settled state
 DCC_START = 0.9 * VDD / 1.8
 
+# Hold one ring node low for the operating point, so the ring starts at once with its bias settled
+RING_KICK = "v({}.n1)=0"
+
 
 class BenchError(RuntimeError):
     pass
@@ -63,11 +66,6 @@ def includes():
 
 def levels(bits):
     return "\n".join(f"v{name} {name} 0 {VDD if value else 0}" for name, value in bits.items())
-
-
-def oscillator_enable():
-    """Release the ring 0.5 ns into the run, so every start is the same."""
-    return f"vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {VDD})"
 
 
 def run_ngspice(name, deck):
@@ -100,44 +98,38 @@ def pump_bits(code):
     return {f"icp{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def open_loop_deck(title, band, vctrl, stop, save, extra=""):
-    """The whole IP with the pump off and the PFD held, vctrl and C1 preset."""
-    controls = {"pd": 0, "pfd_rst": 1, "cp_en": 0, "preset_en": 0, "preset_sel1": 0,
-                "preset_sel0": 1, "dcc_en": 1, **band_bits(band), **pump_bits(5), **DIVIDE_BITS,
-                **{f"dacp{bit}": 0 for bit in range(4)}, **{f"dacn{bit}": 0 for bit in range(4)}}
-    return f"""* {title}
+def oscillator_deck(band, vctrl):
+    """Bias, ring, splitter and divider with the first DCC integrator as the splitter's load."""
+    controls = {"pd": 0, "vco_en": 1, **band_bits(band), **DIVIDE_BITS}
+    return f"""* oscillator band {band} vctrl {vctrl:.3f}
 {includes()}
 vsupply vdd 0 {VDD}
 {levels(controls)}
-{oscillator_enable()}
-rref ref 0 50
-xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
-+ band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
-+ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
-+ out fb inwin vdd 0 ermdutysynth
-cout out 0 0.5p
-cfb fb 0 10f
-cinwin inwin 0 5f
-.ic v(xip.vctrl)={vctrl} v(xip.xlf.c1)={vctrl} v(xip.xdcc.vcp)={DCC_START} v(xip.xdcc.vcn)={DCC_START}
-.option method=trap
-{extra}
+vctrl vctrl 0 {vctrl}
+xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out vdd 0 vco_ring
+xsplit vco_out ckp ckn vdd 0 splitter
+xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
+xint ckp ckn o1p o1n vcm vcm ib_int1 vdd 0 dcc_integrator
+vcm vcm 0 {DCC_START}
+cfb fb 0 15f
+.ic {RING_KICK.format("xvco")}
+.option method=trap klu
 .control
 set num_threads=1
-save {save}
-tran 10p {stop}
-{{measures}}
+tran 10p 16n
+meas tran tfirst when v(ckp)={VDD / 2} rise=1 td=4n
+meas tran tlast when v(ckp)={VDD / 2} rise=6 td=4n
+let fosc = 5/(tlast - tfirst)
+print fosc
 .endc
 .end
 """
 
 
 def oscillator_frequency(band, vctrl):
-    """Frequency of the divider output times N, with the loop open and vctrl held by C1."""
-    deck = open_loop_deck(f"open loop band {band} vctrl {vctrl:.3f}", band, vctrl, "45n", "v(xip.ckp)")
-    deck = deck.replace("{measures}", "meas tran tfirst when v(xip.ckp)={0} rise=1 td=10n\n"
-                        "meas tran tlast when v(xip.ckp)={0} rise=11 td=10n\n"
-                        "let fosc = 10/(tlast - tfirst)\nprint fosc".format(VDD / 2))
-    text = run_ngspice(f"vco_b{band}_{vctrl:.3f}", deck)
+    """Frequency at the splitter output with vctrl held."""
+    text = run_ngspice(f"vco_b{band}_{vctrl:.3f}", oscillator_deck(band, vctrl))
     return values(text, "fosc")[-1]
 
 
@@ -271,7 +263,7 @@ def reference_source(edges):
 
 
 def closed_loop_deck(band, code, vlock, edges, stop, save):
-    controls = {"pd": 0, "pfd_rst": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0,
+    controls = {"pd": 0, "vco_en": 1, "pfd_rst": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0,
                 "preset_sel0": 1, "dcc_en": 1, **band_bits(band), **pump_bits(code), **DIVIDE_BITS,
                 **{f"dacp{bit}": 0 for bit in range(4)}, **{f"dacn{bit}": 0 for bit in range(4)}}
     source = reference_source(edges) if len(edges) else "vrefsrc ref 0 0"
@@ -279,7 +271,6 @@ def closed_loop_deck(band, code, vlock, edges, stop, save):
 {includes()}
 vsupply vdd 0 {VDD}
 {levels(controls)}
-{oscillator_enable()}
 {source}
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
@@ -289,7 +280,8 @@ cout out 0 0.5p
 cfb fb 0 10f
 cinwin inwin 0 5f
 .ic v(xip.vctrl)={vlock} v(xip.xlf.c1)={vlock} v(xip.xdcc.vcp)={DCC_START} v(xip.xdcc.vcn)={DCC_START}
-.option method=trap
++ {RING_KICK.format("xip.xvco")}
+.option method=trap klu
 .control
 set num_threads=1
 save {save}
@@ -349,9 +341,15 @@ def main():
     text = run_ngspice("loop", closed_loop_deck(band, code, vlock, edges, f"{STOP:.3e}",
                                                 "v(ref) v(xip.refck) v(fb) v(out) v(xip.vctrl) i(vsupply)"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    raw = read_raw(WORK / "loop.raw")
-    time = raw["time"]
+    measured = {"band": band, "icp_code": code, "vlock_v": vlock, "kvco": kvco, "iup": iup, "idn": idn,
+                "r": r, "c1": c1, "c2": c2, "time_points": values(text, "Transient timepoints")[-1],
+                "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)}
+    analyse(read_raw(WORK / "loop.raw"), measured)
 
+
+def analyse(raw, measured):
+    """Figures of the locked loop and its agreement with the linear model."""
+    time = raw["time"]
     fb_edges = crossings(time, raw["v(fb)"], VDD / 2, "rise")
     ref_edges = paired_reference_edges(crossings(time, raw["v(xip.refck)"], VDD / 2, "rise"), fb_edges)
     errors = phase_errors(ref_edges, fb_edges)
@@ -370,8 +368,10 @@ def main():
     supply = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
 
     # Compare with the linear model of the same step
-    parameters = LoopParameters(kvco_hz_per_v=kvco, icp_a=icp, r_ohm=r, c1_f=c1, c2_f=c2, n=N,
-                                f_ref_hz=F_REF, delay_s=SAMPLING_DELAY)
+    icp = (measured["iup"] + measured["idn"]) / 2
+    parameters = LoopParameters(kvco_hz_per_v=measured["kvco"], icp_a=icp, r_ohm=measured["r"],
+                                c1_f=measured["c1"], c2_f=measured["c2"], n=N, f_ref_hz=F_REF,
+                                delay_s=SAMPLING_DELAY)
     bandwidth, margin = crossover(parameters)
     step_times = ref_edges[after_step] - ref_edges[after_step][0]
     model = phase_step_response(parameters, STEP_S, step_times)
@@ -383,21 +383,22 @@ def main():
     report("spur_dbc", spur)
     report("power_mw", supply * VDD * 1e3)
     report("model_error_pct", model_error)
-    report("band", band)
-    report("icp_code", code)
-    report("vlock_v", vlock)
-    report("kvco_mhz_per_v", kvco / 1e6)
+    report("band", measured["band"])
+    report("icp_code", measured["icp_code"])
+    report("vlock_v", measured["vlock_v"])
+    report("kvco_mhz_per_v", measured["kvco"] / 1e6)
     report("icp_ua", icp * 1e6)
-    report("icp_mismatch_pct", abs(iup - idn) / icp * 100)
-    report("r_kohm", r / 1e3)
-    report("c1_pf", c1 * 1e12)
-    report("c2_pf", c2 * 1e12)
+    report("icp_mismatch_pct", abs(measured["iup"] - measured["idn"]) / icp * 100)
+    report("r_kohm", measured["r"] / 1e3)
+    report("c1_pf", measured["c1"] * 1e12)
+    report("c2_pf", measured["c2"] * 1e12)
     report("model_bw_mhz", bandwidth / 1e6)
     report("model_pm_deg", margin)
     report("vctrl_end_v", float(np.mean(raw["v(xip.vctrl)"][inside])))
-    report("time_points", values(text, "Transient timepoints")[-1])
-    report("cpu_s", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
-    np.savetxt(WORK / "phase_error.txt", np.column_stack([ref_edges, errors]), header="reference edge (s), fb minus ref (s)")
+    report("time_points", measured["time_points"])
+    report("cpu_s", measured["cpu_s"])
+    np.savetxt(WORK / "phase_error.txt", np.column_stack([ref_edges, errors, np.interp(ref_edges, ref_edges[after_step], model, left=np.nan)]),
+               header="reference edge (s), fb minus ref (s), linear model (s)")
 
 
 if __name__ == "__main__":

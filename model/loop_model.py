@@ -37,6 +37,8 @@ class LoopParameters:
                                        f"got {value!r}")
             if value < 0 or (value == 0 and field.name != "delay_s"):
                 raise MeasurementError(f"loop parameter {field.name} is out of range: {value!r}")
+            # Store plain floats: a numpy scalar times a poly1d broadcasts instead of scaling
+            object.__setattr__(self, field.name, float(value))
 
     @property
     def series_c_f(self):

@@ -207,3 +207,13 @@ def test_model_error_bad_input_raises(case):
         arguments["err_model"] = np.zeros(10)
     with pytest.raises(MeasurementError):
         model_error_pct(**arguments)
+
+
+def test_numpy_scalar_parameters_match_floats():
+    # Measured values arrive as numpy scalars from the loop bench
+    scalars = LoopParameters(kvco_hz_per_v=np.float64(240e6), icp_a=np.float64(55e-6),
+                             r_ohm=np.float64(20e3), c1_f=np.float64(22e-12),
+                             c2_f=np.float64(0.8e-12), n=24)
+    times = np.linspace(0, 1e-6, 51)
+    assert np.allclose(phase_step_response(scalars, STEP, times),
+                       phase_step_response(NOMINAL, STEP, times), rtol=0, atol=1e-16)

@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that is now in the design. Figures are schematic figures from development runs unless a bench is named.
+
+Bias and preset
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The constant-gm core collapsed with its PMOS gate line at 0.2 V.
+     - W = 8 µm, L = 2 µm PMOS devices needed 1.3 V of source-gate voltage at 10 µA.
+     - Widened the core PMOS devices to W/L = 16.
+   * - The ladder taps sat 30 to 40 mV off, with the follower tails in triode.
+     - A tap at 3/8 of vdd left the tail nodes at 0.06 V, and PMOS input pairs have no headroom at vlo at ss and −40 °C, since |Vt| is 1.0 to 1.2 V.
+     - Every follower compares a resistor-divided copy of its output with one half-vdd tap on an NMOS pair, with wider pairs.
+   * - A plain operating point found the zero-current state of the core.
+     - A kick capacitor precharged while ``pd`` is high does nothing in a DC solution.
+     - Added a two-diode start-up stack that removes the zero-current solution and draws nothing once the core runs.
+   * - Systematic tap offsets of −16 and +12 mV.
+     - Drain-voltage mismatch in the 1:4 output mirrors.
+     - Resized the output mirror devices (MPU4 to 19.5 µm, MND8 to 2.15 µm).
+   * - The supply drew 69 to 83 µA with ``pd`` high.
+     - Cutting the ladder at the bottom left the reference at vdd, so the V/R amplifier conducted backwards into a clamp.
+     - Moved the cut to a top PMOS. The power-down current is now at most 1.4 µA.
+   * - The preset missed 10 mV at ss_hot_low (11.7 mV) and ss at −40 °C with high R and C (17.4 mV).
+     - The vhi PMOS switch (about 3.6 kΩ) and vlo NMOS switch (2 kΩ) were too weak, and follower gain fell where the constant-gm current is 0.68 of nominal.
+     - Widened the switches (80 µm PMOS on the vhi path to C1) and raised the follower tails.
+   * - vhi overshot and settled slowly.
+     - A 133 kΩ by 0.37 pF pole in the follower's feedback divider.
+     - Compensated both feedback dividers with MIM capacitors trimmed in the ``preset`` bench.
+   * - An apparent 7% drift of the bias output current in a development bench.
+     - Trapezoidal ringing in a 0 V ammeter's capacitive branch current. The device current was constant.
+     - Benches read the device's drain current instead.
+
+Oscillator and splitter
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The starving bias mirror collapsed, with its PMOS diode node at 0.3 V, and the V-to-I ran out of headroom with its source above its drain.
+     - pfet_01v8 has a threshold near 1.0 V at L of 0.5 µm and more.
+     - A short, wide PMOS summing diode holds the V-to-I drain near 1.0 V, with separate masters for the starving lines.
+   * - The corner spread was larger than planned: ff_cold_high ran 1.57 times tt in band 0, not 1.32.
+     - Small MIM units spread about ±20% through their edge term, on top of the resistor spread.
+     - Larger 2.2 µm units, more bank capacitance and a wider fine range. Coverage at tt is now 325 to 1873 MHz.
+   * - The top band's overlap fell to 9.5% at ff and 125 °C, 1.71 V.
+     - Widening the starving devices compressed the top band through charge sharing on the virtual rails.
+     - Stronger ring inverters (PMOS 16 µm, NMOS 5 µm). The overlap is now 38 to 41%.
+   * - With wire-load estimates added, the top band reached only 1621 MHz at tt.
+     - Off capacitance of the band switches.
+     - Band switch widths cut to 0.35 of their first size. The top band is now 1869 MHz.
+   * - Splitter skew of −13.5 ps.
+     - The pass-gate path was faster than the inverter path.
+     - Pass gate narrowed to 0.6/1.2 µm. Skew is now within 6.3 ps at the three corners.
+   * - The ``vco`` bench took 465 s at tt with the whole divider as the splitter's load.
+     - Eighty transient points through the four-cell divider.
+     - The bench loads the splitter with divider cell 1 and a capacitor for cell 2's clock input. Frequencies agree with the whole-divider run to 0.01% at tt.
+   * - Band names printed wrongly from the ``vco`` bench.
+     - ngspice reads ``f_b$&band_lo`` in an ``echo`` as the variable ``band_lo``.
+     - The names are written as ``f_b{$&band}_lo_mhz``.
+
+Duty-cycle corrector
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The integrating nodes' common mode collapsed to 0.1 to 0.8 V.
+     - The PMOS loads gave less than the sinks, through the models' width dependence and the tail's channel-length modulation.
+     - Loads about 20% stronger than the sinks, and W = 8 µm two-diode upper clamps.
+   * - The integrating nodes then sat near 1.35 V, too high for the buffer's input pair.
+     - pfet_01v8 needs 1.1 to 1.3 V across its diode loads.
+     - Wider clamps bring the levels to 1.33 and 0.6 V.
+   * - The output duty read 0.85% high while the pin's average sat at vdd/2.
+     - The output rise was slower than its fall (121 ps against less, at P/N = 2), and the pump averages the pin, so an unequal edge shape reads as duty.
+     - P/N = 3 and a larger last stage. The residue is 0.25%.
+   * - The pump's common-mode feedback lost gain when vcp − vcn reached about 0.2 V, and a long-channel version starved its tails.
+     - Too little linear range in the common-mode pairs.
+     - Degenerated split-tail pairs (25 kΩ).
+   * - The pump's common mode sat 66 mV low.
+     - Tail and diode devices ran at different drain voltages.
+     - Loads at 1.12 times the diode.
+   * - Adjust steps compressed to 0.04% near code −15.
+     - The first code of the stepped run had not settled from its preset.
+     - The first code is held 150 ns from a preset vcp − vcn of −0.18 V, with a wider sense pair and tails.
+   * - At ss_hot_low and 1200 MHz the duty was still moving by 0.5 to 0.7% after 70 ns.
+     - The duty loop's time constant is about 20 ns there.
+     - Settling of 110 ns at 1200 MHz and 200 ns at 600 MHz in the ``dcc`` bench.
+   * - The adjust bench printed end codes of 0 and 30 as duties.
+     - An indexed ``let`` into ``vector(31)`` did not store the per-code duties.
+     - The bench tracks the end codes and the smallest step in scalar variables.
+   * - Joining the DAC currents to vcp needed a 1 Ω resistor, which is no real element.
+     - The DAC output had no node of its own in the pump.
+     - The DAC currents enter at the sources of the pump's sense pair.

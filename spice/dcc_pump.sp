@@ -1,0 +1,59 @@
+* DCC duty-sense charge pump
+.subckt dcc_pump out dacp dacn en ibias vcp vcn vdd vss
+
+* bias mirrors
+XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ port diode, 10 uA, wide for low Vdsat in the tails
+XNTP dacp ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
+XNTN dacn ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
+XNC1 ca ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNC2 cb ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNC3 cc ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNC4 cd ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+
+* vdd/2 reference
+XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=90 $ about 40 kOhm, divider top
+XRB vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=90 $ matched divider bottom
+XCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the reference against kickback
+
+* sense filter
+XRS out s vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kOhm, with XCS an 8 ns average of the pin
+XCS s vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+
+* degenerated sense pair
+* Adjust currents enter at the sources, so half of each lands across XRD and offsets the sensed duty.
+XMP vcp s dacp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ duty above 50% pulls vcp down, wide so the tail keeps headroom with s at 0.65 V
+XMN vcn vcm dacn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP
+XRD dacp dacn vss sky130_fd_pr__res_high_po w=0.69 l=36 $ about 17 kOhm, sets the gain and the adjust step
+
+* loads
+XPL1 vcp pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.12x of XPD, offsets the lower Vds of the tails, long for matching
+XPL2 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to XPL1
+XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feedback diode, 20 uA when balanced
+
+* common-mode sense, degenerated to stay linear over the full vcp - vcn swing
+XC1 vdd vcp ca vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcp side
+XC2 pb vcm cb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference side feeds the diode
+XRC1 ca cb vss sky130_fd_pr__res_high_po w=0.69 l=52 $ about 25 kOhm, linear to +-0.25 V
+XC3 vdd vcn cc vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcn side
+XC4 pb vcm cd vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference side feeds the diode
+XRC2 cc cd vss sky130_fd_pr__res_high_po w=0.69 l=52 $ matched to XRC1
+
+* integrating capacitors
+XCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+
+* disable switches
+XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XIN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XSN1 vcp enb vcn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts vcp to vcn when en is low
+XSP1 vcp en vcn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement of XSN1
+XSN2 vcp enb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties vcp to the reference when en is low
+XSP2 vcp en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement of XSN2
+XSN3 vcn enb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties vcn to the reference when en is low
+XSP3 vcn en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement of XSN3
+
+* wire loads
+CWS s vss 2f $ wire-load estimate
+CWA dacp vss 2f $ wire-load estimate
+CWB dacn vss 2f $ wire-load estimate
+.ends dcc_pump

@@ -1,0 +1,115 @@
+* Current-starved three-stage ring oscillator with MIM band bank
+.subckt vco_ring vctrl band3 band2 band1 band0 en iref out vdd vss
+
+* enable complement
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static logic, minimum size
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
+
+* floor current from iref
+XMR iref iref vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ port diode, 10 uA, long for matching
+XMF sum iref vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5x, floor about 40 uA
+
+* control V-to-I
+XMV sum vctrl vdeg vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide so vgs stays near vth up to 60 uA
+XRD vdeg vss vss sky130_fd_pr__res_high_po w=0.69 l=26 $ about 12.6 kOhm degeneration, sets Kvco
+
+* sum and mirror to the starving bias lines
+XMSW sum en pv vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a few mV drop at 100 uA
+XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short and wide keeps pv high enough for XMV
+XMPS nb pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 with XMPV
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.75 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ 1/8 of a ring sink
+XMNP pb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.75 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ 1:1 with XMND
+XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=3.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 1/8 of a ring source
+
+* hold the bias lines against ring kickback
+XCPB pb vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, pole near 60 MHz
+XCNB nb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, pole near 60 MHz
+
+* shut the bias off when disabled
+XMOV pv en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only, minimum size
+XMOP pb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only, minimum size
+XMON nb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-down only, minimum size
+
+* stage 1
+XMS1 sp1 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 8x XMPD, wide for a low saturation voltage
+XMP1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ minimum length, pfet vth reaches 0.93 V at 0.3 um
+XMN1 n1 n3 sn1 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x min length for flicker
+XMT1 sn1 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 8x XMND, long for flicker
+
+* stage 2
+XMS2 sp2 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as stage 1
+XMP2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as stage 1
+XMN2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as stage 1
+XMT2 sn2 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as stage 1
+
+* stage 3
+XMS3 sp3 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as stage 1
+XMP3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as stage 1
+XMN3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as stage 1
+XMT3 sn3 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as stage 1
+
+* stop state n1 low, n2 high, n3 low
+XMZ1 n1 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
+XMZ2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
+XMZ3 n3 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
+
+* band switch drivers, a high bit takes its capacitors out
+XMB0P s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
+XMB0N s0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+XMB1P s1 band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
+XMB1N s1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+XMB2P s2 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
+XMB2N s2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+XMB3P s3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
+XMB3N s3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+
+* band bank on n1
+XC10 n1 m10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit, 11 fF
+XW10 m10 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, off-capacitance limits the top band
+XC11 n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ 2 units
+XW11 m11 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x unit switch, same R times C
+XC12 n1 m12 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 4 units
+XW12 m12 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x unit switch, same R times C
+XC13 n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ 8 units
+XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8x unit switch, same R times C
+
+* band bank on n2
+XC20 n2 m20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ as on n1
+XW20 m20 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
+XC21 n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ as on n1
+XW21 m21 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
+XC22 n2 m22 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ as on n1
+XW22 m22 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
+XC23 n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ as on n1
+XW23 m23 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
+
+* band bank on n3
+XC30 n3 m30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ as on n1
+XW30 m30 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
+XC31 n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ as on n1
+XW31 m31 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
+XC32 n3 m32 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ as on n1
+XW32 m32 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
+XC33 n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ as on n1
+XW33 m33 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
+
+* output buffer from n3
+XMO1P o1 n3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ light load on the ring node
+XMO1N o1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light load on the ring node
+XMO2P out o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper about 2.5, drives the splitter
+XMO2N out o1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper about 2.5, drives the splitter
+
+* dummy loads keep the three ring nodes alike
+XMD1P d1 n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ copy of XMO1P
+XMD1N d1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of XMO1N
+XMD2P d2 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ copy of XMO1P
+XMD2N d2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of XMO1N
+
+* wire loads
+CW1 n1 vss 4f $ wire-load estimate
+CW2 n2 vss 4f $ wire-load estimate
+CW3 n3 vss 4f $ wire-load estimate
+CWPB pb vss 5f $ wire-load estimate
+CWNB nb vss 5f $ wire-load estimate
+CWO out vss 3f $ wire-load estimate
+.ends vco_ring
