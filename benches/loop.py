@@ -39,7 +39,7 @@ VLOW = 0.4
 VHIGH = VDD - 0.4
 
 # DCC capacitor start, from the dcc bench's settled state
-DCC_START = 0.9 * VDD / 1.8
+DCC_START = 0.885 * VDD / 1.8
 
 # Hold one ring node low for the operating point, so the ring starts at once with its bias settled
 RING_KICK = "v({}.n1)=0"

@@ -107,3 +107,29 @@ Duty-cycle corrector
    * - Joining the DAC currents to vcp needed a 1 Ω resistor, which is no real element.
      - The DAC output had no node of its own in the pump.
      - The DAC currents enter at the sources of the pump's sense pair.
+
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Ratios 8 to 15 could not be set with four 2/3 cells alone.
+     - A three-cell chain needs cell 3's mode input high in every cell-3 cycle, and no wiring of the cells' own pins gives that without also forcing it in normal use.
+     - A small gate (``div_ext``, NOR and inverter) drives cell 3's mode input with the OR of cell 4's mode output and ``ext``.
+   * - At ff and 125 °C, 1.71 V, clocked at 0.3 GHz, 20 of 24 ratios counted wrong.
+     - Dynamic nodes of cells 3 and 4 leak through the lvt devices during their long phases.
+     - PMOS keepers on the state nodes and half-keepers on the precharged nodes.
+   * - With those keepers, N = 16 to 23 still failed at 0.3 GHz.
+     - With p low, the swallow node floats low while the clock is high and leaks up through the off clock PMOS.
+     - A keeper on that node too.
+   * - The first version of that keeper cut the top toggle rate at tt to 2.3 to 2.6 GHz.
+     - It discharged the node before a late mode input arrived, which breaks the late capture that cell 1 relies on. NMOS keepers on the outputs slowed the critical path as well.
+     - The keeper is gated from a sense inverter on the node and the clock, and the NMOS output keepers were removed. Cell 1 now divides at 3.5 GHz at tt and 3.97 GHz at ff_cold_high.
+   * - The ratio bench took almost six minutes at tt.
+     - ``alterparam`` with ``reset`` reloads the models for each ratio, and the first divider edge came only after about 21 input cycles from a cold start.
+     - The bench sets the ratio pins with ``alter`` and starts from an ``.ic`` state one input edge before a divider edge.
