@@ -41,6 +41,9 @@ VHIGH = VDD - 0.4
 # DCC capacitor start, from the dcc bench's settled state
 DCC_START = 0.885 * VDD / 1.8
 
+# Hold the PFD in reset through the operating point, whose flip-flops would otherwise settle mid-rail
+PFD_RELEASE = f"vpfd_rst pfd_rst 0 pwl(0 {VDD} 0.5n {VDD} 0.6n 0)"
+
 # Hold one ring node low for the operating point, so the ring starts at once with its bias settled
 RING_KICK = "v({}.n1)=0"
 
@@ -263,7 +266,7 @@ def reference_source(edges):
 
 
 def closed_loop_deck(band, code, vlock, edges, stop, save):
-    controls = {"pd": 0, "vco_en": 1, "pfd_rst": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0,
+    controls = {"pd": 0, "vco_en": 1, "cp_en": 1, "preset_en": 0, "preset_sel1": 0,
                 "preset_sel0": 1, "dcc_en": 1, **band_bits(band), **pump_bits(code), **DIVIDE_BITS,
                 **{f"dacp{bit}": 0 for bit in range(4)}, **{f"dacn{bit}": 0 for bit in range(4)}}
     source = reference_source(edges) if len(edges) else "vrefsrc ref 0 0"
@@ -271,6 +274,7 @@ def closed_loop_deck(band, code, vlock, edges, stop, save):
 {includes()}
 vsupply vdd 0 {VDD}
 {levels(controls)}
+{PFD_RELEASE}
 {source}
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
@@ -354,15 +358,16 @@ def analyse(raw, measured):
     ref_edges = paired_reference_edges(crossings(time, raw["v(xip.refck)"], VDD / 2, "rise"), fb_edges)
     errors = phase_errors(ref_edges, fb_edges)
     after_step = ref_edges >= STEP_AT
-    if after_step.sum() < LAST_CYCLES + 2:
+    if after_step.sum() < LAST_CYCLES + 3:
         raise BenchError("too few reference edges after the step")
     start_error = errors[after_step][0]
     last = slice(-LAST_CYCLES, None)
-    window = (ref_edges[last][0], ref_edges[-1])
+    window = (ref_edges[-LAST_CYCLES - 1], ref_edges[-1])
 
     out_freq = frequency(time, raw["v(out)"], VDD / 2, *window)
     out_edges = crossings(time, raw["v(out)"], VDD / 2, "rise")
-    out_edges = out_edges[(out_edges >= window[0]) & (out_edges <= window[1])]
+    # Start one output period early, so the edges span whole reference cycles
+    out_edges = out_edges[(out_edges >= window[0] - 1.5 / F_OUT) & (out_edges <= window[1])]
     spur = reference_spur_dbc(out_edges, F_REF)
     inside = (time >= window[0]) & (time <= window[1])
     supply = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
@@ -373,9 +378,13 @@ def analyse(raw, measured):
                                 c1_f=measured["c1"], c2_f=measured["c2"], n=N, f_ref_hz=F_REF,
                                 delay_s=SAMPLING_DELAY)
     bandwidth, margin = crossover(parameters)
+    # The model describes the change from the settled error before the step, static offset removed
+    if (~after_step).sum() < 1:
+        raise BenchError("no reference edge before the step")
+    baseline = errors[~after_step][-1]
     step_times = ref_edges[after_step] - ref_edges[after_step][0]
     model = phase_step_response(parameters, STEP_S, step_times)
-    model_error = model_error_pct(step_times, errors[after_step], step_times, model, STEP_S)
+    model_error = model_error_pct(step_times, errors[after_step] - baseline, step_times, model, STEP_S)
 
     report("start_error_ps", abs(start_error) * 1e12)
     report("phase_error_ps", np.max(np.abs(errors[last])) * 1e12)
@@ -395,9 +404,10 @@ def analyse(raw, measured):
     report("model_bw_mhz", bandwidth / 1e6)
     report("model_pm_deg", margin)
     report("vctrl_end_v", float(np.mean(raw["v(xip.vctrl)"][inside])))
+    report("error_before_step_ps", baseline * 1e12)
     report("time_points", measured["time_points"])
     report("cpu_s", measured["cpu_s"])
-    np.savetxt(WORK / "phase_error.txt", np.column_stack([ref_edges, errors, np.interp(ref_edges, ref_edges[after_step], model, left=np.nan)]),
+    np.savetxt(WORK / "phase_error.txt", np.column_stack([ref_edges, errors, np.interp(ref_edges, ref_edges[after_step], model + baseline, left=np.nan)]),
                header="reference edge (s), fb minus ref (s), linear model (s)")
 
 

@@ -1,0 +1,115 @@
+* Current-steering charge pump
+.subckt cp up upb dn dnb en icp3 icp2 icp1 icp0 iref out vdd vss
+
+* unit current reference, self-biased cascode mirrors
+XRB1 iref nd vss sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 0.2 V at 10 uA sets the cascode gate above the diode
+XMNB2 nd iref nr vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ port cascode, gate at the port
+XMNB1 nr nd vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink diode, through the cascode
+XMNB3 nq nd vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the pmos reference
+XMNB4 pcas iref nq vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, matches XMNB2
+XRB2 pb pcas vss sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 0.2 V at 10 uA sets the cascode gate below the diode
+XMPB2 pb pcas pr vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode of the source reference
+XMPB1 pr pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit source diode, wide for 0.15 V overdrive
+
+* leg enables, bit and en
+XMPE0 g0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMPE1 g0b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMNE0 g0b icp0 ge0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMNE1 ge0 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMPE2 g0 g0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNE2 g0 g0b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPE3 g1b icp1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMPE4 g1b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMNE3 g1b icp1 ge1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMNE4 ge1 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMPE5 g1 g1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNE5 g1 g1b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPE6 g2b icp2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMPE7 g2b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMNE6 g2b icp2 ge2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMNE7 ge2 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMPE8 g2 g2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNE8 g2 g2b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPE9 g3b icp3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMPE10 g3b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up
+XMNE9 g3b icp3 ge3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMNE10 ge3 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand stack
+XMPE11 g3 g3b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNE11 g3 g3b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+
+* sink legs, gates switched between the bias and vss
+XMNL0A nc0 n0 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink, repeated so every leg matches the reference
+XMNL1A nc1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 nf=2 $ 2 x 4 um units, unit 1 of 2
+XMNL2A nc2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 nf=4 $ 4 x 4 um units, unit 1 of 4
+XMNL3A nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=32 ad=9.28 as=9.28 pd=68.64 ps=68.64 nf=8 $ 8 x 4 um units, unit 1 of 8
+XMNK0A ns iref nc0 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
+XMNK1A ns iref nc1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 nf=2 $ 2 x 4 um units, cascode 1 of 2
+XMNK2A ns iref nc2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 nf=4 $ 4 x 4 um units, cascode 1 of 4
+XMNK3A ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 ad=9.28 as=9.28 pd=68.64 ps=68.64 nf=8 $ 8 x 4 um units, cascode 1 of 8
+XMNG0 n0 g0 nd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPG0 n0 g0b nd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMNO0 n0 g0b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+XMNG1 n1 g1 nd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPG1 n1 g1b nd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMNO1 n1 g1b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+XMNG2 n2 g2 nd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPG2 n2 g2b nd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMNO2 n2 g2b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+XMNG3 n3 g3 nd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPG3 n3 g3b nd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMNO3 n3 g3b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+
+* source legs, gates switched between the bias and vdd
+XMPL0A pc0 p0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit source, repeated so every leg matches the reference
+XMPL1A pc1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 ad=9.28 as=9.28 pd=65.16 ps=65.16 nf=2 $ 2 x 16 um units, unit 1 of 2
+XMPL2A pc2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 ad=18.56 as=18.56 pd=130.3 ps=130.3 nf=4 $ 4 x 16 um units, unit 1 of 4
+XMPL3A pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 ad=37.12 as=37.12 pd=260.6 ps=260.6 nf=8 $ 8 x 16 um units, unit 1 of 8
+XMPK0A ps pcas pc0 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode
+XMPK1A ps pcas pc1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 ad=9.28 as=9.28 pd=65.16 ps=65.16 nf=2 $ 2 x 16 um units, cascode 1 of 2
+XMPK2A ps pcas pc2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 ad=18.56 as=18.56 pd=130.3 ps=130.3 nf=4 $ 4 x 16 um units, cascode 1 of 4
+XMPK3A ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 ad=37.12 as=37.12 pd=260.6 ps=260.6 nf=8 $ 8 x 16 um units, cascode 1 of 8
+XMNH0 p0 g0 pb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPH0 p0 g0b pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPO0 p0 g0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+XMNH1 p1 g1 pb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPH1 p1 g1b pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPO1 p1 g1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+XMNH2 p2 g2 pb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPH2 p2 g2b pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPO2 p2 g2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+XMNH3 p3 g3 pb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPH3 p3 g3b pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
+XMPO3 p3 g3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
+
+* steer the source and sink currents to out or to the dummy node
+XMSP1 out upb ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ up switch, 0.1 V drop at 150 uA and out at vdd - 0.4 V
+XMSP2 dum up ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy switch, matches XMSP1
+XMSN1 out dn ns vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dn switch, small drop at 150 uA
+XMSN2 dum dnb ns vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy switch, matches XMSN1
+XCD1 dum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds the dummy node through steering, about 1.8 pF
+
+* dummy buffer, same amplifier in unity gain: in+ out, in- dum
+XMNU1 ua1 out tnu vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nmos pair, covers the upper inputs
+XMNU2 ua2 dum tnu vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nmos pair
+XMNU3 tnu nd vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail
+XMPU1 ua3 out tpu vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos pair, covers the lower inputs
+XMPU2 ua4 dum tpu vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos pair
+XMPU3 tpu pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA tail
+XMPU4 ua1 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, carries the in+ nmos and in- pmos currents
+XMPU5 ua2 ua2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode
+XMPU6 ua3 ua2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the in- nmos current down
+XMNU4 ua3 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, carries the in+ pmos and in- nmos currents
+XMNU5 ua4 ua4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+XMNU6 ua1 ua4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors the in- pmos current up
+XMPU7 dum ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ output source, 4x for steering transients
+XMNU7 dum ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output sink, 4x
+
+* wire loads
+Cps ps vss 10f $ wire-load estimate, source leg drains
+Cns ns vss 8f $ wire-load estimate, sink leg drains
+Cpb pb vss 10f $ wire-load estimate, bias line to the legs
+Cpc pcas vss 10f $ wire-load estimate, cascode bias line
+Cnb nd vss 10f $ wire-load estimate, bias line to the legs
+Cnc iref vss 10f $ wire-load estimate, cascode bias line
+Cout out vss 5f $ wire-load estimate
+.ends cp
