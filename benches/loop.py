@@ -316,6 +316,49 @@ print tdelay
     return values(run_ngspice("refbuf", deck), "tdelay")[-1]
 
 
+def static_offset(code, vlock):
+    """Divider lag at which the PFD and pump deliver no net charge, vctrl held at the lock voltage."""
+    controls = {"pd": 0, "cp_en": 1, **pump_bits(code)}
+    deck = f"""* static phase offset
+{includes()}
+vsupply vdd 0 {VDD}
+{levels(controls)}
+{PFD_RELEASE}
+xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+vrefsrc refsrc 0 pulse(0 {VDD} 5n 0.2n 0.2n 9.8n 20n)
+rref refsrc ref 50
+xrefbuf ref refck vdd 0 refbuf
+vfbsrc fbsrc 0 pulse(0 {VDD} {{5e-9 + lag}} 0.1n 0.1n 9.8n 20n)
+rfb fbsrc fb 300
+cfb fb 0 15f
+xpfd refck fb pfd_rst up upb dn dnb inwin vdd 0 pfd
+xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp vctrl vdd 0 cp
+vctrl vctrl 0 {vlock}
+.param lag=0
+.option method=trap klu
+.control
+set num_threads=1
+foreach trial 0 60p
+alterparam lag=$trial
+reset
+tran 5p 105n
+meas tran charge integ i(vctrl) from=45n to=105n
+meas tran tref when v(refck)={VDD / 2} rise=3
+meas tran tfb when v(fb)={VDD / 2} rise=3
+let offset_skew = tfb - tref
+let offset_charge = charge
+print offset_skew offset_charge
+end
+.endc
+.end
+"""
+    text = run_ngspice("offset", deck)
+    skews, charges = values(text, "offset_skew"), values(text, "offset_charge")
+    if len(skews) != 2 or len(charges) != 2 or charges[1] == charges[0]:
+        raise BenchError("the static offset runs did not give two charges")
+    return skews[0] - charges[0] * (skews[1] - skews[0]) / (charges[1] - charges[0])
+
+
 def main():
     progress(f"corner {CORNER}, vdd {VDD} V")
     band, tried = choose_band()
@@ -330,15 +373,17 @@ def main():
     progress(f"R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, code {code}, "
              f"Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA")
 
-    # Align the first reference edge with the first divider edge of the same start
+    # Align the reference with the first divider edge less the static offset, so the loop starts settled
     delay = refbuf_delay()
+    offset = static_offset(code, vlock)
     text = run_ngspice("align", closed_loop_deck(band, code, vlock, [], "40n", "v(fb)").replace("write loop.raw", "write align.raw"))
     raw = read_raw(WORK / "align.raw")
     fb_edges = crossings(raw["time"], raw["v(fb)"], VDD / 2, "rise")
     if len(fb_edges) < 1:
         raise BenchError("no divider edge in the first 40 ns")
-    edges = reference_edges(fb_edges[0] - delay)
-    progress(f"first divider edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer delay {delay * 1e12:.1f} ps")
+    edges = reference_edges(fb_edges[0] - delay - offset)
+    progress(f"first divider edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer delay {delay * 1e12:.1f} ps, "
+             f"static offset {offset * 1e12:.1f} ps")
 
     # Run the whole transistor loop
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -346,7 +391,7 @@ def main():
                                                 "v(ref) v(xip.refck) v(fb) v(out) v(xip.vctrl) i(vsupply)"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = {"band": band, "icp_code": code, "vlock_v": vlock, "kvco": kvco, "iup": iup, "idn": idn,
-                "r": r, "c1": c1, "c2": c2, "time_points": values(text, "Transient timepoints")[-1],
+                "r": r, "c1": c1, "c2": c2, "offset": offset, "time_points": values(text, "Transient timepoints")[-1],
                 "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)}
     analyse(read_raw(WORK / "loop.raw"), measured)
 
@@ -405,6 +450,7 @@ def analyse(raw, measured):
     report("model_pm_deg", margin)
     report("vctrl_end_v", float(np.mean(raw["v(xip.vctrl)"][inside])))
     report("error_before_step_ps", baseline * 1e12)
+    report("static_offset_ps", measured["offset"] * 1e12)
     report("time_points", measured["time_points"])
     report("cpu_s", measured["cpu_s"])
     np.savetxt(WORK / "phase_error.txt", np.column_stack([ref_edges, errors, np.interp(ref_edges, ref_edges[after_step], model + baseline, left=np.nan)]),

@@ -133,3 +133,61 @@ Divider
    * - The ratio bench took almost six minutes at tt.
      - ``alterparam`` with ``reset`` reloads the models for each ratio, and the first divider edge came only after about 21 input cycles from a cold start.
      - The bench sets the ratio pins with ``alter`` and starts from an ``.ic`` state one input edge before a divider edge.
+
+Phase detector and charge pump
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The PFD's master latch would not set at ss and −40 °C with high R and C.
+     - The two-high PMOS set stack lost the ratio fight with the lvt keeper.
+     - The keeper's pull-down is gated by the clock, and the set stack is 1.5 µm wide.
+   * - The reset pulse was 455 ps, then 307 ps at tt.
+     - Delay inverters and a NAND, NAND and inverter chain in the reset path.
+     - One AOI21 clears both flip-flops, with no added delay. The pulse is 164 to 265 ps over the corners.
+   * - A node of the AOI shorted to a node of the delay line.
+     - Both were named ``ra``. A missing measure showed it.
+     - Renamed.
+   * - The replica-bias amplifier of the pump stopped tracking above about 1.3 V, and a PMOS input pair cannot reach 0.4 V at ss and −40 °C.
+     - pfet_01v8 has a threshold near 1 V, which puts the NMOS pair's PMOS diode loads near 0.8 V.
+     - Cascoded mirrors instead of replica bias.
+   * - Up and down currents differed by 8.5% at tt and 16% at ss and −40 °C with binary-weighted widths.
+     - The kit's binned models give a different current a micron at different widths.
+     - Every leg is built from 10 µA unit devices, drawn as fingers of one device. The mismatch is now 0.46%.
+   * - The PMOS reference sat in triode (0.09 V across it).
+     - A quarter-size cascode-bias diode adds only about 0.09 V for a PMOS.
+     - A self-biased resistor cascode, which also removed a circular bias loop.
+   * - A net charge of −5.9 fC a cycle at zero phase error at tt.
+     - The first complementary drives (inverter against pass gate) broke the NMOS switch pair before making it, so the pump's source node discharged.
+     - Make-before-break drives from an overlap generator. The net charge is −0.53 fC at code 5.
+   * - ``inwin`` read 0 for ±0.5 ns at ff_cold_high.
+     - The sample delay was only 0.80 ns there.
+     - A longer resistor in the RC delay. The delay is 1.23 ns at tt and 0.95 to 1.73 ns over corners.
+   * - The PFD settled mid-rail in the operating point of the whole loop, drawing 377 µA.
+     - With ref and fb both low and ``rst`` low, the static flip-flops have a mid-rail DC solution.
+     - Benches hold ``pfd_rst`` high through the operating point and release it at 0.5 ns, as the logic does after power-up.
+
+Whole loop
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first transistor loop run settled to a phase error of about 115 ps at tt, and the model comparison read 109%.
+     - The PFD started mid-rail (above), the reference was aligned to a divider edge while the loop's own static offset is tens of picoseconds, and the model was compared with the absolute error.
+     - The PFD is held in reset through the operating point, and the model is compared with the change of error from the last edge before the step.
+   * - 45 ns of the whole deck took 107 s, so the VCO gain search alone would have taken over 15 minutes.
+     - Every oscillator point ran the whole IP.
+     - The gain search runs bias, ring, splitter, divider and one DCC integrator only, with the ring kicked by an ``.ic`` so that its bias is settled at once. A point takes about 12 s.
+   * - The loop model raised a broadcasting error on measured values.
+     - A numpy scalar times a ``poly1d`` broadcasts instead of scaling.
+     - Loop parameters are stored as plain floats, with a test that numpy scalars give the same response.

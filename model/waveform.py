@@ -79,14 +79,7 @@ def duty_cycle(t, v, level, start=None, stop=None):
     time over the mean period. At least 3 whole periods are needed.
     """
     t, v = _checked_waveform(t, v, level)
-    low, high = _window(start, stop, t)
-    rising = crossings(t, v, level, "rise")
-    rising = rising[(rising >= low) & (rising <= high)]
-
-    periods = rising.size - 1
-    if periods < MIN_DUTY_PERIODS:
-        raise MeasurementError(f"duty cycle needs {MIN_DUTY_PERIODS} whole periods in "
-                               f"[{low:.6g}, {high:.6g}] s, found {max(periods, 0)}")
+    rising = _rising_edges(t, v, level, start, stop, MIN_DUTY_PERIODS, "duty cycle")
 
     # pair each rise with the next fall, inside the period since crossings alternate
     falling = crossings(t, v, level, "fall")
@@ -102,15 +95,20 @@ def frequency(t, v, level, start=None, stop=None):
     At least 2 whole periods are needed.
     """
     t, v = _checked_waveform(t, v, level)
+    rising = _rising_edges(t, v, level, start, stop, MIN_FREQUENCY_PERIODS, "frequency")
+    return float((rising.size - 1) / (rising[-1] - rising[0]))
+
+
+def _rising_edges(t, v, level, start, stop, least_periods, what):
+    """Rising crossings inside [start, stop], at least least_periods whole periods of them."""
     low, high = _window(start, stop, t)
     rising = crossings(t, v, level, "rise")
     rising = rising[(rising >= low) & (rising <= high)]
-
     periods = rising.size - 1
-    if periods < MIN_FREQUENCY_PERIODS:
-        raise MeasurementError(f"frequency needs {MIN_FREQUENCY_PERIODS} whole periods in "
+    if periods < least_periods:
+        raise MeasurementError(f"{what} needs {least_periods} whole periods in "
                                f"[{low:.6g}, {high:.6g}] s, found {max(periods, 0)}")
-    return float(periods / (rising[-1] - rising[0]))
+    return rising
 
 
 def paired_reference_edges(t_ref, t_fb):
