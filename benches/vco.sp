@@ -5,7 +5,8 @@
 * supply, control level and band code
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 0.4
-Ven en 0 {vdd}
+* the ring is held stopped through each operating point, which does not converge at ff_cold_high with it running
+Ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
 Vb3 band3 0 0
 Vb2 band2 0 0
 Vb1 band1 0 0
@@ -71,12 +72,12 @@ while band < nband
     let fnow = -1
     while tries < 4
       let tstep = 1 / (64 * fguess)
-      let tstop = 1e-9 + 15 / fguess
+      let tstop = 14e-9 + 15 / fguess
       tran $&tstep $&tstop 0 $&tstep
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(ckp)=$&vsup/2 rise=3
-      meas tran t2 when v(ckp)=$&vsup/2 rise=13
+      meas tran t1 when v(ckp)=$&vsup/2 rise=3 td=13n
+      meas tran t2 when v(ckp)=$&vsup/2 rise=13 td=13n
       if t2 > t1
         if t1 > 0
           let fnow = 10 / (t2 - t1)
