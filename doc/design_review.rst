@@ -46,7 +46,7 @@ First round
      - With no PFD reset or pump enable, the pump drives vctrl about half the time into a ladder of 2.7 kΩ or more during calibration: 74 mV of error, 15% low count difference.
      - medium
      - ``pfd_rst`` and ``cp_en`` from the logic, ladder taps through followers, the preset drives vctrl and C1 directly, 0.3 µs settle.
-     - ``pfd`` reset, ``cp`` enable, the followers in ``bias_cgm`` and the preset switches in ``loop_filter``: built. The ``preset`` bench (vctrl error over each count window below 10 mV) is a project row: see ``signoff/pending`` for its status.
+     - ``pfd`` reset, ``cp`` enable, the followers in ``bias_cgm`` and the preset switches in ``loop_filter``: built. The ``preset`` bench holds the vctrl error over each count window below 10 mV as the project's rows ``preset_error`` and ``preset_settle``: built.
    * - R7
      - The loop bench's CPU time was a best case: 20 to 33 minutes a corner against the 30-minute rule.
      - medium
@@ -79,7 +79,7 @@ Second round
      - The lock window sampled only 1 ns after ref. A divider edge that leads ref by up to about 19 ns sets dn, the late ref edge sets up, the reset clears both, and the sample reads in-window. Lock could be declared with nanoseconds of error.
      - high
      - ``pfd`` samples up and dn twice, 1 ns after ref and 1 ns after fb, and reports ``inwin`` only when both samples read low.
-     - ``pfd`` bench cases with fb leading and lagging by 0.5 and 5 ns: built. Lock declaration in the logic: pending (``logic``).
+     - ``pfd`` bench cases with fb leading and lagging by 0.5 and 5 ns, held as the project's rows ``lock_window_*``: built. Lock declaration in the logic: pending (``logic``).
    * - L2
      - With 4% overlap between bands, a wanted frequency 2% from both edges can fail the band check in both bands, since counts near the edges read 65 or 66 and 62 or 63. At N = 12 and ff_cold_high the lowest edge counts 62.6. A retry adds 3.2 µs to 13.6 µs.
      - medium
@@ -94,7 +94,7 @@ Second round
      - With correction disabled the plan left vcp and vcn floating. A leftover 50 mV moves the duty by 50%, and 1 nA of unequal leakage stops the clock in about 250 µs while ``locked`` stays high.
      - high
      - ``dcc_pump`` with ``en`` low connects vcp and vcn together at their normal common-mode voltage.
-     - ``dcc`` bench prints ``off_duty_pct`` from unequal starting voltages with correction off: built.
+     - ``dcc`` bench prints ``off_duty_pct`` from vcp and vcn started 100 mV apart with correction off, held between 25 and 75% by the project's rows ``dcc_disabled_clock_low`` and ``_high``: built.
    * - L5
      - The duty rows could pass on schematics with no DRC, LVS or extraction of the drawn integrator pair and pump, and the planted layout fault would have no run to catch it.
      - medium

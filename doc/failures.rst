@@ -183,8 +183,14 @@ Whole loop
      - Cause
      - Fix
    * - The first transistor loop run settled to a phase error of about 115 ps at tt, and the model comparison read 109%.
-     - The PFD started mid-rail (above), the reference was aligned to a divider edge while the loop's own static offset is tens of picoseconds, and the model was compared with the absolute error.
-     - The PFD is held in reset through the operating point, and the model is compared with the change of error from the last edge before the step.
+     - The PFD started mid-rail (above), the reference was aligned to a divider edge while the loop settles at its own static offset, and the model was compared with the absolute error.
+     - The PFD is held in reset through the operating point, the reference is aligned to the divider less the static offset measured on the PFD and pump at the lock voltage, and the model is compared with the change of error from the last edge before the step.
+   * - The loop's static phase offset is about 45 ps at tt and over 100 ps at ss_hot_low at pump code 3 (still open).
+     - The PFD and pump deliver a net charge at zero phase error (−1.35 fC a cycle at tt, and −2.46 fC at ss_hot_low at code 5), which the loop cancels with a lag of fb. The oscillator gain is twice the plan's, so the pump code for a 1.7 MHz bandwidth is only 3 and the same charge costs twice the time.
+     - Open. The charge balance of the pump's switches and the PFD's drive edges must be trimmed; the ``lock`` row at ss_hot_low is pending on it.
+   * - The operating point of the oscillator deck does not converge at ff_cold_high with vctrl at 0.4 V or 1.22 V (still open for the loop bench).
+     - The running ring has no well-conditioned DC solution at ff and −40 °C; gmin and source stepping fail and the transient operating point never ends.
+     - The ``vco`` bench holds the ring stopped through each operating point and releases it 0.5 ns into the run. The loop bench keeps a running ring and fails at ff_cold_high after its 600 s bound; moving it to the same start is open.
    * - 45 ns of the whole deck took 107 s, so the VCO gain search alone would have taken over 15 minutes.
      - Every oscillator point ran the whole IP.
      - The gain search runs bias, ring, splitter, divider and one DCC integrator only, with the ring kicked by an ``.ic`` so that its bias is settled at once. A point takes about 12 s.

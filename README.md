@@ -52,7 +52,61 @@ make test
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure: no block is drawn yet. Each names the run that made it.
+
+| Run | What was run |
+|---|---|
+| A | `bash .ci/run` on a clean clone of commit 2461ebd: every bench at tt, ss_hot_low and ff_cold_high, five mismatch samples for `duty_correction` |
+| B | `signoff sim signoff/ermdutysynth.toml loop --corner tt,ss_hot_low,ff_cold_high` on commit fe64f19, which starts the loop at its measured static offset |
+| C | `signoff sim signoff/ermdutysynth.toml vco --corner tt` and `--corner ff_cold_high` with the ring held stopped through each operating point (commit of this landing) |
+
+Run A's `vco` deck kept the ring running through each operating point, which did not converge at ff_cold_high, so tt and ff come from run C; run A's tt figures were within 0.5% of run C's. Run A's loop bench used a reference aligned to the first divider edge and gave the same lock figures at tt within 1.2 ps (phase error 17.8 ps, 3.3 ppm, 9.03 mW).
+
+The loop bench measures, at each corner, the band that the start-up search would pick, the oscillator gain at the lock voltage, the pump current at the chosen code, R, C1 and C2 from an AC fit of the filter, and the static phase offset of the PFD and pump. At tt it picks band 13, locks at 0.897 V with 434 MHz/V, and uses code 3 (29.9 µA) for a 1.67 MHz model bandwidth with 62.3° of phase margin. At ss_hot_low it picks band 14 (1.009 V, 385 MHz/V). The run at tt took 97,948 time points and 2,532 CPU seconds (run B); run A's took 2,676 s.
+
+| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
+|---|---|---|---|---|---|---|
+| band_low_edge | `vco.f_low_mhz` | ≤ 600 MHz | 325.0 | 241.7 | 503.9 | C (tt, ff), A (ss) |
+| band_high_edge | `vco.f_high_mhz` | ≥ 1200 MHz | 1863.7 | 1478.4 | 2489.2 | C (tt, ff), A (ss) |
+| band_overlap | `vco.overlap_pct` | ≥ 10% | 44.6 | 44.8 | 40.2 | C (tt, ff), A (ss) |
+| lock_start | `loop.start_error_ps` | ≥ 100 ps | 335 | 698 | not run | B |
+| lock_typical | `loop.phase_error_ps` | ≤ 50 ps | 16.7 | | | B |
+| lock_typical_frequency | `loop.freq_error_ppm` | ≤ 200 ppm | 1.93 | | | B |
+| lock | `loop.phase_error_ps` | ≤ 50 ps | 16.7 | **129.9 (missed)** | not run | B |
+| lock_frequency | `loop.freq_error_ppm` | ≤ 200 ppm | 1.93 | 17.0 | not run | B |
+| reference_spur | `loop.spur_dbc` | ≤ −35 dBc | −65.1 | −68.0 | not run | B |
+| power | `loop.power_mw` | ≤ 20 mW | 9.03 | | | B |
+| model_agreement | `loop.model_error_pct` | ≤ 20% | **57.2 (missed)** | **164 (missed)** | not run | B |
+| duty_correction | `dcc.duty_error_pct`, worst of 5 samples | ≤ 1.5% | 0.708 | 0.627 | 0.665 | A |
+| duty_correction_wide (stretch) | `dcc.duty_error_wide_pct`, nominal | ≤ 1.5% | 0.447 | 0.352 | 0.494 | A |
+| duty_adjust_low | `dcc_adjust.duty_low_pct` | ≤ 42% | 39.02 | 37.03 | 40.58 | A |
+| duty_adjust_high | `dcc_adjust.duty_high_pct` | ≥ 58% | 61.54 | 64.09 | 59.82 | A |
+| duty_adjust_monotonic | `dcc_adjust.step_min_pct` | ≥ 0% | 0.677 | 0.721 | 0.540 | A |
+
+The project's own rows hold cases found in the plan and in the blocks:
+
+| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
+|---|---|---|---|---|---|---|
+| preset_error | `preset.preset_error_mv` | ≤ 10 mV | 3.27 | 1.92 | 2.02 | A |
+| preset_settle | `preset.preset_settle_us` | ≤ 0.3 µs | 0.158 | 0.222 | 0.114 | A |
+| dcc_disabled_clock | `dcc.off_duty_pct`, nominal | 25 to 75% | 49.4 | 50.8 | 46.8 | A |
+| divider_ratios | `divider.ratio_errors`, N = 8 to 31 | 0 | 0 | 0 | 0 | A |
+| pfd_reset | `pfd.reset_pulse_ps` | 150 to 300 ps | 205.7 | 264.5 | 163.2 | A |
+| lock_window | `pfd.inwin` at ±0.5 ns and ±5 ns | in, in, out, out | 1, 1, 0, 0 | 1, 1, 0, 0 | 1, 1, 0, 0 | A |
+| pump_match | `cp.mismatch_pct` | ≤ 5% | 0.46 | 0.97 | 0.71 | A |
+
+Other figures of run A: pump net charge at zero phase error with the real PFD (`cp.qnet_fc`) −0.53, −2.46 and −0.36 fC at code 5; divider power at 1200 MHz 0.29 mW at tt.
+
+Development runs at the crossings of the corners (not CI, development decks of each block with the bias stand-ins noted in the failure notes): the oscillator covers 188 to 1384 MHz with 37.2% overlap at ss and −40 °C with high R and C, and 470 to 1990 MHz with 40.7% at ff and 125 °C, 1.71 V; the duty error is 0.58% and 0.27%, the adjust range 40.2 to 61.7% and 37.5 to 62.6%; the divider counts every ratio at 1.7 and 2.3 GHz; the preset error is 3.05 and 2.54 mV. `make crossings` repeats these on the final netlists and has not been run yet.
+
+## Open problems
+
+- The PFD and pump deliver a net charge at zero phase error, so the loop settles with the divider lagging: about 17 ps at tt, but 130 ps at ss_hot_low, which misses the `lock` row there. The charge balance of the pump switches and the PFD drive edges must be trimmed.
+- The loop has not settled from its start when the phase step comes at 0.1 µs (130 ps of error at tt), so the comparison with the linear model reads 57%.
+- The whole-loop deck's operating point does not converge at ff_cold_high, so the loop bench stops there. The `vco` bench was moved to a stopped-ring operating point, and the loop bench must follow.
+- One loop run takes 41 to 45 CPU minutes, over the 30 minutes that allow a single run. The two-run fallback is not built.
+
+Everything that is not met or not built is listed in `signoff/pending`, which `make test` prints.
 
 ## Layout of the repository
 
