@@ -41,7 +41,7 @@ The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0
 
 ## Getting started
 
-You need the machine's tools (ngspice, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. Two commands set up and test a fresh checkout:
+You need the machine's tools (ngspice, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. With `make` installed (`.ci/run` installs it), two commands set up and test a fresh checkout:
 
 ```
 make setup
@@ -57,7 +57,7 @@ Every figure below is a schematic figure: no block is drawn yet. Each names the 
 | Run | What was run |
 |---|---|
 | A | `bash .ci/run` on a clean clone of commit 2461ebd: every bench at tt, ss_hot_low and ff_cold_high, five mismatch samples for `duty_correction` |
-| B | `signoff sim signoff/ermdutysynth.toml loop --corner tt,ss_hot_low,ff_cold_high` on commit fe64f19, which starts the loop at its measured static offset |
+| B | `signoff sim signoff/ermdutysynth.toml loop --corner tt,ss_hot_low,ff_cold_high` on commit fe64f19, which starts the loop at its measured static offset; the ff_cold_high run was ended before its time-out, its oscillator operating point not converged after 70 minutes |
 | C | `signoff sim signoff/ermdutysynth.toml vco --corner tt` and `--corner ff_cold_high` with the ring held stopped through each operating point (commit of this landing) |
 
 Run A's `vco` deck kept the ring running through each operating point, which did not converge at ff_cold_high, so tt and ff come from run C; run A's tt figures were within 0.5% of run C's. Run A's loop bench used a reference aligned to the first divider edge and gave the same lock figures at tt within 1.2 ps (phase error 17.8 ps, 3.3 ppm, 9.03 mW).
