@@ -185,7 +185,7 @@ Whole loop
    * - The first transistor loop run settled to a phase error of about 115 ps at tt, and the model comparison read 109%.
      - The PFD started mid-rail (above), the reference was aligned to a divider edge while the loop settles at its own static offset, and the model was compared with the absolute error.
      - The PFD is held in reset through the operating point, the reference is aligned to the divider less the static offset measured on the PFD and pump at the lock voltage, and the model is compared with the change of error from the last edge before the step.
-   * - The loop's static phase offset is about 45 ps at tt and over 100 ps at ss_hot_low at pump code 3 (still open).
+   * - The loop settles with the divider lagging by 17 ps at tt but 130 ps at ss_hot_low at pump code 3, which misses ``lock`` there (still open). The PFD and pump alone balance their charge at a lag of 46 ps at tt and 169 ps at ss_hot_low.
      - The PFD and pump deliver a net charge at zero phase error (−1.35 fC a cycle at tt, and −2.46 fC at ss_hot_low at code 5), which the loop cancels with a lag of fb. The oscillator gain is twice the plan's, so the pump code for a 1.7 MHz bandwidth is only 3 and the same charge costs twice the time.
      - Open. The charge balance of the pump's switches and the PFD's drive edges must be trimmed; the ``lock`` row at ss_hot_low is pending on it.
    * - The operating point of the oscillator deck does not converge at ff_cold_high with vctrl at 0.4 V or 1.22 V (still open for the loop bench).
