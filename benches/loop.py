@@ -48,6 +48,9 @@ DCC_START = 0.885 * VDD / 1.8
 # Hold the PFD in reset through the operating point, whose flip-flops would otherwise settle mid-rail
 PFD_RELEASE = f"vpfd_rst pfd_rst 0 pwl(0 {VDD} 0.5n {VDD} 0.6n 0)"
 
+# The bias block that feeds every partial deck
+BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"
+
 # Hold one ring node low for the operating point, so the ring starts at once with its bias settled
 RING_KICK = "v({}.n1)=0"
 
@@ -117,7 +120,7 @@ def oscillator_deck(band, vctrl):
 vsupply vdd 0 {VDD}
 {levels(controls)}
 vctrl vctrl 0 {vctrl}
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+{BIAS}
 xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
@@ -186,7 +189,7 @@ def pump_current(code, vout):
 {includes()}
 vsupply vdd 0 {VDD}
 {levels(controls)}
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+{BIAS}
 xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp out vdd 0 cp
 vup up 0 {{upv}}
 vupb upb 0 {{vdd - upv}}
@@ -333,7 +336,7 @@ def static_offset(code, vlock):
 vsupply vdd 0 {VDD}
 {levels(controls)}
 {PFD_RELEASE}
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+{BIAS}
 vrefsrc refsrc 0 pulse(0 {VDD} 5n 0.2n 0.2n 9.8n 20n)
 rref refsrc ref 50
 xrefbuf ref refck vdd 0 refbuf
