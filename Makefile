@@ -3,12 +3,12 @@
 PYTHON ?= python3
 CONFIG := signoff/ermdutysynth.toml
 
-.PHONY: setup test pytest signoff pending crossings clean
+.PHONY: setup test pytest signoff pending crossings loop-full lint bringup clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-SHORT_BENCHES := vco divider pfd cp preset dcc_adjust
+SHORT_BENCHES := vco divider pfd cp offset preset dcc_adjust
 
 test: pytest pending signoff
 
@@ -16,7 +16,24 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || exit 1; \
+	done
+
+# Build the bring-up library that the logic bench loads
+bringup: build/bringup/libermdutysynth_bringup.so
+
+build/bringup/libermdutysynth_bringup.so: bringup/ermdutysynth_bringup.cpp bringup/ermdutysynth_bringup.h bringup/ermdutysynth_regs.h
+	mkdir -p build/bringup
+	g++ -std=c++17 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ bringup/ermdutysynth_bringup.cpp
+
+# Check the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping
+lint:
+	bash rtl/lint.sh
+
+# Run the whole transistor loop from preset to settled at the three corners, outside CI
+loop-full:
+	signoff sim benches/loop_full.toml loop_full --corner tt,ss_hot_low,ff_cold_high --out build/loop-full
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -24,10 +41,8 @@ pending:
 
 # Run each block's short bench at the two crossings of the corners, outside CI
 crossings:
-	for bench in $(SHORT_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner ss_hot_low --at temp=-40 --out build/crossings/$$bench-ss-cold || exit 1; \
-		signoff sim $(CONFIG) $$bench --corner ff_cold_high --at temp=125 --at vdd=1.71 --out build/crossings/$$bench-ff-hot-low || exit 1; \
-	done
+	signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ss_hot_low --at temp=-40 --out build/crossings/ss-cold
+	signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ff_cold_high --at temp=125 --at vdd=1.71 --out build/crossings/ff-hot-low
 
 clean:
 	rm -rf build
