@@ -12,10 +12,30 @@ Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 {vdd}
 
-* Iref stand-in for bias_cgm (V/R current, 10 uA at 1.8 V), development only
-Iu vdd iu {10u*vdd/1.8}
-Id vdd id {10u*vdd/1.8}
-Iq vdd iq {10u*vdd/1.8}
+* a bias block for each pump, with its unused outputs into consumer diodes
+.include benches/bias_loads.inc
+Vpd pd 0 0
+xbias_u pd vco_u iu int1_u int2_u pump_u dacp_u dacn_u lo_u mid_u hi_u vdd 0 bias_cgm
+xbias_d pd vco_d id int1_d int2_d pump_d dacp_d dacn_d lo_d mid_d hi_d vdd 0 bias_cgm
+xbias_q pd vco_q iq int1_q int2_q pump_q dacp_q dacn_q lo_q mid_q hi_q vdd 0 bias_cgm
+xload_u1 vco_u 0 bias_load
+xload_u2 int1_u 0 bias_load
+xload_u3 int2_u 0 bias_load
+xload_u4 pump_u 0 bias_load
+xload_u5 dacp_u 0 bias_load
+xload_u6 dacn_u 0 bias_load
+xload_d1 vco_d 0 bias_load
+xload_d2 int1_d 0 bias_load
+xload_d3 int2_d 0 bias_load
+xload_d4 pump_d 0 bias_load
+xload_d5 dacp_d 0 bias_load
+xload_d6 dacn_d 0 bias_load
+xload_q1 vco_q 0 bias_load
+xload_q2 int1_q 0 bias_load
+xload_q3 int2_q 0 bias_load
+xload_q4 pump_q 0 bias_load
+xload_q5 dacp_q 0 bias_load
+xload_q6 dacn_q 0 bias_load
 
 * out held by one swept source through a 0 V ammeter per pump
 Vo vo 0 {vdd/2}

@@ -18,8 +18,9 @@ Rckn sn ckn 300
 * bias, its V/R outputs into consumer diodes
 Vpd pd 0 0
 xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
-XMD1 iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
-XMD2 iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
+.include benches/bias_loads.inc
+xload1 iref_vco 0 bias_load
+xload2 iref_cp 0 bias_load
 
 * corrector at code 0, driving the output spine
 xdut ckp ckn en 0 0 0 0 0 0 0 0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc

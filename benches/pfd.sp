@@ -85,10 +85,19 @@ Cw5 inwin5 0 3f
 Cw6 inwin6 0 3f
 
 * pump load at code 5 on the zero-error copy, out held at vdd/2 as by the loop filter
-* Iref stand-in for bias_cgm (V/R current, 10 uA at 1.8 V), development only
 Vcp vcp 0 {vdd/2}
-Ib0 vdd ib0 {10u*vdd/1.8}
 Xcp0 up0 upb0 dn0 dnb0 vdd 0 vdd 0 vdd ib0 vcp vdd 0 cp
+
+* pump bias, with its unused outputs into consumer diodes
+.include benches/bias_loads.inc
+Vpd pd 0 0
+xbias pd iref_vco ib0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+xload1 iref_vco 0 bias_load
+xload2 ib_int1 0 bias_load
+xload3 ib_int2 0 bias_load
+xload4 ib_pump 0 bias_load
+xload5 ib_dacp 0 bias_load
+xload6 ib_dacn 0 bias_load
 
 * the other copies carry the pump switch gate capacitance as lumped loads to save run time
 Cu1 up1 0 20f

@@ -19,15 +19,13 @@ xlf vctrl preset_en preset_sel1 preset_sel0 vlo vmid vhi vdd 0 loop_filter
 xcp lo hi lo hi lo lo hi lo hi iref_cp vctrl vdd 0 cp
 
 * consumer diodes on the other bias outputs
-.subckt consumer in vdd vss
-XMD in in vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode input of a consumer
-.ends consumer
-xd1 iref_vco vdd 0 consumer
-xd2 ib_int1 vdd 0 consumer
-xd3 ib_int2 vdd 0 consumer
-xd4 ib_pump vdd 0 consumer
-xd5 ib_dacp vdd 0 consumer
-xd6 ib_dacn vdd 0 consumer
+.include benches/bias_loads.inc
+xd1 iref_vco 0 bias_load
+xd2 ib_int1 0 bias_load
+xd3 ib_int2 0 bias_load
+xd4 ib_pump 0 bias_load
+xd5 ib_dacp 0 bias_load
+xd6 ib_dacn 0 bias_load
 
 * VCO control input, estimate of the V-to-I gate and its route
 Cvco vctrl 0 60f

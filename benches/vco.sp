@@ -15,11 +15,12 @@ Vb0 band0 0 0
 * bias, with its other outputs into consumer diodes
 Vpd pd 0 0
 xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
-XMD1 iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
-XMD2 ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
-XMD3 ib_dacp ib_dacp 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
-XMD4 ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
-XMD5 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ consumer diode
+.include benches/bias_loads.inc
+xload1 iref_cp 0 bias_load
+xload2 ib_pump 0 bias_load
+xload3 ib_dacp 0 bias_load
+xload4 ib_dacn 0 bias_load
+xload5 ib_int2 0 bias_load
 
 * oscillator and splitter
 xvco vctrl band3 band2 band1 band0 en iref vout vdd 0 vco_ring

@@ -38,14 +38,38 @@ XMPE11 g3 g3b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 
 XMNE11 g3 g3b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * sink legs, gates switched between the bias and vss
+* Each leg repeats the unit device instead of drawing it as fingers, because the models give a multi-finger device a
+* different current from the same number of units, which put up and down 6% apart at code 2 at ff_cold_high.
 XMNL0A nc0 n0 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink, repeated so every leg matches the reference
-XMNL1A nc1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 nf=2 $ 2 x 4 um units, unit 1 of 2
-XMNL2A nc2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 nf=4 $ 4 x 4 um units, unit 1 of 4
-XMNL3A nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=32 ad=9.28 as=9.28 pd=68.64 ps=68.64 nf=8 $ 8 x 4 um units, unit 1 of 8
+XMNL1A nc1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 1 of 2
+XMNL1B nc1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 2 of 2
+XMNL2A nc2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 1 of 4
+XMNL2B nc2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 2 of 4
+XMNL2C nc2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 3 of 4
+XMNL2D nc2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 4 of 4
+XMNL3A nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 1 of 8
+XMNL3B nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 2 of 8
+XMNL3C nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 3 of 8
+XMNL3D nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 4 of 8
+XMNL3E nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 5 of 8
+XMNL3F nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 6 of 8
+XMNL3G nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 7 of 8
+XMNL3H nc3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, 8 of 8
 XMNK0A ns iref nc0 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
-XMNK1A ns iref nc1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 nf=2 $ 2 x 4 um units, cascode 1 of 2
-XMNK2A ns iref nc2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 nf=4 $ 4 x 4 um units, cascode 1 of 4
-XMNK3A ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 ad=9.28 as=9.28 pd=68.64 ps=68.64 nf=8 $ 8 x 4 um units, cascode 1 of 8
+XMNK1A ns iref nc1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 1 of 2
+XMNK1B ns iref nc1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 2 of 2
+XMNK2A ns iref nc2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 1 of 4
+XMNK2B ns iref nc2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 2 of 4
+XMNK2C ns iref nc2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 3 of 4
+XMNK2D ns iref nc2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 4 of 4
+XMNK3A ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 1 of 8
+XMNK3B ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 2 of 8
+XMNK3C ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 3 of 8
+XMNK3D ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 4 of 8
+XMNK3E ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 5 of 8
+XMNK3F ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 6 of 8
+XMNK3G ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 7 of 8
+XMNK3H ns iref nc3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, 8 of 8
 XMNG0 n0 g0 nd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
 XMPG0 n0 g0b nd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
 XMNO0 n0 g0b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
@@ -59,15 +83,37 @@ XMNG3 n3 g3 nd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218
 XMPG3 n3 g3b nd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
 XMNO3 n3 g3b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
 
-* source legs, gates switched between the bias and vdd
+* source legs, gates switched between the bias and vdd, units repeated as in the sink legs
 XMPL0A pc0 p0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit source, repeated so every leg matches the reference
-XMPL1A pc1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 ad=9.28 as=9.28 pd=65.16 ps=65.16 nf=2 $ 2 x 16 um units, unit 1 of 2
-XMPL2A pc2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 ad=18.56 as=18.56 pd=130.3 ps=130.3 nf=4 $ 4 x 16 um units, unit 1 of 4
-XMPL3A pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 ad=37.12 as=37.12 pd=260.6 ps=260.6 nf=8 $ 8 x 16 um units, unit 1 of 8
+XMPL1A pc1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 1 of 2
+XMPL1B pc1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 2 of 2
+XMPL2A pc2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 1 of 4
+XMPL2B pc2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 2 of 4
+XMPL2C pc2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 3 of 4
+XMPL2D pc2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 4 of 4
+XMPL3A pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 1 of 8
+XMPL3B pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 2 of 8
+XMPL3C pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 3 of 8
+XMPL3D pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 4 of 8
+XMPL3E pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 5 of 8
+XMPL3F pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 6 of 8
+XMPL3G pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 7 of 8
+XMPL3H pc3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit, 8 of 8
 XMPK0A ps pcas pc0 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode
-XMPK1A ps pcas pc1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 ad=9.28 as=9.28 pd=65.16 ps=65.16 nf=2 $ 2 x 16 um units, cascode 1 of 2
-XMPK2A ps pcas pc2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 ad=18.56 as=18.56 pd=130.3 ps=130.3 nf=4 $ 4 x 16 um units, cascode 1 of 4
-XMPK3A ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 ad=37.12 as=37.12 pd=260.6 ps=260.6 nf=8 $ 8 x 16 um units, cascode 1 of 8
+XMPK1A ps pcas pc1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 1 of 2
+XMPK1B ps pcas pc1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 2 of 2
+XMPK2A ps pcas pc2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 1 of 4
+XMPK2B ps pcas pc2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 2 of 4
+XMPK2C ps pcas pc2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 3 of 4
+XMPK2D ps pcas pc2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 4 of 4
+XMPK3A ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 1 of 8
+XMPK3B ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 2 of 8
+XMPK3C ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 3 of 8
+XMPK3D ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 4 of 8
+XMPK3E ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 5 of 8
+XMPK3F ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 6 of 8
+XMPK3G ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 7 of 8
+XMPK3H ps pcas pc3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, 8 of 8
 XMNH0 p0 g0 pb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
 XMPH0 p0 g0b pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias pass gate
 XMPO0 p0 g0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp
@@ -89,20 +135,43 @@ XMSN2 dum dnb ns vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8
 XCD1 dum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds the dummy node through steering, about 1.8 pF
 
 * dummy buffer, same amplifier in unity gain: in+ out, in- dum
+* Every mirror is a wide-swing cascode on the pump's own cascode lines, so both sides of each mirror sit at one drain
+* voltage wherever dum is. Plain mirrors held dum 13 to 33 mV below out, and the steered drain nodes ps and ns then
+* moved by that much at every switch, which gave about 2.5 fC a cycle at ss_hot_low.
 XMNU1 ua1 out tnu vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nmos pair, covers the upper inputs
 XMNU2 ua2 dum tnu vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nmos pair
 XMNU3 tnu nd vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail
 XMPU1 ua3 out tpu vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos pair, covers the lower inputs
 XMPU2 ua4 dum tpu vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos pair
 XMPU3 tpu pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA tail
-XMPU4 ua1 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, carries the in+ nmos and in- pmos currents
-XMPU5 ua2 ua2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode
-XMPU6 ua3 ua2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the in- nmos current down
-XMNU4 ua3 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, carries the in+ pmos and in- nmos currents
-XMNU5 ua4 ua4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
-XMNU6 ua1 ua4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors the in- pmos current up
-XMPU7 dum ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ output source, 4x for steering transients
-XMNU7 dum ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output sink, 4x
+XMPU4 pa1 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode through XMPC4, carries the in+ nmos and in- pmos currents
+XMPC4 ua1 pcas pa1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, the XMPC7 units match it
+XMPU5 pa2 ua2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode through XMPC5
+XMPC5 ua2 pcas pa2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, matches XMPC6
+XMPU6 pa6 ua2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the in- nmos current down
+XMPC6 ua3 pcas pa6 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, matches XMPC5
+XMNU4 na3 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode through XMNC4, carries the in+ pmos and in- nmos currents
+XMNC4 ua3 iref na3 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, the XMNC7 units match it
+XMNU5 na4 ua4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode through XMNC5
+XMNC5 ua4 iref na4 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, matches XMNC6
+XMNU6 na6 ua4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors the in- pmos current up
+XMNC6 ua1 iref na6 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, matches XMNC5
+XMPU7A pa7 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output source unit, 1 of 4, 4x for steering transients
+XMPU7B pa7 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output source unit, 2 of 4, 4x for steering transients
+XMPU7C pa7 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output source unit, 3 of 4, 4x for steering transients
+XMPU7D pa7 ua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output source unit, 4 of 4, 4x for steering transients
+XMPC7A dum pcas pa7 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode unit, 1 of 4, sized as XMPC4
+XMPC7B dum pcas pa7 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode unit, 2 of 4, sized as XMPC4
+XMPC7C dum pcas pa7 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode unit, 3 of 4, sized as XMPC4
+XMPC7D dum pcas pa7 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode unit, 4 of 4, sized as XMPC4
+XMNU7A na7 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink unit, 1 of 4
+XMNU7B na7 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink unit, 2 of 4
+XMNU7C na7 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink unit, 3 of 4
+XMNU7D na7 ua3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink unit, 4 of 4
+XMNC7A dum iref na7 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output cascode unit, 1 of 4, sized as XMNC4
+XMNC7B dum iref na7 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output cascode unit, 2 of 4, sized as XMNC4
+XMNC7C dum iref na7 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output cascode unit, 3 of 4, sized as XMNC4
+XMNC7D dum iref na7 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output cascode unit, 4 of 4, sized as XMNC4
 
 * wire loads
 Cps ps vss 10f $ wire-load estimate, source leg drains

@@ -26,8 +26,8 @@ XMPU8 ud1 uq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 
 XMNU10 ud1 uq vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ overlap delay
 XMPU9 ud2 ud1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overlap delay
 XMNU11 ud2 ud1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overlap delay
-XMPU10 un3 uq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor series pull-up
-XMPU11 upb ud2 un3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor series pull-up
+XMPU10 un3 uq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor series pull-up, 3 um times the up switch's turn-off to the dn switch's
+XMPU11 upb ud2 un3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor series pull-up, matches XMPU10
 XMNU12 upb uq vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor pull-down
 XMNU13 upb ud2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor pull-down
 XMPU12 ux uq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand pull-up
@@ -58,14 +58,21 @@ XMPD7 dqb dq vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1
 XMND9 dqb dq vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
 
 * dn outputs, the two pump switch gates are high together around each edge
+* The dummy gate dnb passes two inverters after its NAND, so the dummy stays on until the dn switch is on, as in the
+* up pump, and the two pumps conduct for the same time. Driven by the NAND alone, the dn switch turned on as its
+* dummy turned off, took its channel charge from out, and conducted about 50 ps longer than the up switch.
 XMPD8 dd1 dq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overlap delay
 XMND10 dd1 dq vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ overlap delay
 XMPD9 dd2 dd1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overlap delay
 XMND11 dd2 dd1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overlap delay
-XMPD10 dnb dq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-up
-XMPD11 dnb dd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-up
-XMND12 dnb dq dn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand stack
+XMPD10 dy1 dq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-up
+XMPD11 dy1 dd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-up
+XMND12 dy1 dq dn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand stack
 XMND13 dn3 dd2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand stack
+XMPD15 dy2 dy1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matching delay, sized as the overlap delay's second stage
+XMND18 dy2 dy1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matching delay, sized as the overlap delay's second stage
+XMPD16 dnb dy2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the dummy switch gate, as XMPD14 drives the dn switch
+XMND19 dnb dy2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, 1 um times the dummy's turn-off to the up pump's
 XMPD12 dn4 dq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor series pull-up
 XMPD13 dx dd2 dn4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor series pull-up
 XMND14 dx dq vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down
