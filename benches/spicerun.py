@@ -10,8 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-# Operating-point and transient iteration limits, so a run that cannot converge stops by count
-ITERATION_OPTIONS = ".option itl1=300 itl2=200 itl4=50 gminsteps=20 srcsteps=20"
+# Operating-point and transient iteration limits, so a run that cannot converge stops by count.
+# One gmin and one source step select ngspice's dynamic stepping: the fixed-step forms fail on
+# bias_cgm and fall back to a transient operating point that can land in its low-current state.
+ITERATION_OPTIONS = ".option itl1=300 itl2=200 itl4=50 gminsteps=1 srcsteps=1"
 
 ERROR_PATTERN = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$")
 
@@ -33,7 +35,8 @@ class Corner:
         self.work = Path(os.environ.get("SIGNOFF_DIR", "."))
         self.name = os.environ.get("SIGNOFF_CORNER", "?")
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        self.seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+        # signoff leaves the seed empty where a bench has no mismatch samples
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     def includes(self, *hierarchy):
         """The corner's models and cells, then the hierarchy files named."""

@@ -1,0 +1,644 @@
+"""Two-run loop fallback"""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.spicerun import ITERATION_OPTIONS, BenchError, bits, progress, run_ngspice, time_points, values  # noqa: E402
+from model import MeasurementError  # noqa: E402
+from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
+from model.rawfile import read_raw  # noqa: E402
+from model.spur import reference_spur_dbc  # noqa: E402
+from model.waveform import crossings, frequency, paired_reference_edges, phase_errors  # noqa: E402
+
+try:
+    from model import edge_model
+except ImportError:
+    edge_model = None
+
+F_REF = 50e6
+STEP_S = 200e-12
+START_ERROR_S = 300e-12
+LAST_CYCLES = 10
+STEPS_PER_OUTPUT_CYCLE = 50
+SAMPLING_DELAY = 0.5 / F_REF
+
+# Settling run length in reference cycles, each half long enough for the linear model to come within 1 ps
+SETTLE_WITHIN_S = 1e-12
+SETTLE_MARGIN = 1.25
+SETTLE_CYCLES_MIN = 60
+SETTLE_CYCLES_MAX = 200
+
+# Behavioural divider output, first rising edge and sharpness of the squared phase
+FB_FIRST_EDGE = 5e-9
+FB_SHARPNESS = 12
+
+# Tuning refinement, lead-in before counting, the counted oscillator periods and the run's margin on them
+TUNE_LEAD = 15e-9
+TUNE_PERIODS = 60
+TUNE_MARGIN = 1.15
+TUNE_STEP_MIN_V = 0.01
+
+# The ring speeds up by about 0.1% over its first 250 ns, as the floating plates of the switched-out
+# band capacitors pump up. The second tuning run therefore also counts over the ten-cycle run's own
+# window after the release, and the difference from the early count moves the first point as well.
+WINDOW_LEAD = 5e-9
+
+# Ten-cycle run lead-in, and the alignment run that finds the first divider edge
+ALIGN_STOP = 45e-9
+TAIL = 2e-9
+
+# The PFD and ring releases put a fixed step of about 30 mV on vctrl. It is read this long after
+# the start and taken off the start state, so the filter holds the settled charge once they are over.
+KICK_AT = 1.5e-9
+
+# Edge model cycles before its step, from its own balance point
+EDGE_MODEL_LEAD_CYCLES = 30
+
+# Sample the filter this long before a reference edge, when the pump is idle
+QUIET_BEFORE_EDGE = 1e-9
+
+BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"
+
+
+def divide_bits(n):
+    """Divider controls for a ratio, N = 16 + P with ext low, N = 8 + P[2:0] with ext high."""
+    if not (8 <= n <= 31) or int(n) != n:
+        raise BenchError(f"divide ratio {n} is outside 8 to 31")
+    n = int(n)
+    if n >= 16:
+        return {**bits("p", n - 16), "ext": 0}
+    return {**bits("p", n - 8), "ext": 1}
+
+
+def pfd_release(vdd):
+    """PFD reset held through the operating point, whose flip-flops would settle mid-rail."""
+    return f"vpfd_rst pfd_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)"
+
+
+def ring_release(vdd):
+    """Oscillator enable held low through the operating point and released just after it."""
+    return f"vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {vdd})"
+
+
+def ring_kick(instance, vdd):
+    """Stop state of the ring, which starts it at once on release."""
+    return f"v({instance}.n1)=0 v({instance}.n2)={vdd} v({instance}.n3)=0"
+
+
+def consumer_diodes(nodes):
+    """Diode loads for bias outputs whose own block is left out of a deck."""
+    lines = []
+    for node in nodes:
+        lines.append(f"XMD_{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 "
+                     f"pd=8.58 ps=8.58 $ consumer diode, like the receiving block's input")
+    return "\n".join(lines)
+
+
+def reference_source(edges, vdd):
+    """Reference as a PWL source with 0.2 ns edges and half-period pulses, through 50 ohm."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        if edge - 0.1e-9 <= points[-1][0]:
+            continue
+        points += [(edge - 0.1e-9, 0.0), (edge + 0.1e-9, vdd), (edge + 0.5 / F_REF - 0.1e-9, vdd),
+                   (edge + 0.5 / F_REF + 0.1e-9, 0.0)]
+    body = " ".join(f"{t:.9e} {v:g}" for t, v in points)
+    return f"vrefsrc refsrc 0 pwl({body})\nrref refsrc ref 50"
+
+
+def reference_edges(first_edge, cycles, step_at=None, step_s=STEP_S):
+    """Reference edge times, earlier by step_s from step_at on."""
+    edges = first_edge + np.arange(cycles + 1) / F_REF
+    if step_at is not None:
+        edges = np.where(edges >= step_at, edges - step_s, edges)
+    return edges
+
+
+def run_counted(work, name, deck):
+    """Run a deck and return its log and the CPU seconds it used."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = run_ngspice(work, name, deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if ".ic " in deck and "Transient op started" in text:
+        raise BenchError(f"{name}: the operating point fell back to a transient op, which drops the .ic state")
+    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def drift_per_cycle(errors, cycles=LAST_CYCLES):
+    """Slope of the phase error over the last cycles, in the error's unit per reference cycle."""
+    errors = np.asarray(errors, dtype=np.float64)
+    if errors.ndim != 1 or errors.size < cycles + 1 or cycles < 2:
+        raise MeasurementError(f"drift needs {cycles + 1} errors, got {errors.size}")
+    if not np.isfinite(errors).all():
+        raise MeasurementError("phase errors hold non-finite values")
+    last = errors[-(cycles + 1):]
+    return float(np.polyfit(np.arange(last.size), last, 1)[0])
+
+
+def correction_sign(net_charge, residual_error):
+    """1 when the pump's net charge opposes the residual error, else 0.
+
+    A positive error means the divider lags, so a correcting pump delivers positive
+    charge into vctrl. A zero on either side leaves the sign undecided, which fails.
+    """
+    for name, value in (("net charge", net_charge), ("residual error", residual_error)):
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} must be finite, got {value}")
+        if value == 0:
+            raise MeasurementError(f"{name} is exactly zero, so the correction sign is undecided")
+    return int(np.sign(net_charge) == np.sign(residual_error))
+
+
+def count_error(out_edges, start, n, cycles=LAST_CYCLES):
+    """Output rising edges over a whole number of reference cycles, less cycles * n.
+
+    The window starts half an output period before the first output edge at or after
+    start, so no window end falls on an edge of a loop that is near lock.
+    """
+    out_edges = np.asarray(out_edges, dtype=np.float64)
+    if out_edges.ndim != 1 or out_edges.size < 2 or np.any(np.diff(out_edges) <= 0):
+        raise MeasurementError("output edges must be at least two increasing times")
+    period = 1 / (n * F_REF)
+    first = out_edges[out_edges >= start]
+    if first.size == 0:
+        raise MeasurementError("no output edge after the window start")
+    low = first[0] - period / 2
+    high = low + cycles / F_REF
+    if out_edges[-1] < high - period:
+        raise MeasurementError("the output record ends before the counting window")
+    count = int(np.count_nonzero((out_edges >= low) & (out_edges < high)))
+    return count - cycles * n
+
+
+def edge_errors(time, ref, fb, vdd):
+    """Reference edges and fb minus ref at each, from the PFD inputs."""
+    fb_edges = crossings(time, fb, vdd / 2, "rise")
+    ref_edges = paired_reference_edges(crossings(time, ref, vdd / 2, "rise"), fb_edges)
+    return ref_edges, phase_errors(ref_edges, fb_edges)
+
+
+def tuning_polynomial(params, band, points):
+    """Band quadratic of the model, moved to pass through two measured (vctrl, frequency) points.
+
+    Returns the coefficients c0, c1, c2 of c0 + c1 v + c2 v^2.
+    """
+    x = params.ladder_v
+    y = params.band_freq_hz[band]
+    coefficients = np.polyfit(x, y, 2)[::-1]
+    (v0, f0), (v1, f1) = points
+    if abs(v1 - v0) < 1e-6:
+        raise BenchError("the two tuning points are at the same control voltage")
+    quadratic = [params.frequency(band, v) for v in (v0, v1)]
+    slope = ((f1 - quadratic[1]) - (f0 - quadratic[0])) / (v1 - v0)
+    offset = (f0 - quadratic[0]) - slope * v0
+    return coefficients[0] + offset, coefficients[1] + slope, coefficients[2]
+
+
+def polynomial_root(coefficients, target, near):
+    """Control voltage nearest near at which the polynomial reaches target."""
+    c0, c1, c2 = coefficients
+    roots = np.roots([c2, c1, c0 - target]) if c2 != 0 else np.array([(target - c0) / c1])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise BenchError(f"the refined tuning curve never reaches {target / 1e6:.1f} MHz")
+    return float(roots[np.argmin(np.abs(roots - near))])
+
+
+class Fallback:
+    """The two runs at one corner for a given band and pump code."""
+
+    def __init__(self, corner, params, band, code, n, work_dir):
+        self.corner = corner
+        self.params = params
+        self.band = band
+        self.code = code
+        self.n = n
+        self.work = Path(work_dir)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.vdd = corner.vdd
+        self.f_out = n * F_REF
+        self.max_step = 1 / (self.f_out * STEPS_PER_OUTPUT_CYCLE)
+        self.figures = {}
+        self.cpu_s = 0.0
+
+        # DCC pump capacitors and sense node, from the dcc bench's settled state until a tuning run ends
+        self.dcc_state = (0.885 * self.vdd / 1.8, 0.885 * self.vdd / 1.8, self.vdd / 2)
+
+    def say(self, text):
+        progress("fallback", text)
+
+    def run(self, name, deck):
+        text, cpu = run_counted(self.work, name, deck)
+        self.cpu_s += cpu
+        return text, cpu
+
+    # Oscillator as loaded in the product
+
+    def oscillator_deck(self, vctrl, expected, windows):
+        vdd = self.vdd
+        controls = {"pd": 0, "dcc_en": 1, **bits("band", self.band), **divide_bits(self.n),
+                    **bits("dacp", 0), **bits("dacn", 0)}
+        vcp_start, vcn_start, sense_start = self.dcc_state
+        stop = max(lead + TUNE_MARGIN * (periods + 2) / expected for lead, periods in windows)
+        counts = []
+        for index, (lead, periods) in enumerate(windows):
+            counts += [f"meas tran tfirst{index} when v(ckp)={vdd / 2} rise=1 td={lead:.4e}",
+                       f"meas tran tlast{index} when v(ckp)={vdd / 2} rise={periods + 1} td={lead:.4e}",
+                       f"let fosc{index} = {periods}/(tlast{index} - tfirst{index})",
+                       f"print fosc{index}"]
+        counts = "\n".join(counts)
+        return f"""* oscillator band {self.band} at vctrl {vctrl:.4f} V
+{self.corner.includes("divider.sp", "dcc.sp")}
+
+* supply, controls and held vctrl
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{ring_release(vdd)}
+vctrl vctrl 0 {vctrl:.6f}
+
+* bias, with the pump's input as a diode
+{BIAS}
+{consumer_diodes(["iref_cp"])}
+
+* oscillator, splitter, divider and DCC as in the top level
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out vdd 0 vco_ring
+xsplit vco_out ckp ckn vdd 0 splitter
+xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
+xdcc ckp ckn dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
++ ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
+cout out 0 0.5p
+
+* PFD as the divider's load, held in reset with its reference input low
+vpfd_rst pfd_rst 0 {vdd}
+xpfd 0 fb pfd_rst up upb dn dnb inwin vdd 0 pfd
+cinwin inwin 0 5f
+
+.ic {ring_kick("xvco", vdd)} v(xdcc.vcp)={vcp_start:.4f} v(xdcc.vcn)={vcn_start:.4f} v(xdcc.xpump.s)={sense_start:.4f}
+.option method=trap klu
+{ITERATION_OPTIONS}
+.control
+set num_threads=1
+tran 10p {stop:.6e} 0 {1 / (expected * STEPS_PER_OUTPUT_CYCLE):.4e}
+{counts}
+let last = length(time) - 1
+let dcc_vcp = v(xdcc.vcp)[last]
+let dcc_vcn = v(xdcc.vcn)[last]
+let dcc_sense = v(xdcc.xpump.s)[last]
+print dcc_vcp dcc_vcn dcc_sense
+rusage all
+.endc
+.end
+"""
+
+    def oscillator_frequency(self, vctrl, label, expected=None, windows=((TUNE_LEAD, TUNE_PERIODS),)):
+        """Mean oscillator frequency over each (lead-in, periods) window after the release."""
+        expected = self.f_out if expected is None else expected
+        text, cpu = self.run(f"tune_{label}", self.oscillator_deck(vctrl, expected, windows))
+        freqs = [values(text, f"fosc{index}")[-1] for index in range(len(windows))]
+        self.dcc_state = tuple(values(text, name)[-1] for name in ("dcc_vcp", "dcc_vcn", "dcc_sense"))
+        self.say(f"oscillator at {vctrl:.4f} V: " + ", ".join(f"{f / 1e6:.4f} MHz" for f in freqs)
+                 + f", {time_points(text)} time points, {cpu:.0f} s")
+        return freqs, time_points(text)
+
+    def refine_tuning(self):
+        """Two transistor runs near the expected lock voltage, the second at the corrected guess."""
+        params, band = self.params, self.band
+        guess = params.lock_voltage(band, self.f_out)
+        if guess is None:
+            raise BenchError(f"band {band} does not reach {self.f_out / 1e6:.0f} MHz between the ladder taps")
+        (first,), points_first = self.oscillator_frequency(guess, "first")
+        kvco = params.kvco(band, guess)
+        if not kvco > 0:
+            raise BenchError(f"the band {band} model has no positive gain at {guess:.3f} V")
+        second_v = guess + (self.f_out - first) / kvco
+        if abs(second_v - guess) < TUNE_STEP_MIN_V:
+            second_v = guess + np.copysign(TUNE_STEP_MIN_V, second_v - guess)
+
+        # Count the second run early and over the ten-cycle window
+        window = (self.n / self.f_out + WINDOW_LEAD, LAST_CYCLES * self.n)
+        (early, second), points_second = self.oscillator_frequency(
+            second_v, "second", windows=((TUNE_LEAD, TUNE_PERIODS), window))
+        creep = second - early
+
+        self.tuning = tuning_polynomial(params, band, [(guess, first + creep), (second_v, second)])
+        self.vlock = polynomial_root(self.tuning, self.f_out, second_v)
+        c0, c1, c2 = self.tuning
+        self.kvco = c1 + 2 * c2 * self.vlock
+        self.figures.update({
+            "model_tuning_error_pct": 100 * (params.frequency(band, guess) / first - 1),
+            "oscillator_creep_ppm": creep / early * 1e6,
+            "vlock_model_v": guess,
+            "vlock_v": self.vlock,
+            "kvco_mhz_per_v": self.kvco / 1e6,
+            "tune_time_points": points_first + points_second,
+        })
+        self.say(f"model lock voltage {guess:.4f} V misses by "
+                 f"{self.figures['model_tuning_error_pct']:.3f}%, creep {creep / early * 1e6:.0f} ppm, "
+                 f"refined {self.vlock:.4f} V, gain {self.kvco / 1e6:.1f} MHz/V")
+
+    # Run 1: settling run with the phase-domain oscillator
+
+    def settle_cycles(self):
+        """Cycles for the linear model to come within SETTLE_WITHIN_S after a start error."""
+        parameters = self.loop_parameters()
+        times = np.arange(SETTLE_CYCLES_MAX) / F_REF
+        response = phase_step_response(parameters, START_ERROR_S, times)
+        outside = np.flatnonzero(np.abs(response) > SETTLE_WITHIN_S)
+        cycles = (outside[-1] + 1) if outside.size else LAST_CYCLES
+        cycles = int(np.ceil(cycles * SETTLE_MARGIN / 10) * 10)
+        return int(np.clip(cycles, SETTLE_CYCLES_MIN, SETTLE_CYCLES_MAX))
+
+    def loop_parameters(self):
+        params = self.params
+        return LoopParameters(kvco_hz_per_v=params.kvco(self.band, self.vlock), icp_a=params.icp(self.code),
+                              r_ohm=params.r_ohm, c1_f=params.c1_f, c2_f=params.c2_f, n=self.n, f_ref_hz=F_REF,
+                              delay_s=SAMPLING_DELAY)
+
+    def settling_deck(self, edges, stop):
+        vdd, n = self.vdd, self.n
+        c0, c1, c2 = self.tuning
+        controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1,
+                    **bits("icp", self.code)}
+        phase_start = -FB_FIRST_EDGE * F_REF
+        frequency_expression = f"({c0:.12e} + {c1:.12e}*v(vctrl) + {c2:.12e}*v(vctrl)*v(vctrl))"
+        vco_load = (f"cvco_in vctrl 0 {self.params.vco_input_f:.4e}"
+                    if self.params.vco_input_f > 0 else "* no oscillator input capacitance measured")
+        return f"""* settling run, phase-domain oscillator band {self.band}, pump code {self.code}
+{self.corner.includes()}
+
+* supply, controls and reference
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{pfd_release(vdd)}
+{reference_source(edges, vdd)}
+
+* bias, with the blocks left out as diode loads
+{BIAS}
+{consumer_diodes(["iref_vco", "ib_int1", "ib_int2", "ib_pump", "ib_dacp", "ib_dacn"])}
+
+* phase path on transistors
+xrefbuf ref refck vdd 0 refbuf
+xpfd refck fb pfd_rst up upb dn dnb inwin vdd 0 pfd
+cinwin inwin 0 5f
+xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp vctrl vdd 0 cp
+xlf vctrl preset_en preset_sel1 preset_sel0 vlo vmid vhi vdd 0 loop_filter
+{vco_load}
+
+* phase-domain oscillator and divider, excess phase in cycles on 1 nF
+* Integrating the excess over the reference rather than the whole phase keeps the node small,
+* so the step control holds it to a fraction of a picosecond. The source is off in the operating
+* point, where its gain from vctrl would swamp the .ic on the node.
+bexcess 0 excess i = (time > 0 ? 1e-9*({frequency_expression}/{n} - {F_REF:.6e}) : 0)
+cexcess excess 0 1n
+rexcess excess 0 1e12
+bfbsmooth fbsmooth 0 v = {vdd}*(0.5 + 0.5*tanh({FB_SHARPNESS}*sin(2*pi*({F_REF:.6e}*time + v(excess) + {phase_start:.6f}))))
+rfb fbsmooth fbin 300
+xfbbuf fbin fb vdd 0 refbuf
+
+.ic v(vctrl)={self.vlock:.6f} v(xlf.c1)={self.vlock:.6f} v(excess)=0
+.option method=trap klu
+{ITERATION_OPTIONS}
+.control
+set num_threads=1
+save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
+tran 10p {stop:.6e} 0 {1 / (F_REF * 400):.4e}
+write settle.raw
+rusage all
+.endc
+.end
+"""
+
+    def settling_run(self):
+        settle = self.settle_cycles()
+        cycles = 2 * settle
+        first_edge = FB_FIRST_EDGE - START_ERROR_S
+        step_at = first_edge + (settle + 0.5) / F_REF
+        edges = reference_edges(first_edge, cycles + 1, step_at)
+        stop = first_edge + (cycles + 0.5) / F_REF
+        self.say(f"settling run: {settle} cycles to settle, a {STEP_S * 1e12:.0f} ps step, {settle} more")
+        text, cpu = self.run("settle", self.settling_deck(edges, stop))
+        points = time_points(text)
+        raw = read_raw(self.work / "settle.raw")
+        time = raw["time"]
+        ref_edges, errors = edge_errors(time, raw["v(refck)"], raw["v(fb)"], self.vdd)
+
+        # Reference buffer delay, from the source edges that the record holds
+        source = edges[(edges > ref_edges[0] - 0.5 / F_REF) & (edges < ref_edges[-1] + 0.5 / F_REF)]
+        if source.size != ref_edges.size:
+            raise BenchError(f"{ref_edges.size} buffered reference edges against {source.size} source edges")
+        self.refbuf_delay = float(np.median(ref_edges - source))
+
+        before = ref_edges < step_at + self.refbuf_delay
+        after = ~before
+        if before.sum() < LAST_CYCLES + 1 or after.sum() < LAST_CYCLES + 1:
+            raise BenchError("too few reference edges on one side of the step")
+        baseline = float(np.mean(errors[before][-LAST_CYCLES:]))
+        settled = float(np.mean(errors[-LAST_CYCLES:]))
+
+        # State at the last reference edge, just before the pump acts
+        quiet = ref_edges[-1] - QUIET_BEFORE_EDGE
+        self.vctrl_end = float(np.interp(quiet, time, raw["v(vctrl)"]))
+        self.c1_end = float(np.interp(quiet, time, raw["v(xlf.c1)"]))
+        self.settled_error = settled
+
+        model_name, model_error = self.compare_model(ref_edges[after], errors[after] - baseline)
+        self.figures.update({
+            "start_error_ps": abs(errors[0]) * 1e12,
+            "error_before_step_ps": baseline * 1e12,
+            "settle_drift_before_step_ps_per_cycle": drift_per_cycle(errors[before]) * 1e12,
+            "settled_error_ps": settled * 1e12,
+            "settle_drift_ps_per_cycle": drift_per_cycle(errors) * 1e12,
+            "model_error_pct": model_error,
+            "edge_model_used": 1 if model_name == "edge" else 0,
+            "refbuf_delay_ps": self.refbuf_delay * 1e12,
+            "settled_vctrl_v": self.vctrl_end,
+            "settle_time_points": points,
+            "settle_cpu_s": cpu,
+        })
+        self.say(f"settling run: start {errors[0] * 1e12:.1f} ps, before the step {baseline * 1e12:.2f} ps "
+                 f"(drift {self.figures['settle_drift_before_step_ps_per_cycle']:.3f} ps a cycle), "
+                 f"settled {settled * 1e12:.2f} ps (drift {self.figures['settle_drift_ps_per_cycle']:.3f} ps a cycle), "
+                 f"{model_name} model error {model_error:.1f}%, {points} time points, {cpu:.0f} s")
+        np.savetxt(self.work / "settle_errors.txt", np.column_stack([ref_edges, errors]),
+                   header="reference edge (s), fb minus ref (s)")
+
+    def compare_model(self, step_edges, response):
+        """Largest difference of the step response from the model's, in percent of the step."""
+        step_times = step_edges - step_edges[0]
+        parameters = self.loop_parameters()
+        bandwidth, margin = crossover(parameters)
+        self.figures.update({"model_bw_mhz": bandwidth / 1e6, "model_pm_deg": margin})
+        if edge_model is not None:
+            name, model_times, model = "edge", *self.edge_step_response(step_times[-1])
+        else:
+            name, model_times = "linear", step_times
+            model = phase_step_response(parameters, STEP_S, step_times)
+        np.savetxt(self.work / "step_response.txt",
+                   np.column_stack([step_times, response, np.interp(step_times, model_times, model)]),
+                   header=f"time after the step (s), transistor response (s), {name} model (s)")
+        return name, model_error_pct(step_times, response, model_times, model, STEP_S)
+
+    def edge_step_response(self, length):
+        """Step response of the edge-by-edge model, started at its own balance point."""
+        lead = EDGE_MODEL_LEAD_CYCLES / F_REF
+        cycles = EDGE_MODEL_LEAD_CYCLES + int(np.ceil(length * F_REF)) + 2
+        run = edge_model.closed_loop(self.params, self.band, self.code, self.n, cycles / F_REF,
+                                     step_s=STEP_S, step_time_s=lead)
+        after = run.reference_times >= lead - STEP_S
+        if np.count_nonzero(~after) < LAST_CYCLES or np.count_nonzero(after) < 2:
+            raise BenchError("the edge model run is too short on one side of the step")
+        baseline = np.mean(run.errors[~after][-LAST_CYCLES:])
+        times = run.reference_times[after]
+        return times - times[0], run.errors[after] - baseline
+
+    # Run 2: ten cycles of the whole transistor IP
+
+    def ip_deck(self, edges, stop, save, raw_name, start):
+        vdd = self.vdd
+        vctrl_start, c1_start = start
+        controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
+                    **bits("band", self.band), **bits("icp", self.code), **divide_bits(self.n),
+                    **bits("dacp", 0), **bits("dacn", 0)}
+        vcp_start, vcn_start, sense_start = self.dcc_state
+        source = reference_source(edges, vdd) if len(edges) else "vrefsrc ref 0 0"
+        return f"""* whole IP, band {self.band}, pump code {self.code}, from the settled state
+{self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
+
+* supply, controls and reference
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{pfd_release(vdd)}
+{ring_release(vdd)}
+{source}
+
+xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
++ band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
++ out fb inwin vdd 0 ermdutysynth
+cout out 0 0.5p
+cinwin inwin 0 5f
+
+.ic v(xip.vctrl)={vctrl_start:.6f} v(xip.xlf.c1)={c1_start:.6f}
++ v(xip.xdcc.vcp)={vcp_start:.4f} v(xip.xdcc.vcn)={vcn_start:.4f} v(xip.xdcc.xpump.s)={sense_start:.4f}
++ {ring_kick("xip.xvco", vdd)}
+.option method=trap klu
+{ITERATION_OPTIONS}
+.control
+set num_threads=1
+save {save}
+tran 10p {stop:.6e} 0 {self.max_step:.4e}
+write {raw_name}
+rusage all
+.endc
+.end
+"""
+
+    def ten_cycle_run(self):
+        vdd = self.vdd
+
+        # Measure the step that the releases put on the filter
+        target = (self.vctrl_end, self.c1_end)
+        text, kick_cpu = self.run("kick", self.ip_deck([], KICK_AT + 0.1e-9, "v(xip.vctrl) v(xip.xlf.c1)",
+                                                      "kick.raw", target))
+        raw = read_raw(self.work / "kick.raw")
+        kick = [float(np.interp(KICK_AT, raw["time"], raw[name])) - value
+                for name, value in zip(("v(xip.vctrl)", "v(xip.xlf.c1)"), target)]
+        start = (target[0] - kick[0], target[1] - kick[1])
+        kick_points = time_points(text)
+        self.say(f"release step on vctrl {kick[0] * 1e3:.2f} mV and on C1 {kick[1] * 1e3:.3f} mV, "
+                 f"{kick_points} time points, {kick_cpu:.0f} s")
+
+        # Find the first divider edge with the reference held low
+        text, align_cpu = self.run("align", self.ip_deck([], ALIGN_STOP, "v(fb)", "align.raw", start))
+        raw = read_raw(self.work / "align.raw")
+        fb_edges = crossings(raw["time"], raw["v(fb)"], vdd / 2, "rise")
+        if fb_edges.size < 1:
+            raise BenchError(f"no divider edge in the first {ALIGN_STOP * 1e9:.0f} ns")
+        align_points = time_points(text)
+        first_edge = fb_edges[0] - self.settled_error - self.refbuf_delay
+        edges = reference_edges(first_edge, LAST_CYCLES + 1)
+        stop = first_edge + LAST_CYCLES / F_REF + self.refbuf_delay + TAIL
+        self.say(f"alignment: first divider edge at {fb_edges[0] * 1e9:.3f} ns, {align_points} time points, "
+                 f"{align_cpu:.0f} s")
+
+        # Run the ten cycles
+        save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply)"
+        text, cpu = self.run("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start))
+        points = time_points(text)
+        raw = read_raw(self.work / "ten_cycles.raw")
+        time = raw["time"]
+        ref_edges, errors = edge_errors(time, raw["v(xip.refck)"], raw["v(fb)"], vdd)
+        if ref_edges.size < LAST_CYCLES + 1:
+            raise BenchError(f"the ten-cycle run holds {ref_edges.size} paired reference edges, "
+                             f"{LAST_CYCLES + 1} are needed")
+        ref_edges, errors = ref_edges[:LAST_CYCLES + 1], errors[:LAST_CYCLES + 1]
+        window = (ref_edges[0], ref_edges[-1])
+
+        # Count, frequency and spur at the output
+        out_edges = crossings(time, raw["v(out)"], vdd / 2, "rise")
+        miscount = count_error(out_edges, window[0], self.n)
+        out_freq = frequency(time, raw["v(out)"], vdd / 2, *window)
+        spur_edges = out_edges[(out_edges >= window[0]) & (out_edges <= window[1])]
+        spur = reference_spur_dbc(spur_edges, F_REF)
+
+        # Supply power over the ten cycles
+        inside = (time >= window[0]) & (time <= window[1])
+        current = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
+
+        # Pump charge into the filter between quiet instants before the first and last edges
+        quiet = ref_edges[[0, -1]] - QUIET_BEFORE_EDGE
+        c1_v = np.interp(quiet, time, raw["v(xip.xlf.c1)"])
+        vctrl_v = np.interp(quiet, time, raw["v(xip.vctrl)"])
+        charge = (self.params.c1_f * (c1_v[1] - c1_v[0])
+                  + (self.params.c2_f + self.params.vco_input_f) * (vctrl_v[1] - vctrl_v[0]))
+        residual = float(np.mean(errors) - self.settled_error)
+        sign = correction_sign(charge, residual)
+
+        self.figures.update({
+            "transistor_start_error_ps": errors[0] * 1e12,
+            "phase_error_ps": np.max(np.abs(errors)) * 1e12,
+            "freq_error_ppm": abs(out_freq / self.f_out - 1) * 1e6,
+            "divider_freq_error_ppm": abs(errors[-1] - errors[0]) * F_REF / LAST_CYCLES * 1e6,
+            "count_error": miscount,
+            "correction_sign": sign,
+            "net_charge_fc": charge * 1e15,
+            "residual_error_ps": residual * 1e12,
+            "spur_dbc": spur,
+            "power_mw": current * vdd * 1e3,
+            "drift_ps_per_cycle": drift_per_cycle(errors) * 1e12,
+            "transistor_time_points": points,
+            "transistor_setup_time_points": kick_points + align_points,
+            "transistor_cpu_s": cpu + kick_cpu + align_cpu,
+        })
+        self.say(f"ten cycles: start {errors[0] * 1e12:.2f} ps, largest {np.max(np.abs(errors)) * 1e12:.2f} ps, "
+                 f"drift {self.figures['drift_ps_per_cycle']:.3f} ps a cycle, count error {miscount}, "
+                 f"net charge {charge * 1e15:.3f} fC against {residual * 1e12:.2f} ps, "
+                 f"{points} time points, {cpu:.0f} s")
+        np.savetxt(self.work / "ten_cycle_errors.txt", np.column_stack([ref_edges, errors]),
+                   header="reference edge (s), fb minus ref (s)")
+
+
+def run_fallback(corner, params, band, code, n=24, work_dir=None):
+    """Settling run with a phase-domain oscillator, then ten cycles of the whole transistor IP.
+
+    Returns the figures of both runs by name.
+    """
+    if not (0 <= band <= 15 and 1 <= code <= 15):
+        raise BenchError(f"band {band} or pump code {code} is out of range")
+    fallback = Fallback(corner, params, band, code, n, work_dir if work_dir is not None else corner.work)
+    fallback.say(f"corner {corner.name}, band {band}, code {code}, N = {n}")
+    try:
+        fallback.refine_tuning()
+        fallback.settling_run()
+        fallback.ten_cycle_run()
+    except MeasurementError as error:
+        raise BenchError(f"fallback: {error}") from None
+    fallback.figures["fallback_cpu_s"] = fallback.cpu_s
+    return fallback.figures

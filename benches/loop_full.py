@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+"""Whole transistor loop at N = 24"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.fallback import (BIAS, LAST_CYCLES, OPERATING_POINT_OPTIONS, drift_per_cycle,  # noqa: E402
+                              edge_errors, pfd_release, reference_edges, reference_source, ring_kick,
+                              ring_release, run_counted)
+from benches.spicerun import BenchError, Corner, bits, progress, report, run_ngspice, time_points, values  # noqa: E402
+from model import MeasurementError  # noqa: E402
+from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
+from model.rawfile import read_raw  # noqa: E402
+from model.spur import reference_spur_dbc  # noqa: E402
+from model.waveform import crossings, frequency  # noqa: E402
+
+N = 24
+F_REF = 50e6
+F_OUT = N * F_REF
+TARGET_BANDWIDTH = 1.7e6
+DIVIDE_BITS = {"p3": 1, "p2": 0, "p1": 0, "p0": 0, "ext": 0}
+SAMPLING_DELAY = 0.5 / F_REF
+
+# Start error, the cycles before the phase step and after it
+START_ERROR_S = 150e-12
+STEP_S = 200e-12
+SETTLE_CYCLES = 45
+AFTER_STEP_CYCLES = 35
+
+ALIGN_STOP = 45e-9
+
+
+def say(text):
+    progress("loop_full", text)
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.vmid = corner.vdd / 2
+        self.dcc_start = 0.885 * corner.vdd / 1.8
+        self.work = corner.work
+
+    def run(self, name, deck):
+        return run_ngspice(self.work, name, deck)
+
+    # Oscillator
+
+    def oscillator_deck(self, band, vctrl):
+        """Ring started from its stop state, whose bias takes about 10 ns to come up after the release."""
+        vdd = self.vdd
+        controls = {"pd": 0, **bits("band", band), **DIVIDE_BITS}
+        return f"""* oscillator band {band} vctrl {vctrl:.3f}
+{self.corner.includes("divider.sp")}
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{ring_release(vdd)}
+vctrl vctrl 0 {vctrl}
+{BIAS}
+
+* ring, splitter and divider, with the first DCC integrator as the splitter's load
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out vdd 0 vco_ring
+xsplit vco_out ckp ckn vdd 0 splitter
+xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
+xint ckp ckn o1p o1n vcm vcm ib_int1 vdd 0 dcc_integrator
+vcm vcm 0 {self.dcc_start}
+cfb fb 0 15f
+
+.ic {ring_kick("xvco", vdd)}
+.option method=trap klu
+{OPERATING_POINT_OPTIONS}
+.control
+set num_threads=1
+tran 10p 35n
+meas tran tfirst when v(ckp)={vdd / 2} rise=1 td=15n
+meas tran tlast when v(ckp)={vdd / 2} rise=6 td=15n
+let fosc = 5/(tlast - tfirst)
+print fosc
+.endc
+.end
+"""
+
+    def oscillator_frequency(self, band, vctrl):
+        text = self.run(f"vco_b{band}_{vctrl:.3f}", self.oscillator_deck(band, vctrl))
+        return values(text, "fosc")[-1]
+
+    def choose_band(self):
+        """Binary search at vmid, as the start-up logic does, then the nearer neighbour."""
+        band, tried = 0, {}
+        for bit in (3, 2, 1, 0):
+            trial = band | (1 << bit)
+            tried[trial] = self.oscillator_frequency(trial, self.vmid)
+            say(f"band {trial} at vmid: {tried[trial] / 1e6:.1f} MHz")
+            if tried[trial] <= F_OUT:
+                band = trial
+        if band not in tried:
+            tried[band] = self.oscillator_frequency(band, self.vmid)
+        neighbour = band + 1 if tried[band] < F_OUT else band - 1
+        if 0 <= neighbour <= 15 and neighbour not in tried:
+            tried[neighbour] = self.oscillator_frequency(neighbour, self.vmid)
+        return min(tried, key=lambda key: abs(tried[key] - F_OUT))
+
+    def tuning(self, band):
+        """Lock voltage and gain from the tuning curve around the output frequency."""
+        points = np.linspace(0.4, self.vdd - 0.4, 5)[1:4]
+        freqs = np.array([self.oscillator_frequency(band, v) for v in points])
+        say("tuning: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in zip(points, freqs)))
+        if not (freqs.min() < F_OUT < freqs.max()):
+            raise BenchError(f"band {band} does not reach {F_OUT / 1e6:.0f} MHz inside "
+                             f"{points[0]:.2f} to {points[-1]:.2f} V")
+        if np.any(np.diff(freqs) <= 0):
+            raise BenchError(f"band {band} tuning is not monotonic")
+        vlock = float(np.interp(F_OUT, freqs, points))
+        near = [vlock - 0.05, vlock + 0.05]
+        fine = [self.oscillator_frequency(band, v) for v in near]
+        kvco = (fine[1] - fine[0]) / (near[1] - near[0])
+        return near[0] + (F_OUT - fine[0]) / kvco, kvco
+
+    # Pump, filter, reference buffer and static offset
+
+    def pump_current(self, code, vout):
+        """Up and down currents into a held output at the lock voltage."""
+        vdd = self.vdd
+        controls = {"cp_en": 1, **bits("icp", code), "pd": 0}
+        deck = f"""* pump current code {code}
+{self.corner.includes()}
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{BIAS}
+xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp out vdd 0 cp
+vup up 0 {{upv}}
+vupb upb 0 {{vdd - upv}}
+vdn dn 0 {{dnv}}
+vdnb dnb 0 {{vdd - dnv}}
+vout out 0 {vout}
+.param upv={vdd} dnv=0
+cload1 iref_vco 0 1f
+{OPERATING_POINT_OPTIONS}
+.control
+set num_threads=1
+op
+let iup = i(vout)
+print iup
+alterparam upv=0
+alterparam dnv={vdd}
+reset
+op
+let idn = -i(vout)
+print idn
+.endc
+.end
+"""
+        text = self.run(f"pump_{code}", deck)
+        return values(text, "iup")[-1], values(text, "idn")[-1]
+
+    def filter_values(self):
+        """R, C1 and C2 fitted to the filter's admittance from an AC sweep."""
+        controls = {"preset_en": 0, "preset_sel1": 0, "preset_sel0": 1}
+        deck = f"""* loop filter admittance
+{self.corner.includes()}
+vsupply vdd 0 {self.vdd}
+{self.corner.levels(controls)}
+xlf vctrl preset_en preset_sel1 preset_sel0 vmid vmid vmid vdd 0 loop_filter
+vmidtap vmid 0 {self.vmid}
+vdrive vctrl 0 dc {self.vmid} ac 1
+{OPERATING_POINT_OPTIONS}
+.control
+set num_threads=1
+ac dec 20 10k 1g
+let y = -i(vdrive)
+wrdata filter_ac.txt real(y) imag(y)
+.endc
+.end
+"""
+        self.run("filter", deck)
+        data = np.loadtxt(self.work / "filter_ac.txt")
+        return fit_filter(2 * np.pi * data[:, 0], data[:, 1] + 1j * data[:, 3])
+
+    def refbuf_delay(self):
+        vdd = self.vdd
+        deck = f"""* reference buffer delay
+{self.corner.includes()}
+vsupply vdd 0 {vdd}
+vrefsrc refsrc 0 pulse(0 {vdd} 2n 0.2n 0.2n 9.8n 20n)
+rref refsrc ref 50
+xrefbuf ref refck vdd 0 refbuf
+cpfd refck 0 5f
+{OPERATING_POINT_OPTIONS}
+.control
+set num_threads=1
+tran 2p 30n
+meas tran tdelay trig v(ref) val={vdd / 2} rise=2 targ v(refck) val={vdd / 2} rise=2
+print tdelay
+.endc
+.end
+"""
+        return values(self.run("refbuf", deck), "tdelay")[-1]
+
+    def static_offset(self, code, vlock):
+        """Divider lag at which the PFD and pump deliver no net charge, vctrl held at the lock voltage."""
+        vdd = self.vdd
+        controls = {"pd": 0, "cp_en": 1, **bits("icp", code)}
+        deck = f"""* static phase offset
+{self.corner.includes()}
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{pfd_release(vdd)}
+{BIAS}
+vrefsrc refsrc 0 pulse(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
+rref refsrc ref 50
+xrefbuf ref refck vdd 0 refbuf
+vfbsrc fbsrc 0 pulse(0 {vdd} {{5e-9 + lag}} 0.1n 0.1n 9.8n 20n)
+rfb fbsrc fb 300
+cfb fb 0 15f
+xpfd refck fb pfd_rst up upb dn dnb inwin vdd 0 pfd
+xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp vctrl vdd 0 cp
+vctrl vctrl 0 {vlock}
+.param lag=0
+.option method=trap klu
+{OPERATING_POINT_OPTIONS}
+.control
+set num_threads=1
+foreach trial 0 60p
+alterparam lag=$trial
+reset
+tran 5p 105n
+meas tran charge integ i(vctrl) from=45n to=105n
+meas tran tref when v(refck)={vdd / 2} rise=3
+meas tran tfb when v(fb)={vdd / 2} rise=3
+let offset_skew = tfb - tref
+let offset_charge = charge
+print offset_skew offset_charge
+end
+.endc
+.end
+"""
+        text = self.run("offset", deck)
+        skews, charges = values(text, "offset_skew"), values(text, "offset_charge")
+        if len(skews) != 2 or len(charges) != 2 or charges[1] == charges[0]:
+            raise BenchError("the static offset runs did not give two charges")
+        return skews[0] - charges[0] * (skews[1] - skews[0]) / (charges[1] - charges[0])
+
+    # Closed loop
+
+    def closed_loop_deck(self, band, code, vlock, edges, stop, save, raw_name):
+        vdd = self.vdd
+        controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
+                    **bits("band", band), **bits("icp", code), **DIVIDE_BITS, **bits("dacp", 0),
+                    **bits("dacn", 0)}
+        source = reference_source(edges, vdd) if len(edges) else "vrefsrc ref 0 0"
+        return f"""* closed loop band {band} code {code}
+{self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
+vsupply vdd 0 {vdd}
+{self.corner.levels(controls)}
+{pfd_release(vdd)}
+{ring_release(vdd)}
+{source}
+xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
++ band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
++ out fb inwin vdd 0 ermdutysynth
+cout out 0 0.5p
+cinwin inwin 0 5f
+.ic v(xip.vctrl)={vlock} v(xip.xlf.c1)={vlock} v(xip.xdcc.vcp)={self.dcc_start} v(xip.xdcc.vcn)={self.dcc_start}
++ {ring_kick("xip.xvco", vdd)}
+.option method=trap klu
+{OPERATING_POINT_OPTIONS}
+.control
+set num_threads=1
+save {save}
+tran 10p {stop:.6e} 0 {1 / F_OUT / 50:.4e}
+write {raw_name}
+rusage all
+.endc
+.end
+"""
+
+
+def fit_filter(omega, admittance):
+    from scipy.optimize import least_squares
+
+    def model(x):
+        r, c1, c2 = np.exp(x)
+        s = 1j * omega
+        return s * c2 + s * c1 / (1 + s * r * c1)
+
+    def residual(x):
+        error = (model(x) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, np.log([20e3, 22e-12, 0.8e-12]))
+    worst = np.max(np.abs(residual(fit.x)))
+    if worst > 0.05:
+        raise BenchError(f"the filter does not fit R + C1 || C2 (worst error {worst:.1%})")
+    return tuple(np.exp(fit.x))
+
+
+def main():
+    corner = Corner()
+    bench = Bench(corner)
+    vdd = corner.vdd
+    say(f"corner {corner.name}, vdd {vdd} V")
+
+    # Band, lock voltage and pump code
+    band = bench.choose_band()
+    vlock, kvco = bench.tuning(band)
+    say(f"band {band}, lock at {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+    r, c1, c2 = bench.filter_values()
+    unit = np.mean(bench.pump_current(5, vlock)) / 5
+    code = int(np.clip(round(2 * np.pi * N * TARGET_BANDWIDTH / (r * kvco * unit)), 1, 15))
+    iup, idn = bench.pump_current(code, vlock)
+    say(f"R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, code {code}, "
+        f"Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA")
+
+    # Place the reference from the first divider edge, the divider lagging by the start error
+    delay = bench.refbuf_delay()
+    offset = bench.static_offset(code, vlock)
+    text, align_cpu = run_counted(corner.work, "align",
+                                  bench.closed_loop_deck(band, code, vlock, [], ALIGN_STOP, "v(fb)", "align.raw"))
+    raw = read_raw(corner.work / "align.raw")
+    fb_edges = crossings(raw["time"], raw["v(fb)"], vdd / 2, "rise")
+    if fb_edges.size < 1:
+        raise BenchError(f"no divider edge in the first {ALIGN_STOP * 1e9:.0f} ns")
+    first_edge = fb_edges[0] - delay - offset - START_ERROR_S
+    cycles = SETTLE_CYCLES + AFTER_STEP_CYCLES
+    step_at = first_edge + (SETTLE_CYCLES - 0.5) / F_REF
+    edges = reference_edges(first_edge, cycles + 1, step_at, STEP_S)
+    stop = first_edge + cycles / F_REF + delay + 2e-9
+    say(f"first divider edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer delay {delay * 1e12:.1f} ps, "
+        f"static offset {offset * 1e12:.1f} ps, alignment run {time_points(text)} time points, {align_cpu:.0f} s")
+
+    # Run the whole transistor loop
+    say(f"loop run to {stop * 1e6:.3f} us with the step at {step_at * 1e6:.3f} us")
+    save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) i(vsupply)"
+    text, cpu = run_counted(corner.work, "loop",
+                            bench.closed_loop_deck(band, code, vlock, edges, stop, save, "loop.raw"))
+    measured = {"band": band, "icp_code": code, "vlock_v": vlock, "kvco": kvco, "iup": iup, "idn": idn,
+                "r": r, "c1": c1, "c2": c2, "offset": offset, "delay": delay, "step_at": step_at,
+                "time_points": time_points(text), "cpu_s": cpu}
+    say(f"loop run: {measured['time_points']} time points, {cpu:.0f} s")
+    analyse(read_raw(corner.work / "loop.raw"), measured, vdd, corner.work)
+
+
+def analyse(raw, measured, vdd, work):
+    """Lock figures, each with the drift beside it, and the agreement with the linear model."""
+    time = raw["time"]
+    ref_edges, errors = edge_errors(time, raw["v(xip.refck)"], raw["v(fb)"], vdd)
+    after_step = ref_edges >= measured["step_at"] + measured["delay"]
+    before_step = ~after_step
+    if after_step.sum() < LAST_CYCLES + 3 or before_step.sum() < LAST_CYCLES + 1:
+        raise BenchError("too few reference edges on one side of the step")
+    last = slice(-LAST_CYCLES - 1, None)
+    window = (ref_edges[-LAST_CYCLES - 1], ref_edges[-1])
+
+    # Output frequency, spur and power over the last ten cycles
+    out_freq = frequency(time, raw["v(out)"], vdd / 2, *window)
+    out_edges = crossings(time, raw["v(out)"], vdd / 2, "rise")
+    out_edges = out_edges[(out_edges >= window[0] - 1.5 / F_OUT) & (out_edges <= window[1])]
+    spur = reference_spur_dbc(out_edges, F_REF)
+    inside = (time >= window[0]) & (time <= window[1])
+    supply = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
+
+    # Compare the step with the linear model, from the error before the step
+    icp = (measured["iup"] + measured["idn"]) / 2
+    parameters = LoopParameters(kvco_hz_per_v=measured["kvco"], icp_a=icp, r_ohm=measured["r"],
+                                c1_f=measured["c1"], c2_f=measured["c2"], n=N, f_ref_hz=F_REF,
+                                delay_s=SAMPLING_DELAY)
+    bandwidth, margin = crossover(parameters)
+    baseline = float(np.mean(errors[before_step][-LAST_CYCLES:]))
+    step_times = ref_edges[after_step] - ref_edges[after_step][0]
+    model = phase_step_response(parameters, STEP_S, step_times)
+    model_error = model_error_pct(step_times, errors[after_step] - baseline, step_times, model, STEP_S)
+
+    report("start_error_ps", abs(errors[0]) * 1e12)
+    report("error_before_step_ps", baseline * 1e12)
+    report("drift_before_step_ps_per_cycle", drift_per_cycle(errors[before_step]) * 1e12)
+    report("phase_error_ps", np.max(np.abs(errors[last])) * 1e12)
+    report("freq_error_ppm", abs(out_freq / F_OUT - 1) * 1e6)
+    report("drift_ps_per_cycle", drift_per_cycle(errors) * 1e12)
+    report("spur_dbc", spur)
+    report("power_mw", supply * vdd * 1e3)
+    report("model_error_pct", model_error)
+    report("band", measured["band"])
+    report("icp_code", measured["icp_code"])
+    report("vlock_v", measured["vlock_v"])
+    report("kvco_mhz_per_v", measured["kvco"] / 1e6)
+    report("icp_ua", icp * 1e6)
+    report("icp_mismatch_pct", abs(measured["iup"] - measured["idn"]) / icp * 100)
+    report("r_kohm", measured["r"] / 1e3)
+    report("c1_pf", measured["c1"] * 1e12)
+    report("c2_pf", measured["c2"] * 1e12)
+    report("model_bw_mhz", bandwidth / 1e6)
+    report("model_pm_deg", margin)
+    report("vctrl_end_v", float(np.mean(raw["v(xip.vctrl)"][inside])))
+    report("static_offset_ps", measured["offset"] * 1e12)
+    report("time_points", measured["time_points"])
+    report("cpu_s", measured["cpu_s"])
+    model_at_edges = np.interp(ref_edges, ref_edges[after_step], model + baseline, left=np.nan)
+    np.savetxt(work / "phase_error.txt", np.column_stack([ref_edges, errors, model_at_edges]),
+               header="reference edge (s), fb minus ref (s), linear model (s)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as error:
+        print(f"loop_full: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Fitted loop model and transistor loop runs."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.spicerun import BenchError, Corner, progress, report  # noqa: E402
+from model import MeasurementError  # noqa: E402
+from model.calibration import F_REF, calibrate  # noqa: E402
+from model.loop_model import LoopParameters, crossover  # noqa: E402
+
+SAMPLING_DELAY = 0.5 / F_REF
+LOOP_N = 24
+MODEL_N = (12, 24)
+COLD_START_N = range(12, 25)
+
+
+def say(text):
+    progress("model", text)
+
+
+def loop_parameters(params, calibration, code):
+    return LoopParameters(kvco_hz_per_v=params.kvco(calibration.band, calibration.lock_voltage),
+                          icp_a=params.icp(code), r_ohm=params.r_ohm, c1_f=params.c1_f,
+                          c2_f=params.c2_f, n=calibration.n, f_ref_hz=F_REF, delay_s=SAMPLING_DELAY)
+
+
+def band_order_errors(params):
+    """Adjacent bands whose frequency at vmid does not rise with the code."""
+    vmid = [row[1] for row in params.band_freq_hz]
+    return sum(1 for low, high in zip(vmid, vmid[1:]) if high <= low)
+
+
+def model_rows(corner, params):
+    """Bandwidth and phase margin at both count-error extremes, for N = 12 and 24."""
+    for n in MODEL_N:
+        calibration = calibrate(params, n)
+        say(f"N = {n}: band {calibration.band}, lock at {calibration.lock_voltage:.3f} V, "
+            f"count difference {calibration.delta_count:.1f}, code {calibration.code}, "
+            f"codes {calibration.codes_at_count_error} at -2 and +2 counts")
+        for code in calibration.codes_at_count_error:
+            bandwidth, margin = crossover(loop_parameters(params, calibration, code))
+            report(f"bw_n{n}_mhz", bandwidth / 1e6)
+            report(f"pm_n{n}_deg", margin)
+        report(f"band_n{n}", calibration.band)
+        report(f"code_n{n}", calibration.code)
+        report(f"kvco_n{n}_mhz_per_v", params.kvco(calibration.band, calibration.lock_voltage) / 1e6)
+
+
+def cold_lock_rows(corner, params):
+    from benches.cold_start import cold_start
+
+    parameter_file = corner.work / "model_parameters.json"
+    params.save(parameter_file)
+    results = cold_start(parameter_file, list(COLD_START_N), corner.work / "cold_start")
+    if len(results) != len(COLD_START_N):
+        raise BenchError(f"cold start returned {len(results)} runs for {len(COLD_START_N)} ratios")
+    worst_time, worst_error = 0.0, 0.0
+    for n, lock_time, phase_error, cal_error in results:
+        if cal_error or lock_time is None:
+            raise BenchError(f"cold start at N = {n} did not lock (cal_error {cal_error})")
+        say(f"cold start N = {n}: lock after {lock_time * 1e6:.2f} us, {phase_error * 1e12:.0f} ps at the flag")
+        worst_time = max(worst_time, lock_time)
+        worst_error = max(worst_error, abs(phase_error))
+    report("cold_lock_us", worst_time * 1e6)
+    report("lock_flag_error_ps", worst_error * 1e12)
+
+
+def jitter_rows(corner, params):
+    from benches.jitter import estimate_jitter
+
+    calibration = calibrate(params, LOOP_N)
+    lines = estimate_jitter(corner, params, calibration.band, calibration.code, n=LOOP_N,
+                            work_dir=corner.work)
+    for name, value in lines.items():
+        if name != "total":
+            report(f"jitter_{name}_ps", value)
+    report("jitter_ps", lines["total"])
+
+
+def loop_rows(corner, params):
+    from benches.fallback import run_fallback
+
+    calibration = calibrate(params, LOOP_N)
+    say(f"loop at N = {LOOP_N}: band {calibration.band}, code {calibration.code}, "
+        f"lock voltage {calibration.lock_voltage:.3f} V")
+    figures = run_fallback(corner, params, calibration.band, calibration.code, n=LOOP_N,
+                           work_dir=corner.work)
+    for name, value in figures.items():
+        report(name, value)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true", help="go on to the transistor loop runs")
+    arguments = parser.parse_args()
+
+    from benches.measure import measure_blocks
+
+    corner = Corner()
+    say(f"corner {corner.name}, vdd {corner.vdd} V")
+    params = measure_blocks(corner)
+    params.save(corner.work / "model_parameters.json")
+    report("band_order_errors", band_order_errors(params))
+
+    if arguments.loop:
+        loop_rows(corner, params)
+    else:
+        model_rows(corner, params)
+        cold_lock_rows(corner, params)
+        jitter_rows(corner, params)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("child_cpu_s", usage.ru_utime + usage.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
