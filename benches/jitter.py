@@ -33,9 +33,10 @@ SOURCES = ("ring", "control", "bias", "pump", "filter", "reference", "dcc")
 # Core nodes of the bias block, set from its own operating point in every larger deck.
 # At ff_cold_high the larger decks otherwise fall back to a transient operating point that can land at a low current.
 BIAS_CORE = ("nb", "vbp", "vbr", "gvr", "vref", "sref")
-# Raise the DC iteration counts, because at ff_cold_high gmin stepping needs more than 300 iterations
-# and the transient operating point that ngspice falls back to can leave the bias at a low current
-OPERATING_POINT_OPTIONS = ".option itl1=1000 gminsteps=100 srcsteps=100"
+# Raise the DC iteration count, because at ff_cold_high gmin stepping needs more than 300 iterations.
+# Stepping stays dynamic: the fixed forms fail on the running ring there, and the transient operating
+# point that ngspice then starts never ends.
+OPERATING_POINT_OPTIONS = ".option itl1=1000"
 
 # Reference nodes of the pump, set in its noise deck from the deck with up alone, for the same reason
 PUMP_CORE = ("nd", "nr", "nq", "pcas", "pb", "pr")
@@ -67,7 +68,6 @@ IREF_STEP_A = 0.5e-6
 
 RING_NODES = ("n1", "n2", "n3")
 RING_DEVICES = ("XMP{}", "XMN{}", "XMS{}", "XMT{}")
-CONTROL_DEVICES = {"xmr", "xmf", "xmv", "xrd", "xmsw", "xmpv", "xmps", "xmnd", "xmnp", "xmpd"}
 
 # DCC integrator nodes and the devices that carry current into them at the crossing.
 # The tail XMT is counted on both outputs, because either switch may conduct at the crossing.
@@ -830,7 +830,7 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
     if not 3e-6 < reference_current < 30e-6:
         raise BenchError(f"iref_vco is {reference_current * 1e6:.3g} uA in the noise deck, so the bias did not start")
     spectra["control"], spectra["bias"], check = _oscillator_spectra(work, ring, frequency)
-    progress(BENCH, f"oscillator bias noise through nb and pb: {check:.3g} of the iref_vco route at 1 MHz")
+    progress(BENCH, f"oscillator bias noise through the iref_vco step: {check:.3g} of the route through nb and pb at 1 MHz")
     spectra["pump"], icp_bias = _pump_spectra(work, params, code, logs, frequency)
     spectra["reference"] = _edge_spectrum(edges, noise, "reference", frequency, F_REF)
     spectra["dcc"] = _edge_spectrum(edges, noise, "output", frequency, f_out)
@@ -977,6 +977,7 @@ def _oscillator_spectra(work, ring, frequency):
             raise BenchError(f"noise plot {name} has another frequency grid")
     nb, pb, diff = (device_noise(plots[name], "") for name in ("nb", "pb", "diff"))
     a, b = ring["per_nb"], ring["per_pb"]
+    ring_leaves = {pattern.format(stage).lower() for pattern in RING_DEVICES for stage in (1, 2, 3)}
     control = np.zeros(frequency.size)
     through_lines = np.zeros(frequency.size)
     for device in nb:
@@ -984,14 +985,19 @@ def _oscillator_spectra(work, ring, frequency):
         cross = (s_nb + s_pb - s_diff) / 2
         frequency_noise = a ** 2 * s_nb + b ** 2 * s_pb + 2 * a * b * cross
         owner, _, leaf = device.partition(".")
-        if owner == "xvco" and leaf in CONTROL_DEVICES:
+        # Every oscillator device off the ring is on the control path, the floor filter included
+        if owner == "xvco" and leaf not in ring_leaves:
             control += frequency_noise
         elif owner == "xbias":
             through_lines += frequency_noise
+
+    # The bias references reach the ring through nb and pb, which sees the floor filter.
+    # The route through the iref step, which cannot see that filter, is kept as a check.
     iref = device_noise(plots["iref"], "xbias")
     current = sum(sum(parts) for parts in iref.values())
-    bias = ring["per_iref"] ** 2 * current
-    check = float(np.interp(6, np.log10(frequency), through_lines / np.maximum(bias, 1e-300)))
+    through_iref = ring["per_iref"] ** 2 * current
+    bias = through_lines
+    check = float(np.interp(6, np.log10(frequency), through_iref / np.maximum(bias, 1e-300)))
     return control / frequency ** 2, bias / frequency ** 2, check
 
 

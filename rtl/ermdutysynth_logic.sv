@@ -3,7 +3,8 @@
 
 module ermdutysynth_logic #(
     parameter int GAIN_K16             = 62,
-    parameter int BIAS_CYCLES          = 50,
+    // 1.5 us of bias wait, because the oscillator's floor-current filter takes about 1.4 us to settle after enable
+    parameter int BIAS_CYCLES          = 75,
     parameter int BAND_SETTLE_CYCLES   = 10,
     parameter int PRESET_SETTLE_CYCLES = 15
 ) (

@@ -3,7 +3,7 @@
 
 module ermdutysynth_sequencer #(
     parameter int GAIN_K16             = 62,
-    parameter int BIAS_CYCLES          = 50,
+    parameter int BIAS_CYCLES          = 75,
     parameter int BAND_SETTLE_CYCLES   = 10,
     parameter int PRESET_SETTLE_CYCLES = 15
 ) (
