@@ -33,7 +33,7 @@ lint:
 
 # Run the whole transistor loop from preset to settled at the three corners, outside CI
 loop-full:
-	signoff sim benches/loop_full.toml loop_full --corner tt,ss_hot_low,ff_cold_high --out build/loop-full
+	signoff sim benches/loop_full.toml loop_full -j 3 --corner tt,ss_hot_low,ff_cold_high --out build/loop-full
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.spicerun import ITERATION_OPTIONS, BenchError, bits, progress, run_ngspice, time_points, values  # noqa: E402
+from benches.spicerun import (ITERATION_OPTIONS, BenchError, bits, divider_state, progress, run_ngspice,  # noqa: E402
+                              time_points, values)
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
@@ -48,10 +49,13 @@ TUNE_STEP_MIN_V = 0.01
 # The ring speeds up by about 0.1% over its first 250 ns, as the floating plates of the switched-out
 # band capacitors pump up. The second tuning run therefore also counts over the ten-cycle run's own
 # window after the release, and the difference from the early count moves the first point as well.
-WINDOW_LEAD = 5e-9
 
 # Ten-cycle run lead-in, and the alignment run that finds the first divider edge
 ALIGN_STOP = 45e-9
+# The divider starts one input edge before an output edge, so its first edges come while the ring
+# and its bias are still starting; the reference is aligned to the first divider edge after this
+ALIGN_LEAD = 10e-9
+PFD_LEAD = 2e-9
 TAIL = 2e-9
 
 # The PFD and ring releases put a fixed step of about 30 mV on vctrl. It is read this long after
@@ -77,9 +81,9 @@ def divide_bits(n):
     return {**bits("p", n - 8), "ext": 1}
 
 
-def pfd_release(vdd):
+def pfd_release(vdd, at=0.5e-9):
     """PFD reset held through the operating point, whose flip-flops would settle mid-rail."""
-    return f"vpfd_rst pfd_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)"
+    return f"vpfd_rst pfd_rst 0 pwl(0 {vdd} {at:.4e} {vdd} {at + 0.1e-9:.4e} 0)"
 
 
 def ring_release(vdd):
@@ -281,6 +285,7 @@ xpfd 0 fb pfd_rst up upb dn dnb inwin vdd 0 pfd
 cinwin inwin 0 5f
 
 .ic {ring_kick("xvco", vdd)} v(xdcc.vcp)={vcp_start:.4f} v(xdcc.vcn)={vcn_start:.4f} v(xdcc.xpump.s)={sense_start:.4f}
++ {divider_state("xdiv", vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
 .control
@@ -322,7 +327,7 @@ rusage all
             second_v = guess + np.copysign(TUNE_STEP_MIN_V, second_v - guess)
 
         # Count the second run early and over the ten-cycle window
-        window = (self.n / self.f_out + WINDOW_LEAD, LAST_CYCLES * self.n)
+        window = (ALIGN_LEAD + self.n / self.f_out / 2, LAST_CYCLES * self.n)
         (early, second), points_second = self.oscillator_frequency(
             second_v, "second", windows=((TUNE_LEAD, TUNE_PERIODS), window))
         creep = second - early
@@ -500,7 +505,7 @@ rusage all
 
     # Run 2: ten cycles of the whole transistor IP
 
-    def ip_deck(self, edges, stop, save, raw_name, start):
+    def ip_deck(self, edges, stop, save, raw_name, start, pfd_at=0.5e-9):
         vdd = self.vdd
         vctrl_start, c1_start = start
         controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
@@ -514,7 +519,7 @@ rusage all
 * supply, controls and reference
 vsupply vdd 0 {vdd}
 {self.corner.levels(controls)}
-{pfd_release(vdd)}
+{pfd_release(vdd, pfd_at)}
 {ring_release(vdd)}
 {source}
 
@@ -527,7 +532,7 @@ cinwin inwin 0 5f
 
 .ic v(xip.vctrl)={vctrl_start:.6f} v(xip.xlf.c1)={c1_start:.6f}
 + v(xip.xdcc.vcp)={vcp_start:.4f} v(xip.xdcc.vcn)={vcn_start:.4f} v(xip.xdcc.xpump.s)={sense_start:.4f}
-+ {ring_kick("xip.xvco", vdd)}
++ {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
 .control
@@ -559,8 +564,9 @@ rusage all
         text, align_cpu = self.run("align", self.ip_deck([], ALIGN_STOP, "v(fb)", "align.raw", start))
         raw = read_raw(self.work / "align.raw")
         fb_edges = crossings(raw["time"], raw["v(fb)"], vdd / 2, "rise")
+        fb_edges = fb_edges[fb_edges >= ALIGN_LEAD]
         if fb_edges.size < 1:
-            raise BenchError(f"no divider edge in the first {ALIGN_STOP * 1e9:.0f} ns")
+            raise BenchError(f"no divider edge between {ALIGN_LEAD * 1e9:.0f} and {ALIGN_STOP * 1e9:.0f} ns")
         align_points = time_points(text)
         first_edge = fb_edges[0] - self.settled_error - self.refbuf_delay
         edges = reference_edges(first_edge, LAST_CYCLES + 1)
@@ -569,8 +575,10 @@ rusage all
                  f"{align_cpu:.0f} s")
 
         # Run the ten cycles
+        # Hold the PFD in reset through the divider's first edges, as the logic does until it closes the loop
         save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply)"
-        text, cpu = self.run("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start))
+        text, cpu = self.run("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start,
+                                                        pfd_at=first_edge - PFD_LEAD))
         points = time_points(text)
         raw = read_raw(self.work / "ten_cycles.raw")
         time = raw["time"]
@@ -606,7 +614,7 @@ rusage all
             "phase_error_ps": np.max(np.abs(errors)) * 1e12,
             "freq_error_ppm": abs(out_freq / self.f_out - 1) * 1e6,
             "divider_freq_error_ppm": abs(errors[-1] - errors[0]) * F_REF / LAST_CYCLES * 1e6,
-            "count_error": miscount,
+            "count_error": abs(miscount),
             "correction_sign": sign,
             "net_charge_fc": charge * 1e15,
             "residual_error_ps": residual * 1e12,

@@ -8,10 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.fallback import (BIAS, LAST_CYCLES, OPERATING_POINT_OPTIONS, drift_per_cycle,  # noqa: E402
+from benches.fallback import (BIAS, LAST_CYCLES, drift_per_cycle,  # noqa: E402
                               edge_errors, pfd_release, reference_edges, reference_source, ring_kick,
                               ring_release, run_counted)
-from benches.spicerun import BenchError, Corner, bits, progress, report, run_ngspice, time_points, values  # noqa: E402
+from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, divider_state, progress, report,  # noqa: E402
+                              run_ngspice, time_points, values)
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
@@ -32,6 +33,9 @@ SETTLE_CYCLES = 45
 AFTER_STEP_CYCLES = 35
 
 ALIGN_STOP = 45e-9
+# The divider starts one input edge before an output edge, so its first edges come while the ring
+# and its bias are still starting; the reference is aligned to the first divider edge after this
+ALIGN_LEAD = 10e-9
 
 
 def say(text):
@@ -71,9 +75,9 @@ xint ckp ckn o1p o1n vcm vcm ib_int1 vdd 0 dcc_integrator
 vcm vcm 0 {self.dcc_start}
 cfb fb 0 15f
 
-.ic {ring_kick("xvco", vdd)}
+.ic {ring_kick("xvco", vdd)} {divider_state("xdiv", vdd)}
 .option method=trap klu
-{OPERATING_POINT_OPTIONS}
+{ITERATION_OPTIONS}
 .control
 set num_threads=1
 tran 10p 35n
@@ -140,7 +144,7 @@ vdnb dnb 0 {{vdd - dnv}}
 vout out 0 {vout}
 .param upv={vdd} dnv=0
 cload1 iref_vco 0 1f
-{OPERATING_POINT_OPTIONS}
+{ITERATION_OPTIONS}
 .control
 set num_threads=1
 op
@@ -168,7 +172,7 @@ vsupply vdd 0 {self.vdd}
 xlf vctrl preset_en preset_sel1 preset_sel0 vmid vmid vmid vdd 0 loop_filter
 vmidtap vmid 0 {self.vmid}
 vdrive vctrl 0 dc {self.vmid} ac 1
-{OPERATING_POINT_OPTIONS}
+{ITERATION_OPTIONS}
 .control
 set num_threads=1
 ac dec 20 10k 1g
@@ -190,7 +194,7 @@ vrefsrc refsrc 0 pulse(0 {vdd} 2n 0.2n 0.2n 9.8n 20n)
 rref refsrc ref 50
 xrefbuf ref refck vdd 0 refbuf
 cpfd refck 0 5f
-{OPERATING_POINT_OPTIONS}
+{ITERATION_OPTIONS}
 .control
 set num_threads=1
 tran 2p 30n
@@ -222,7 +226,7 @@ xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp vctrl vdd 0 cp
 vctrl vctrl 0 {vlock}
 .param lag=0
 .option method=trap klu
-{OPERATING_POINT_OPTIONS}
+{ITERATION_OPTIONS}
 .control
 set num_threads=1
 foreach trial 0 60p
@@ -267,9 +271,9 @@ xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 cout out 0 0.5p
 cinwin inwin 0 5f
 .ic v(xip.vctrl)={vlock} v(xip.xlf.c1)={vlock} v(xip.xdcc.vcp)={self.dcc_start} v(xip.xdcc.vcn)={self.dcc_start}
-+ {ring_kick("xip.xvco", vdd)}
++ {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}
 .option method=trap klu
-{OPERATING_POINT_OPTIONS}
+{ITERATION_OPTIONS}
 .control
 set num_threads=1
 save {save}
@@ -324,8 +328,9 @@ def main():
                                   bench.closed_loop_deck(band, code, vlock, [], ALIGN_STOP, "v(fb)", "align.raw"))
     raw = read_raw(corner.work / "align.raw")
     fb_edges = crossings(raw["time"], raw["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges >= ALIGN_LEAD]
     if fb_edges.size < 1:
-        raise BenchError(f"no divider edge in the first {ALIGN_STOP * 1e9:.0f} ns")
+        raise BenchError(f"no divider edge between {ALIGN_LEAD * 1e9:.0f} and {ALIGN_STOP * 1e9:.0f} ns")
     first_edge = fb_edges[0] - delay - offset - START_ERROR_S
     cycles = SETTLE_CYCLES + AFTER_STEP_CYCLES
     step_at = first_edge + (SETTLE_CYCLES - 0.5) / F_REF

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches.spicerun import BenchError, bits, progress, run_ngspice, time_points, values
+from benches.spicerun import BenchError, bits, divider_state, progress, run_ngspice, time_points, values
 from model import MeasurementError
 from model.parameters import BANDS, CODES, TAPS, ModelParameters
 from model.rawfile import read_raw
@@ -693,11 +693,7 @@ cfb fb 0 10f $ PFD and counter inputs on fb
 xint ckp ckn intp intn vcp vcn ib_int1 vdd 0 dcc_integrator
 vcp vcp 0 {common:.4f}
 vcn vcn 0 {common:.4f}
-.ic v(xdiv.xcell1.a)={corner.vdd} v(xdiv.xcell1.m)=0
-.ic v(xdiv.xcell2.a)=0 v(xdiv.xcell2.m)={corner.vdd} v(xdiv.xcell2.xa)=0 v(xdiv.xcell2.ya)={corner.vdd}
-+ v(xdiv.xcell2.ym)=0
-.ic v(xdiv.xcell3.a)=0 v(xdiv.xcell3.m)={corner.vdd}
-.ic v(xdiv.xcell4.a)=0 v(xdiv.xcell4.m)={corner.vdd}"""
+.ic {divider_state("xdiv", corner.vdd)}"""
     # The TSPC state is set for the operating point, which does not converge at ff_cold_high without it
     stop = 62e-9
     control = f"""save v(ckp) v(fb)

@@ -105,7 +105,12 @@ def main():
     say(f"corner {corner.name}, vdd {corner.vdd} V")
     params = measure_blocks(corner)
     params.save(corner.work / "model_parameters.json")
-    report("band_order_errors", band_order_errors(params))
+    disorder = band_order_errors(params)
+    report("band_order_errors", disorder)
+    if disorder:
+        # The search and the fitted curves assume a monotonic map, so no other figure is printed
+        say(f"{disorder} band steps do not raise the frequency at vmid, so the model is not fitted")
+        return
 
     if arguments.loop:
         loop_rows(corner, params)

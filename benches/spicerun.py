@@ -61,6 +61,17 @@ def bits(prefix, value, width=4):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
+def divider_state(instance, vdd):
+    """.ic assignments that start a divider one input edge before a divider edge.
+
+    The TSPC cells have no DC state of their own, so a deck that holds the divider
+    converges in its operating point only from these.
+    """
+    levels = {"xcell1.a": vdd, "xcell1.m": 0, "xcell2.a": 0, "xcell2.m": vdd, "xcell2.xa": 0,
+              "xcell2.ya": vdd, "xcell2.ym": 0, "xcell3.a": 0, "xcell3.m": vdd, "xcell4.a": 0, "xcell4.m": vdd}
+    return " ".join(f"v({instance}.{node})={value:g}" for node, value in levels.items())
+
+
 def run_ngspice(work, name, deck):
     """Run one deck in work and return its log; any ngspice error fails the bench.
 
