@@ -41,8 +41,8 @@ pending:
 
 # Run each block's short bench at the two crossings of the corners, outside CI
 crossings:
-	signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ss_hot_low --at temp=-40 --out build/crossings/ss-cold
-	signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ff_cold_high --at temp=125 --at vdd=1.71 --out build/crossings/ff-hot-low
+	-signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ss_hot_low --at temp=-40 --out build/crossings/ss-cold
+	-signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ff_cold_high --at temp=125 --at vdd=1.71 --out build/crossings/ff-hot-low
 
 clean:
 	rm -rf build

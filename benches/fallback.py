@@ -56,6 +56,7 @@ ALIGN_STOP = 45e-9
 # and its bias are still starting; the reference is aligned to the first divider edge after this
 ALIGN_LEAD = 10e-9
 PFD_LEAD = 2e-9
+PFD_HELD = 1.0
 TAIL = 2e-9
 
 # The PFD and ring releases put a fixed step of about 30 mV on vctrl. It is read this long after
@@ -550,8 +551,10 @@ rusage all
 
         # Measure the step that the releases put on the filter
         target = (self.vctrl_end, self.c1_end)
+        # The kick and alignment runs hold the PFD in reset throughout, as the ten-cycle run does until
+        # just before its first reference edge, so that the divider's early edges pump nothing
         text, kick_cpu = self.run("kick", self.ip_deck([], KICK_AT + 0.1e-9, "v(xip.vctrl) v(xip.xlf.c1)",
-                                                      "kick.raw", target))
+                                                      "kick.raw", target, pfd_at=PFD_HELD))
         raw = read_raw(self.work / "kick.raw")
         kick = [float(np.interp(KICK_AT, raw["time"], raw[name])) - value
                 for name, value in zip(("v(xip.vctrl)", "v(xip.xlf.c1)"), target)]
@@ -561,7 +564,8 @@ rusage all
                  f"{kick_points} time points, {kick_cpu:.0f} s")
 
         # Find the first divider edge with the reference held low
-        text, align_cpu = self.run("align", self.ip_deck([], ALIGN_STOP, "v(fb)", "align.raw", start))
+        text, align_cpu = self.run("align", self.ip_deck([], ALIGN_STOP, "v(fb)", "align.raw", start,
+                                                        pfd_at=PFD_HELD))
         raw = read_raw(self.work / "align.raw")
         fb_edges = crossings(raw["time"], raw["v(fb)"], vdd / 2, "rise")
         fb_edges = fb_edges[fb_edges >= ALIGN_LEAD]

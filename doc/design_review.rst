@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below has a failing case worked through the plan's own numbers, a fix that the plan now carries, and the test or run that covers it. No limit of the specification was eased. A second round of cases (L1 to L5) was found later by reading the plan against the specification, and each was checked against the built blocks where one exists.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below has a failing case worked through the plan's own numbers, a fix that the plan now carries, and the test or run that covers it. No limit of the specification was eased. A second round of cases (L1 to L5) was found later by reading the plan against the specification, and each was checked against the built blocks where one exists. A third round (V1 to V4) read the revised plan for the calibration, the two-run loop fallback and the model against the first loop's measured figures.
 
 Status words: *built* means the covering bench or row exists in this repository and runs in CI; *pending* means the part that will carry the check is not built yet, and the named key stands in ``signoff/pending``.
 
@@ -20,23 +20,23 @@ First round
    * - R1
      - The counter counts the divider output, so the count difference from vlo to vhi is about 12.8 at both N = 12 and 24. A pump code proportional to N over that difference doubles the bandwidth from N = 12 to 24, and no constant meets 1 to 3 MHz at both N with two counts of error.
      - high
-     - Code = round(K / count difference) with no N term. The pump's unit current comes from the same V/R reference as the VCO, so Icp·R stays constant over corners.
-     - Pump unit current from ``iref_cp`` (V/R) in ``cp`` and ``bias_cgm``: built. Logic bench case (same code at N = 12 and 24) and model rows ``bandwidth_n12``, ``bandwidth_n24``, ``phase_margin_n12``, ``phase_margin_n24`` printed at both count-error extremes: pending (``logic``, ``fitted_model``).
+     - Calibrate with the divider at 8, so that the count difference measures the oscillator gain itself, and set the code to round(K·N / count difference). The pump's unit current comes from the same V/R reference as the VCO, so Icp·R stays constant over corners.
+     - Pump unit current from ``iref_cp`` (V/R) in ``cp`` and ``bias_cgm``: built. Logic bench case ``equal_gain_codes`` (equal gain at N = 12 and 24 gives codes in the ratio 1:2) and model rows ``bandwidth_n12``, ``bandwidth_n24``, ``phase_margin_n12``, ``phase_margin_n24`` printed at both count-error extremes: built.
    * - R2
      - Thirty-two windows of 32 cycles with an exact count take 20.5 µs, so cold start is about 32 µs. An exact count bounds the frequency error only to 3%. Returning vctrl from vhi to vmid through R was not budgeted.
      - high
      - The PFD reports ``inwin``. Lock is declared after 32 cycles of ``inwin`` and one exact count. The preset drives C1 directly. Budget 13.6 µs.
-     - ``inwin`` in ``pfd`` and the preset path in ``loop_filter``: built. Model row ``cold_lock`` and the logic cases (2% frequency offset and a 5 ns phase error must not assert lock): pending (``fitted_model``, ``logic``).
+     - ``inwin`` in ``pfd`` and the preset path in ``loop_filter``: built. Model row ``cold_lock`` at every N from 12 to 24 and the logic cases ``false_lock`` (2% frequency offsets and 5 ns phase errors must not assert lock): built.
    * - R3
      - With a ±30% spread the top band is 1155 MHz at ss_hot_low. A constant-gm starving current moves as 1/(µR²), so coverage would need 5:1.
      - high
      - Starving current referred to a vdd-proportional voltage across res_high_po, so the frequency follows 1/(R·C). Bands from at most 440 to at least 1750 MHz at tt, fine range of at least 22%.
-     - ``vco`` bench rows ``band_low_edge``, ``band_high_edge``, ``band_overlap`` at three corners: built. Crossing runs of the ``vco`` bench: pending (``crossings``).
+     - ``vco`` bench rows ``band_low_edge``, ``band_high_edge``, ``band_overlap`` at three corners: built. Crossing runs of the ``vco`` bench (``make crossings``, recorded in the README): 178 to 1267 MHz at ss and −40 °C, 507 to 1993 MHz at ff and 125 °C, 1.71 V.
    * - R4
      - A four-step binary search can end on a band that cannot reach N, and a threshold of "more than the fine range" lets a band four counts short pass, so the loop rails and no error is reported.
      - high
      - A fifth window on the neighbour, keep the band nearest the target at vmid, accept only with a count to spare at vlo and vhi, try the other neighbour once, then ``cal_error``.
-     - The loop bench picks its preset band by the same search at vmid: built. Logic bench with shifted band maps: pending (``logic``).
+     - Logic bench cases ``band_map_shift`` (band maps shifted over ±30%), ``bands_short`` (bands short by 1, 5, 12 and 25% end in ``cal_error`` with the loop open) and ``band_boundary_sweep``: built.
    * - R5
      - Sensing out against outb cancels the pulse-width distortion that both chains share, so 12.5 ps of rise-fall skew uses the whole 1.5% at 1200 MHz unseen.
      - medium
@@ -50,13 +50,13 @@ First round
    * - R7
      - The loop bench's CPU time was a best case: 20 to 33 minutes a corner against the 30-minute rule.
      - medium
-     - Start from vctrl and C1 preset by ``.ic`` at the lock voltage measured at that corner, step at 0.1 µs, stop at 1.5 µs, only the measurements that the comparison needs.
-     - The ``loop`` bench prints ``time_points`` and ``cpu_s`` at each corner, and the README records them: built.
+     - The two-run fallback of the specification (see V3), with the whole run as ``make loop-full`` outside CI.
+     - The ``loop`` bench prints ``settle_time_points``, ``transistor_time_points`` and the CPU seconds of each run at each corner, and the README records them: built.
    * - R8
      - Half a reference period of sampling delay costs 10.8° at 3 MHz. C1 = 16 pF gives 53 to 57° over the R and C corners.
      - medium
      - C1 = 22 pF, C2 = 0.8 pF. The model includes the sampling delay.
-     - ``loop_filter`` values and the linear model in ``model.loop_model`` with the 10 ns delay, compared by ``loop.model_error_pct``: built. Model rows ``phase_margin_n12`` and ``phase_margin_n24``: pending (``fitted_model``).
+     - ``loop_filter`` values, the linear model in ``model.loop_model`` with the 10 ns delay, and the edge model compared with the settling run by ``loop.model_error_pct``: built. Model rows ``phase_margin_n12`` and ``phase_margin_n24``: built.
    * - R9
      - Two 0.5 pF chains take about 8 mW, not 6.
      - medium
@@ -79,17 +79,17 @@ Second round
      - The lock window sampled only 1 ns after ref. A divider edge that leads ref by up to about 19 ns sets dn, the late ref edge sets up, the reset clears both, and the sample reads in-window. Lock could be declared with nanoseconds of error.
      - high
      - ``pfd`` samples up and dn twice, 1 ns after ref and 1 ns after fb, and reports ``inwin`` only when both samples read low.
-     - ``pfd`` bench cases with fb leading and lagging by 0.5 and 5 ns, held as the project's rows ``lock_window_*``: built. Lock declaration in the logic: pending (``logic``).
+     - ``pfd`` bench cases with fb leading and lagging by 0.5 and 5 ns, held as the project's rows ``lock_window_*``: built. Lock declaration in the logic (32 cycles of ``inwin`` and an exact count) with the logic bench cases ``false_lock``: built.
    * - L2
      - With 4% overlap between bands, a wanted frequency 2% from both edges can fail the band check in both bands, since counts near the edges read 65 or 66 and 62 or 63. At N = 12 and ff_cold_high the lowest edge counts 62.6. A retry adds 3.2 µs to 13.6 µs.
      - medium
      - Calibrate with the divider at 8, which doubles the counts, set the pump code from K·N over the count difference, sweep band position and counter phase in the model, and budget the retry.
-     - Pending (``band_check_counts``): the logic and the model are not built.
+     - Logic bench case ``band_boundary_sweep`` (bands 4% apart, the wanted frequency stepped across a boundary at several counter phases, each must lock within 15 µs) and model row ``cold_lock``: built.
    * - L3
      - No budget line covers bias current noise. One mirror device at 50 µA gives 5.7 ps rms through the loop, three of them about 10 ps, so the total reaches 12 ps while the budget prints 4.6 ps.
      - high
      - Add the ``.noise`` of ``iref`` through ``bias_cgm`` and the VCO mirrors to ``jitter_ps`` through the simulated frequency sensitivity to current, with its own budget line.
-     - Pending (``jitter_bias_noise``): the jitter estimate is part of the fitted model.
+     - ``model`` bench prints ``jitter_bias_ps`` (the noise of ``bias_cgm`` through the oscillator's bias lines) as its own line of ``jitter_ps``: built. The line read 10 ps at tt with the first oscillator, whose starving masters ran at 1/8 of the ring current; they now run at unit ratio behind a filtered floor current, and the line reads 0.21 ps.
    * - L4
      - With correction disabled the plan left vcp and vcn floating. A leftover 50 mV moves the duty by 50%, and 1 nA of unequal leakage stops the clock in about 250 µs while ``locked`` stays high.
      - high
@@ -100,3 +100,36 @@ Second round
      - medium
      - A configuration of kind analog for the integrator pair and pump, whose extracted netlist the ``dcc``, ``dcc_adjust`` and ``loop`` decks use, failing when it is missing.
      - Pending (``dcc_layout``): the duty rows are schematic figures until the layout exists.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - A lock window sampled only after ref reads an early or fast divider as locked. With fb 5 ns early, or the oscillator 2% fast at N = 24, up and dn both clear within 300 ps, so a sample 1 ns after ref reads low every cycle.
+     - high
+     - ``pfd`` samples 1 ns after ref and 1 ns after fb and reports ``inwin`` only when both read low (the L1 fix). The logic declares lock only after 32 cycles of ``inwin`` and one exact count.
+     - ``pfd`` rows ``lock_window_*``: built. Logic bench cases ``false_lock`` (fb 5 ns early and late, oscillator 2% fast and slow), none of which may assert lock: built. Phase error at the lock flag printed by the ``model`` bench beside ``cold_lock``: built.
+   * - V2
+     - A ten-cycle transistor run started with a start error measures that error as the reference spur. 200 ps at 29.9 µA gives about −40 dBc in the first cycle, and 1 ns gives −34 dBc.
+     - medium
+     - The ten-cycle run starts from the settled state of the settling run (vctrl, C1 and the reference phase). Spur and power come from it, and its start error is printed beside them.
+     - ``loop`` bench, ten-cycle run: ``spur_dbc`` with ``transistor_start_error_ps`` beside it: built.
+   * - V3
+     - A settling run that keeps the splitter, DCC and buffer switching at 1.2 GHz is still about 98,000 time points, so the fallback took as long as the run it replaces.
+     - medium
+     - The settling run uses a phase-domain oscillator and divider that emit fb only and leaves out the splitter, DCC and buffer, so the time step follows the PFD and pump edges.
+     - ``loop`` bench prints the time points of each run: built.
+   * - V4
+     - In lock fb and ref rise within picoseconds. A count window launched on the rising edge of ref changes on an fb sampling edge, so the count reads 31, 32 or 33 and ``lock_lost`` rises in lock.
+     - medium
+     - The window enable is launched on the falling edge of the reference, half a period from every fb edge in lock, and passes two fb flip-flops. The crossing gets a max-delay constraint in the flow.
+     - Logic bench case ``fb_edges_near_window_ends`` (fb within ±0.5 ns of ref at both window ends must count 32): built. The max-delay constraint: pending (``flow``).

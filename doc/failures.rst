@@ -66,6 +66,27 @@ Oscillator and splitter
    * - The ``vco`` bench took 465 s at tt with the whole divider as the splitter's load.
      - Eighty transient points through the four-cell divider.
      - The bench loads the splitter with divider cell 1 and a capacitor for cell 2's clock input. Frequencies agree with the whole-divider run to 0.01% at tt.
+   * - The jitter estimate read 19.0 ps at tt, 20.9 ps at ss_hot_low and 15.6 ps at ff_cold_high against 12 ps, with 14.8 ps from the control path and 10.1 ps from the bias references at tt.
+     - The starving masters ran at 1/8 of the ring current, so the thermal noise of the masters and of the ``iref`` port diode reached the ring amplified eight times, and the 0.25 pF line capacitors did not filter it.
+     - Masters at the ring devices' own size, the floor current's gate behind a 2 MΩ and 6.8 pF low-pass (12 kHz), and the V-to-I and floor scaled to keep the tuning curve. The estimate is now 7.7, 8.9 and 7.0 ps.
+   * - The ring drifted by about 1% over 100 ns after enable.
+     - The enable switch stepped the floor mirror's drain by 0.96 V, which coupled 1.2 mV into the filtered gate, and the filter took about 70 ns to recover.
+     - The enable switches only the V-to-I, so the floor keeps flowing while the ring is off.
+   * - Pulling nb low against the summing mirror drew 1.0 to 1.8 mA with the ring disabled.
+     - With nb low, the short mirror device carries about three times the floor current.
+     - A series switch in that mirror's drain.
+   * - With the series switch at W = 80 µm the top of the tuning range was 1.2% low at tt, and the gain at 1200 MHz is still 12% lower at ss_hot_low.
+     - The switch's drop lowers the mirror's current at the top of the range (72 mV at ss_hot_low).
+     - W = 160 µm. The remaining loss at ss_hot_low is open; a PMOS switch in the mirror's source is the candidate.
+   * - The floor filter could not charge in time after ``pd`` is released.
+     - Its capacitor charges from the 10 µA of ``iref`` alone.
+     - A bypass switch shorts the filter resistor while the ring is off and for about 2 µs after enable, and the logic waits 1.5 µs for the bias instead of 1 µs.
+   * - The jitter bench's oscillator noise deck hung at ff_cold_high.
+     - Fixed gmin and source stepping fail on the running ring there, and the transient operating point that follows never ends.
+     - Dynamic stepping with a raised iteration count.
+   * - The jitter bench left the floor filter's resistor (1.0 ps at tt) out of its total and could not see the filter on the bias references.
+     - The control-path devices were a fixed list, and the bias line came from a frequency step of ``iref_vco`` times its unfiltered noise.
+     - Every oscillator device off the ring counts as control path, and the bias references are taken through the noise of nb and pb, with the ``iref_vco`` route kept as a check.
    * - Band names printed wrongly from the ``vco`` bench.
      - ngspice reads ``f_b$&band_lo`` in an ``echo`` as the variable ``band_lo``.
      - The names are written as ``f_b{$&band}_lo_mhz``.
@@ -158,7 +179,10 @@ Phase detector and charge pump
      - Cascoded mirrors instead of replica bias.
    * - Up and down currents differed by 8.5% at tt and 16% at ss and −40 °C with binary-weighted widths.
      - The kit's binned models give a different current a micron at different widths.
-     - Every leg is built from 10 µA unit devices, drawn as fingers of one device. The mismatch is now 0.46%.
+     - Every leg is built from 10 µA unit devices, first drawn as fingers of one device (0.46% with ideal reference currents, see below).
+   * - Fed from ``bias_cgm``, up and down differed by 2.1% at tt and 4.3% at ff_cold_high at code 3, and by up to 6.5% at code 2 at ff_cold_high.
+     - The models give a multi-finger device a different current from the same number of single units (a W = 8 µm nf = 4 device carries 4.8 times a W = 2 µm device at L = 0.5 µm).
+     - Every leg and every ratioed mirror output of the pump is a repeated unit instance. The mismatch is at most 0.49% over the three corners.
    * - The PMOS reference sat in triode (0.09 V across it).
      - A quarter-size cascode-bias diode adds only about 0.09 V for a PMOS.
      - A self-biased resistor cascode, which also removed a circular bias loop.
@@ -168,6 +192,18 @@ Phase detector and charge pump
    * - ``inwin`` read 0 for ±0.5 ns at ff_cold_high.
      - The sample delay was only 0.80 ns there.
      - A longer resistor in the RC delay. The delay is 1.23 ns at tt and 0.95 to 1.73 ns over corners.
+   * - A static phase offset of 169 ps at ss_hot_low at code 3 (−2.5 fC a cycle).
+     - The dummy buffer held the dummy node 13 to 33 mV below the output, because its plain mirrors ran their two sides at different drain voltages, its 4× outputs were multi-finger devices and the legs' idle mismatch current loaded the dummy. The steered nodes jumped at every switch.
+     - Wide-swing cascode mirrors on the pump's own cascode lines, with repeated output units. The dummy node tracks the output within 1 mV up to vdd − 0.5 V.
+   * - After that fix the offset still ran from −136 ps at code 1 to +25 ps at code 5 over the corners.
+     - The dn dummy switch was driven from the NAND in one gate, so it turned off as the dn switch turned on, and the switch drew its channel charge (about 1.4 fC) from the output. The dn current also stopped two gates later than the up current.
+     - Two inverters after the NAND on ``dnb``, and the NOR pull-ups and one pull-down resized to even the edges. The offset is now within 5.8 ps at codes 1 to 5 at the three corners.
+   * - The offset bench found ``bias_cgm`` in a low-current state at ff_cold_high.
+     - ``gminsteps=20`` selects ngspice's fixed gmin stepping, which fails on ``bias_cgm``, and the transient operating point that follows lands in that state.
+     - Every bench leaves gmin and source stepping at ngspice's dynamic form (one step), and the offset bench checks the charge slope before it prints a figure.
+   * - A 10 ps maximum step moved the code 1 offset by 3 ps.
+     - The step grows across the PFD and pump edges.
+     - A 2 ps step with a 5 ps maximum in the offset bench, and ``trtol=1`` in the model bench's edge decks.
    * - The PFD settled mid-rail in the operating point of the whole loop, drawing 377 µA.
      - With ref and fb both low and ``rst`` low, the static flip-flops have a mid-rail DC solution.
      - Benches hold ``pfd_rst`` high through the operating point and release it at 0.5 ns, as the logic does after power-up.
@@ -185,15 +221,112 @@ Whole loop
    * - The first transistor loop run settled to a phase error of about 115 ps at tt, and the model comparison read 109%.
      - The PFD started mid-rail (above), the reference was aligned to a divider edge while the loop settles at its own static offset, and the model was compared with the absolute error.
      - The PFD is held in reset through the operating point, the reference is aligned to the divider less the static offset measured on the PFD and pump at the lock voltage, and the model is compared with the change of error from the last edge before the step.
-   * - The loop settles with the divider lagging by 17 ps at tt but 130 ps at ss_hot_low at pump code 3, which misses ``lock`` there (still open). The PFD and pump alone balance their charge at a lag of 46 ps at tt and 169 ps at ss_hot_low.
-     - The PFD and pump deliver a net charge at zero phase error (−1.35 fC a cycle at tt, and −2.46 fC at ss_hot_low at code 5), which the loop cancels with a lag of fb. The oscillator gain is twice the plan's, so the pump code for a 1.7 MHz bandwidth is only 3 and the same charge costs twice the time.
-     - Open. The charge balance of the pump's switches and the PFD's drive edges must be trimmed; the ``lock`` row at ss_hot_low is pending on it.
-   * - The operating point of the oscillator deck does not converge at ff_cold_high with vctrl at 0.4 V or 1.22 V (still open for the loop bench).
-     - The running ring has no well-conditioned DC solution at ff and −40 °C; gmin and source stepping fail and the transient operating point never ends.
-     - The ``vco`` bench holds the ring stopped through each operating point and releases it 0.5 ns into the run. The loop bench keeps a running ring and fails at ff_cold_high after its 600 s bound; moving it to the same start is open.
+   * - The loop settled with the divider lagging by 17 ps at tt but 130 ps at ss_hot_low at pump code 3, which missed ``lock`` there.
+     - The PFD and pump delivered a net charge at zero phase error, which the loop cancels with a lag of fb, and the pump code for a 1.7 MHz bandwidth is only 3.
+     - The pump and PFD were balanced at the cause (see the pump entries above). The settling run now settles at −3.8 ps at tt and −15.9 ps at ss_hot_low.
+   * - The operating point of the oscillator deck did not converge at ff_cold_high with vctrl at 0.4 V or 1.22 V.
+     - The running ring has no well-conditioned DC solution at ff and −40 °C. Gmin and source stepping fail and the transient operating point never ends.
+     - Every deck that holds the ring keeps it stopped through the operating point and releases its enable 0.5 ns into the run, with one ring node kicked by an ``.ic``.
+   * - One whole-transistor loop run took 41 to 45 CPU minutes a corner.
+     - About 98,000 time points of 530 devices, most of them switching at 1.2 GHz.
+     - The two-run fallback in the ``loop`` bench: a settling run with a phase-domain oscillator and divider that emit fb only, and ten reference cycles of the whole transistor IP from its settled state. The whole run is ``make loop-full``.
+   * - The settling run started far from lock and slipped cycles (vctrl 0.27 V instead of 0.90 V).
+     - Fixed gmin and source stepping fail on these decks, and ngspice falls back to a transient operating point, which drops every ``.ic``.
+     - Dynamic stepping, still bounded by count, and a deck with ``.ic`` fails when its log shows a transient operating point.
+   * - The settling run's operating point needed 18,000 iterations.
+     - The behavioural phase source has a gain of about 2e10 V/V from vctrl onto a node held by 1 TΩ only.
+     - The source is zero at time 0, so it is off in the operating point.
+   * - The ten-cycle run drifted by 10 to 12 ps a cycle from its start.
+     - Releasing the PFD and the ring puts a repeatable step of 30 to 36 mV (about 27 fC) on vctrl.
+     - A 1.5 ns run measures that step and takes it off the start state.
+   * - The transistor ring ran about 500 ppm faster in the ten-cycle run than the tuning runs predicted.
+     - At fixed vctrl the ring speeds up by 200 to 565 ppm over its first 250 ns. The bottom plates of switched-out band capacitors float and recover over hundreds of nanoseconds (see the oscillator entries).
+     - The second tuning run also counts over the ten-cycle run's own window, and that shift is applied to the first point too.
+   * - The ten-cycle run read 250 to 440 ppm of output frequency error at every corner while its divider was within 40 to 86 ppm.
+     - The DCC started from a fixed state and its delay was still settling through the ten cycles.
+     - The DCC starts from the state in which the oscillator tuning runs end, about 300 ns after their own start.
+   * - The tuning deck's operating point did not converge at ff_cold_high with the rebuilt oscillator.
+     - The TSPC divider cells have no DC state.
+     - Every loop deck sets the divider's state by ``.ic``, as the ``divider`` bench does.
+   * - With the divider set, the ten-cycle run started 1.8 to 9 ns off.
+     - The divider now gives an edge within 2 ns of the release, and with the PFD released the alignment run pumped vctrl down for 20 ns before its first reference edge, so its divider edge differed from the ten-cycle run's.
+     - The PFD stays in reset through the kick and alignment runs, and in the ten-cycle run until 2 ns before the first reference edge, which is aligned to the first divider edge after 10 ns.
    * - 45 ns of the whole deck took 107 s, so the VCO gain search alone would have taken over 15 minutes.
      - Every oscillator point ran the whole IP.
      - The gain search runs bias, ring, splitter, divider and one DCC integrator only, with the ring kicked by an ``.ic`` so that its bias is settled at once. A point takes about 12 s.
    * - The loop model raised a broadcasting error on measured values.
      - A numpy scalar times a ``poly1d`` broadcasts instead of scaling.
      - Loop parameters are stored as plain floats, with a test that numpy scalars give the same response.
+
+Model bench and block measurements
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ladder taps read 1.87, 1.19 and 0.145 V at ff_cold_high, and the pump currents came out of order.
+     - ``gminsteps=20`` selects fixed gmin stepping, which fails on ``bias_cgm`` and falls through to a transient operating point in a wrong state.
+     - Dynamic gmin stepping, and any measurement deck whose log shows failed source stepping or a transient operating point fails.
+   * - The divider's operating point did not converge at ff_cold_high.
+     - The TSPC cells have no defined DC state.
+     - ``.ic`` on the cell states, as in the ``divider`` bench.
+   * - Static-offset charges were 0.3 fC off, with a charge slope of 12.7 µA at a 10 µA code.
+     - The default truncation tolerance let the step grow across the PFD and pump edges.
+     - ``trtol=1`` with a 0.1 ns maximum step, within 0.3 ps of a 10 ps-step run at a quarter of its time.
+   * - The lock window search read leads of 1.25 to 2 ns as in window.
+     - The same step growth, with a 0.5 ns maximum step.
+     - ``trtol=1`` on the window decks.
+   * - Changing the pump code inside one transient left the charge 5 to 10 fC off for several cycles.
+     - Each code change disturbs the pump bias.
+     - One transient per code, each from its own operating point.
+   * - Band-map segments failed their settling check at ss_hot_low (1.4% at the first band, 0.08% after band 7 to 8).
+     - The ring starts slower at ss, and band bit 3 switches the most capacitance.
+     - 25 ns of first settling, and 4 ns plus 2 ns per bit position after each band change.
+   * - A band's frequency depended on the segments before it, by up to 1% (band 15 at vlo at tt), and crept by 0.14% over 400 ns after a band change.
+     - The bottom plate of a switched-out MIM unit floats. Right after the switch opens it swings to −0.67 V, so its switch conducts, and it recovers over more than 300 ns.
+     - Open in ``vco_ring``. The band map is measured in a fixed band order with the settling above, and the loop bench measures the ring over the ten-cycle run's own window (see the loop entries).
+   * - The ISF read 6.5 ps of edge scatter.
+     - The kicks started while the ring was still settling, and one period was fitted over the whole run.
+     - Kicks from 27 ns, and a drift plus a step fitted to at most four clean edges either side of each kick.
+   * - The ISF phases bunched between 0.11 and 0.62 of the cycle at ss_hot_low.
+     - The kicks were placed on 1/1200 MHz while the ring ran 0.35% slow.
+     - A short run of the same ring measures the period before the kicks are placed.
+   * - The pump gain of the jitter estimate read 4.9 µA instead of 31.4 µA inside signoff.
+     - With signoff's start-up file, the second operating point after ``alter`` failed.
+     - One operating point and an AC analysis at 1 kHz, in a deck of its own.
+   * - Resistor noise was missing from the jitter estimate.
+     - ngspice names resistor noise ``onoise_r.*`` with a ``_1overf`` part.
+     - Those names are read too, and the parts must add up to the total output noise.
+   * - The edge model placed a divider edge 0.38 ps off when its sub-steps were made 16 times finer.
+     - The edge was found from a parabola fitted to the rate over the whole sub-step.
+     - Two Simpson corrections over the part of the sub-step up to the edge. The difference is now under 0.01 ps.
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Divider-clocked flip-flops stayed unknown after reset with the divider idle.
+     - They had no reset of their own that acts without a divider edge.
+     - The divider clock domain has its own reset synchroniser, asserted asynchronously.
+   * - A variable that was read but never assigned passed the lint.
+     - Yosys's SystemVerilog reader drives it from a constant x, which ``check`` does not report.
+     - ``rtl/lint.sh`` looks for that pattern itself and fails on it.
+   * - Yosys reported every mapped flip-flop output as undriven.
+     - The Liberty cells' port directions were unknown to it.
+     - ``read_liberty -lib`` before synthesis.
+   * - Icarus 13 rejected ``inside``.
+     - The operator is not supported there.
+     - Plain comparisons.
+   * - Two deliberate faults in the bring-up code (ignoring ``busy``, reading before waiting) first passed every unit test.
+     - The register fake cleared the old result bits at the moment it raised ``busy``.
+     - The fake can raise ``busy`` late and keep the old result bits until the calibration ends, and two relock tests use this.

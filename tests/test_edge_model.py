@@ -131,7 +131,7 @@ def test_closed_loop_settles_to_static_offset(tt, code):
     assert run.vctrl[-1] == pytest.approx(tt.lock_voltage(13, 1200e6), abs=2e-3)
 
 
-@pytest.mark.parametrize("band, code, n", [(13, 3, 24), (9, 2, 12)])
+@pytest.mark.parametrize("band, code, n", [(13, 3, 24), (6, 3, 12)])
 def test_small_step_agrees_with_linear_model(tt, band, code, n):
     largest, rms = step_difference(tt, tt, band, code, n)
     print(f"N = {n}: largest {largest:.2f}%, rms {rms:.2f}% of the step")
