@@ -243,6 +243,7 @@ Every block works at both crossings except the DCC's adjust range at ss and −4
 - The oscillator's gain at 1200 MHz is 12% lower at ss_hot_low than before its bias path was rebuilt, because the series switch in the nb branch drops 72 mV there. The bandwidth rows still hold (1.22 MHz worst).
 - The whole transistor run (`make loop-full`, run L) has not settled within its 80 cycles, and misses the lock and model agreement limits at ss_hot_low there.
 - The DCC's adjust range fails at ss and −40 °C (run X).
+- Two planted faults are wired and caught in a clean-clone run (the pump unit current halved, caught by `bandwidth_n24`, and the band search compare inverted, caught by the logic bench). The band bank bit order fault is not wired: on its patched copy the model bench stops in the band-map settling check before it reports the band order.
 - The integrator pair and the DCC pump are not drawn yet, so the duty rows are schematic figures, and the logic has not been through the OpenROAD flow.
 
 Everything that is not met or not built is listed in `signoff/pending`, which `make test` prints.
