@@ -3,14 +3,14 @@
 PYTHON ?= python3
 CONFIG := signoff/ermdutysynth.toml
 
-.PHONY: setup test pytest signoff pending crossings loop-full lint bringup clean
+.PHONY: setup test pytest signoff pending crossings loop-full buffer-skew lint bringup layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 SHORT_BENCHES := vco divider pfd cp offset preset dcc_adjust
 
-test: pytest pending signoff
+test: pytest pending layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,18 @@ signoff:
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
+
+# Draw the DCC core's cells into build/gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN_CELLS := dcc_integrator dcc_pump
+
+layout: $(DRAWN_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@
 
 # Build the bring-up library that the logic bench loads
 bringup: build/bringup/libermdutysynth_bringup.so
@@ -34,6 +46,14 @@ lint:
 # Run the whole transistor loop from preset to settled at the three corners, outside CI
 loop-full:
 	signoff sim benches/loop_full.toml loop_full -j 3 --corner tt,ss_hot_low,ff_cold_high --out build/loop-full
+
+# Run the dcc bench on a copy whose last buffer PMOS is weakened, outside CI
+buffer-skew:
+	rm -rf build/buffer-skew
+	mkdir -p build/buffer-skew/copy
+	git ls-files | tar -cf - -T - | tar -xf - -C build/buffer-skew/copy
+	cd build/buffer-skew/copy && patch -p1 < tests/cases/buffer_skew.patch && $(MAKE) layout
+	cd build/buffer-skew/copy && signoff sim signoff/ermdutysynth.toml dcc -j 4 --corner ss_hot_low,ff_cold_high --out ../runs
 
 pending:
 	@echo "open items (signoff/pending):"

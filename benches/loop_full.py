@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.fallback import (BIAS, LAST_CYCLES, drift_per_cycle,  # noqa: E402
                               edge_errors, pfd_release, reference_edges, reference_source, ring_kick,
                               ring_release, run_counted)
+from benches.measure import fit_filter  # noqa: E402
 from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, divider_state, progress, report,  # noqa: E402
                               run_ngspice, time_points, values)
 from model import MeasurementError  # noqa: E402
@@ -283,25 +284,6 @@ rusage all
 .endc
 .end
 """
-
-
-def fit_filter(omega, admittance):
-    from scipy.optimize import least_squares
-
-    def model(x):
-        r, c1, c2 = np.exp(x)
-        s = 1j * omega
-        return s * c2 + s * c1 / (1 + s * r * c1)
-
-    def residual(x):
-        error = (model(x) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
-
-    fit = least_squares(residual, np.log([20e3, 22e-12, 0.8e-12]))
-    worst = np.max(np.abs(residual(fit.x)))
-    if worst > 0.05:
-        raise BenchError(f"the filter does not fit R + C1 || C2 (worst error {worst:.1%})")
-    return tuple(np.exp(fit.x))
 
 
 def main():

@@ -330,3 +330,35 @@ Logic
    * - Two deliberate faults in the bring-up code (ignoring ``busy``, reading before waiting) first passed every unit test.
      - The register fake cleared the old result bits at the moment it raised ``busy``.
      - The fake can raise ``busy`` late and keep the old result bits until the calibration ends, and two relock tests use this.
+
+Layout of the duty-cycle corrector core
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The integrator failed metal1 minimum area on its unused gate pads (14 errors in the KLayout deck, 42 in Magic's).
+     - The generator's pads on 0.15 um gates are 0.29 x 0.23 um, under 0.083 um², where no via lands on them.
+     - A 0.32 x 0.26 um metal1 patch on every gate pad.
+   * - Metal2 spacing errors at the via landings of the integrator's output tracks.
+     - The 0.32 and 0.37 um via1 and via2 landings stuck out of 0.30 um tracks and left notches.
+     - The metal2 tracks are 0.38 um tall.
+   * - A small metal3 island at the end of each vss shield of the integrator.
+     - The last via2 of a shield sat past the shield's end.
+     - The shields run 0.7 um further.
+   * - outp and outn of the integrator differed by 0.62 fF in the first extraction.
+     - The single-finger ABBA order put outn's drains beside son and tail stripes while outp's faced each other, and the clamp row gave the two tracks unequal spans.
+     - The drains of outp and outn face each other at the A-B boundaries and the clamp row spans are equal (0.26 fF). The tail straps now cross both output tracks (0.15 fF).
+   * - Tap spacing errors (difftap.3) between the pump's guard rings.
+     - Rings placed edge to edge left their tap bars 0.25 um apart.
+     - Neighbouring rings overlap so that their tap bars coincide.
+   * - MIM spacing errors (capm.11, capm.2b_a) beside the pump's capacitors.
+     - Via3 landings and the vcp and vcn wires came within 1 um of a MIM and its bottom plate.
+     - They keep 1.34 um from every MIM and 1.2 um from its bottom plate.
+   * - A 5 pF integrating capacitor could not be drawn as one 50 x 50 um MIM.
+     - The kit's MIM generator stops at 30 um a side.
+     - Each capacitor is four 25 x 25 um units in parallel, in the schematic as in the layout.

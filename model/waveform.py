@@ -89,6 +89,43 @@ def duty_cycle(t, v, level, start=None, stop=None):
     return float(100.0 * high_time / (rising[-1] - rising[0]))
 
 
+def cycle_duties(t, v, level):
+    """Rising edge times and the duty in percent of each whole period that starts there."""
+    t, v = _checked_waveform(t, v, level)
+    rising = crossings(t, v, level, "rise")
+    if rising.size < 2:
+        raise MeasurementError(f"cycle duties need 2 rising edges, found {rising.size}")
+    falling = crossings(t, v, level, "fall")
+    index = np.searchsorted(falling, rising[:-1], side="right")
+    if index[-1] >= falling.size or np.any(falling[index] >= rising[1:]):
+        raise MeasurementError("a period has no falling edge between its rising edges")
+    duty = 100.0 * (falling[index] - rising[:-1]) / np.diff(rising)
+    return rising[:-1], duty
+
+
+def duty_settling_time(t, v, level, band_pct, final_periods=8):
+    """Time from the start of the record until the duty stays within band_pct of its final value.
+
+    The final duty is the mean over the last final_periods whole periods, and
+    band_pct is in percentage points. The result is the start of the first
+    period from which every period stays inside the band, less t[0]. A record
+    whose last final_periods periods leave the band has not settled, and
+    raises MeasurementError.
+    """
+    t = _as_finite("time", t)
+    starts, duty = cycle_duties(t, v, level)
+    if duty.size < final_periods + 1:
+        raise MeasurementError(f"settling needs {final_periods + 1} whole periods, "
+                               f"found {duty.size}")
+    final = float(np.mean(duty[-final_periods:]))
+    outside = np.flatnonzero(np.abs(duty - final) > band_pct)
+    if outside.size and outside[-1] >= duty.size - final_periods:
+        raise MeasurementError(f"the duty is still outside {band_pct}% of {final:.3f}% "
+                               f"in the last {final_periods} periods")
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    return float(starts[settled] - t[0]), final
+
+
 def frequency(t, v, level, start=None, stop=None):
     """Frequency in Hz from the first and last rising crossings inside [start, stop].
 

@@ -30,8 +30,4 @@ XMH2 hp hp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.
 XMH3 outn outn hn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ upper clamp, two diodes to vss
 XMH4 hn hn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ upper clamp
 
-* wire loads
-CWP outp vss 5f $ wire-load estimate
-CWN outn vss 5f $ wire-load estimate
-CWT tail vss 2f $ wire-load estimate
 .ends dcc_integrator

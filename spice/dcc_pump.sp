@@ -39,8 +39,14 @@ XC4 pb vcm cd vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 
 XRC2 cc cd vss sky130_fd_pr__res_high_po w=0.69 l=52 $ matched to XRC1
 
 * integrating capacitors
-XCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XCP1 vcp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF, the MIM generator stops at 30 um a side
+XCP2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+XCP3 vcp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+XCP4 vcp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+XCN1 vcn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF, matched to XCP1
+XCN2 vcn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+XCN3 vcn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+XCN4 vcn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
 
 * disable switches
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
@@ -52,8 +58,4 @@ XSP2 vcp en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 XSN3 vcn enb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties vcn to the reference when en is low
 XSP3 vcn en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement of XSN3
 
-* wire loads
-CWS s vss 2f $ wire-load estimate
-CWA dacp vss 2f $ wire-load estimate
-CWB dacn vss 2f $ wire-load estimate
 .ends dcc_pump

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from model import MeasurementError
-from model.waveform import (crossings, duty_cycle, frequency, paired_reference_edges,
-                            phase_errors)
+from model.waveform import (crossings, cycle_duties, duty_cycle, duty_settling_time,
+                            frequency, paired_reference_edges, phase_errors)
 
 VDD = 1.8
 
@@ -169,3 +169,63 @@ def test_paired_edges_trim_record_ends():
 def test_phase_error_bad_edges_raise(reference, feedback):
     with pytest.raises(MeasurementError):
         phase_errors(reference, feedback)
+
+
+# duty settling
+
+def settling_clock(period_s, start_pct, final_pct, tau_s, cycles, edge_s=30e-12, step_s=2e-12):
+    """Clock with linear edges whose duty moves from start_pct to final_pct with time constant tau_s.
+
+    The record starts half a period before the first rising edge at t = 0, and
+    period k, from k times period_s, has the duty of the exponential at its start.
+    """
+    t = np.arange(-0.5 * period_s, cycles * period_s, step_s)
+    start = np.floor(t / period_s) * period_s
+    duty = final_pct + (start_pct - final_pct) * np.exp(-np.maximum(start, 0.0) / tau_s)
+    high = duty / 100.0 * period_s
+    phase = t - start
+    rise = np.clip(phase / edge_s + 0.5, 0.0, 1.0)
+    fall = np.clip((phase - high) / edge_s + 0.5, 0.0, 1.0)
+    wrap = np.clip((phase - period_s) / edge_s + 0.5, 0.0, 1.0)
+    v = VDD * (rise - fall + wrap)
+    v[t < -edge_s / 2] = 0.0
+    return t, v
+
+
+def test_cycle_duties_follow_each_period():
+    t, v = settling_clock(1e-9, 40.0, 50.0, 5e-9, 20)
+    starts, duty = cycle_duties(t, v, VDD / 2)
+    expected = 50.0 - 10.0 * np.exp(-np.arange(19) * 1e-9 / 5e-9)
+    assert starts.size == 19
+    assert np.allclose(starts, np.arange(19) * 1e-9, atol=1e-15)
+    assert np.allclose(duty, expected, atol=0.01)
+
+
+def test_settling_time_of_exponential_duty():
+    period, tau = 1.6667e-9, 40e-9
+    t, v = settling_clock(period, 40.0, 50.0, tau, 300)
+    settle, final = duty_settling_time(t, v, VDD / 2, 0.5)
+
+    # 10% decays to 0.5% after tau ln 20, rounded up to the next period start
+    expected = tau * np.log(20.0) + 0.5 * period
+    assert final == pytest.approx(50.0, abs=0.01)
+    assert expected <= settle <= expected + period
+
+
+def test_settling_time_of_settled_clock_is_zero():
+    t, v = settling_clock(1e-9, 45.0, 45.0, 1e-9, 30)
+    settle, final = duty_settling_time(t, v, VDD / 2, 0.5)
+    assert settle == pytest.approx(0.5e-9, abs=1e-15)
+    assert final == pytest.approx(45.0, abs=0.01)
+
+
+def test_unsettled_clock_raises():
+    t, v = settling_clock(1e-9, 40.0, 50.0, 10e-9, 12)
+    with pytest.raises(MeasurementError, match="still outside"):
+        duty_settling_time(t, v, VDD / 2, 0.5)
+
+
+def test_settling_needs_enough_periods():
+    t, v = settling_clock(1e-9, 50.0, 50.0, 1e-9, 5)
+    with pytest.raises(MeasurementError, match="whole periods"):
+        duty_settling_time(t, v, VDD / 2, 0.5)

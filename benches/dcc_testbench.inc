@@ -1,0 +1,183 @@
+* DCC duty correction testbench body
+.include ../spice/dcc.sp
+
+.param per=833.33p duty=0.5 edge=35p enable=1 vcp0=0.9 vcn0=0.9
+.csparam vh={vdd/2}
+.csparam vsup={vdd}
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en 0 {enable*vdd}
+
+* complementary clocks through the splitter's source impedance
+Vckp sp 0 pulse(0 {vdd} 0 {edge} {edge} {duty*per-edge} {per})
+Vckn sn 0 pulse({vdd} 0 0 {edge} {edge} {duty*per-edge} {per})
+Rckp sp ckp 300
+Rckn sn ckn 300
+
+* bias, its V/R outputs into consumer diodes
+Vpd pd 0 0
+xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+.include benches/bias_loads.inc
+xload1 iref_vco 0 bias_load
+xload2 iref_cp 0 bias_load
+
+* corrector at code 0, driving the output spine
+xdut ckp ckn en 0 0 0 0 0 0 0 0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
+Cspine out 0 0.5p
+
+* start the pump capacitors near their settled values
+.ic v(xdut.vcp)={vcp0} v(xdut.vcn)={vcn0} v(xdut.xpump.s)={vdd/2}
+
+.option method=trap
+.control
+set num_threads=1
+
+* cases: period, input duty, class (0 binding, 1 wide, 2 enable low, 3 start from vcp = vcn)
+* with the settling time of each and the vcp - vcn per unit of input duty below 50% measured at tt
+if core_only = 1
+  compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12
+  compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60
+  compose classes values 0 0 0 0 0 0
+  compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9
+  compose slopes values 1.25 1.25 1.25 1.95 1.95 1.95
+else
+  compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 833.33e-12 1666.67e-12
+  compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60 0.35 0.65 0.35 0.65 0.50 0.40
+  compose classes values 0 0 0 0 0 0 1 1 1 1 2 3
+  compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9 110e-9 110e-9 200e-9 200e-9 40e-9 400e-9
+  compose slopes values 1.25 1.25 1.25 1.95 1.95 1.95 1.25 1.25 1.95 1.95 0 0
+end
+
+let worst = 0
+let worst_wide = 0
+let worst_drift = 0
+let off_duty = -1
+let ncycles = 8
+let icase = 0
+while icase < length(periods)
+  let p = periods[icase]
+  let din = inputs[icase]
+  let cls = classes[icase]
+
+  * preset the pump near its settled point, or apart for the enable-low case
+  let vmid = 0.885 * vsup / 1.8
+  let split = 0.5 * slopes[icase] * (0.5 - din)
+  if cls = 2
+    let split = 0.05
+  end
+  let vp0 = vmid + split
+  let vn0 = vmid - split
+  if cls = 3
+    let vp0 = vsup / 2
+    let vn0 = vsup / 2
+  end
+  let enb = 1
+  if cls = 2
+    let enb = 0
+  end
+  alterparam per = $&p
+  alterparam duty = $&din
+  alterparam enable = $&enb
+  alterparam vcp0 = $&vp0
+  alterparam vcn0 = $&vn0
+  reset
+
+  * run to settle, then ncycles more
+  let tstop = settles[icase] + (ncycles + 2) * p
+  let tstep = p / 100
+  tran $&tstep $&tstop 0 $&tstep
+
+  * duty over the last ncycles periods; a missing crossing leaves -1
+  let window = 0
+  let duty_a = -1
+  let duty_b = -1
+  while window < 2
+    let tm = tstop - (ncycles + 1.5) * p - window * 20e-9
+    let ok = 1
+    let r1 = -1
+    meas tran r1 when v(out)=$&vh rise=1 td=$&tm
+    let rlast = -1
+    let nrise = ncycles + 1
+    meas tran rlast when v(out)=$&vh rise=$&nrise td=$&tm
+    if r1 < 0
+      let ok = 0
+    end
+    if rlast < 0
+      let ok = 0
+    end
+    let high = 0
+    let k = 1
+    while k <= ncycles
+      let rk = -1
+      let fk = -1
+      meas tran rk when v(out)=$&vh rise=$&k td=$&tm
+      meas tran fk when v(out)=$&vh fall=$&k td=$&r1
+      if rk < 0
+        let ok = 0
+      end
+      if fk < 0
+        let ok = 0
+      end
+      let high = high + fk - rk
+      let k = k + 1
+    end
+    if ok = 1
+      if window = 0
+        let duty_a = 100 * high / (rlast - r1)
+      else
+        let duty_b = 100 * high / (rlast - r1)
+      end
+    end
+    let window = window + 1
+  end
+
+  let dvend = v(xdut.vcp)[length(time) - 1] - v(xdut.vcn)[length(time) - 1]
+
+  * a stuck output counts as 0 or 100 percent
+  let error = 50
+  if duty_a >= 0
+    let error = abs(duty_a - 50)
+  end
+  let fmhz = 1e-6 / p
+  let pin = 100 * din
+  let drift = duty_a - duty_b
+  if duty_a < 0
+    let drift = 100
+  end
+  if duty_b < 0
+    let drift = 100
+  end
+  echo "case $&fmhz MHz, input $&pin %, class $&cls: output duty $&duty_a %, change over the last 20 ns $&drift %, vcp - vcn $&dvend V"
+  if abs(drift) > const.worst_drift
+    let const.worst_drift = abs(drift)
+  end
+
+  * keep the output of the start-up case for the settling time
+  if cls = 3
+    write dcc_settle.raw v(out)
+  end
+  if cls = 0
+    if error > const.worst
+      let const.worst = error
+    end
+  end
+  if cls = 1
+    if error > const.worst_wide
+      let const.worst_wide = error
+    end
+  end
+  if cls = 2
+    let const.off_duty = duty_a
+    if duty_a < 0
+      let const.off_duty = 0
+    end
+  end
+  let icase = icase + 1
+end
+
+echo "duty_error_pct = $&worst"
+echo "duty_error_wide_pct = $&worst_wide"
+echo "off_duty_pct = $&off_duty"
+echo "drift_pct = $&worst_drift"
+.endc
