@@ -34,19 +34,21 @@ Cspine out 0 0.5p
 set num_threads=1
 
 * cases: period, input duty, class (0 binding, 1 wide, 2 enable low, 3 start from vcp = vcn)
-* with the settling time of each and the vcp - vcn per unit of input duty below 50% measured at tt
+* with the run time of each, and the settled vcp - vcn at tt as a slope per unit of input duty below 50% and an offset
 if core_only = 1
   compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12
   compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60
   compose classes values 0 0 0 0 0 0
   compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9
-  compose slopes values 1.25 1.25 1.25 1.95 1.95 1.95
+  compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28
+  compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010
 else
   compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 833.33e-12 1666.67e-12
   compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60 0.35 0.65 0.35 0.65 0.50 0.40
   compose classes values 0 0 0 0 0 0 1 1 1 1 2 3
-  compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9 110e-9 110e-9 200e-9 200e-9 40e-9 400e-9
-  compose slopes values 1.25 1.25 1.25 1.95 1.95 1.95 1.25 1.25 1.95 1.95 0 0
+  compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9 110e-9 110e-9 200e-9 200e-9 100e-9 300e-9
+  compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28 1.19 1.19 1.28 1.28 0 0
+  compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010 0.013 0.013 0.010 0.010 0 0
 end
 
 let worst = 0
@@ -62,7 +64,7 @@ while icase < length(periods)
 
   * preset the pump near its settled point, or apart for the enable-low case
   let vmid = 0.885 * vsup / 1.8
-  let split = 0.5 * slopes[icase] * (0.5 - din)
+  let split = 0.5 * (slopes[icase] * (0.5 - din) + offsets[icase])
   if cls = 2
     let split = 0.05
   end

@@ -216,7 +216,7 @@ proc respair {type x l a b} {
     stub $x2 $pad ch0 $b
     return $pad
 }
-set outpad [respair 0p35 4.0 40 out s]
+set outpad [respair 0p35 4.0 20 out s]
 respair 0p69 9.5 45 vdd vcm
 respair 0p69 14.5 45 vcm vss
 respair 0p69 20.0 18 dacp dacn

@@ -16,7 +16,7 @@ XRB vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=90 $ matched divider bottom
 XCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the reference against kickback
 
 * sense filter
-XRS out s vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kOhm, with XCS an 8 ns average of the pin
+XRS out s vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, with XCS and the wiring of s a 6 ns average of the pin, short enough to damp the duty loop
 XCS s vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
 * degenerated sense pair
