@@ -1,6 +1,4 @@
 * DCC duty correction testbench body
-.include ../spice/dcc.sp
-
 .param per=833.33p duty=0.5 edge=35p enable=1 vcp0=0.9 vcn0=0.9
 .csparam vh={vdd/2}
 .csparam vsup={vdd}
@@ -15,15 +13,7 @@ Vckn sn 0 pulse({vdd} 0 0 {edge} {edge} {duty*per-edge} {per})
 Rckp sp ckp 300
 Rckn sn ckn 300
 
-* bias, its V/R outputs into consumer diodes
-Vpd pd 0 0
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
-.include benches/bias_loads.inc
-xload1 iref_vco 0 bias_load
-xload2 iref_cp 0 bias_load
-
-* corrector at code 0, driving the output spine
-xdut ckp ckn en 0 0 0 0 0 0 0 0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
+* output spine
 Cspine out 0 0.5p
 
 * start the pump capacitors near their settled values

@@ -69,10 +69,10 @@ IREF_STEP_A = 0.5e-6
 RING_NODES = ("n1", "n2", "n3")
 RING_DEVICES = ("XMP{}", "XMN{}", "XMS{}", "XMT{}")
 
-# DCC integrator nodes and the devices that carry current into them at the crossing.
-# The tail XMT is counted on both outputs, because either switch may conduct at the crossing.
-INTEGRATOR_OUTP = ("XML1", "XMI2", "XMO2", "XMS2", "XMC1", "XMC2", "XMH1", "XMT")
-INTEGRATOR_OUTN = ("XML2", "XMI1", "XMO1", "XMS1", "XMC1", "XMC2", "XMH3", "XMT")
+# The DCC integrator's devices are found by their nets, because its drawn cell is simulated
+# from the extracted netlist, whose devices are renumbered fingers.
+INTEGRATOR = "dcc_integrator"
+INTEGRATOR_BIAS = "ibias"
 
 # Edge chains in signal order. Each stage is (instance, node or differential pair, direction, devices),
 # and each device carries its current gain into the node. The converter's diode loads mirror into x
@@ -1033,20 +1033,42 @@ def _filter_spectrum(corner, params, kvco, grid):
     return 4 * BOLTZMANN * kelvin * params.r_ohm * (kvco * divider) ** 2 / grid ** 2
 
 
-def _edge_stages():
+def integrator_devices(netlist, output):
+    """Devices of the DCC integrator that carry current into one output at its crossing.
+
+    These are the devices with a drain or source on the output, and the bias-mirror
+    tails under their sources, so the switch tail is counted on both outputs
+    because either switch may conduct at the crossing.
+    """
+    devices = netlist.devices.get(INTEGRATOR)
+    if not devices:
+        raise BenchError(f"no subcircuit {INTEGRATOR} in the netlist")
+    output = output.lower()
+    ports = netlist.ports[INTEGRATOR]
+    direct = [name for name, (nodes, _, _) in devices.items() if output in (nodes[0], nodes[2])]
+    sources = {node for name in direct for node in (devices[name][0][0], devices[name][0][2])
+               if node != output and node not in ports}
+    tails = [name for name, (nodes, _, _) in devices.items()
+             if sources & {nodes[0], nodes[2]} and nodes[1] == INTEGRATOR_BIAS and name not in direct]
+    if not direct or not tails:
+        raise BenchError(f"{INTEGRATOR} has no devices on {output} or no tail under them")
+    return [(name, 1) for name in direct + tails]
+
+
+def _edge_stages(netlist):
     """(chain, group, instance, single node, pair or None, direction, devices) for every edge stage."""
     for chain, (group, stages) in CHAINS.items():
         for instance, node, direction, devices in stages:
             if isinstance(node, tuple):
-                for single, names in zip(node, (INTEGRATOR_OUTP, INTEGRATOR_OUTN)):
-                    yield chain, group, instance, single, node, None, [(name, 1) for name in names]
+                for single, output in zip(node, ("outp", "outn")):
+                    yield chain, group, instance, single, node, None, integrator_devices(netlist, output)
             else:
                 yield chain, group, instance, node, None, direction, devices
 
 
 def _edge_saves(netlist, top):
     nodes = {"ref", "ckp", "ckn", "fb", "out"}
-    for _, _, instance, node, _, _, devices in _edge_stages():
+    for _, _, instance, node, _, _, devices in _edge_stages(netlist):
         nodes.add(node)
         for name, _ in devices:
             nodes.update(netlist.terminals(top, instance, name)[0])
@@ -1066,7 +1088,7 @@ def _edge_transient(corner, netlist, raw):
 
     # Walk each chain back from its last stage, each crossing the last one before the next stage's
     stages = []
-    entries = list(_edge_stages())
+    entries = list(_edge_stages(netlist))
     pair_crossing = {}
     for chain, group, instance, node, pair, direction, devices in reversed(entries):
         before = ends[chain]

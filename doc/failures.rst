@@ -125,6 +125,12 @@ Duty-cycle corrector
    * - The adjust bench printed end codes of 0 and 30 as duties.
      - An indexed ``let`` into ``vector(31)`` did not store the per-code duties.
      - The bench tracks the end codes and the smallest step in scalar variables.
+   * - On the extracted core the duty loop overshot by 5% of duty from a start at vcp = vcn, and the 1200 MHz cases still moved by 0.10 to 0.22% over their last 20 ns (``dcc`` bench, all three corners).
+     - The integrator outputs carry 32 fF of extracted wiring against the 5 fF estimate, so their slopes are slower and the same vcp − vcn moves the duty further (at 600 MHz and 40% input the settled vcp − vcn fell from 0.216 to 0.137 V). The higher loop gain met the same sense filter pole, whose node ``s`` also gained 32 fF of wiring against 2 fF.
+     - The sense filter resistor is halved to 40 kΩ. The overshoot is 1.1% and the 0.5% settling time 61 ns at tt and 1200 MHz, and every case moves by at most 0.04% over its last 20 ns.
+   * - The 1200 MHz duty wandered by ±0.1% from cycle to cycle of a settled loop.
+     - A largest time step of a fiftieth of the period put the interpolated crossings up to a few picoseconds off, differently in each cycle.
+     - A largest time step of a hundredth of the period.
    * - Joining the DAC currents to vcp needed a 1 Ω resistor, which is no real element.
      - The DAC output had no node of its own in the pump.
      - The DAC currents enter at the sources of the pump's sense pair.

@@ -204,6 +204,39 @@ def test_netlist_resolves_nested_nets():
         netlist.terminals(top, "xp.xfirst", "XMN9")
 
 
+EXTRACTED_INTEGRATOR = """
+.subckt dcc_integrator inp inn outp outn vcp vcn ibias vdd vss
+X0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+X1 vss ibias tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X2 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X3 tail inn outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X4 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X5 outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+X6 vdd pbias outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+X7 son vcn outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+X8 vss ibias son vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+X9 hp outp outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X10 hp hp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+Cw1 outp vss 1e-15
+.ends dcc_integrator
+"""
+
+
+def test_integrator_devices_found_by_their_nets():
+    netlist = jitter.Netlist(EXTRACTED_INTEGRATOR)
+    outp = {name for name, gain in jitter.integrator_devices(netlist, "outp")}
+    outn = {name for name, gain in jitter.integrator_devices(netlist, "outn")}
+
+    # devices on the output, then the tails under their sources, whichever way round they were extracted
+    assert outp == {"x3", "x5", "x7", "x9", "x1", "x2", "x8"}
+    assert outn == {"x4", "x6", "x1", "x2"}
+
+
+def test_integrator_devices_need_the_cell():
+    with pytest.raises(BenchError):
+        jitter.integrator_devices(jitter.Netlist(NETLIST), "outp")
+
+
 def noise_plot_text(frequencies, vectors):
     lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(vectors) + 1}", f"No. Points: {len(frequencies)}", "Variables:",

@@ -13,7 +13,7 @@ The loop is an integer-N charge-pump PLL. A three-stage current-starved ring osc
 
 ## Blocks
 
-Every leaf block is one file in `spice/`, a hand-written subcircuit whose devices carry their junction areas, estimated wire loads and the reason for each size. Digital controls are static CMOS levels. Every bias input is a current sourced by `bias_cgm` into a diode-connected NMOS in the receiving block.
+Every leaf block is one file in `spice/`, a hand-written subcircuit whose devices carry their junction areas and the reason for each size. The blocks that are not drawn also carry estimated wire loads. Digital controls are static CMOS levels. Every bias input is a current sourced by `bias_cgm` into a diode-connected NMOS in the receiving block.
 
 | Block | Ports | Function |
 |---|---|---|
@@ -27,7 +27,7 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `div_cell` | cin modin p cout modout | TSPC 2/3 cell with keepers for slow clocks |
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
 | `dcc_integrator` | inp inn outp outn vcp vcn ibias | clocked differential pair into PMOS loads about 20% stronger than the tail, clamps, and a degenerated offset pair driven by vcp − vcn (vcp above vcn raises the duty) |
-| `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (80 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 |
+| `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 |
 | `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC, 1.4 µA a code step |
 | `out_buffer` | inp inn out | differential-to-CMOS stage and four inverters tapered by 3 into the 0.5 pF spine |
 
@@ -39,6 +39,17 @@ The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0
 - The DCC pump averages the output pin with an RC before its sense pair, instead of switching the pair with the pin. It still senses the pin alone against vdd/2. A directly switched pair was estimated (not simulated) to feed through 1 to 2 fC an edge against 8 fC of pump charge.
 - The divider's range extension needs an OR gate that no planned leaf holds, so `div_ext` was added as a thirteenth leaf.
 - The oscillator's starving masters run at the ring devices' own size (1:1), not 1:8, and its floor current passes a 12 kHz low-pass that a timer bypasses for 2 µs after enable. At 1:8 the masters' thermal noise reached the ring amplified eight times, and the jitter estimate read 19 ps at tt against the 12 ps limit. The oscillator now draws about 2.6 mW more than planned, and the whole IP about 11.6 mW at tt.
+
+## Drawn cells
+
+The two cells that set the duty, `dcc_integrator` and `dcc_pump`, are drawn. Each has one short Magic script in `layout/` that places the kit's own device generators and draws its wiring, and `make layout` writes their GDS to `build/gds/` (the GDS is not committed). The configuration `signoff/dcc_core.toml` (kind analog) checks them: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and a capacitance-only extraction, whose netlist the `core` bench simulates at the three corners with five mismatch samples. The models configuration takes the same extracted netlists through the cells' `layout` keys, so the `dcc`, `dcc_adjust`, `model` and `loop` benches simulate the drawn cells. Their schematics carry no wire-load estimates.
+
+| Cell | Size | Matching | Extracted wiring |
+|---|---|---|---|
+| `dcc_integrator` | 28.4 × 40.0 µm (1136 µm²) | clocked pair, offset pair with its split tails, and PMOS loads each in ABBA order with dummies at both ends; clamps mirrored about the centre line; outp and outn on tracks of equal span in every row | 143.8 fF in all; outp 32.34 fF, outn 32.18 fF |
+| `dcc_pump` | 114.9 × 127.3 µm (14,629 µm²) | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs | 832 fF in all; vcp 272.8 fF, vcn 272.0 fF (mostly the MIM top plates' own wiring) |
+
+The MIM generator stops at 30 µm a side, so each 5 pF capacitor is four units in the schematic too. The pictures `doc/plots/layout_dcc_integrator.png` and `doc/plots/layout_dcc_pump.png` come from `layout/plot.py` (run with the klayout module's Python after `make layout`). The two integrators of the cascade are two instances of one cell, and no layout above the cells is drawn, so the wiring between them, to the buffer and to the pump is not extracted.
 
 ## Logic and registers
 
