@@ -29,14 +29,14 @@ if core_only = 1
   compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12
   compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60
   compose classes values 0 0 0 0 0 0
-  compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9
+  compose settles values 150e-9 150e-9 150e-9 200e-9 200e-9 200e-9
   compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28
   compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010
 else
   compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 833.33e-12 1666.67e-12
   compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60 0.35 0.65 0.35 0.65 0.50 0.40
   compose classes values 0 0 0 0 0 0 1 1 1 1 2 3
-  compose settles values 110e-9 110e-9 110e-9 200e-9 200e-9 200e-9 110e-9 110e-9 200e-9 200e-9 100e-9 300e-9
+  compose settles values 150e-9 150e-9 150e-9 200e-9 200e-9 200e-9 150e-9 150e-9 200e-9 200e-9 100e-9 300e-9
   compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28 1.19 1.19 1.28 1.28 0 0
   compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010 0.013 0.013 0.010 0.010 0 0
 end

@@ -80,6 +80,19 @@ proc dummy {model x y w l ytap} {
     vwire metal1 $x $y $ytap 0.5
 }
 
+# Row of single-finger devices with a dummy at each end, each stripe on its net's track
+proc fingers {model y w l count ytap nets} {
+    set xs [row 0 $l 1 [expr {$count + 2}]]
+    dummy $model [lindex $xs 0] $y $w $l $ytap
+    dummy $model [lindex $xs end] $y $w $l $ytap
+    for {set i 1} {$i <= $count} {incr i} {
+        set x [lindex $xs $i]
+        mos $model $x $y $w $l 1
+        foreach k {0 1} net [lindex $nets [expr {$i - 1}]] { vs [sx $x $l 1 $k] $::ty($net) }
+    }
+    return $xs
+}
+
 # Rows, bottom to top, and the taps between them
 set yT 0.0
 set yI 5.7
@@ -125,17 +138,11 @@ hwire metal2 $xIb [gx 0 $l 6 5] [expr {$yT - 2.775}]
 
 # Clocked pair XMI2 (A) and XMI1 (B) as ABBA, nets per stripe
 set l 0.15
-set xs [row 0 $l 1 6]
-dummy nfet_01v8_lvt [lindex $xs 0] $yI 2 $l [lindex $taps 1]
-dummy nfet_01v8_lvt [lindex $xs 5] $yI 2 $l [lindex $taps 1]
-set nets {{tail outp} {outn tail} {tail outn} {outp tail}}
 set ty(outn) [expr {$yI + 0.6}]
 set ty(tail) $yI
 set ty(outp) [expr {$yI - 0.6}]
-for {set i 1} {$i <= 4} {incr i} {
-    set x [lindex $xs $i]
-    mos nfet_01v8_lvt $x $yI 2 $l 1
-    foreach k {0 1} net [lindex $nets [expr {$i - 1}]] { vs [sx $x $l 1 $k] $ty($net) }
+set xs [fingers nfet_01v8_lvt $yI 2 $l 4 [lindex $taps 1] {{tail outp} {outn tail} {tail outn} {outp tail}}]
+foreach x [lrange $xs 1 4] {
     pad $x [expr {$yI + 1.275}]
     pad $x [expr {$yI - 1.275}]
 }
@@ -159,20 +166,15 @@ foreach x {-1.55 1.55} {
 }
 
 # Clamps: H4 H4 H3 H3 C2 | C1 H1 H1 H2 H2, mirror images about x = 0
-set xs [row 0 $l 1 12]
-dummy nfet_01v8_lvt [lindex $xs 0] $yC 4 $l [lindex $taps 2]
-dummy nfet_01v8_lvt [lindex $xs 11] $yC 4 $l [lindex $taps 2]
-set nets {{vss hn} {vss hn} {hn outn} {hn outn} {outp outn}
-          {outp outn} {outp hp} {outp hp} {hp vss} {hp vss}}
 set ty(outn) [expr {$yC + 1.5}]
 set ty(hn) [expr {$yC + 0.75}]
 set ty(vss) $yC
 set ty(hp) [expr {$yC - 0.75}]
 set ty(outp) [expr {$yC - 1.5}]
+set xs [fingers nfet_01v8_lvt $yC 4 $l 10 [lindex $taps 2] {{vss hn} {vss hn} {hn outn} {hn outn} {outp outn}
+                                                           {outp outn} {outp hp} {outp hp} {hp vss} {hp vss}}]
 for {set i 1} {$i <= 10} {incr i} {
     set x [lindex $xs $i]
-    mos nfet_01v8_lvt $x $yC 4 $l 1
-    foreach k {0 1} net [lindex $nets [expr {$i - 1}]] { vs [sx $x $l 1 $k] $ty($net) }
     pad $x [expr {$yC + 2.275}]
     pad $x [expr {$yC - 2.275}]
     if {$i <= 5} { vp $x [expr {$yC + 2.275}] } else { vp $x [expr {$yC - 2.275}] }
@@ -216,17 +218,11 @@ foreach side {-1 1} {
 
 # Split tails XMS1 (A) and XMS2 (B) as ABBA, bias mirrors XMB2 and XMB1 on the left
 set l 1.0
-set xs [row 0 $l 1 6]
-dummy nfet_01v8_lvt [lindex $xs 0] $yS 4 $l [lindex $taps 5]
-dummy nfet_01v8_lvt [lindex $xs 5] $yS 4 $l [lindex $taps 5]
-set nets {{vss sop} {vss son} {son vss} {sop vss}}
 set ty(sop) [expr {$yS + 1.2}]
 set ty(vss) $yS
 set ty(son) [expr {$yS - 1.2}]
-for {set i 1} {$i <= 4} {incr i} {
-    set x [lindex $xs $i]
-    mos nfet_01v8_lvt $x $yS 4 $l 1
-    foreach k {0 1} net [lindex $nets [expr {$i - 1}]] { vs [sx $x $l 1 $k] $ty($net) }
+set xs [fingers nfet_01v8_lvt $yS 4 $l 4 [lindex $taps 5] {{vss sop} {vss son} {son vss} {sop vss}}]
+foreach x [lrange $xs 1 4] {
     vp $x [expr {$yS + 2.275}]
     vp $x [expr {$yS - 2.275}]
 }
@@ -251,19 +247,11 @@ hwire metal2 $xIb [expr {[lindex $xs 4] + 0.16}] [expr {$yS - 2.275}]
 
 # Offset pair XMO2 (A) and XMO1 (B) as ABBA
 set l 0.5
-set xs [row 0 $l 1 6]
-dummy nfet_01v8_lvt [lindex $xs 0] $yO 4 $l [lindex $taps 6]
-dummy nfet_01v8_lvt [lindex $xs 5] $yO 4 $l [lindex $taps 6]
-set nets {{son outp} {outn sop} {sop outn} {outp son}}
 set ty(outn) [expr {$yO + 1.5}]
 set ty(sop) [expr {$yO + 0.5}]
 set ty(son) [expr {$yO - 0.5}]
 set ty(outp) [expr {$yO - 1.5}]
-for {set i 1} {$i <= 4} {incr i} {
-    set x [lindex $xs $i]
-    mos nfet_01v8_lvt $x $yO 4 $l 1
-    foreach k {0 1} net [lindex $nets [expr {$i - 1}]] { vs [sx $x $l 1 $k] $ty($net) }
-}
+set xs [fingers nfet_01v8_lvt $yO 4 $l 4 [lindex $taps 6] {{son outp} {outn sop} {sop outn} {outp son}}]
 set xa [sx [lindex $xs 1] $l 1 0]
 set xb [sx [lindex $xs 4] $l 1 1]
 hwire metal2 $xa $xEnd $ty(outn)
