@@ -41,7 +41,7 @@ First round
      - Sensing out against outb cancels the pulse-width distortion that both chains share, so 12.5 ps of rise-fall skew uses the whole 1.5% at 1200 MHz unseen.
      - medium
      - The DCC pump senses the output pin alone against vdd/2 from a res_high_po divider. The outb chain is dropped.
-     - ``dcc_pump`` senses ``out`` against a res_high_po divider, and the ``dcc`` bench prints the pin's duty: built. The skewed-buffer run on a copy at ss_hot_low and ff_cold_high: pending (``dcc_buffer_skew``).
+     - ``dcc_pump`` senses ``out`` against a res_high_po divider, and the ``dcc`` bench prints the pin's duty: built. The skewed-buffer run on a copy at ss_hot_low and ff_cold_high (``make buffer-skew``, the last buffer PMOS cut from 110 to 64 µm, about 21 ps of skew at tt): built, outside CI, with its result in the README (run S).
    * - R6
      - With no PFD reset or pump enable, the pump drives vctrl about half the time into a ladder of 2.7 kΩ or more during calibration: 74 mV of error, 15% low count difference.
      - medium
@@ -94,12 +94,12 @@ Second round
      - With correction disabled the plan left vcp and vcn floating. A leftover 50 mV moves the duty by 50%, and 1 nA of unequal leakage stops the clock in about 250 µs while ``locked`` stays high.
      - high
      - ``dcc_pump`` with ``en`` low connects vcp and vcn together at their normal common-mode voltage.
-     - ``dcc`` bench prints ``off_duty_pct`` from vcp and vcn started 100 mV apart with correction off, held between 25 and 75% by the project's rows ``dcc_disabled_clock_low`` and ``_high``: built.
+     - ``dcc`` bench prints ``off_duty_pct`` from vcp and vcn started 100 mV apart with correction off, held between 25 and 75% by the project's rows ``dcc_disabled_clock_low`` and ``_high``, on the extracted core: built.
    * - L5
      - The duty rows could pass on schematics with no DRC, LVS or extraction of the drawn integrator pair and pump, and the planted layout fault would have no run to catch it.
      - medium
      - A configuration of kind analog for the integrator pair and pump, whose extracted netlist the ``dcc``, ``dcc_adjust`` and ``loop`` decks use, failing when it is missing.
-     - Pending (``dcc_layout``): the duty rows are schematic figures until the layout exists.
+     - ``signoff/dcc_core.toml`` (kind analog) with DRC, LVS, extraction and the core's duty row at three corners with five samples, and the planted fault ``dcc_layout_gate_contact``, caught by LVS: built. The models configuration simulates both cells extracted through their ``layout`` keys in the ``dcc``, ``dcc_adjust``, ``model`` and ``loop`` benches: built.
 
 Third round
 -----------

@@ -127,10 +127,16 @@ Duty-cycle corrector
      - The bench tracks the end codes and the smallest step in scalar variables.
    * - On the extracted core the duty loop overshot by 5% of duty from a start at vcp = vcn, and the 1200 MHz cases still moved by 0.10 to 0.22% over their last 20 ns (``dcc`` bench, all three corners).
      - The integrator outputs carry 32 fF of extracted wiring against the 5 fF estimate, so their slopes are slower and the same vcp − vcn moves the duty further (at 600 MHz and 40% input the settled vcp − vcn fell from 0.216 to 0.137 V). The higher loop gain met the same sense filter pole, whose node ``s`` also gained 32 fF of wiring against 2 fF.
-     - The sense filter resistor is halved to 40 kΩ. The overshoot is 1.1% and the 0.5% settling time 61 ns at tt and 1200 MHz, and every case moves by at most 0.04% over its last 20 ns.
+     - The sense filter resistor is halved to 40 kΩ. The overshoot is 1.1% and the 0.5% settling time 61 ns at tt and 1200 MHz, and every case of the duty loop moves by at most 0.046% over its last 20 ns at the three corners with five samples (run M in the README).
    * - The 1200 MHz duty wandered by ±0.1% from cycle to cycle of a settled loop.
      - A largest time step of a fiftieth of the period put the interpolated crossings up to a few picoseconds off, differently in each cycle.
      - A largest time step of a hundredth of the period.
+   * - At ss and −40 °C (a crossing of the corners) the stepped adjust run read 53.0, 29.7 and 39.1% at codes −15 to −13 and was not monotonic (``make crossings``, run X).
+     - The duty loop rang there and had not settled from its preset within the first code's 150 ns.
+     - The damped pump (40 kΩ sense filter) gives a monotonic run there, with a smallest step of 0.26% (run X2). Its range of 42.6 to 58.4% is still short of 42% and stays open.
+   * - A DAC reference 13% stronger (1.7 µA a unit) was tried to widen that range. Code −15 then read 48.3% at ss and −40 °C after its 150 ns, and the first step at ss_hot_low shrank to 0.17%.
+     - The larger swing of vcp − vcn at code −15 takes longer than the first dwell from the bench's preset, and the first code saturates further at ss_hot_low.
+     - Not kept. The DAC stays at 1.5 µA a unit.
    * - Joining the DAC currents to vcp needed a 1 Ω resistor, which is no real element.
      - The DAC output had no node of its own in the pump.
      - The DAC currents enter at the sources of the pump's sense pair.

@@ -28,15 +28,16 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
 | `dcc_integrator` | inp inn outp outn vcp vcn ibias | clocked differential pair into PMOS loads about 20% stronger than the tail, clamps, and a degenerated offset pair driven by vcp − vcn (vcp above vcn raises the duty) |
 | `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 |
-| `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC, 1.4 µA a code step |
+| `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC, 1.5 µA a unit by design |
 | `out_buffer` | inp inn out | differential-to-CMOS stage and four inverters tapered by 3 into the 0.5 pF spine |
 
-The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp` and the whole IP `ermdutysynth.sp` instantiate these leaves only.
+The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
 
 ### Where the design departs from the plan
 
 - The oscillator gain is about 440 MHz/V at 1200 MHz at tt, twice the planned 240 MHz/V. The binary band bank's top step and the corner spread of the small MIM units need the wider fine range to keep the overlap at ss_hot_low. The pump code therefore sits near 3 instead of 5 for a 1.7 MHz bandwidth.
 - The DCC pump averages the output pin with an RC before its sense pair, instead of switching the pair with the pin. It still senses the pin alone against vdd/2. A directly switched pair was estimated (not simulated) to feed through 1 to 2 fC an edge against 8 fC of pump charge.
+- The DCC pump's sense filter is 40 kΩ with 0.1 pF, half the resistance first designed. On the drawn core the integrators' output wiring raised the duty loop's gain, and with the longer filter the loop overshot by 5% of duty from start-up and rang for over 100 ns.
 - The divider's range extension needs an OR gate that no planned leaf holds, so `div_ext` was added as a thirteenth leaf.
 - The oscillator's starving masters run at the ring devices' own size (1:1), not 1:8, and its floor current passes a 12 kHz low-pass that a timer bypasses for 2 µs after enable. At 1:8 the masters' thermal noise reached the ring amplified eight times, and the jitter estimate read 19 ps at tt against the 12 ps limit. The oscillator now draws about 2.6 mW more than planned, and the whole IP about 11.6 mW at tt.
 
@@ -101,39 +102,43 @@ Every function returns 0 or a negative error code: bad N (−1), bad duty code (
 
 ## Getting started
 
-You need the machine's tools (ngspice, Icarus Verilog, Yosys, g++, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. With `make` installed (`.ci/run` installs it), two commands set up and test a fresh checkout:
+You need the machine's tools (ngspice, Icarus Verilog, Yosys, Magic, g++, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. With `make` installed (`.ci/run` installs it), two commands set up and test a fresh checkout:
 
 ```
 make setup
 make test
 ```
 
-`make test` runs the Python tests, prints the open items in `signoff/pending`, and runs `signoff run` whole on each configuration in `signoff/`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
+`make test` runs the Python tests, prints the open items in `signoff/pending`, draws the two DCC cells, and runs `signoff run` whole on each configuration in `signoff/` (`dcc_core.toml`, then `ermdutysynth.toml`). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
 
-Other targets: `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset to settled at the three corners (about 45 CPU minutes a corner, outside CI), and `make crossings` runs each block's short bench at the crossings of the corners.
+Other targets: `make layout` draws the two DCC cells into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset to settled at the three corners (about 45 CPU minutes a corner, outside CI), and `make crossings` runs each block's short bench at the crossings of the corners.
 
 ## Results
 
-Every figure below is a schematic figure or a model figure fitted to schematic block runs: no block is drawn yet. Each names the run that made it. Runs D to H and X were made on the blocks and benches of this commit. Run L was made on these blocks before the loop scripts aligned the reference to the first divider edge after 10 ns.
+Each figure names the run that made it. The two drawn DCC cells are simulated from their extracted layout in runs C, D2, E2, F2, M, S and X2, and every other block is a schematic in every run, so the DCC rows are figures of the extracted core with a schematic buffer, DACs and bias, and the other rows are schematic figures or model figures fitted to them. Runs C, F2 and M were made on commit 72ecff9, whose blocks and benches this commit keeps. Runs D2 and E2 were made on the same blocks and benches in all that they simulate (E2 on 536e2c7, D2 at tt on a7ff02d and at the other corners on 5d05236), and runs G, H and X before the DCC was drawn. Of run X only the dcc_adjust figures are replaced, by X2. Its vco figures were made with the integrator's schematic as the splitter's load, which F2 shows to make no difference at the three corners. Run L was made on the schematic DCC, before the loop scripts aligned the reference to the first divider edge after 10 ns.
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` on a clean clone of commit 2461ebd. The DCC, preset and divider circuits have not changed since, and their decks changed only in the include of the bias consumer diodes |
-| D | `signoff sim signoff/ermdutysynth.toml model --corner X` at each of the three corners |
-| E | `signoff sim signoff/ermdutysynth.toml loop --corner X` at each of the three corners |
-| F | `signoff sim signoff/ermdutysynth.toml vco --corner X` at each of the three corners |
+| A | `bash .ci/run` on a clean clone of commit 2461ebd. The preset and divider circuits have not changed since, and their decks changed only in the include of the bias consumer diodes |
+| C | `signoff run signoff/dcc_core.toml`, whole: DRC, LVS, extraction, the `core` bench at three corners with five mismatch samples, and the planted layout fault |
+| D, D2 | `signoff sim signoff/ermdutysynth.toml model --corner X` at each of the three corners, before (D) and after (D2) the DCC was drawn |
+| E, E2 | `signoff sim signoff/ermdutysynth.toml loop --corner X` at each of the three corners, before (E) and after (E2) the DCC was drawn |
+| F, F2 | `signoff sim signoff/ermdutysynth.toml vco --corner X` at each of the three corners, before (F) and after (F2) the DCC was drawn; F2 gave the same figures to the printed digits |
 | G | `signoff sim` of the `offset`, `cp` and `pfd` benches at each of the three corners |
 | H | `signoff sim signoff/ermdutysynth.toml logic reset` |
 | L | `make loop-full`: the whole transistor loop from preset through a phase step, at the three corners |
+| M | `signoff sim signoff/ermdutysynth.toml dcc dcc_adjust` at the three corners, the `dcc` bench with five mismatch samples and nominal |
+| S | `make buffer-skew` on commit a7ff02d: the `dcc` bench at ss_hot_low and ff_cold_high, nominal and five samples, on a copy whose last buffer PMOS is cut from 110 to 64 µm. The 1200 MHz cases ran 110 ns there, against 150 ns since |
 | X | `make crossings`: each block's short bench at ss and −40 °C with high R and C, and at ff and 125 °C, 1.71 V with low R and C |
+| X2 | `signoff sim` of the `dcc_adjust` and `dcc` benches (nominal) at the same two crossings, on the drawn DCC of commit a7ff02d with the 1200 MHz dcc cases at 110 ns |
 
 ### Oscillator
 
 | Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
 |---|---|---|---|---|---|---|
-| band_low_edge | `vco.f_low_mhz` | ≤ 600 MHz | 330.7 | 245.2 | 510.0 | F |
-| band_high_edge | `vco.f_high_mhz` | ≥ 1200 MHz | 1853.7 | 1442.2 | 2491.8 | F |
-| band_overlap | `vco.overlap_pct` | ≥ 10% | 45.9 | 41.2 | 44.2 | F |
+| band_low_edge | `vco.f_low_mhz` | ≤ 600 MHz | 330.7 | 245.2 | 510.0 | F2 |
+| band_high_edge | `vco.f_high_mhz` | ≥ 1200 MHz | 1853.7 | 1442.2 | 2491.8 | F2 |
+| band_overlap | `vco.overlap_pct` | ≥ 10% | 45.9 | 41.2 | 44.2 | F2 |
 
 ### Fitted model
 
@@ -141,15 +146,15 @@ The `model` bench measures the blocks at the corner (ladder taps, the band map a
 
 | Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
 |---|---|---|---|---|---|---|
-| bandwidth_n12 | `model.bw_n12_mhz`, both count extremes | 1 to 3 MHz | 1.72, 1.72 | 1.52, 1.99 | 1.60, 2.08 | D |
-| bandwidth_n24 | `model.bw_n24_mhz`, both count extremes | 1 to 3 MHz | 1.57, 1.57 | 1.22, 1.59 | 1.48, 1.92 | D |
-| phase_margin_n12 | `model.pm_n12_deg` | ≥ 50° | 62.2 | 60.2 | 60.6 | D |
-| phase_margin_n24 | `model.pm_n24_deg` | ≥ 50° | 62.5 | 62.6 | 60.3 | D |
-| cold_lock | `model.cold_lock_us`, worst of N = 12 to 24 | ≤ 15 µs | 10.58 | 10.80 | 10.42 | D |
-| jitter | `model.jitter_ps`, estimate | ≤ 12 ps | 7.69 | 8.93 | 6.96 | D |
-| jitter_stretch (stretch) | `model.jitter_ps`, estimate | ≤ 9 ps | 7.69 | 8.93 | 6.96 | D |
+| bandwidth_n12 | `model.bw_n12_mhz`, both count extremes | 1 to 3 MHz | 1.72, 1.72 | 1.52, 1.99 | 1.60, 2.08 | D2 |
+| bandwidth_n24 | `model.bw_n24_mhz`, both count extremes | 1 to 3 MHz | 1.57, 1.57 | 1.22, 1.59 | 1.48, 1.92 | D2 |
+| phase_margin_n12 | `model.pm_n12_deg` | ≥ 50° | 62.2 | 60.2 | 60.6 | D2 |
+| phase_margin_n24 | `model.pm_n24_deg` | ≥ 50° | 62.5 | 62.6 | 60.3 | D2 |
+| cold_lock | `model.cold_lock_us`, worst of N = 12 to 24 | ≤ 15 µs | 10.58 | 10.80 | 10.42 | D2 |
+| jitter | `model.jitter_ps`, estimate | ≤ 12 ps | 7.69 | 8.93 | 6.68 | D2 |
+| jitter_stretch (stretch) | `model.jitter_ps`, estimate | ≤ 9 ps | 7.69 | 8.93 | 6.68 | D2 |
 
-The trim picks band 13 and code 3 at N = 24 at tt (406 MHz/V at the lock voltage), band 14 and code 4 at ss_hot_low (324 MHz/V), and band 10 and code 3 at ff_cold_high (359 MHz/V). The jitter estimate by source, in ps at tt, ss_hot_low and ff_cold_high: ring devices 6.11, 7.61 and 5.01; control path 4.39, 4.20 and 4.68; bias references 0.21, 0.15 and 0.22; pump 1.12, 1.75 and 0.82; filter resistor 1.03, 1.01 and 0.77; reference buffer and divider 0.08, 0.11 and 0.07; DCC and output buffer 0.28, 0.29 and 0.34. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt, made by `doc/plots/phase_noise.py` from the CSV that run D wrote at tt.
+In run D the trim picks band 13 and code 3 at N = 24 at tt (406 MHz/V at the lock voltage), band 14 and code 4 at ss_hot_low (324 MHz/V), and band 10 and code 3 at ff_cold_high (359 MHz/V). The jitter estimate by source in run D2, in ps at tt, ss_hot_low and ff_cold_high: ring devices 6.12, 7.61 and 5.03; control path 4.39, 4.20 and 4.21; bias references 0.21, 0.15 and 0.20; pump 1.12, 1.75 and 0.82; filter resistor 1.03, 1.01 and 0.77; reference buffer and divider 0.08, 0.11 and 0.07; DCC and output buffer 0.34, 0.35 and 0.47, the DCC's devices now found by their nets in the extracted integrator. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt, made by `doc/plots/phase_noise.py` from the CSV that run D wrote at tt.
 
 ### Transistor loop
 
@@ -157,40 +162,48 @@ The loop bench uses the specification's two-run fallback, because one whole tran
 
 | Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
 |---|---|---|---|---|---|---|
-| lock_start | `loop.start_error_ps`, settling run | ≥ 100 ps | 325.2 | 349.4 | 302.2 | E |
-| lock_typical | `loop.phase_error_ps`, ten-cycle run | ≤ 50 ps | 11.8 | | | E |
-| lock_typical_frequency | `loop.freq_error_ppm`, ten-cycle run | ≤ 200 ppm | 77.9 | | | E |
-| lock | `loop.phase_error_ps`, ten-cycle run | ≤ 50 ps | 11.8 | 31.4 | 12.3 | E |
-| lock_frequency | `loop.freq_error_ppm`, ten-cycle run | ≤ 200 ppm | 77.9 | 9.6 | 38.2 | E |
-| reference_spur | `loop.spur_dbc`, ten-cycle run | ≤ −35 dBc | −52.1 | −52.6 | −51.6 | E |
-| power | `loop.power_mw`, ten-cycle run | ≤ 20 mW | 11.61 | (10.39) | (14.17) | E |
-| model_agreement | `loop.model_error_pct`, settling run against the edge model | ≤ 20% | 10.2 | 8.1 | 6.8 | E |
-| loop_count | `loop.count_error`, ten-cycle run | 0 | 0 | 0 | 0 | E |
-| loop_correction_sign | `loop.correction_sign`, ten-cycle run | 1 | 1 | 1 | 1 | E |
+| lock_start | `loop.start_error_ps`, settling run | ≥ 100 ps | 325.2 | 349.4 | 302.2 | E2 |
+| lock_typical | `loop.phase_error_ps`, ten-cycle run | ≤ 50 ps | 12.3 | | | E2 |
+| lock_typical_frequency | `loop.freq_error_ppm`, ten-cycle run | ≤ 200 ppm | 90.5 | | | E2 |
+| lock | `loop.phase_error_ps`, ten-cycle run | ≤ 50 ps | 12.3 | 31.2 | 10.8 | E2 |
+| lock_frequency | `loop.freq_error_ppm`, ten-cycle run | ≤ 200 ppm | 90.5 | 49.8 | 73.6 | E2 |
+| reference_spur | `loop.spur_dbc`, ten-cycle run | ≤ −35 dBc | −50.0 | −48.3 | −55.8 | E2 |
+| power | `loop.power_mw`, ten-cycle run | ≤ 20 mW | 11.77 | (10.50) | (14.38) | E2 |
+| model_agreement | `loop.model_error_pct`, settling run against the edge model | ≤ 20% | 9.5 | 8.2 | 6.9 | E2 |
+| loop_count | `loop.count_error`, ten-cycle run | 0 | 0 | 0 | 0 | E2 |
+| loop_correction_sign | `loop.correction_sign`, ten-cycle run | 1 | 1 | 1 | 1 | E2 |
 
-| Run E figure | tt | ss_hot_low | ff_cold_high |
+| Run E2 figure | tt | ss_hot_low | ff_cold_high |
 |---|---|---|---|
-| band, pump code, refined lock voltage | 13, 3, 0.906 V | 14, 4, 1.060 V | 10, 3, 0.912 V |
-| oscillator gain at lock (transistor tuning runs) | 440 MHz/V | 332 MHz/V | 375 MHz/V |
-| band-map lock voltage against the transistor oscillator | −0.33% | −0.85% | −0.01% |
-| settled error of the settling run, its drift over the last ten cycles | −3.84 ps, 0.003 ps a cycle | −12.94 ps, 0.007 ps a cycle | −2.87 ps, 0.002 ps a cycle |
-| start error of the ten-cycle run, its drift | −6.0 ps, −1.31 ps a cycle | −12.9 ps, −3.63 ps a cycle | 2.6 ps, −0.71 ps a cycle |
-| net pump charge against the residual error (ten cycles) | 1.54 fC, 5.2 ps | 3.66 fC, 13.2 ps | 2.62 fC, 10.0 ps |
-| settling run: time points, CPU seconds | 93,482, 351 | 117,140, 436 | 68,240, 275 |
-| ten-cycle run: time points, CPU seconds | 14,682, 232 | 14,597, 253 | 15,191, 267 |
-| whole bench, CPU seconds (measurements included) | 1038 | 1129 | 1029 |
+| refined lock voltage | 0.906 V | 1.060 V | 0.912 V |
+| oscillator gain at lock (transistor tuning runs) | 442 MHz/V | 334 MHz/V | 374 MHz/V |
+| band-map lock voltage against the transistor oscillator | −0.32% | −0.85% | −0.01% |
+| settled error of the settling run, its drift over the last ten cycles | −3.83 ps, 0.003 ps a cycle | −12.94 ps, 0.007 ps a cycle | −2.88 ps, 0.003 ps a cycle |
+| start error of the ten-cycle run, its drift | −5.4 ps, −1.42 ps a cycle | −13.1 ps, −3.51 ps a cycle | 2.2 ps, −0.59 ps a cycle |
+| net pump charge against the residual error (ten cycles) | 1.65 fC, 6.0 ps | 3.51 fC, 13.0 ps | 2.05 fC, 8.9 ps |
+| settling run: time points, CPU seconds | 93,422, 324 | 117,139, 402 | 68,241, 280 |
+| ten-cycle run: time points, CPU seconds | 14,671, 302 | 14,596, 256 | 15,085, 318 |
+| whole bench, CPU seconds (measurements included) | 1082 | 1103 | 1109 |
 
-The ten-cycle run still drifts by up to 3.6 ps a cycle, because the transistor oscillator creeps during the window (see Open problems); its error stays inside the lock limit over the ten cycles. The pump's net charge has the sign that corrects the residual error at every corner. Power is specified at tt only; the other two corners are shown in parentheses.
+The ten-cycle run still drifts by up to 3.5 ps a cycle, because the transistor oscillator creeps during the window (see Open problems); its error stays inside the lock limit over the ten cycles. The pump's net charge has the sign that corrects the residual error at every corner. Power is specified at tt only; the other two corners are shown in parentheses.
 
 ### Duty-cycle corrector
 
+These are figures of the extracted integrator pair and pump. In the `dcc` and `dcc_adjust` benches the output buffer, the two DACs and the bias are schematics. In the `core` bench of `signoff/dcc_core.toml` the buffer is a schematic load, the three bias currents come from bench current sources and the DACs are left out, which is the core that the adjust code 0 leaves. Signoff notes the buffer's 19 schematic devices in that deck.
+
 | Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
 |---|---|---|---|---|---|---|
-| duty_correction | `dcc.duty_error_pct`, worst of 5 samples | ≤ 1.5% | 0.708 | 0.627 | 0.665 | A |
-| duty_correction_wide (stretch) | `dcc.duty_error_wide_pct`, nominal | ≤ 1.5% | 0.447 | 0.352 | 0.494 | A |
-| duty_adjust_low | `dcc_adjust.duty_low_pct` | ≤ 42% | 39.02 | 37.03 | 40.58 | A |
-| duty_adjust_high | `dcc_adjust.duty_high_pct` | ≥ 58% | 61.54 | 64.09 | 59.82 | A |
-| duty_adjust_monotonic | `dcc_adjust.step_min_pct` | ≥ 0% | 0.677 | 0.721 | 0.540 | A |
+| core_duty_correction (dcc_core) | `core.duty_error_pct`, worst of 5 samples | ≤ 1.5% | 0.500 | 0.470 | 0.462 | C |
+| duty_correction | `dcc.duty_error_pct`, worst of 5 samples | ≤ 1.5% | 0.539 | 0.568 | 0.495 | M |
+| duty_correction_wide (stretch) | `dcc.duty_error_wide_pct`, nominal | ≤ 1.5% | 0.452 | 0.436 | 0.399 | M |
+| duty_adjust_low | `dcc_adjust.duty_low_pct` | ≤ 42% | 38.75 | 36.87 | 40.32 | M |
+| duty_adjust_high | `dcc_adjust.duty_high_pct` | ≥ 58% | 61.86 | 64.62 | 60.12 | M |
+| duty_adjust_monotonic | `dcc_adjust.step_min_pct` | ≥ 0% | 0.673 | 0.779 | 0.603 | M |
+| dcc_drift (project row) | `dcc.drift_pct`, worst case of 5 samples | ≤ 0.1% | 0.096 | 0.091 | 0.074 | M |
+
+The `dcc` bench presets vcp and vcn at the values that the extracted core settles to at tt, and runs each 1200 MHz case for 150 ns and each 600 MHz case for 200 ns before it measures. Every case must then move by at most 0.1% over its last 20 ns (`dcc_drift`), so a loop that settles slowly from a preset that suits another corner or sample cannot pass. The largest drift is that of the case with correction off, whose vcp and vcn are still being pulled together at vdd/2. The duty loop's own cases move by at most 0.046%. The start-up case starts from vcp = vcn = vdd/2, as after enable, with 40% input at 600 MHz, and its output comes within 0.5% of its final duty after `dcc.settle_ns` = 70.7, 105.9 and 48.9 ns at tt, ss_hot_low and ff_cold_high (nominal), and at most 80.7, 117.5 and 57.2 ns over the five samples (run M).
+
+With the last buffer PMOS cut from 110 to 64 µm, which shortens the output's high time by about 21 ps at tt with correction off (design review case R5), the duty error stays within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, limit 1.5%).
 
 ### Project rows
 
@@ -201,11 +214,11 @@ The ten-cycle run still drifts by up to 3.6 ps a cycle, because the transistor o
 | pump_match | `cp.mismatch_pct` | ≤ 5% | 0.46 | 0.49 | 0.44 | G |
 | pfd_reset | `pfd.reset_pulse_ps` | 150 to 300 ps | 211.3 | 271.0 | 168.7 | G |
 | lock_window | `pfd.inwin` at ±0.5 ns and ±5 ns | in, in, out, out | 1, 1, 0, 0 | 1, 1, 0, 0 | 1, 1, 0, 0 | G |
-| lock_flag_error | `model.lock_flag_error_ps` | ≤ 1000 ps | 101.7 | 240.9 | 113.9 | D |
-| band_order | `model.band_order_errors` | 0 | 0 | 0 | 0 | D |
+| lock_flag_error | `model.lock_flag_error_ps` | ≤ 1000 ps | 101.9 | 243.2 | 113.4 | D2 |
+| band_order | `model.band_order_errors` | 0 | 0 | 0 | 0 | D2 |
 | preset_error | `preset.preset_error_mv` | ≤ 10 mV | 3.27 | 1.92 | 2.02 | A |
 | preset_settle | `preset.preset_settle_us` | ≤ 0.3 µs | 0.158 | 0.222 | 0.114 | A |
-| dcc_disabled_clock | `dcc.off_duty_pct`, nominal | 25 to 75% | 49.4 | 50.8 | 46.8 | A |
+| dcc_disabled_clock | `dcc.off_duty_pct`, nominal | 25 to 75% | 47.96 | 49.29 | 45.07 | M |
 | divider_ratios | `divider.ratio_errors`, N = 8 to 31 | 0 | 0 | 0 | 0 | A |
 
 The static offset of codes 1 to 5 is −5.8, −4.1, −2.2, −0.7 and +0.6 ps at tt (positive means fb lags). The logic rows do not depend on a corner (run H): `logic.failures` is 0 of `logic.cases` 20 (limit at least 8), and `reset.unknown_outputs` is 0. A trial synthesis of the logic for sky130_fd_sc_hd (`make lint`) maps it to 1271 cells (11,177 µm²) with no latch.
@@ -225,18 +238,22 @@ Run L runs the whole transistor IP from the preset state with a 150 ps start err
 | model error (%) | 11.3 | **21.9 (misses 20)** | 7.6 |
 | time points, CPU seconds | 105,050, 1462 | 104,110, 1387 | 109,240, 1645 |
 
-The whole run has not settled when its window closes: the error still drifts by 1.4 to 2.3 ps a cycle, mostly from the oscillator's start (its switched-out band capacitors float and recover over hundreds of nanoseconds, and the floor filter settles). Its ss_hot_low figures are therefore those of a loop still moving. The CI figures of the loop rows come from run E.
+The whole run has not settled when its window closes: the error still drifts by 1.4 to 2.3 ps a cycle, mostly from the oscillator's start (its switched-out band capacitors float and recover over hundreds of nanoseconds, and the floor filter settles). Its ss_hot_low figures are therefore those of a loop still moving. The figures of the loop rows above come from run E2.
 
-### Crossings (make crossings)
+### Crossings (make crossings, runs X and X2)
 
 | Row | Limit | ss, −40 °C, high R and C | ff, 125 °C, 1.71 V, low R and C |
 |---|---|---|---|
 | band_low_edge | ≤ 600 MHz | 178.1 | 507.4 |
 | band_high_edge | ≥ 1200 MHz | 1266.6 | 1992.9 |
 | band_overlap | ≥ 10% | 40.7 | 24.9 |
-| duty_adjust_low | ≤ 42% | **52.96 (missed)** | 33.82 |
-| duty_adjust_high | ≥ 58% | 58.26 | 67.15 |
-| duty_adjust_monotonic | ≥ 0% | **−23.3 (missed)** | 0.74 |
+| duty_adjust_low (X2) | ≤ 42% | **42.63 (missed)** | 33.98 |
+| duty_adjust_high (X2) | ≥ 58% | 58.41 | 67.99 |
+| duty_adjust_monotonic (X2) | ≥ 0% | 0.26 | 0.83 |
+| duty_correction (X2, nominal) | ≤ 1.5% | 0.53 | 0.31 |
+| duty_correction_wide (X2, nominal) | ≤ 1.5% | 0.63 | 0.45 |
+| dcc_drift (X2, nominal) | ≤ 0.1% | 0.085 | 0.056 |
+| dcc_disabled_clock (X2) | 25 to 75% | 50.8 | 45.1 |
 | preset_error | ≤ 10 mV | 3.07 | 2.56 |
 | preset_settle | ≤ 0.3 µs | 0.213 | 0.138 |
 | divider_ratios | 0 | 0 | 0 |
@@ -246,16 +263,16 @@ The whole run has not settled when its window closes: the error still drifts by 
 | static_offset_code1 | ≤ 50 ps | 32.4 | 0.99 |
 | pump_match | ≤ 5% | 0.57 | 0.88 |
 
-Every block works at both crossings except the DCC's adjust range at ss and −40 °C: its duty at codes −15 to −11 reads 53.0, 29.7, 39.1, 46.3 and 46.9%, so the stepped run is neither monotonic nor reaching 42%. That case stays open in `signoff/pending` (`crossing_dcc_adjust`) for the DCC's layout step, which redesigns and extracts the duty loop.
+Every block works at both crossings except the DCC's adjust range at ss and −40 °C. Before the duty loop was damped, its codes −15 to −11 read 53.0, 29.7, 39.1, 46.3 and 46.9% there (run X). On the drawn and damped core they read 42.6, 43.4, 43.7, 44.2 and 44.8%, monotonic but 0.6% short of 42% at code −15 (run X2), so the case stays open in `signoff/pending` (`crossing_dcc_adjust`).
 
 ## Open problems
 
 - The bottom plate of a switched-out band capacitor floats. After a start or a band change the oscillator creeps by 200 to 610 ppm over about 250 ns while those plates recover. The calibration windows and the loop absorb it, and the loop bench measures the oscillator over the ten-cycle run's own window to allow for it, but the plates should be held.
 - The oscillator's gain at 1200 MHz is 12% lower at ss_hot_low than before its bias path was rebuilt, because the series switch in the nb branch drops 72 mV there. The bandwidth rows still hold (1.22 MHz worst).
 - The whole transistor run (`make loop-full`, run L) has not settled within its 80 cycles, and misses the lock and model agreement limits at ss_hot_low there.
-- The DCC's adjust range fails at ss and −40 °C (run X).
-- Two planted faults are wired and caught in a clean-clone run (the pump unit current halved, caught by `bandwidth_n24`, and the band search compare inverted, caught by the logic bench). The band bank bit order fault is not wired: on its patched copy the model bench stops in the band-map settling check before it reports the band order.
-- The integrator pair and the DCC pump are not drawn yet, so the duty rows are schematic figures, and the logic has not been through the OpenROAD flow.
+- At ss and −40 °C, a crossing of the corners, the drawn DCC's adjust range is 42.6 to 58.4% (run X2), short of 42% at code −15 by 0.6%. Its steps are monotonic there since the duty loop was damped.
+- Three planted faults are wired: the pump unit current halved (caught by `bandwidth_n24`), the band search compare inverted (caught by the logic bench), and a missing gate via in the drawn integrator (caught by LVS in `signoff/dcc_core.toml`). The band bank bit order fault is not wired: on its patched copy the model bench stops in the band-map settling check before it reports the band order.
+- Only the DCC's integrator and pump are drawn. The buffer, the DACs and every block of the PLL are schematics with estimated wire loads, and the logic has not been through the OpenROAD flow.
 
 Everything that is not met or not built is listed in `signoff/pending`, which `make test` prints.
 
@@ -263,11 +280,12 @@ Everything that is not met or not built is listed in `signoff/pending`, which `m
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one leaf block a file, and the hierarchy files `divider.sp`, `dcc.sp` and `ermdutysynth.sp` |
+| `spice/` | one leaf block a file, and the hierarchy files `divider.sp`, `dcc.sp`, `dcc_core.sp` and `ermdutysynth.sp` |
+| `layout/` | the Magic scripts of the two drawn DCC cells, and the generator of their pictures |
 | `rtl/` | the calibration and lock logic in SystemVerilog, and its lint script |
 | `bringup/` | the C++ bring-up code, its register header and its ctypes binding |
 | `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches, `logic.py`, `reset.py`), `loop_full.py` with its own configuration for `make loop-full`; `benches/dev/` holds development decks that no row reads |
 | `model/` | waveform, duty-cycle and spur measurement, the fitted parameters, the calibration rule, the linear loop model and the edge-by-edge model |
-| `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/` |
+| `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/`, among them the skewed-buffer patch of `make buffer-skew` |
 | `doc/` | design review table, design failure notes, and plots with their generators |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the IP (`ermdutysynth.toml`) and of the drawn DCC core (`dcc_core.toml`), the locked limits and the pending list |
