@@ -25,20 +25,17 @@ set num_threads=1
 
 * cases: period, input duty, class (0 binding, 1 wide, 2 enable low, 3 start from vcp = vcn)
 * with the run time of each, and the settled vcp - vcn at tt as a slope per unit of input duty below 50% and an offset
+compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 833.33e-12 1666.67e-12
+compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60 0.35 0.65 0.35 0.65 0.50 0.40
+compose classes values 0 0 0 0 0 0 1 1 1 1 2 3
+compose settles values 150e-9 150e-9 150e-9 200e-9 200e-9 200e-9 150e-9 150e-9 200e-9 200e-9 100e-9 300e-9
+compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28 1.19 1.19 1.28 1.28 0 0
+compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010 0.013 0.013 0.010 0.010 0 0
+
+* run the six binding cases alone for the drawn core
+let ncases = length(periods)
 if core_only = 1
-  compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12
-  compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60
-  compose classes values 0 0 0 0 0 0
-  compose settles values 150e-9 150e-9 150e-9 200e-9 200e-9 200e-9
-  compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28
-  compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010
-else
-  compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 833.33e-12 1666.67e-12
-  compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60 0.35 0.65 0.35 0.65 0.50 0.40
-  compose classes values 0 0 0 0 0 0 1 1 1 1 2 3
-  compose settles values 150e-9 150e-9 150e-9 200e-9 200e-9 200e-9 150e-9 150e-9 200e-9 200e-9 100e-9 300e-9
-  compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28 1.19 1.19 1.28 1.28 0 0
-  compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010 0.013 0.013 0.010 0.010 0 0
+  let ncases = 6
 end
 
 let worst = 0
@@ -47,7 +44,7 @@ let worst_drift = 0
 let off_duty = -1
 let ncycles = 8
 let icase = 0
-while icase < length(periods)
+while icase < ncases
   let p = periods[icase]
   let din = inputs[icase]
   let cls = classes[icase]

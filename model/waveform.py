@@ -81,12 +81,17 @@ def duty_cycle(t, v, level, start=None, stop=None):
     t, v = _checked_waveform(t, v, level)
     rising = _rising_edges(t, v, level, start, stop, MIN_DUTY_PERIODS, "duty cycle")
 
-    # pair each rise with the next fall, inside the period since crossings alternate
-    falling = crossings(t, v, level, "fall")
-    fall = falling[np.searchsorted(falling, rising[:-1], side="right")]
-
-    high_time = np.sum(fall - rising[:-1])
+    high_time = np.sum(_high_times(t, v, level, rising))
     return float(100.0 * high_time / (rising[-1] - rising[0]))
+
+
+def _high_times(t, v, level, rising):
+    """High time of each period between consecutive rising edges, from the fall inside it."""
+    falling = crossings(t, v, level, "fall")
+    index = np.searchsorted(falling, rising[:-1], side="right")
+    if index[-1] >= falling.size or np.any(falling[index] >= rising[1:]):
+        raise MeasurementError("a period has no falling edge between its rising edges")
+    return falling[index] - rising[:-1]
 
 
 def cycle_duties(t, v, level):
@@ -95,11 +100,7 @@ def cycle_duties(t, v, level):
     rising = crossings(t, v, level, "rise")
     if rising.size < 2:
         raise MeasurementError(f"cycle duties need 2 rising edges, found {rising.size}")
-    falling = crossings(t, v, level, "fall")
-    index = np.searchsorted(falling, rising[:-1], side="right")
-    if index[-1] >= falling.size or np.any(falling[index] >= rising[1:]):
-        raise MeasurementError("a period has no falling edge between its rising edges")
-    duty = 100.0 * (falling[index] - rising[:-1]) / np.diff(rising)
+    duty = 100.0 * _high_times(t, v, level, rising) / np.diff(rising)
     return rising[:-1], duty
 
 
@@ -112,7 +113,6 @@ def duty_settling_time(t, v, level, band_pct, final_periods=8):
     whose last final_periods periods leave the band has not settled, and
     raises MeasurementError.
     """
-    t = _as_finite("time", t)
     starts, duty = cycle_duties(t, v, level)
     if duty.size < final_periods + 1:
         raise MeasurementError(f"settling needs {final_periods + 1} whole periods, "
@@ -123,7 +123,7 @@ def duty_settling_time(t, v, level, band_pct, final_periods=8):
         raise MeasurementError(f"the duty is still outside {band_pct}% of {final:.3f}% "
                                f"in the last {final_periods} periods")
     settled = 0 if outside.size == 0 else outside[-1] + 1
-    return float(starts[settled] - t[0]), final
+    return float(starts[settled] - np.asarray(t, dtype=np.float64)[0]), final
 
 
 def frequency(t, v, level, start=None, stop=None):
