@@ -365,6 +365,12 @@ Layout of the duty-cycle corrector core
    * - outp and outn of the integrator differed by 0.62 fF in the first extraction.
      - The single-finger ABBA order put outn's drains beside son and tail stripes while outp's faced each other, and the clamp row gave the two tracks unequal spans.
      - The drains of outp and outn face each other at the A-B boundaries and the clamp row spans are equal (0.26 fF). The tail straps now cross both output tracks (0.15 fF).
+   * - The model bench stopped with "no device XML1 in subcircuit dcc_integrator" once the integrator was simulated from its layout.
+     - The jitter estimate named the integrator's devices as in the schematic, and the extracted netlist renumbers them finger by finger.
+     - The estimate finds the devices on each output, and the bias tails under their sources, by their nets.
+   * - The core's duty row failed as "no layout yet" although both drawn cells were extracted.
+     - The core bench listed the buffer, the DACs and the bias generator as cells without a layout.
+     - Only the two drawn cells are listed. The core bench loads them with the buffer's schematic, feeds the three bias inputs from bench current sources, and leaves out the DACs, which code 0 turns off.
    * - Tap spacing errors (difftap.3) between the pump's guard rings.
      - Rings placed edge to edge left their tap bars 0.25 um apart.
      - Neighbouring rings overlap so that their tap bars coincide.
