@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ermdutysynth.toml
 
-.PHONY: setup test pytest signoff pending crossings loop-full buffer-skew lint bringup layout clean
+.PHONY: setup test pytest signoff pending crossings loop-full buffer-skew lint bringup layout flow datasheet plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,6 +43,10 @@ build/bringup/libermdutysynth_bringup.so: bringup/ermdutysynth_bringup.cpp bring
 lint:
 	bash rtl/lint.sh
 
+# Run the logic through the stock OpenROAD flow into build/flow
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
+
 # Run the whole transistor loop from preset to settled at the three corners, outside CI
 loop-full:
 	signoff sim benches/loop_full.toml loop_full -j 3 --corner tt,ss_hot_low,ff_cold_high --out build/loop-full
@@ -66,3 +70,14 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Write the datasheet from a whole run: make datasheet RUN=name COMMIT=hash
+RUN_FOLDER := build/signoff/ermdutysynth
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN_FOLDER) --run "$(RUN)" --commit "$(COMMIT)"
+
+plots:
+	$(PYTHON) doc/plots/tuning.py $(RUN_FOLDER) doc/plots/tuning.png
+	$(PYTHON) doc/plots/lock.py $(RUN_FOLDER) doc/plots/lock.png
+	$(PYTHON) doc/plots/phase_noise.py $(RUN_FOLDER) doc/plots/phase_noise.png

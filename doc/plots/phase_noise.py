@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Phase noise by source.
+"""Phase noise by source."""
 
-The run whose data is plotted is given as the first argument: the
-phase_noise.csv that benches/jitter.py wrote into that run's folder.
-Usage: python3 doc/plots/phase_noise.py RUN/phase_noise.csv OUTPUT.png
-"""
-
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -15,7 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LIMIT_BYTES = 100_000
+from saving import save  # noqa: E402
+
+CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
 
 
 def read_table(path):
@@ -38,41 +36,52 @@ def read_table(path):
     return comments, columns
 
 
+def sources(run):
+    """(corner, CSV) pairs: the model bench's table at each corner, or one CSV named alone."""
+    if run.is_file():
+        return [(run.parent.name, run)]
+    return [(corner, run / "spec" / "model" / corner / "phase_noise.csv") for corner in CORNERS]
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    source, target = Path(arguments[0]), Path(arguments[1])
-    print(f"phase_noise: reading {source}")
-    try:
-        comments, columns = read_table(source)
-    except (OSError, ValueError) as error:
-        print(f"phase_noise: {error}", file=sys.stderr)
-        return 1
+    parser = argparse.ArgumentParser(description="Phase noise by source from the model bench's phase_noise.csv.")
+    parser.add_argument("run", help="the run's folder (e.g. build/signoff/ermdutysynth), or one phase_noise.csv")
+    parser.add_argument("output", help="the PNG to write")
+    options = parser.parse_args(arguments)
+    run, target = Path(options.run), Path(options.output)
+
+    # Read every corner's table
+    tables = []
+    for corner, path in sources(run):
+        print(f"phase_noise: reading {path}")
+        try:
+            tables.append((corner, *read_table(path)))
+        except (OSError, ValueError) as error:
+            print(f"phase_noise: {error}", file=sys.stderr)
+            return 1
 
     # Draw every source, the total on top
-    offsets = columns.pop("offset_hz")
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for name, values in columns.items():
-        label = name.removesuffix("_dbc_hz")
-        style = {"color": "black", "linewidth": 2.0} if label == "total" else {"linewidth": 1.2}
-        axes.semilogx(offsets, values, label=label, **style)
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(comments[0] if comments else source.name, fontsize=8)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    figure, axes = plt.subplots(1, len(tables), figsize=(3.6 * len(tables) + 0.6, 4.0), dpi=90,
+                                sharey=True, squeeze=False)
+    for panel, (corner, comments, columns) in zip(axes[0], tables):
+        offsets = columns.pop("offset_hz")
+        for name, values in columns.items():
+            label = name.removesuffix("_dbc_hz")
+            style = {"color": "black", "linewidth": 2.0} if label == "total" else {"linewidth": 1.1}
+            panel.semilogx(offsets, values, label=label, **style)
+        panel.set_title(corner, fontsize=9)
+        panel.set_xlabel("offset (Hz)", fontsize=8)
+        panel.tick_params(labelsize=7)
+        panel.grid(True, which="both", linewidth=0.3)
+    axes[0][0].set_ylabel("phase noise (dBc/Hz)", fontsize=8)
+    axes[0][0].legend(fontsize=6, ncol=2)
+    note = tables[0][1][0] if tables[0][1] else ""
+    figure.suptitle("Model bench at 1200 MHz: estimate from the ring's ISF and .noise of each source, "
+                    "not a noisy simulation" if len(tables) > 1 or not note else note, fontsize=8)
     figure.tight_layout()
-    figure.savefig(target)
+    code = save(figure, target, "phase_noise")
     plt.close(figure)
-
-    # Check the size
-    size = target.stat().st_size
-    print(f"phase_noise: wrote {target} ({size} bytes)")
-    if size > LIMIT_BYTES:
-        print(f"phase_noise: {target} is over {LIMIT_BYTES} bytes", file=sys.stderr)
-        return 1
-    return 0
+    return code
 
 
 if __name__ == "__main__":

@@ -54,7 +54,7 @@ The MIM generator stops at 30 µm a side, so each 5 pF capacitor is four units i
 
 ## Logic and registers
 
-The logic (`rtl/`, SystemVerilog for sky130_fd_sc_hd) runs from the buffered reference. It releases the bias, searches the band, trims the pump current, declares lock and holds the registers. The frequency counter is clocked by the divider output and counts over a window of 32 reference cycles. The window enable is launched on the falling edge of the reference and passes two divider-clocked flip-flops, so that in lock, where the divider and reference edges coincide, the window never changes near a counted edge. `inwin` from the PFD passes two reference-clocked flip-flops.
+The logic (`rtl/`, SystemVerilog for sky130_fd_sc_hd) runs from the 50 MHz reference. It releases the bias, searches the band, trims the pump current, declares lock and holds the registers. The frequency counter is clocked by the divider output and counts over a window of 32 reference cycles. The window enable is launched on the falling edge of the reference and passes two divider-clocked flip-flops, so that in lock, where the divider and reference edges coincide, the window never changes near a counted edge. `inwin` from the PFD passes two reference-clocked flip-flops.
 
 You reach the logic through an 8-bit register port (`sel`, `write`, `addr[3:0]`, `wdata[7:0]`, `rdata[7:0]`), sampled on the rising reference edge.
 
@@ -74,7 +74,7 @@ Writes in the first two reference cycles after `rst_n` rises are lost, because r
 
 Write N to DIVIDE, then set enable and calibrate in CTRL. The logic then runs this sequence on its own:
 
-1. It releases `pd`, enables the oscillator and waits 1 µs for the bias.
+1. It releases `pd`, enables the oscillator and waits 75 reference cycles (1.5 µs) for the bias.
 2. It holds the PFD in reset, turns the pump off, presets vctrl and C1 to vmid and sets the divider to 8. A count over 32 reference cycles is then the oscillator frequency over 8 times 0.64 µs, and the target is 4N.
 3. A binary search over the four band bits keeps a bit when the count is at most 4N, each trial after 0.2 µs of settling. One more count on the neighbouring band keeps whichever band counts nearest 4N.
 4. It counts with vctrl at vlo and at vhi. The band holds N when count(vlo) ≤ 4N − 1 and count(vhi) ≥ 4N + 1. If it does not, the other candidate of step 3 is checked once. If neither holds N, STATUS.cal_error is set and the loop stays open.
@@ -154,7 +154,7 @@ The `model` bench measures the blocks at the corner (ladder taps, the band map a
 | jitter | `model.jitter_ps`, estimate | ≤ 12 ps | 7.69 | 8.93 | 6.68 | D2 |
 | jitter_stretch (stretch) | `model.jitter_ps`, estimate | ≤ 9 ps | 7.69 | 8.93 | 6.68 | D2 |
 
-In run D the trim picks band 13 and code 3 at N = 24 at tt (406 MHz/V at the lock voltage), band 14 and code 4 at ss_hot_low (324 MHz/V), and band 10 and code 3 at ff_cold_high (359 MHz/V). The jitter estimate by source in run D2, in ps at tt, ss_hot_low and ff_cold_high: ring devices 6.12, 7.61 and 5.03; control path 4.39, 4.20 and 4.21; bias references 0.21, 0.15 and 0.20; pump 1.12, 1.75 and 0.82; filter resistor 1.03, 1.01 and 0.77; reference buffer and divider 0.08, 0.11 and 0.07; DCC and output buffer 0.34, 0.35 and 0.47, the DCC's devices now found by their nets in the extracted integrator. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt, made by `doc/plots/phase_noise.py` from the CSV that run D wrote at tt.
+In run D the trim picks band 13 and code 3 at N = 24 at tt (406 MHz/V at the lock voltage), band 14 and code 4 at ss_hot_low (324 MHz/V), and band 10 and code 3 at ff_cold_high (359 MHz/V). The jitter estimate by source in run D2, in ps at tt, ss_hot_low and ff_cold_high: ring devices 6.12, 7.61 and 5.03; control path 4.39, 4.20 and 4.21; bias references 0.21, 0.15 and 0.20; pump 1.12, 1.75 and 0.82; filter resistor 1.03, 1.01 and 0.77; reference buffer and divider 0.08, 0.11 and 0.07; DCC and output buffer 0.34, 0.35 and 0.47, the DCC's devices now found by their nets in the extracted integrator. `doc/plots/phase_noise.png` shows the phase noise by source at the three corners, made by `doc/plots/phase_noise.py` from the model bench's CSVs of a whole run.
 
 ### Transistor loop
 
