@@ -195,42 +195,44 @@ def band_guesses(f_band0, f_band15, tap_ratio):
     return np.outer(low, scale)
 
 
-def band_schedule(guesses, start=0.0):
-    """Segments of every band at each tap in turn, the bands in alternating order.
+def band_schedule(guesses, start=0.0, order=None, least_settle=0.0):
+    """Segments of every band at each tap in turn, the bands in alternating order, or of the (band, tap) pairs of order.
 
     Holding vctrl through a whole sweep leaves two vctrl steps in the run, so most segments
-    follow a band change, which settles in a few cycles.
+    follow a band change, which settles in a few cycles. No segment settles for less than
+    least_settle.
     """
     guesses = np.asarray(guesses, dtype=np.float64)
     if guesses.shape != (BANDS, len(TAPS)) or not np.isfinite(guesses).all() or np.any(guesses <= 0):
         raise MeasurementError("the schedule needs a positive frequency guess for each band and tap")
+    if order is None:
+        order = [(band, tap) for tap in range(len(TAPS))
+                 for band in (range(BANDS) if tap % 2 == 0 else reversed(range(BANDS)))]
     segments = []
     time = start
     previous = None
-    for tap in range(len(TAPS)):
-        bands = range(BANDS) if tap % 2 == 0 else reversed(range(BANDS))
-        for band in bands:
-            if previous is None:
-                settle = SETTLE_START
-            elif previous.tap != tap:
-                settle = SETTLE_VCTRL
-            else:
-                # A change of a higher band bit switches more capacitance and settles longer
-                settle = SETTLE_BAND + SETTLE_BAND_BIT * ((previous.band ^ band).bit_length() - 1)
-            # One more period than is measured, since the window starts at an arbitrary phase
-            window = WINDOW_MARGIN * (WINDOW_PERIODS + 1) / guesses[band][tap]
-            previous = Segment(band, tap, time, time + settle, time + settle + window)
-            segments.append(previous)
-            time = previous.stop
+    for band, tap in order:
+        if previous is None:
+            settle = SETTLE_START
+        elif previous.tap != tap:
+            settle = SETTLE_VCTRL
+        else:
+            # A change of a higher band bit switches more capacitance and settles longer
+            settle = SETTLE_BAND + SETTLE_BAND_BIT * ((previous.band ^ band).bit_length() - 1)
+        settle = max(settle, least_settle)
+        # One more period than is measured, since the window starts at an arbitrary phase
+        window = WINDOW_MARGIN * (WINDOW_PERIODS + 1) / guesses[band][tap]
+        previous = Segment(band, tap, time, time + settle, time + settle + window)
+        segments.append(previous)
+        time = previous.stop
     return segments
 
 
-def segment_frequency(edges, start, stop, least_periods=WINDOW_PERIODS, tolerance=FREQUENCY_TOLERANCE, group=4):
-    """Frequency from the rising edges in [start, stop], and the relative difference of its halves.
+def window_frequency(edges, start, stop, group=4):
+    """Frequency from the rising edges in [start, stop], the relative difference of its halves, and the periods used.
 
     Periods are counted in whole groups, and group must be even because the first divider
-    cell loads alternate cycles differently. The two halves of the window must agree within
-    tolerance.
+    cell loads alternate cycles differently.
     """
     edges = np.asarray(edges, dtype=np.float64)
     if edges.ndim != 1 or not np.isfinite(edges).all() or np.any(np.diff(edges) <= 0):
@@ -239,18 +241,76 @@ def segment_frequency(edges, start, stop, least_periods=WINDOW_PERIODS, toleranc
         raise MeasurementError(f"periods must be counted in even groups, got {group}")
     inside = edges[(edges >= start) & (edges <= stop)]
     periods = group * ((inside.size - 1) // group)
-    if periods < max(least_periods, group):
+    if periods < group:
         raise MeasurementError(f"{max(inside.size - 1, 0)} periods in [{start:.4e}, {stop:.4e}] s, "
-                               f"at least {max(least_periods, group)} are needed")
+                               f"at least {group} are needed")
     inside = inside[:periods + 1]
     half = periods // 2
     frequency = periods / (inside[-1] - inside[0])
     first = half / (inside[half] - inside[0])
     second = half / (inside[-1] - inside[half])
-    difference = abs(first - second) / frequency
+    return float(frequency), float(abs(first - second) / frequency), int(periods)
+
+
+def segment_frequency(edges, start, stop, least_periods=WINDOW_PERIODS, tolerance=FREQUENCY_TOLERANCE, group=4):
+    """Frequency from the rising edges in [start, stop], and the relative difference of its halves.
+
+    The window must hold least_periods, and its two halves must agree within tolerance.
+    """
+    frequency, difference, periods = window_frequency(edges, start, stop, group)
+    problem = window_problem(start, stop, difference, periods, least_periods, tolerance)
+    if problem:
+        raise MeasurementError(problem)
+    return frequency, difference
+
+
+def window_problem(start, stop, difference, periods, least_periods=WINDOW_PERIODS, tolerance=FREQUENCY_TOLERANCE):
+    """Why a measured window cannot be trusted, or an empty string."""
+    if periods < least_periods:
+        return f"{periods} periods in [{start:.4e}, {stop:.4e}] s, at least {least_periods} are needed"
     if difference > tolerance:
-        raise MeasurementError(f"the frequency moved by {difference:.3%} within [{start:.4e}, {stop:.4e}] s")
-    return float(frequency), float(difference)
+        return f"the frequency moved by {difference:.3%} within [{start:.4e}, {stop:.4e}] s"
+    return ""
+
+
+def window_results(edges, segments):
+    """(frequency, half difference, periods) of each segment's window, None where it holds fewer than two periods.
+
+    A window too short for a group of four periods is measured in groups of two, so that a
+    band slower than its guess still gives a frequency.
+    """
+    results = []
+    for segment in segments:
+        try:
+            results.append(window_frequency(edges, segment.measure_from, segment.stop))
+        except MeasurementError:
+            try:
+                results.append(window_frequency(edges, segment.measure_from, segment.stop, group=2))
+            except MeasurementError:
+                results.append(None)
+    return results
+
+
+def map_frequencies(measured):
+    """Frequency of every band and tap, the worst half difference, and the windows that cannot be trusted.
+
+    measured holds a (segment, result) pair for every band and tap. A short or drifting window
+    still gives its frequency, so that the map can be reported before the bench fails on it.
+    """
+    freqs = [[0.0] * len(TAPS) for _ in range(BANDS)]
+    worst = 0.0
+    problems = []
+    for segment, result in measured:
+        where = f"band {segment.band} at {TAPS[segment.tap]}"
+        if result is None:
+            raise BenchError(f"{where}: fewer than 2 periods in [{segment.measure_from:.4e}, {segment.stop:.4e}] s")
+        frequency, difference, periods = result
+        freqs[segment.band][segment.tap] = frequency
+        worst = max(worst, difference)
+        problem = window_problem(segment.measure_from, segment.stop, difference, periods)
+        if problem:
+            problems.append(f"{where}: {problem}")
+    return freqs, worst, problems
 
 
 def oscillator_deck(corner, name, segments, taps, step):
@@ -296,7 +356,10 @@ def run_segments(corner, log, name, segments, taps, step):
 def band_map(corner, log, taps):
     """Oscillator frequency of every band at the three ladder taps, in one transient.
 
-    A short run at the corners of the map sizes the step and the windows of the main run.
+    A short run at the corners of the map sizes the step and the windows of the main run,
+    and a second run measures again any window that came out short or drifting.
+    The windows that cannot be trusted come back as a list of problems instead of an
+    error, so that the bench reports the map and its band order before it fails on them.
     """
     sizing = []
     for band, tap, settle, window in ((15, 2, 12e-9, 3e-9), (15, 0, 6e-9, 3e-9), (0, 0, 6e-9, 16e-9)):
@@ -312,26 +375,40 @@ def band_map(corner, log, taps):
 
     # Step every band and tap in one run
     step = 1 / (STEPS_PER_CYCLE * top * STEP_MARGIN)
-    segments = band_schedule(band_guesses(slow_low, fast_low, top / fast_low), start=1e-9)
+    guesses = band_guesses(slow_low, fast_low, top / fast_low)
+    segments = band_schedule(guesses, start=1e-9)
     say(f"band map: {len(segments)} segments, {segments[-1].stop * 1e9:.0f} ns at {step * 1e12:.2f} ps")
     raw, edges = run_segments(corner, log, "band_map", segments, taps, step)
+    measured = list(zip(segments, window_results(edges, segments)))
 
-    freqs = [[0.0] * len(TAPS) for _ in range(BANDS)]
-    worst = 0.0
-    for segment in segments:
-        try:
-            frequency, difference = segment_frequency(edges, segment.measure_from, segment.stop)
-        except MeasurementError as error:
-            raise BenchError(f"band {segment.band} at {TAPS[segment.tap]}: {error}") from None
-        freqs[segment.band][segment.tap] = frequency
-        worst = max(worst, difference)
-    fastest = max(max(row) for row in freqs)
-    if step > 1 / (STEPS_PER_CYCLE * fastest):
-        raise BenchError(f"the step {step * 1e12:.2f} ps is under {STEPS_PER_CYCLE} a cycle at {fastest / 1e6:.0f} MHz")
+    # Measure again, each after a start's settling time, the windows that came out short or drifting
+    # A map whose period is not linear in the code (a crossing corner, a wrong bit order) makes some
+    # windows shorter than their guess and some band changes longer than their settling time.
+    again = [index for index, (segment, result) in enumerate(measured)
+             if result is None or window_problem(segment.measure_from, segment.stop, result[1], result[2])]
+    if again:
+        for index in again:
+            segment, result = measured[index]
+            guesses[segment.band][segment.tap] = result[0] if result else guesses[segment.band][segment.tap] / 4
+        order = [(measured[index][0].band, measured[index][0].tap) for index in again]
+        retry = band_schedule(guesses, start=1e-9, order=order, least_settle=SETTLE_START)
+        say(f"band map: {len(retry)} windows measured again over {retry[-1].stop * 1e9:.0f} ns")
+        _, retry_edges = run_segments(corner, log, "band_map_retry", retry, taps, step)
+        for index, segment, result in zip(again, retry, window_results(retry_edges, retry)):
+            measured[index] = (segment, result)
+
+    freqs, worst, problems = map_frequencies(measured)
     for band, row in enumerate(freqs):
         say(f"band {band:2d}: " + ", ".join(f"{f / 1e6:7.1f}" for f in row) + " MHz")
     say(f"window halves agree within {worst:.4%}")
-    return freqs, worst, input_charge_capacitance(raw, segments, taps)
+
+    # Judge the step and the windows only after the map is out, so a failing map is still seen
+    fastest = max(max(row) for row in freqs)
+    if step > 1 / (STEPS_PER_CYCLE * fastest):
+        problems.append(f"the step {step * 1e12:.2f} ps is under {STEPS_PER_CYCLE} a cycle at {fastest / 1e6:.0f} MHz")
+    for problem in problems:
+        say(f"band map: {problem}")
+    return freqs, worst, problems, input_charge_capacitance(raw, segments, taps)
 
 
 def input_charge_capacitance(raw, segments, taps):
@@ -846,7 +923,7 @@ def measure_blocks(corner):
     div_delay = divider_delay(corner, log)
     tau = preset_time_constant(corner, log)
     input_c = vco_input_capacitance(corner, log, vmid)
-    freqs, halves, running_c = band_map(corner, log, taps)
+    freqs, halves, map_problems, running_c = band_map(corner, log, taps)
     say("oscillator input while running: " + ", ".join(f"{pair} {c * 1e15:.1f} fF" for pair, c in running_c.items()))
     say(f"all decks: {log.total_cpu():.1f} CPU s")
 
@@ -855,6 +932,7 @@ def measure_blocks(corner):
         "window_lead_s": window_sides["lead"][0],
         "window_lag_s": window_sides["lag"][0],
         "band_map_half_difference": halves,
+        "band_map_problems": map_problems,
         **{f"vco_input_running_{pair}_f": c for pair, c in running_c.items()},
         "offset_reference": "fb lag behind the refbuf output at the PFD inputs",
     }

@@ -107,6 +107,11 @@ def main():
     params.save(corner.work / "model_parameters.json")
     disorder = band_order_errors(params)
     report("band_order_errors", disorder)
+
+    # Fail on an untrusted band map only after its order is out
+    problems = params.notes.get("band_map_problems", [])
+    if problems:
+        raise BenchError(f"the band map is not trusted ({len(problems)} problems): " + "; ".join(problems[:3]))
     if disorder:
         # The search and the fitted curves assume a monotonic map, so no other figure is printed
         say(f"{disorder} band steps do not raise the frequency at vmid, so the model is not fitted")

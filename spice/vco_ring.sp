@@ -78,35 +78,51 @@ XMB2N s2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12
 XMB3P s3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
 XMB3N s3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
 
-* band bank on n1
+* band bank on n1, each plate with a keeper to its own ring node
+* A switched-out bottom plate would otherwise be held only by its switch's drain junction, which rectifies
+* the swing and lets the frequency creep for about 250 ns after a start or a band change. Each PMOS keeper
+* shares its switch's gate and ties the plate to the node it follows while the switch is off, so the plate
+* stays inside the node's own swing and no junction is forward biased.
 XC10 n1 m10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit, 11 fF
 XW10 m10 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, off-capacitance limits the top band
+XK10 m10 s0 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a few kOhm on, so even an 88 fF plate settles in a few ns
 XC11 n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ 2 units
 XW11 m11 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x unit switch, same R times C
+XK11 m11 s1 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
 XC12 n1 m12 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 4 units
 XW12 m12 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x unit switch, same R times C
+XK12 m12 s2 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
 XC13 n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ 8 units
 XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8x unit switch, same R times C
+XK13 m13 s3 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
 
-* band bank on n2
+* band bank on n2, keepers as on n1
 XC20 n2 m20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ as on n1
 XW20 m20 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
+XK20 m20 s0 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XC21 n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ as on n1
 XW21 m21 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
+XK21 m21 s1 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XC22 n2 m22 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ as on n1
 XW22 m22 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
+XK22 m22 s2 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XC23 n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ as on n1
 XW23 m23 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
+XK23 m23 s3 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
-* band bank on n3
+* band bank on n3, keepers as on n1
 XC30 n3 m30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ as on n1
 XW30 m30 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
+XK30 m30 s0 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XC31 n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ as on n1
 XW31 m31 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
+XK31 m31 s1 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XC32 n3 m32 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ as on n1
 XW32 m32 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
+XK32 m32 s2 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XC33 n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ as on n1
 XW33 m33 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
+XK33 m33 s3 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
 * output buffer from n3
 XMO1P o1 n3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ light load on the ring node
@@ -124,6 +140,9 @@ XMD2N d2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd
 CW1 n1 vss 4f $ wire-load estimate
 CW2 n2 vss 4f $ wire-load estimate
 CW3 n3 vss 4f $ wire-load estimate
+CWK1 n1 vss 1f $ keeper straps, wire-load estimate
+CWK2 n2 vss 1f $ keeper straps, wire-load estimate
+CWK3 n3 vss 1f $ keeper straps, wire-load estimate
 CWPB pb vss 5f $ wire-load estimate
 CWNB nb vss 5f $ wire-load estimate
 CWFL fl vss 2f $ wire-load estimate

@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from benches.measure import (BANDS, REF_PERIOD, SETTLE_BAND, SETTLE_BAND_BIT, SETTLE_START, SETTLE_VCTRL, TAPS,
-                             BenchError, band_guesses, band_schedule, cycle_charges, fit_filter,
-                             fit_time_constant, input_charge_capacitance, launch_delays, pulse_overlap, pwl,
-                             segment_frequency, steps, table_column, window_edges, zero_charge_lag)
+                             BenchError, Segment, band_guesses, band_schedule, cycle_charges, fit_filter,
+                             fit_time_constant, input_charge_capacitance, launch_delays, map_frequencies,
+                             window_results,
+                             pulse_overlap, pwl, segment_frequency, steps, table_column, window_edges,
+                             zero_charge_lag)
 from model import MeasurementError
 
 VDD = 1.8
@@ -73,6 +75,18 @@ def test_band_schedule_holds_each_tap_through_a_sweep():
     assert (slow.stop - slow.measure_from) / (fast.stop - fast.measure_from) == pytest.approx(5.0)
 
 
+def test_band_schedule_in_a_given_order():
+    guesses = band_guesses(300e6, 1500e6, 1.3)
+    segments = band_schedule(guesses, start=1e-9, order=[(8, 0), (10, 0), (8, 2)])
+    assert [(segment.band, segment.tap) for segment in segments] == [(8, 0), (10, 0), (8, 2)]
+    assert segments[0].measure_from - segments[0].start == pytest.approx(SETTLE_START)
+    assert segments[1].measure_from - segments[1].start == pytest.approx(SETTLE_BAND + SETTLE_BAND_BIT)
+    assert segments[2].measure_from - segments[2].start == pytest.approx(SETTLE_VCTRL)
+    assert segments[1].start == segments[0].stop
+    waited = band_schedule(guesses, start=1e-9, order=[(8, 0), (10, 0), (8, 2)], least_settle=SETTLE_START)
+    assert all(s.measure_from - s.start == pytest.approx(SETTLE_START) for s in waited)
+
+
 @pytest.mark.parametrize("change", ["zero", "nan", "shape"])
 def test_band_schedule_rejects_bad_guesses(change):
     guesses = band_guesses(300e6, 1500e6, 1.3)
@@ -115,6 +129,65 @@ def test_segment_frequency_fails_on_a_drifting_segment():
 def test_segment_frequency_rejects_bad_edges(edges, window):
     with pytest.raises(MeasurementError):
         segment_frequency(edges, *window)
+
+
+# band map with untrusted windows
+
+def map_edges(frequencies, drift=None, short=None):
+    """Edges and segments of a band map, each band at its own frequency for 20 ns at every tap.
+
+    drift (band, tap) stretches each period of that window by 0.2% over the last, and short
+    (band, tap) cuts that window to three periods.
+    """
+    edges, segments, time = [], [], 1e-9
+    for tap in range(len(TAPS)):
+        for band in range(BANDS):
+            periods = np.full(40, 1 / frequencies[band])
+            if (band, tap) == drift:
+                periods *= 1 + 0.002 * np.arange(40)
+            train = time + np.concatenate([[0.0], np.cumsum(periods)])
+            stop = train[3] + 1e-12 if (band, tap) == short else train[-1] + 1e-12
+            edges.append(train[:-1])
+            segments.append(Segment(band, tap, time, time + 1e-12, stop))
+            time = train[-1]
+    return np.concatenate(edges), segments
+
+
+def test_map_frequencies_of_a_clean_map():
+    frequencies = 300e6 * 1.1 ** np.arange(BANDS)
+    edges, segments = map_edges(frequencies)
+    freqs, worst, problems = map_frequencies(zip(segments, window_results(edges, segments)))
+    np.testing.assert_allclose(np.array(freqs)[:, 1], frequencies, rtol=1e-9)
+    assert worst < 1e-9
+    assert problems == []
+
+
+def test_map_frequencies_keep_a_drifting_window_as_a_problem():
+    frequencies = 300e6 * 1.1 ** np.arange(BANDS)
+    edges, segments = map_edges(frequencies, drift=(1, 0))
+    freqs, worst, problems = map_frequencies(zip(segments, window_results(edges, segments)))
+    assert freqs[1][0] < frequencies[1]
+    assert freqs[2][0] == pytest.approx(frequencies[2], rel=1e-9)
+    assert worst > 5e-4
+    assert len(problems) == 1 and problems[0].startswith("band 1 at vlo: the frequency moved")
+
+
+def test_map_frequencies_measure_a_short_window_in_pairs():
+    frequencies = 300e6 * 1.1 ** np.arange(BANDS)
+    edges, segments = map_edges(frequencies, short=(8, 2))
+    freqs, _, problems = map_frequencies(zip(segments, window_results(edges, segments)))
+    assert freqs[8][2] == pytest.approx(frequencies[8], rel=1e-9)
+    assert len(problems) == 1 and problems[0].startswith("band 8 at vhi: 2 periods")
+
+
+def test_map_frequencies_fail_without_two_periods():
+    frequencies = 300e6 * 1.1 ** np.arange(BANDS)
+    edges, segments = map_edges(frequencies)
+    segments[5] = Segment(5, 0, segments[5].start, segments[5].start + 1e-12, segments[5].start + 1.5 / frequencies[5])
+    results = window_results(edges, segments)
+    assert results[5] is None
+    with pytest.raises(BenchError, match="band 5 at vlo"):
+        map_frequencies(zip(segments, results))
 
 
 def test_input_charge_capacitance_from_step_charge():
