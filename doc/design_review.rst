@@ -132,4 +132,4 @@ Third round
      - In lock fb and ref rise within picoseconds. A count window launched on the rising edge of ref changes on an fb sampling edge, so the count reads 31, 32 or 33 and ``lock_lost`` rises in lock.
      - medium
      - The window enable is launched on the falling edge of the reference, half a period from every fb edge in lock, and passes two fb flip-flops. The crossing gets a max-delay constraint in the flow.
-     - Logic bench case ``fb_edges_near_window_ends`` (fb within ±0.5 ns of ref at both window ends must count 32): built. The max-delay constraint: pending (``flow``).
+     - Logic bench case ``fb_edges_near_window_ends`` (fb within ±0.5 ns of ref at both window ends must count 32): built. The max-delay constraints of the window enable, the done toggle and the count: built in the flow's constraints, timed after routing by the ``flow`` bench (``logic_setup_slack``).

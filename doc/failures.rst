@@ -17,7 +17,7 @@ Bias and preset
      - W = 8 µm, L = 2 µm PMOS devices needed 1.3 V of source-gate voltage at 10 µA.
      - Widened the core PMOS devices to W/L = 16.
    * - The ladder taps sat 30 to 40 mV off, with the follower tails in triode.
-     - A tap at 3/8 of vdd left the tail nodes at 0.06 V, and PMOS input pairs have no headroom at vlo at ss and −40 °C, since |Vt| is 1.0 to 1.2 V.
+     - A tap at 3/8 of vdd left the tail nodes at 0.06 V, and PMOS input pairs have no headroom at vlo at ss and −40 °C, since their threshold magnitude is 1.0 to 1.2 V.
      - Every follower compares a resistor-divided copy of its output with one half-vdd tap on an NMOS pair, with wider pairs.
    * - A plain operating point found the zero-current state of the core.
      - A kick capacitor precharged while ``pd`` is high does nothing in a DC solution.
@@ -90,6 +90,9 @@ Oscillator and splitter
    * - Band names printed wrongly from the ``vco`` bench.
      - ngspice reads ``f_b$&band_lo`` in an ``echo`` as the variable ``band_lo``.
      - The names are written as ``f_b{$&band}_lo_mhz``.
+   * - After a start or a band change the oscillator crept by 300 to 2300 ppm over about 250 ns (schematic, band 15 and band 8 at vdd/2, three corners).
+     - A switched-out bottom plate followed its ring node through the MIM and was held only by its switch's drain junction, which rectified the swing and pulled the plate below 0 V.
+     - A minimum PMOS keeper on the switch's own gate line ties each switched-out plate to its ring node. The drift is now 33 to 106 ppm and the same at band 0, where no plate is switched out. The keepers cost about 7% of the top band (1719.8 MHz at tt, 1332.6 MHz at ss_hot_low).
 
 Duty-cycle corrector
 --------------------
@@ -316,6 +319,12 @@ Model bench and block measurements
    * - The edge model placed a divider edge 0.38 ps off when its sub-steps were made 16 times finer.
      - The edge was found from a parabola fitted to the rate over the whole sub-step.
      - Two Simpson corrections over the part of the sub-step up to the edge. The difference is now under 0.01 ps.
+   * - With the band bits swapped, the model bench stopped in the band map's settling check before it reported the order.
+     - The map judged every window as it went, and windows sized from a guess linear in the band code held only 2 to 3 periods on bands slower than their guess.
+     - The map and ``band_order_errors`` are reported first. Short windows are measured again sized from the frequency they gave, drifting ones after 25 ns more settling, and a problem still left fails the bench after the figures.
+   * - The same fault aimed at the ``vco`` bench voided its run.
+     - The bench re-sizes a run after a failed measure, and signoff voids a run with any failed measure.
+     - The fault is caught by ``band_order`` in the ``model`` bench (7 errors at each corner).
 
 Logic
 -----
@@ -342,6 +351,12 @@ Logic
    * - Two deliberate faults in the bring-up code (ignoring ``busy``, reading before waiting) first passed every unit test.
      - The register fake cleared the old result bits at the moment it raised ``busy``.
      - The fake can raise ``busy`` late and keep the old result bits until the calibration ends, and two relock tests use this.
+   * - In the OpenROAD flow the divider-clocked counter missed its 3.21 ns period at the slow corner by 1.61 ns before repair and 0.83 ns after.
+     - The platform's adder map built the 10-bit incrementer as a ripple of half adders.
+     - ``ADDER_MAP_FILE`` is left empty so that ABC builds the incrementer. Setup slack after routing is now 0.50 ns.
+   * - The flow bench printed a worst slack of 0.0000.
+     - ``sta::worst_slack_cmd`` returns seconds.
+     - The timing script prints ``report_worst_slack -digits 4`` in ns.
 
 Layout of the duty-cycle corrector core
 ---------------------------------------

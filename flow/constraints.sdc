@@ -3,7 +3,7 @@
 source /opt/signoff/sdc.tcl
 
 # Clocks
-# fb runs at the top band at ff_cold_high over 8 (2491.8 MHz / 8 = 311.5 MHz).
+# fb is timed at 311.5 MHz, above the top band at ff_cold_high over 8 (2316.9 MHz / 8 = 289.6 MHz).
 create_clock -name clk -period 20.0 [get_ports clk]
 create_clock -name fb -period 3.21 [get_ports fb]
 set_clock_uncertainty -setup 0.10 [all_clocks]
