@@ -53,8 +53,9 @@ xdut ckp ckn en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 Cspine out 0 0.5p
 
-* start the pump capacitors near the code -15 point
-.ic v(xdut.vcp)={0.885*vdd/1.8-0.09} v(xdut.vcn)={0.885*vdd/1.8+0.09} v(xdut.xpump.s)={vdd/2}
+* start the pump capacitors at the code -15 point
+* The point is where code -15 settles at tt. At ss and -40 C the loop slews vcp - vcn by only about 1 mV/ns, so a start further away leaves the first code unsettled after its 150 ns.
+.ic v(xdut.vcp)={1.074*vdd/1.8-0.0155} v(xdut.vcn)={1.074*vdd/1.8+0.0155} v(xdut.xpump.s)={vdd/2}
 
 .option method=trap
 .control

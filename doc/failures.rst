@@ -136,10 +136,16 @@ Duty-cycle corrector
      - A largest time step of a hundredth of the period.
    * - At ss and −40 °C (a crossing of the corners) the stepped adjust run read 53.0, 29.7 and 39.1% at codes −15 to −13 and was not monotonic (``make crossings``, run X).
      - The duty loop rang there and had not settled from its preset within the first code's 150 ns.
-     - The damped pump (40 kΩ sense filter) gives a monotonic run there, with a smallest step of 0.26% (run X2). Its range of 42.6 to 58.4% is still short of 42% and stays open.
+     - The damped pump (40 kΩ sense filter) gives a monotonic run there, with a smallest step of 0.26% (run X2). Its range of 42.6 to 58.4% was still short of 42%.
    * - A DAC reference 13% stronger (1.7 µA a unit) was tried to widen that range. Code −15 then read 48.3% at ss and −40 °C after its 150 ns, and the first step at ss_hot_low shrank to 0.17%.
      - The larger swing of vcp − vcn at code −15 takes longer than the first dwell from the bench's preset, and the first code saturates further at ss_hot_low.
-     - Not kept. The DAC stays at 1.5 µA a unit.
+     - Not kept.
+   * - The adjust range was 42.6 to 58.4% at ss and −40 °C against 38.8 to 61.9% at tt (runs X2 and M).
+     - The duty step of a code goes as the DAC unit current times the pump's sense degeneration XRD over vdd. A unit mirrored from the constant-gm current goes as about 1/(µR²), so the step fell with mobility at cold and with high R, and the narrow reference mirror fell further, to 0.120 of the bias against 0.15.
+     - Each DAC takes its unit from a V/R reference that holds half vdd across six segments identical to XRD (1.2 µA a unit at tt). The step is 0.67 to 0.69% a code at every corner, and the range is 40.5 to 60.6% at ss and −40 °C and 40.0 to 60.4% at the CI corners (run Q).
+   * - With the V/R DAC, code −15 read 25.6% at ss and −40 °C and the run was not monotonic (−4.9%).
+     - The bench's preset of vcp − vcn (−180 mV at 0.885 V) was far from where code −15 now settles (−31 mV at 1.074 V at tt), and the loop slews vcp − vcn by only about 1 mV/ns there.
+     - The adjust bench starts at the tt settling point of code −15.
    * - Joining the DAC currents to vcp needed a 1 Ω resistor, which is no real element.
      - The DAC output had no node of its own in the pump.
      - The DAC currents enter at the sources of the pump's sense pair.
