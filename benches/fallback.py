@@ -27,6 +27,10 @@ F_REF = 50e6
 STEP_S = 200e-12
 START_ERROR_S = 300e-12
 LAST_CYCLES = 10
+
+# The correction run starts the reference this much early, so that its residual error stands well
+# clear of the few picoseconds by which the transistor loop's balance point differs from the model's
+CORRECTION_STEP_S = 20e-12
 STEPS_PER_OUTPUT_CYCLE = 50
 SAMPLING_DELAY = 0.5 / F_REF
 
@@ -604,13 +608,12 @@ rusage all
         inside = (time >= window[0]) & (time <= window[1])
         current = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
 
-        # Pump charge into the filter between quiet instants before the first and last edges
-        quiet = ref_edges[[0, -1]] - QUIET_BEFORE_EDGE
-        c1_v = np.interp(quiet, time, raw["v(xip.xlf.c1)"])
-        vctrl_v = np.interp(quiet, time, raw["v(xip.vctrl)"])
-        charge = (self.params.c1_f * (c1_v[1] - c1_v[0])
-                  + (self.params.c2_f + self.params.vco_input_f) * (vctrl_v[1] - vctrl_v[0]))
-        residual = float(np.mean(errors) - self.settled_error)
+        # Pump charge against the residual error of a run started off its balance point
+        correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
+        text, correction_cpu = self.run("correction", self.ip_deck(
+            correction_edges, stop, save, "correction.raw", start, pfd_at=first_edge - PFD_LEAD))
+        correction_points = time_points(text)
+        charge, residual = self.net_correction(read_raw(self.work / "correction.raw"))
         sign = correction_sign(charge, residual)
 
         self.figures.update({
@@ -627,14 +630,33 @@ rusage all
             "drift_ps_per_cycle": drift_per_cycle(errors) * 1e12,
             "transistor_time_points": points,
             "transistor_setup_time_points": kick_points + align_points,
-            "transistor_cpu_s": cpu + kick_cpu + align_cpu,
+            "correction_time_points": correction_points,
+            "transistor_cpu_s": cpu + kick_cpu + align_cpu + correction_cpu,
         })
         self.say(f"ten cycles: start {errors[0] * 1e12:.2f} ps, largest {np.max(np.abs(errors)) * 1e12:.2f} ps, "
                  f"drift {self.figures['drift_ps_per_cycle']:.3f} ps a cycle, count error {miscount}, "
+                 f"{points} time points, {cpu:.0f} s; started {CORRECTION_STEP_S * 1e12:.0f} ps off, "
                  f"net charge {charge * 1e15:.3f} fC against {residual * 1e12:.2f} ps, "
-                 f"{points} time points, {cpu:.0f} s")
+                 f"{correction_points} time points, {correction_cpu:.0f} s")
         np.savetxt(self.work / "ten_cycle_errors.txt", np.column_stack([ref_edges, errors]),
                    header="reference edge (s), fb minus ref (s)")
+
+    def net_correction(self, raw):
+        """Net pump charge into the filter over ten cycles, and their mean error from the settled one."""
+        time = raw["time"]
+        ref_edges, errors = edge_errors(time, raw["v(xip.refck)"], raw["v(fb)"], self.vdd)
+        if ref_edges.size < LAST_CYCLES + 1:
+            raise BenchError(f"the correction run holds {ref_edges.size} paired reference edges, "
+                             f"{LAST_CYCLES + 1} are needed")
+        ref_edges, errors = ref_edges[:LAST_CYCLES + 1], errors[:LAST_CYCLES + 1]
+
+        # Sample the filter between quiet instants before the first and last edges
+        quiet = ref_edges[[0, -1]] - QUIET_BEFORE_EDGE
+        c1_v = np.interp(quiet, time, raw["v(xip.xlf.c1)"])
+        vctrl_v = np.interp(quiet, time, raw["v(xip.vctrl)"])
+        charge = (self.params.c1_f * (c1_v[1] - c1_v[0])
+                  + (self.params.c2_f + self.params.vco_input_f) * (vctrl_v[1] - vctrl_v[0]))
+        return charge, float(np.mean(errors) - self.settled_error)
 
 
 def run_fallback(corner, params, band, code, n=24, work_dir=None):

@@ -278,6 +278,9 @@ Whole loop
    * - The loop model raised a broadcasting error on measured values.
      - A numpy scalar times a ``poly1d`` broadcasts instead of scaling.
      - Loop parameters are stored as plain floats, with a test that numpy scalars give the same response.
+   * - Once the band plates were held, the ten-cycle run read a correction sign of 0 at ss_hot_low (net charge 0.60 fC against a residual error of −0.94 ps).
+     - The run starts at the settling run's balance point, and the transistor loop's own balance point differs from it by a few picoseconds, so a residual of about 1 ps has no sign to correct. Before, the oscillator's creep pushed the error off by several picoseconds and supplied the perturbation.
+     - The sign is taken from a second ten-cycle run whose reference starts 20 ps early. Its net charge and residual are 3.27 fC and 13.99 ps at tt, 3.08 fC and 4.98 ps at ss_hot_low, and 6.59 fC and 13.65 ps at ff_cold_high (loop bench, schematic). The lock figures still come from the run started at the balance point.
 
 Model bench and block measurements
 ----------------------------------
