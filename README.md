@@ -28,7 +28,7 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
 | `dcc_integrator` | inp inn outp outn vcp vcn ibias | clocked differential pair into PMOS loads about 20% stronger than the tail, clamps, and a degenerated offset pair driven by vcp − vcn (vcp above vcn raises the duty) |
 | `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 |
-| `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC, 1.5 µA a unit by design |
+| `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC whose unit is a seventh of a V/R reference current (half vdd across six copies of the pump's XRD), 1.2 µA at tt |
 | `out_buffer` | inp inn out | differential-to-CMOS stage and four inverters tapered by 3 into the 0.5 pF spine |
 
 The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
@@ -62,7 +62,7 @@ You reach the logic through an 8-bit register port (`sel`, `write`, `addr[3:0]`,
 |---|---|---|
 | 0 | CTRL | bit 0 enable, bit 1 calibrate (a 1 starts a calibration and reads 1 while it runs), bit 2 dcc_enable, bit 3 manual (band and pump code from BAND and PUMP) |
 | 1 | DIVIDE | N from 12 to 24, reset value 24; any other value is refused and sets STATUS.bad_write |
-| 2 | DUTY | signed duty code from −15 to +15 in two's complement; 0 is 50%, each step about 0.5% (see the results); other values are refused |
+| 2 | DUTY | signed duty code from −15 to +15 in two's complement; 0 is 50%, each step about 0.67% (see the results); other values are refused |
 | 3 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 cal_done, bit 3 cal_error, bit 4 busy, bit 5 bad_write (sticky); write 1 to clear a sticky bit |
 | 4 | BAND | band chosen by calibration, or written in manual mode |
 | 5 | PUMP | pump code chosen by calibration, or written in manual mode |
@@ -102,7 +102,7 @@ Every function returns 0 or a negative error code: bad N (−1), bad duty code (
 
 ## Getting started
 
-You need the machine's tools (ngspice, Icarus Verilog, Yosys, Magic, g++, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. With `make` installed (`.ci/run` installs it), two commands set up and test a fresh checkout:
+You need the machine's tools (ngspice, Icarus Verilog, Yosys, Magic, KLayout, g++, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. With `make` installed (`.ci/run` installs it), two commands set up and test a fresh checkout:
 
 ```
 make setup
@@ -111,7 +111,7 @@ make test
 
 `make test` runs the Python tests, prints the open items in `signoff/pending`, draws the two DCC cells, and runs `signoff run` whole on each configuration in `signoff/` (`dcc_core.toml`, then `ermdutysynth.toml`). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
 
-Other targets: `make layout` draws the two DCC cells into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset to settled at the three corners (about 45 CPU minutes a corner, outside CI), and `make crossings` runs each block's short bench at the crossings of the corners.
+Other targets: `make layout` draws the two DCC cells into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset to settled at the three corners (about 45 CPU minutes a corner, outside CI), `make crossings` runs each block's short bench at the crossings of the corners, and `make flow` runs the logic through the stock OpenROAD flow into `build/flow`. `make datasheet RUN=name COMMIT=hash` writes `doc/datasheet.rst` from the tables that the last `signoff run signoff/ermdutysynth.toml` left in `build/signoff/ermdutysynth/spec/`, and `make plots` redraws `doc/plots/tuning.png`, `lock.png` and `phase_noise.png` from the same run's bench folders.
 
 ## Results
 
@@ -267,12 +267,11 @@ Every block works at both crossings except the DCC's adjust range at ss and −4
 
 ## Open problems
 
-- The bottom plate of a switched-out band capacitor floats. After a start or a band change the oscillator creeps by 200 to 610 ppm over about 250 ns while those plates recover. The calibration windows and the loop absorb it, and the loop bench measures the oscillator over the ten-cycle run's own window to allow for it, but the plates should be held.
-- The oscillator's gain at 1200 MHz is 12% lower at ss_hot_low than before its bias path was rebuilt, because the series switch in the nb branch drops 72 mV there. The bandwidth rows still hold (1.22 MHz worst).
-- The whole transistor run (`make loop-full`, run L) has not settled within its 80 cycles, and misses the lock and model agreement limits at ss_hot_low there.
-- At ss and −40 °C, a crossing of the corners, the drawn DCC's adjust range is 42.6 to 58.4% (run X2), short of 42% at code −15 by 0.6%. Its steps are monotonic there since the duty loop was damped.
-- Three planted faults are wired: the pump unit current halved (caught by `bandwidth_n24`), the band search compare inverted (caught by the logic bench), and a missing gate via in the drawn integrator (caught by LVS in `signoff/dcc_core.toml`). The band bank bit order fault is not wired: on its patched copy the model bench stops in the band-map settling check before it reports the band order.
-- Only the DCC's integrator and pump are drawn. The buffer, the DACs and every block of the PLL are schematics with estimated wire loads, and the logic has not been through the OpenROAD flow.
+- The oscillator still drifts by about 70 to 110 ppm over its first 300 ns after a start, with or without switched-out band capacitors, most likely while the floor-current filter recovers from the enable step. The loop bench measures the oscillator over the ten-cycle run's own window to allow for it.
+- The band plate keepers cost about 7% of the top band (1719.8 MHz at tt, 1332.6 MHz at ss_hot_low, against at least 1200 MHz).
+- The whole transistor run (`make loop-full`, run L) was made before the plates were held and had not settled within its 80 cycles, missing the lock and model agreement limits at ss_hot_low there. It has not been rerun.
+- Four planted faults are wired: the pump unit current halved (caught by `bandwidth_n24`), the band bank bit order swapped (caught by `band_order`), the band search compare inverted (caught by the logic bench), and a missing gate via in the drawn integrator (caught by LVS in `signoff/dcc_core.toml`).
+- Only the DCC's integrator and pump are drawn. The buffer, the DACs and every block of the PLL are schematics with estimated wire loads. The logic is placed and routed by the stock OpenROAD flow, and its layout is judged by the flow's own routing and antenna checks; the flow's `make lvs` fails as installed and is not run.
 
 Everything that is not met or not built is listed in `signoff/pending`, which `make test` prints.
 
@@ -283,9 +282,10 @@ Everything that is not met or not built is listed in `signoff/pending`, which `m
 | `spice/` | one leaf block a file, and the hierarchy files `divider.sp`, `dcc.sp`, `dcc_core.sp` and `ermdutysynth.sp` |
 | `layout/` | the Magic scripts of the two drawn DCC cells, and the generator of their pictures |
 | `rtl/` | the calibration and lock logic in SystemVerilog, and its lint script |
+| `flow/` | the OpenROAD flow configuration of the logic, its constraints and its timing script, run by `benches/flow.py` |
 | `bringup/` | the C++ bring-up code, its register header and its ctypes binding |
 | `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches, `logic.py`, `reset.py`), `loop_full.py` with its own configuration for `make loop-full`; `benches/dev/` holds development decks that no row reads |
 | `model/` | waveform, duty-cycle and spur measurement, the fitted parameters, the calibration rule, the linear loop model and the edge-by-edge model |
-| `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/`, among them the skewed-buffer patch of `make buffer-skew` |
-| `doc/` | design review table, design failure notes, and plots with their generators |
+| `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/`, among them the skewed-buffer patch of `make buffer-skew`, and the datasheet generator's and flow bench's tests |
+| `doc/` | the datasheet `datasheet.rst`, generated by `datasheet.py` from its template `datasheet.in.rst` and a whole run's tables, the design review table, design failure notes, and plots with their generators (`plots/tuning.py`, `plots/lock.py`, `plots/phase_noise.py`, and `layout/plot.py` for the cells) |
 | `signoff/` | the sign-off configurations of the IP (`ermdutysynth.toml`) and of the drawn DCC core (`dcc_core.toml`), the locked limits and the pending list |
