@@ -93,6 +93,9 @@ Oscillator and splitter
    * - After a start or a band change the oscillator crept by 300 to 2300 ppm over about 250 ns (schematic, band 15 and band 8 at vdd/2, three corners).
      - A switched-out bottom plate followed its ring node through the MIM and was held only by its switch's drain junction, which rectified the swing and pulled the plate below 0 V.
      - A minimum PMOS keeper on the switch's own gate line ties each switched-out plate to its ring node. The drift is now 33 to 106 ppm and the same at band 0, where no plate is switched out. The keepers cost about 7% of the top band (1719.8 MHz at tt, 1332.6 MHz at ss_hot_low).
+   * - With the plates held, the top band at ss and −40 °C with high R and C (a crossing of the corners) reaches 1179.6 MHz, short of 1200 MHz (``vco`` bench, run X3; 1266.6 MHz in run X).
+     - Each keeper's gate and junctions load its ring node whenever its plate is switched out, about 7% of the top band at every corner.
+     - Not fixed. A 6% smaller V-to-I degeneration reached only 1192.4 MHz there (attempt 1), because the top band at that crossing is set by the ring's drive and node capacitance more than by the control current. The case stays open.
 
 Duty-cycle corrector
 --------------------
