@@ -22,7 +22,7 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `pfd` | ref fb rst up upb dn dnb inwin | two static resettable flip-flops with an AOI reset (150 to 300 ps), make-before-break pump drives whose dummy switch stays on until its pump switch is on, and `inwin` from two samples taken 1.2 ns after ref and after fb |
 | `cp` | up upb dn dnb en icp3..0 iref out | current-steering pump built from repeated 10 µA unit devices, dummy node held within 1 mV of the output by a rail-to-rail unity-gain amplifier with wide-swing cascode mirrors |
 | `loop_filter` | vctrl preset_en preset_sel1..0 vlo vmid vhi | R = 20 kΩ, C1 = 22 pF, C2 = 0.8 pF, and transmission gates that preset vctrl and C1 from one ladder tap |
-| `vco_ring` | vctrl band3..0 en iref out | three current-starved inverters, a floor current from `iref` through a 12 kHz low-pass plus a degenerated V-to-I from vctrl, starving masters at the ring devices' own size, and a 4-bit binary MIM bank on each ring node (band 1111 is the fastest) |
+| `vco_ring` | vctrl band3..0 en iref out | three current-starved inverters, a floor current from `iref` through a 12 kHz low-pass plus a degenerated V-to-I from vctrl, starving masters at the ring devices' own size, and a 4-bit binary MIM bank on each ring node (band 1111 is the fastest) whose switched-out bottom plates are held at their ring node by minimum PMOS keepers |
 | `splitter` | in ckp ckn | complementary edges within 6.3 ps |
 | `div_cell` | cin modin p cout modout | TSPC 2/3 cell with keepers for slow clocks |
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
@@ -35,11 +35,11 @@ The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0
 
 ### Where the design departs from the plan
 
-- The oscillator gain is about 440 MHz/V at 1200 MHz at tt, twice the planned 240 MHz/V. The binary band bank's top step and the corner spread of the small MIM units need the wider fine range to keep the overlap at ss_hot_low. The pump code therefore sits near 3 instead of 5 for a 1.7 MHz bandwidth.
+- The oscillator gain is about 380 to 440 MHz/V at 1200 MHz at tt, well above the planned 240 MHz/V. The binary band bank's top step and the corner spread of the small MIM units need the wider fine range to keep the overlap at ss_hot_low. The pump code therefore sits near 3 instead of 5 for a 1.7 MHz bandwidth.
 - The DCC pump averages the output pin with an RC before its sense pair, instead of switching the pair with the pin. It still senses the pin alone against vdd/2. A directly switched pair was estimated (not simulated) to feed through 1 to 2 fC an edge against 8 fC of pump charge.
 - The DCC pump's sense filter is 40 kΩ with 0.1 pF, half the resistance first designed. On the drawn core the integrators' output wiring raised the duty loop's gain, and with the longer filter the loop overshot by 5% of duty from start-up and rang for over 100 ns.
 - The divider's range extension needs an OR gate that no planned leaf holds, so `div_ext` was added as a thirteenth leaf.
-- The oscillator's starving masters run at the ring devices' own size (1:1), not 1:8, and its floor current passes a 12 kHz low-pass that a timer bypasses for 2 µs after enable. At 1:8 the masters' thermal noise reached the ring amplified eight times, and the jitter estimate read 19 ps at tt against the 12 ps limit. The oscillator now draws about 2.6 mW more than planned, and the whole IP about 11.6 mW at tt.
+- The oscillator's starving masters run at the ring devices' own size (1:1), not 1:8, and its floor current passes a 12 kHz low-pass that a timer bypasses for 2 µs after enable. At 1:8 the masters' thermal noise reached the ring amplified eight times, and the jitter estimate read 19 ps at tt against the 12 ps limit. The oscillator now draws about 2.6 mW more than planned, and the whole IP about 12.2 mW at tt.
 
 ## Drawn cells
 
@@ -115,117 +115,42 @@ Other targets: `make layout` draws the two DCC cells into `build/gds/` (`make te
 
 ## Results
 
-Each figure names the run that made it. The two drawn DCC cells are simulated from their extracted layout in runs C, D2, E2, F2, M, S and X2, and every other block is a schematic in every run, so the DCC rows are figures of the extracted core with a schematic buffer, DACs and bias, and the other rows are schematic figures or model figures fitted to them. Runs C, F2 and M were made on commit 72ecff9, whose blocks and benches this commit keeps. Runs D2 and E2 were made on the same blocks and benches in all that they simulate (E2 on 536e2c7, D2 at tt on a7ff02d and at the other corners on 5d05236), and runs G, H and X before the DCC was drawn. Of run X only the dcc_adjust figures are replaced, by X2. Its vco figures were made with the integrator's schematic as the splitter's load, which F2 shows to make no difference at the three corners. Run L was made on the schematic DCC, before the loop scripts aligned the reference to the first divider edge after 10 ns.
+Every row of the specification at the three corners, with its limit, margin and view, is in the datasheet `doc/datasheet.rst`, which `doc/datasheet.py` generated from run Z. In every run the two drawn DCC cells are simulated from their extracted layout and every other analog block is a schematic, so the DCC rows are figures of the extracted core with a schematic buffer, DACs and bias, and the other rows are schematic figures or model figures fitted to them at the same corner. The flow rows are figures of the routed logic.
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` on a clean clone of commit 2461ebd. The preset and divider circuits have not changed since, and their decks changed only in the include of the bias consumer diodes |
-| C | `signoff run signoff/dcc_core.toml`, whole: DRC, LVS, extraction, the `core` bench at three corners with five mismatch samples, and the planted layout fault |
-| D, D2 | `signoff sim signoff/ermdutysynth.toml model --corner X` at each of the three corners, before (D) and after (D2) the DCC was drawn |
-| E, E2 | `signoff sim signoff/ermdutysynth.toml loop --corner X` at each of the three corners, before (E) and after (E2) the DCC was drawn |
-| F, F2 | `signoff sim signoff/ermdutysynth.toml vco --corner X` at each of the three corners, before (F) and after (F2) the DCC was drawn; F2 gave the same figures to the printed digits |
-| G | `signoff sim` of the `offset`, `cp` and `pfd` benches at each of the three corners |
-| H | `signoff sim signoff/ermdutysynth.toml logic reset` |
-| L | `make loop-full`: the whole transistor loop from preset through a phase step, at the three corners |
-| M | `signoff sim signoff/ermdutysynth.toml dcc dcc_adjust` at the three corners, the `dcc` bench with five mismatch samples and nominal |
-| S | `make buffer-skew` on commit a7ff02d: the `dcc` bench at ss_hot_low and ff_cold_high, nominal and five samples, on a copy whose last buffer PMOS is cut from 110 to 64 µm. The 1200 MHz cases ran 110 ns there, against 150 ns since |
-| X | `make crossings`: each block's short bench at ss and −40 °C with high R and C, and at ff and 125 °C, 1.71 V with low R and C |
-| X2 | `signoff sim` of the `dcc_adjust` and `dcc` benches (nominal) at the same two crossings, on the drawn DCC of commit a7ff02d with the 1200 MHz dcc cases at 110 ns |
+| Z | `bash .ci/run` on a clean clone of commit 198addc with an empty HOME: the Python tests, `make layout`, and `signoff run` whole on `signoff/dcc_core.toml` and `signoff/ermdutysynth.toml`. The datasheet and the plots `tuning.png`, `lock.png` and `phase_noise.png` are made from its bench folders |
+| R | `signoff run --release signoff/ermdutysynth.toml` on a clean clone of commit c29f663, before the flow, the plate keepers and the V/R DAC, at low priority beside four other runs |
+| P | `signoff sim signoff/ermdutysynth.toml flow`, three times on the flow configuration of commit 17cc0e0, with identical figures |
+| V | `signoff sim signoff/ermdutysynth.toml vco` at the three corners once the plates were held, and a development deck that starts the ring at bands 0, 8 and 15 and measures its drift over 300 ns |
+| Q | `signoff sim` of the `dcc_adjust` bench at the three corners and both crossings, and of the `dcc` bench (five samples at tt and ss_hot_low, nominal at ff_cold_high), with the V/R DAC |
+| K | `signoff sim signoff/ermdutysynth.toml model loop` at the three corners with the plates held, before and after the correction sign was taken from its own run |
+| L | `make loop-full` on the schematic DCC with floating plates: the whole transistor loop from preset through a phase step, at the three corners |
+| M | `signoff sim signoff/ermdutysynth.toml dcc dcc_adjust` at the three corners on commit 72ecff9, with the earlier DAC mirrored from the constant-gm current |
+| S | `make buffer-skew` on commit a7ff02d: the `dcc` bench at ss_hot_low and ff_cold_high, nominal and five samples, on a copy whose last buffer PMOS is cut from 110 to 64 µm. The DACs are at code 0 there, where every unit is steered to vss, so the V/R DAC leaves these cases as they were |
+| X, X2, X3 | short benches at the two crossings of the corners: X (`make crossings`, every block's short bench) before the DCC was drawn and the plates held, X2 the `dcc_adjust` and `dcc` benches on the drawn core, X3 the `vco` bench with the plates held (on the blocks of commit 391466c) |
 
-### Oscillator
+### Sign-off
 
-| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
-|---|---|---|---|---|---|---|
-| band_low_edge | `vco.f_low_mhz` | ≤ 600 MHz | 330.7 | 245.2 | 510.0 | F2 |
-| band_high_edge | `vco.f_high_mhz` | ≥ 1200 MHz | 1853.7 | 1442.2 | 2491.8 | F2 |
-| band_overlap | `vco.overlap_pct` | ≥ 10% | 45.9 | 41.2 | 44.2 | F2 |
+Both configurations ended `SIGNOFF PASS` in run Z, which took 83 minutes against CI's aim of 30. `signoff/dcc_core.toml` passed DRC, LVS, extraction, its `core` bench and its layout fault, and `signoff/ermdutysynth.toml` met all 46 rows at every corner they name (spec 46 of 46) and caught its three planted faults. The slimmest margins in run Z are `dcc_drift` (0.0955% against 0.1% at tt sample 2, the correction-off case), `lock_frequency` at tt (165.2 against 200 ppm) and the flow's hold slack (0.051 ns). The stretch rows are printed and gate nothing: `jitter_stretch` reads 7.28, 8.33 and 5.76 ps at tt, ss_hot_low and ff_cold_high against 9 ps, and `duty_correction_wide` (input duty of 35 to 65%) reads 0.452, 0.436 and 0.399% against 1.5%.
 
-### Fitted model
+Run R, the one release run (`--release`, where nothing may be open), ended `SIGNOFF FAIL`: lock PASS, faults PASS 2 of 2, spec 39 of 46. Three of the seven were the flow rows, which had no bench yet, and four were `dcc` bench rows whose runs did not finish within the bench's 15 minutes on the loaded machine. The `dcc` benches now have 30 minutes. The release run was not repeated on the present design.
 
-The `model` bench measures the blocks at the corner (ladder taps, the band map at vlo, vmid and vhi in one transient, pump current per code, the filter from an AC fit, static offset, reset pulse, lock window, divider and reference buffer delays, preset time constant), fits the edge-by-edge model, applies the logic's band search and trim rule, and runs the SystemVerilog logic in Icarus around the fitted model for every N from 12 to 24. Each bandwidth and phase margin is printed for the pump codes that the trim picks with the count difference 2 counts low and 2 counts high, and the row holds the worse. The jitter is an estimate from the impulse sensitivity function of the ring and `.noise` of each source, integrated from 10 kHz to 25 MHz through the fitted loop, never the jitter of a noiseless run.
+### Logic flow (run P, and run Z)
 
-| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
-|---|---|---|---|---|---|---|
-| bandwidth_n12 | `model.bw_n12_mhz`, both count extremes | 1 to 3 MHz | 1.72, 1.72 | 1.52, 1.99 | 1.60, 2.08 | D2 |
-| bandwidth_n24 | `model.bw_n24_mhz`, both count extremes | 1 to 3 MHz | 1.57, 1.57 | 1.22, 1.59 | 1.48, 1.92 | D2 |
-| phase_margin_n12 | `model.pm_n12_deg` | ≥ 50° | 62.2 | 60.2 | 60.6 | D2 |
-| phase_margin_n24 | `model.pm_n24_deg` | ≥ 50° | 62.5 | 62.6 | 60.3 | D2 |
-| cold_lock | `model.cold_lock_us`, worst of N = 12 to 24 | ≤ 15 µs | 10.58 | 10.80 | 10.42 | D2 |
-| jitter | `model.jitter_ps`, estimate | ≤ 12 ps | 7.69 | 8.93 | 6.68 | D2 |
-| jitter_stretch (stretch) | `model.jitter_ps`, estimate | ≤ 9 ps | 7.69 | 8.93 | 6.68 | D2 |
+The `flow` bench runs the logic through the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty as its two corners, then times the routed block in one OpenSTA session per corner with its own extraction, maximum RC with the slow cells and minimum RC with the fast, with a 5% derate. The reference clock is 20 ns and the divider clock 3.21 ns. The window enable and the done toggle are held to 1.6 ns and the count to 10 ns, each as a max delay without clock latency. The flow's `make lvs` fails as installed and is not run.
 
-In run D the trim picks band 13 and code 3 at N = 24 at tt (406 MHz/V at the lock voltage), band 14 and code 4 at ss_hot_low (324 MHz/V), and band 10 and code 3 at ff_cold_high (359 MHz/V). The jitter estimate by source in run D2, in ps at tt, ss_hot_low and ff_cold_high: ring devices 6.12, 7.61 and 5.03; control path 4.39, 4.20 and 4.21; bias references 0.21, 0.15 and 0.20; pump 1.12, 1.75 and 0.82; filter resistor 1.03, 1.01 and 0.77; reference buffer and divider 0.08, 0.11 and 0.07; DCC and output buffer 0.34, 0.35 and 0.47, the DCC's devices now found by their nets in the extracted integrator. `doc/plots/phase_noise.png` shows the phase noise by source at the three corners, made by `doc/plots/phase_noise.py` from the model bench's CSVs of a whole run.
-
-### Transistor loop
-
-The loop bench uses the specification's two-run fallback, because one whole transistor run from preset through a phase step took 35 minutes a corner in run L (23 to 27 CPU minutes for its loop deck alone, the rest in its block runs). The settling run has a phase-domain oscillator and divider fitted at the corner (the band map, refined by two transistor runs of the oscillator as loaded in the product) with the transistor bias, reference buffer, PFD, pump and filter. It starts from the preset band, pump code and control voltage with a reference error of about 300 ps, settles, takes a 200 ps reference step and settles again, and its step response is compared with the edge model. The ten-cycle run is the whole transistor IP, started from the settled state of the first (vctrl, C1, the reference phase, and the DCC's own state from the tuning run), and gives the count, the correction sign, the lock figures, power and the spur.
-
-| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
-|---|---|---|---|---|---|---|
-| lock_start | `loop.start_error_ps`, settling run | ≥ 100 ps | 325.2 | 349.4 | 302.2 | E2 |
-| lock_typical | `loop.phase_error_ps`, ten-cycle run | ≤ 50 ps | 12.3 | | | E2 |
-| lock_typical_frequency | `loop.freq_error_ppm`, ten-cycle run | ≤ 200 ppm | 90.5 | | | E2 |
-| lock | `loop.phase_error_ps`, ten-cycle run | ≤ 50 ps | 12.3 | 31.2 | 10.8 | E2 |
-| lock_frequency | `loop.freq_error_ppm`, ten-cycle run | ≤ 200 ppm | 90.5 | 49.8 | 73.6 | E2 |
-| reference_spur | `loop.spur_dbc`, ten-cycle run | ≤ −35 dBc | −50.0 | −48.3 | −55.8 | E2 |
-| power | `loop.power_mw`, ten-cycle run | ≤ 20 mW | 11.77 | (10.50) | (14.38) | E2 |
-| model_agreement | `loop.model_error_pct`, settling run against the edge model | ≤ 20% | 9.5 | 8.2 | 6.9 | E2 |
-| loop_count | `loop.count_error`, ten-cycle run | 0 | 0 | 0 | 0 | E2 |
-| loop_correction_sign | `loop.correction_sign`, ten-cycle run | 1 | 1 | 1 | 1 | E2 |
-
-| Run E2 figure | tt | ss_hot_low | ff_cold_high |
-|---|---|---|---|
-| refined lock voltage | 0.906 V | 1.060 V | 0.912 V |
-| oscillator gain at lock (transistor tuning runs) | 442 MHz/V | 334 MHz/V | 374 MHz/V |
-| band-map lock voltage against the transistor oscillator | −0.32% | −0.85% | −0.01% |
-| settled error of the settling run, its drift over the last ten cycles | −3.83 ps, 0.003 ps a cycle | −12.94 ps, 0.007 ps a cycle | −2.88 ps, 0.003 ps a cycle |
-| start error of the ten-cycle run, its drift | −5.4 ps, −1.42 ps a cycle | −13.1 ps, −3.51 ps a cycle | 2.2 ps, −0.59 ps a cycle |
-| net pump charge against the residual error (ten cycles) | 1.65 fC, 6.0 ps | 3.51 fC, 13.0 ps | 2.05 fC, 8.9 ps |
-| settling run: time points, CPU seconds | 93,422, 324 | 117,139, 402 | 68,241, 280 |
-| ten-cycle run: time points, CPU seconds | 14,671, 302 | 14,596, 256 | 15,085, 318 |
-| whole bench, CPU seconds (measurements included) | 1082 | 1103 | 1109 |
-
-The ten-cycle run still drifts by up to 3.5 ps a cycle, because the transistor oscillator creeps during the window (see Open problems); its error stays inside the lock limit over the ten cycles. The pump's net charge has the sign that corrects the residual error at every corner. Power is specified at tt only; the other two corners are shown in parentheses.
-
-### Duty-cycle corrector
-
-These are figures of the extracted integrator pair and pump. In the `dcc` and `dcc_adjust` benches the output buffer, the two DACs and the bias are schematics. In the `core` bench of `signoff/dcc_core.toml` the buffer is a schematic load, the three bias currents come from bench current sources and the DACs are left out, which is the core that the adjust code 0 leaves. Signoff notes the buffer's 19 schematic devices in that deck.
-
-| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
-|---|---|---|---|---|---|---|
-| core_duty_correction (dcc_core) | `core.duty_error_pct`, worst of 5 samples | ≤ 1.5% | 0.500 | 0.470 | 0.462 | C |
-| duty_correction | `dcc.duty_error_pct`, worst of 5 samples | ≤ 1.5% | 0.539 | 0.568 | 0.495 | M |
-| duty_correction_wide (stretch) | `dcc.duty_error_wide_pct`, nominal | ≤ 1.5% | 0.452 | 0.436 | 0.399 | M |
-| duty_adjust_low | `dcc_adjust.duty_low_pct` | ≤ 42% | 38.75 | 36.87 | 40.32 | M |
-| duty_adjust_high | `dcc_adjust.duty_high_pct` | ≥ 58% | 61.86 | 64.62 | 60.12 | M |
-| duty_adjust_monotonic | `dcc_adjust.step_min_pct` | ≥ 0% | 0.673 | 0.779 | 0.603 | M |
-| dcc_drift (project row) | `dcc.drift_pct`, worst case of 5 samples | ≤ 0.1% | 0.096 | 0.091 | 0.074 | M |
-
-The `dcc` bench presets vcp and vcn at the values that the extracted core settles to at tt, and runs each 1200 MHz case for 150 ns and each 600 MHz case for 200 ns before it measures. Every case must then move by at most 0.1% over its last 20 ns (`dcc_drift`), so a loop that settles slowly from a preset that suits another corner or sample cannot pass. The largest drift is that of the case with correction off, whose vcp and vcn are still being pulled together at vdd/2. The duty loop's own cases move by at most 0.046%. The start-up case starts from vcp = vcn = vdd/2, as after enable, with 40% input at 600 MHz, and its output comes within 0.5% of its final duty after `dcc.settle_ns` = 70.7, 105.9 and 48.9 ns at tt, ss_hot_low and ff_cold_high (nominal), and at most 80.7, 117.5 and 57.2 ns over the five samples (run M).
-
-With the last buffer PMOS cut from 110 to 64 µm, which shortens the output's high time by about 21 ps at tt with correction off (design review case R5), the duty error stays within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, limit 1.5%).
-
-### Project rows
-
-| Row | Figure | Limit | tt | ss_hot_low | ff_cold_high | Run |
-|---|---|---|---|---|---|---|
-| static_offset_trim | `offset.trim_offset_ps`, codes 2 to 5 | ≤ 20 ps | 4.10 | 2.15 | 3.77 | G |
-| static_offset_code1 | `offset.code1_offset_ps` | ≤ 50 ps | 5.78 | 3.21 | 5.60 | G |
-| pump_match | `cp.mismatch_pct` | ≤ 5% | 0.46 | 0.49 | 0.44 | G |
-| pfd_reset | `pfd.reset_pulse_ps` | 150 to 300 ps | 211.3 | 271.0 | 168.7 | G |
-| lock_window | `pfd.inwin` at ±0.5 ns and ±5 ns | in, in, out, out | 1, 1, 0, 0 | 1, 1, 0, 0 | 1, 1, 0, 0 | G |
-| lock_flag_error | `model.lock_flag_error_ps` | ≤ 1000 ps | 101.9 | 243.2 | 113.4 | D2 |
-| band_order | `model.band_order_errors` | 0 | 0 | 0 | 0 | D2 |
-| preset_error | `preset.preset_error_mv` | ≤ 10 mV | 3.27 | 1.92 | 2.02 | A |
-| preset_settle | `preset.preset_settle_us` | ≤ 0.3 µs | 0.158 | 0.222 | 0.114 | A |
-| dcc_disabled_clock | `dcc.off_duty_pct`, nominal | 25 to 75% | 47.96 | 49.29 | 45.07 | M |
-| divider_ratios | `divider.ratio_errors`, N = 8 to 31 | 0 | 0 | 0 | 0 | A |
-
-The static offset of codes 1 to 5 is −5.8, −4.1, −2.2, −0.7 and +0.6 ps at tt (positive means fb lags). The logic rows do not depend on a corner (run H): `logic.failures` is 0 of `logic.cases` 20 (limit at least 8), and `reset.unknown_outputs` is 0. A trial synthesis of the logic for sky130_fd_sc_hd (`make lint`) maps it to 1271 cells (11,177 µm²) with no latch.
+| Figure | Value |
+|---|---|
+| worst setup slack, slow corner (`flow.setup_slack_ns`) | 0.502 ns, on the fb counter's increment |
+| worst hold slack, fast corner (`flow.hold_slack_ns`) | 0.051 ns, a removal check from the fb reset synchroniser |
+| routing and antenna violations after detailed routing (`flow.violations`) | 0 |
+| standard cells | 2005 with 402 taps (204 flip-flops), 14,688 µm² on a 183 × 183 µm die |
+| bench time | about 6.5 minutes on two cores |
 
 ### Whole transistor loop (make loop-full)
 
-Run L runs the whole transistor IP from the preset state with a 150 ps start error for 45 reference cycles, then a 200 ps reference step and 35 cycles more. It is recorded here and is not part of CI. Its figures are taken over the last ten cycles, which end 35 cycles after the step.
+Run L runs the whole transistor IP from the preset state with a 150 ps start error for 45 reference cycles, then a 200 ps reference step and 35 cycles more. It was made before the band plates were held and has not been rerun. Its figures are taken over the last ten cycles, which end 35 cycles after the step.
 
 | Figure | tt | ss_hot_low | ff_cold_high |
 |---|---|---|---|
@@ -233,37 +158,36 @@ Run L runs the whole transistor IP from the preset state with a 150 ps start err
 | phase error, last ten cycles (ps) | 40.2 | **72.4 (misses 50)** | 32.8 |
 | drift over the last ten cycles (ps a cycle) | 1.43 | 1.63 | 2.29 |
 | frequency error (ppm) | 67.5 | 81.5 | 135.2 |
-| reference spur (dBc) | −56.1 | −55.6 | −55.3 |
-| power (mW) | 11.61 | 10.38 | 14.17 |
 | model error (%) | 11.3 | **21.9 (misses 20)** | 7.6 |
-| time points, CPU seconds | 105,050, 1462 | 104,110, 1387 | 109,240, 1645 |
 
-The whole run has not settled when its window closes: the error still drifts by 1.4 to 2.3 ps a cycle, mostly from the oscillator's start (its switched-out band capacitors float and recover over hundreds of nanoseconds, and the floor filter settles). Its ss_hot_low figures are therefore those of a loop still moving. The figures of the loop rows above come from run E2.
+That run had not settled when its window closed: the error still drifted by 1.4 to 2.3 ps a cycle, mostly from the floating plates' recovery after the oscillator's start. The loop rows of the datasheet come from the loop bench of run Z.
 
-### Crossings (make crossings, runs X and X2)
+### Duty-cycle corrector
+
+With the V/R DAC the adjust range is 40.20 to 60.40% at tt, 40.52 to 60.34% at ss_hot_low and 39.98 to 60.43% at ff_cold_high (run Z), and 40.47 to 60.57% at ss and −40 °C and 40.55 to 60.04% at ff, 125 °C and 1.71 V (run Q), with a smallest step of 0.47% or more. With the last buffer PMOS cut to 64 µm (design review case R5, about 21 ps of high-time loss at tt with correction off), the duty error stays within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, limit 1.5%).
+
+### Crossings
 
 | Row | Limit | ss, −40 °C, high R and C | ff, 125 °C, 1.71 V, low R and C |
 |---|---|---|---|
-| band_low_edge | ≤ 600 MHz | 178.1 | 507.4 |
-| band_high_edge | ≥ 1200 MHz | 1266.6 | 1992.9 |
-| band_overlap | ≥ 10% | 40.7 | 24.9 |
-| duty_adjust_low (X2) | ≤ 42% | **42.63 (missed)** | 33.98 |
-| duty_adjust_high (X2) | ≥ 58% | 58.41 | 67.99 |
-| duty_adjust_monotonic (X2) | ≥ 0% | 0.26 | 0.83 |
+| band_low_edge (X3) | ≤ 600 MHz | 176.4 | 501.4 |
+| band_high_edge (X3) | ≥ 1200 MHz | **1179.6 (missed)** | 1843.4 |
+| band_overlap (X3) | ≥ 10% | 46.0 | 34.4 |
+| duty_adjust_low (Q) | ≤ 42% | 40.47 | 40.55 |
+| duty_adjust_high (Q) | ≥ 58% | 60.57 | 60.04 |
+| duty_adjust_monotonic (Q) | ≥ 0% | 0.47 | 0.51 |
 | duty_correction (X2, nominal) | ≤ 1.5% | 0.53 | 0.31 |
-| duty_correction_wide (X2, nominal) | ≤ 1.5% | 0.63 | 0.45 |
 | dcc_drift (X2, nominal) | ≤ 0.1% | 0.085 | 0.056 |
-| dcc_disabled_clock (X2) | 25 to 75% | 50.8 | 45.1 |
-| preset_error | ≤ 10 mV | 3.07 | 2.56 |
-| preset_settle | ≤ 0.3 µs | 0.213 | 0.138 |
-| divider_ratios | 0 | 0 | 0 |
-| pfd_reset | 150 to 300 ps | 259.2 | 213.1 |
-| lock_window | in, in, out, out | 1, 1, 0, 0 | 1, 1, 0, 0 |
-| static_offset_trim | ≤ 20 ps | 16.2 | 2.37 |
-| static_offset_code1 | ≤ 50 ps | 32.4 | 0.99 |
-| pump_match | ≤ 5% | 0.57 | 0.88 |
+| preset_error (X) | ≤ 10 mV | 3.07 | 2.56 |
+| preset_settle (X) | ≤ 0.3 µs | 0.213 | 0.138 |
+| divider_ratios (X) | 0 | 0 | 0 |
+| pfd_reset (X) | 150 to 300 ps | 259.2 | 213.1 |
+| lock_window (X) | in, in, out, out | 1, 1, 0, 0 | 1, 1, 0, 0 |
+| static_offset_trim (X) | ≤ 20 ps | 16.2 | 2.37 |
+| static_offset_code1 (X) | ≤ 50 ps | 32.4 | 0.99 |
+| pump_match (X) | ≤ 5% | 0.57 | 0.88 |
 
-Every block works at both crossings except the DCC's adjust range at ss and −40 °C. Before the duty loop was damped, its codes −15 to −11 read 53.0, 29.7, 39.1, 46.3 and 46.9% there (run X). On the drawn and damped core they read 42.6, 43.4, 43.7, 44.2 and 44.8%, monotonic but 0.6% short of 42% at code −15 (run X2), so the case stays open in `signoff/pending` (`crossing_dcc_adjust`).
+The plate keepers cost about 7% of the top band at every corner, and at ss and −40 °C the top band now falls 1.7% short of 1200 MHz (run X3), so the case is open in `signoff/pending` (`crossing_band_high_edge`). A 6% smaller V-to-I degeneration raised it only to 1192.4 MHz. The X2 duty figures were made with the earlier DAC, whose code 0 steers every unit to vss as the V/R DAC does.
 
 ## Open problems
 
