@@ -102,29 +102,22 @@ def test_missing_values_stop(tmp_path):
         results(case_run(tmp_path, values=text))
 
 
-@pytest.mark.parametrize("line", [
-    "| highest band at the highest control voltage | at least 1200 | 1442.2 | MHz |\n",
-    "| highest band | at least 1200 | fast | MHz | tt | 1 | 2 | met |\n",
-    "| highest band | at least 1200 | 1442.2 | MHz | tt | 1 | 2 | passed |\n",
-    "band_high_edge 1442.2\n",
+@pytest.mark.parametrize("part, line", [
+    ("table", "| highest band at the highest control voltage | at least 1200 | 1442.2 | MHz |\n"),
+    ("table", "| highest band | at least 1200 | fast | MHz | tt | 1 | 2 | met |\n"),
+    ("table", "| highest band | at least 1200 | 1442.2 | MHz | tt | 1 | 2 | passed |\n"),
+    ("table", "band_high_edge 1442.2\n"),
+    ("values", "power,tt,high,mW,schematic\n"),
+    ("values", "power,tt,11.77,mW\n"),
+    ("values", "power,tt,11.77,mW,drawn\n"),
+    ("values", "power,nokit_corner,11.77,mW,schematic\n"),
+    ("values", "power,tt sample,11.77,mW,schematic\n"),
 ])
-def test_unparsed_table_line_stops(tmp_path, line):
-    print(f"datasheet: adding {line.strip()!r} to table.md")
-    with pytest.raises(DatasheetError, match="unparsed line"):
-        results(case_run(tmp_path, table=case_text(TABLE) + line))
-
-
-@pytest.mark.parametrize("line", [
-    "power,tt,high,mW,schematic\n",
-    "power,tt,11.77,mW\n",
-    "power,tt,11.77,mW,drawn\n",
-    "power,nokit_corner,11.77,mW,schematic\n",
-    "power,tt sample,11.77,mW,schematic\n",
-])
-def test_unparsed_values_line_stops(tmp_path, line):
-    print(f"datasheet: adding {line.strip()!r} to values.csv")
+def test_unparsed_line_stops(tmp_path, part, line):
+    print(f"datasheet: adding {line.strip()!r} to {part}")
+    base = {"table": TABLE, "values": VALUES}[part]
     with pytest.raises(DatasheetError, match="unparsed"):
-        results(case_run(tmp_path, values=case_text(VALUES) + line))
+        results(case_run(tmp_path, **{part: case_text(base) + line}))
 
 
 def test_unknown_row_in_values_stops(tmp_path):
