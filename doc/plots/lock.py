@@ -168,10 +168,7 @@ def main(arguments):
     if missing:
         title += "\nnot in this run: " + ", ".join(missing)
     figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    code = save(figure, target, "lock")
-    plt.close(figure)
-    return code
+    return save(figure, target, "lock")
 
 
 if __name__ == "__main__":

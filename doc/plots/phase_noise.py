@@ -78,10 +78,7 @@ def main(arguments):
     note = tables[0][1][0] if tables[0][1] else ""
     figure.suptitle("Model bench at 1200 MHz: estimate from the ring's ISF and .noise of each source, "
                     "not a noisy simulation" if len(tables) > 1 or not note else note, fontsize=8)
-    figure.tight_layout()
-    code = save(figure, target, "phase_noise")
-    plt.close(figure)
-    return code
+    return save(figure, target, "phase_noise")
 
 
 if __name__ == "__main__":

@@ -3,15 +3,18 @@
 import io
 import sys
 
+import matplotlib.pyplot as plt
 from PIL import Image
 
 LIMIT_BYTES = 100_000
 
 
 def save(figure, target, name):
-    """Write the figure as a 256-colour PNG and return 0, or 1 when it is over the size limit."""
+    """Lay out, write and close the figure as a 256-colour PNG, and return 0, or 1 when it is over the size limit."""
+    figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
+    plt.close(figure)
     image = Image.open(buffer).convert("RGB").quantize(colors=256, method=Image.Quantize.MEDIANCUT)
     image.save(target, optimize=True)
     size = target.stat().st_size

@@ -99,10 +99,7 @@ def main(arguments):
     axes[0].plot([], [], "kx", markersize=4, label="vco bench, lowest and highest of\nvctrl 0.4 V to vdd − 0.4 V")
     axes[0].legend(fontsize=6, loc="upper left")
     figure.suptitle("Bands 0 (dark) to 15 (light), schematic oscillator, 600 to 1200 MHz shaded", fontsize=9)
-    figure.tight_layout()
-    code = save(figure, target, "tuning")
-    plt.close(figure)
-    return code
+    return save(figure, target, "tuning")
 
 
 if __name__ == "__main__":
