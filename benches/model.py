@@ -109,7 +109,7 @@ def main():
     report("band_order_errors", disorder)
 
     # Fail on an untrusted band map only after its order is out
-    problems = params.notes.get("band_map_problems", [])
+    problems = params.notes["band_map_problems"]
     if problems:
         raise BenchError(f"the band map is not trusted ({len(problems)} problems): " + "; ".join(problems[:3]))
     if disorder:
