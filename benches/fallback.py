@@ -590,11 +590,7 @@ rusage all
         points = time_points(text)
         raw = read_raw(self.work / "ten_cycles.raw")
         time = raw["time"]
-        ref_edges, errors = edge_errors(time, raw["v(xip.refck)"], raw["v(fb)"], vdd)
-        if ref_edges.size < LAST_CYCLES + 1:
-            raise BenchError(f"the ten-cycle run holds {ref_edges.size} paired reference edges, "
-                             f"{LAST_CYCLES + 1} are needed")
-        ref_edges, errors = ref_edges[:LAST_CYCLES + 1], errors[:LAST_CYCLES + 1]
+        ref_edges, errors = self.ten_cycle_errors(raw, "ten-cycle")
         window = (ref_edges[0], ref_edges[-1])
 
         # Count, frequency and spur at the output
@@ -641,14 +637,18 @@ rusage all
         np.savetxt(self.work / "ten_cycle_errors.txt", np.column_stack([ref_edges, errors]),
                    header="reference edge (s), fb minus ref (s)")
 
+    def ten_cycle_errors(self, raw, run):
+        """Reference edges and fb minus ref over the first ten cycles of a whole-IP run."""
+        ref_edges, errors = edge_errors(raw["time"], raw["v(xip.refck)"], raw["v(fb)"], self.vdd)
+        if ref_edges.size < LAST_CYCLES + 1:
+            raise BenchError(f"the {run} run holds {ref_edges.size} paired reference edges, "
+                             f"{LAST_CYCLES + 1} are needed")
+        return ref_edges[:LAST_CYCLES + 1], errors[:LAST_CYCLES + 1]
+
     def net_correction(self, raw):
         """Net pump charge into the filter over ten cycles, and their mean error from the settled one."""
         time = raw["time"]
-        ref_edges, errors = edge_errors(time, raw["v(xip.refck)"], raw["v(fb)"], self.vdd)
-        if ref_edges.size < LAST_CYCLES + 1:
-            raise BenchError(f"the correction run holds {ref_edges.size} paired reference edges, "
-                             f"{LAST_CYCLES + 1} are needed")
-        ref_edges, errors = ref_edges[:LAST_CYCLES + 1], errors[:LAST_CYCLES + 1]
+        ref_edges, errors = self.ten_cycle_errors(raw, "correction")
 
         # Sample the filter between quiet instants before the first and last edges
         quiet = ref_edges[[0, -1]] - QUIET_BEFORE_EDGE
