@@ -98,7 +98,7 @@ def ring_release(vdd):
 
 def ring_kick(instance, vdd):
     """Stop state of the ring, which starts it at once on release."""
-    return f"v({instance}.n1)=0 v({instance}.n2)={vdd} v({instance}.n3)=0"
+    return f"v({instance}.xcore.n1)=0 v({instance}.xcore.n2)={vdd} v({instance}.xcore.n3)=0"
 
 
 def consumer_diodes(nodes):
@@ -277,7 +277,7 @@ vctrl vctrl 0 {vctrl:.6f}
 {consumer_diodes(["iref_cp"])}
 
 * oscillator, splitter, divider and DCC as in the top level
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xdcc ckp ckn dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0

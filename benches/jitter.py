@@ -455,7 +455,7 @@ def ring_deck(corner, band, vlock, period, plan, segments, nodeset, name="ring")
             if kicked == node_index:
                 sign = 1 if charge > 0 else -1
                 points += [(time - KICK_WIDTH_S / 2, 0.0), (time, sign * peak), (time + KICK_WIDTH_S / 2, 0.0)]
-        sources.append(f"ikick{node_index + 1} 0 xvco.{node} {_pwl(points)}")
+        sources.append(f"ikick{node_index + 1} 0 xvco.xcore.{node} {_pwl(points)}")
     if segments:
         nb_step = [(0, 0), (segments[1], 0), (segments[1] + 0.2e-9, NB_STEP_A), (segments[2], NB_STEP_A),
                    (segments[2] + 0.2e-9, 0)]
@@ -467,8 +467,8 @@ def ring_deck(corner, band, vlock, period, plan, segments, nodeset, name="ring")
     else:
         stop = FIRST_KICK_S
     step = period / STEPS_PER_CYCLE
-    saves = " ".join(f"v(xvco.{node})" for node in ("n1", "n2", "n3", "sp1", "sp2", "sp3", "sn1", "sn2", "sn3",
-                                                    "nb", "pb"))
+    saves = " ".join([f"v(xvco.xcore.{node})" for node in ("n1", "n2", "n3", "sp1", "sp2", "sp3", "sn1", "sn2", "sn3")]
+                     + ["v(xvco.nb)", "v(xvco.pb)"])
     return f"""{_header(corner, f"ring kicks, band {band}, vctrl {vlock:.4f}")}
 {corner.levels(controls)}
 vctrl vctrl 0 {vlock:.6f}
@@ -477,7 +477,7 @@ ven en 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})
 {nodeset}
 vsense iref_bias iref_vco 0
 {_consumer_diodes(["iref_cp", "ib_pump", "ib_dacp", "ib_dacn", "ib_int2"])}
-xvco vctrl band3 band2 band1 band0 en iref_vco vout vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_vco vout tap1 tap2 vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv1 ckp 0 p0 div2 fb vdd 0 div_cell
 cdiv2 div2 0 15f
@@ -485,7 +485,7 @@ cfb fb 0 10f
 xint ckp ckn intp intn vcm vcm ib_int1 vdd 0 dcc_integrator
 vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
 {chr(10).join(sources)}
-.ic v(xvco.n1)=0 v(xvco.n2)={corner.vdd} v(xvco.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)=0
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}
@@ -526,7 +526,7 @@ vrefsrc refsrc 0 {_pwl(pulse)}
 rref refsrc ref 50
 xrefbuf ref refck vdd 0 refbuf
 xpfd refck fb pfd_rst up upb dn dnb inwin vdd 0 pfd
-xvco vctrl band3 band2 band1 band0 en iref_bias vout vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_bias vout tap1 tap2 vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xint1 ckp ckn o1p o1n vcm vcm ib_int1 vdd 0 dcc_integrator
@@ -535,7 +535,7 @@ xbuf o2p o2n out vdd 0 out_buffer
 vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
 cout out 0 0.5p
 cinwin inwin 0 5f
-.ic v(xvco.n1)=0 v(xvco.n2)={corner.vdd} v(xvco.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)=0
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}
@@ -561,7 +561,7 @@ vctrl vctrl 0 dc {vlock:.6f} ac 1
 vsense iref_bias iref_vco 0
 hsense siref 0 vsense 1
 {_consumer_diodes(["iref_cp", "ib_pump", "ib_dacp", "ib_dacn", "ib_int1", "ib_int2"])}
-xvco vctrl band3 band2 band1 band0 en iref_vco vout vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_vco vout tap1 tap2 vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 cckp ckp 0 25f
 cckn ckn 0 25f
@@ -766,7 +766,8 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
                     f"code {code}, Icp {icp * 1e6:.2f} uA")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    netlist = Netlist(Path(corner.netlist).read_text(), (ROOT / "spice" / "divider.sp").read_text())
+    hierarchy = ((ROOT / "spice" / name).read_text() for name in ("divider.sp", "vco_ring.sp"))
+    netlist = Netlist(Path(corner.netlist).read_text(), *hierarchy)
     period = 1 / f_out
     edge_saves = _edge_saves(netlist, EDGE_INSTANCES)
 
@@ -802,11 +803,11 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
     # Hold every ring device at each bias point and every edge device at its crossing
     held = []
     ring_top = {"xvco": ("vco_ring", ["vctrl", "band3", "band2", "band1", "band0", "en", "iref_vco", "vout",
-                                      "vdd", "0"])}
+                                      "tap1", "tap2", "vdd", "0"])}
     for stage in range(1, 4):
         for pattern in RING_DEVICES:
             name = pattern.format(stage)
-            nodes, model, parameters = netlist.terminals(ring_top, "xvco", name)
+            nodes, model, parameters = netlist.terminals(ring_top, "xvco.xcore", name)
             for point, time in enumerate(ring["bias_times"]):
                 voltages = [corner.vdd if node == "vdd" else _value_at(ring["raw"], node, time) for node in nodes]
                 held.append(((stage, name, point), voltages, model, parameters))
@@ -888,7 +889,7 @@ def _printed(text, name):
 
 def _steady_period(corner, raw, period):
     """Period of the ring over its kick-free edges after it has settled."""
-    edges = crossings(raw["time"], raw["v(xvco.n1)"], corner.vdd / 2, "rise")
+    edges = crossings(raw["time"], raw["v(xvco.xcore.n1)"], corner.vdd / 2, "rise")
     edges = edges[edges > RING_START_S]
     if edges.size < 5:
         raise BenchError(f"the ring gave {edges.size} edges between {RING_START_S * 1e9:.0f} and "
@@ -904,7 +905,7 @@ def _ring_transient(corner, raw, plan, period, segments):
     """ISF of each ring node, bias-point times and the frequency sensitivities."""
     time = raw["time"]
     level = corner.vdd / 2
-    edges = crossings(time, raw["v(xvco.n1)"], level, "rise")
+    edges = crossings(time, raw["v(xvco.xcore.n1)"], level, "rise")
     edges = edges[edges > RING_START_S]
     baseline = edges[edges < FIRST_KICK_S - period]
     if baseline.size < 6:
@@ -977,7 +978,7 @@ def _oscillator_spectra(work, ring, frequency):
             raise BenchError(f"noise plot {name} has another frequency grid")
     nb, pb, diff = (device_noise(plots[name], "") for name in ("nb", "pb", "diff"))
     a, b = ring["per_nb"], ring["per_pb"]
-    ring_leaves = {pattern.format(stage).lower() for pattern in RING_DEVICES for stage in (1, 2, 3)}
+    ring_leaves = {"xcore." + pattern.format(stage).lower() for pattern in RING_DEVICES for stage in (1, 2, 3)}
     control = np.zeros(frequency.size)
     through_lines = np.zeros(frequency.size)
     for device in nb:

@@ -39,9 +39,9 @@ class Corner:
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     def includes(self, *hierarchy):
-        """The corner's models and cells, then the hierarchy files named."""
+        """The corner's models and cells, the oscillator's hierarchy file, then the hierarchy files named."""
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{ROOT / "spice" / name}"' for name in hierarchy]
+        lines += [f'.include "{ROOT / "spice" / name}"' for name in ("vco_ring.sp", *hierarchy)]
         return "\n".join(lines)
 
     def levels(self, bits):

@@ -1,4 +1,5 @@
 * VCO band sweep testbench
+.include $ROOT/spice/vco_ring.sp
 
 .csparam vsup={vdd}
 
@@ -23,7 +24,7 @@ xload4 ib_dacn 0 bias_load
 xload5 ib_int2 0 bias_load
 
 * oscillator and splitter
-xvco vctrl band3 band2 band1 band0 en iref vout vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 
 * first divider cell as at N = 24, where p0 = 0 makes it a plain divide-by-2
@@ -39,7 +40,7 @@ Vcp vcp 0 {0.885*vdd/1.8}
 Vcn vcn 0 {0.885*vdd/1.8}
 
 * start the ring from its stop state
-.ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)=0
 
 .option method=trap
 .control

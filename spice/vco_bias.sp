@@ -1,0 +1,53 @@
+* Ring oscillator bias: floor current, control V-to-I and starving masters
+.subckt vco_bias vctrl en iref pb nb vdd vss
+
+* enable complement
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static logic, minimum size
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
+
+* floor current from iref through a low-pass
+XMR iref iref vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ port diode, 10 uA, long for matching
+XRF iref fl vss sky130_fd_pr__res_high_po w=0.35 l=1990 $ 2 MOhm, pole near 12 kHz with XCF, far below the loop bandwidth
+XCF fl vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.8 pF, large so that the noise of XRF stays small above the pole
+XMF pv fl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=55.3 ad=16.04 as=16.04 pd=111.18 ps=111.18 $ 27.7x, floor about 320 uA, trimmed for the frequency at vlo
+
+* bypass the filter after enable
+* XCF charges from the 10 uA of iref alone, so XMBY shorts XRF while en is low and for about 2 us after en rises.
+* When XMBY opens, its charge moves fl by about 0.04 mV.
+XRT en td vss sky130_fd_pr__res_high_po w=0.35 l=2500 $ 2.5 MOhm, sets the bypass time with XCT
+XCT td vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF
+XMTR td enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restarts the timer, minimum size
+XMTP fast td vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit the crowbar current on the slow ramp
+XMTN fast td vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit the crowbar current on the slow ramp
+XMBY iref fast fl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size for the least charge on fl
+
+* control V-to-I
+XMV vd vctrl vdeg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short for a small load on vctrl, wide so vgs stays near vth up to 480 uA
+XRD vdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.75 $ about 1.6 kOhm degeneration, sets Kvco
+XMSW pv en vd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, about 20 mV drop at the top of the range
+
+* mirror to the starving bias lines
+* XMSW switches only the V-to-I, so the floor current keeps XMPV on while en is low and the drain of XMF barely moves when the ring starts.
+* A full step there would couple into fl through the gate-drain capacitance of XMF and take XCF tens of ns to recover.
+* In power-down iref is off and XMPV carries no current.
+XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ short and wide keeps pv high enough for XMV
+XMPS ps pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1:1 with XMPV
+XMNS ps en nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide, because its drop lowers the current of XMPS
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same size as a ring sink, so its noise reaches the ring at unity gain
+XMNP pb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1:1 with XMND
+XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same size as a ring source
+
+* hold the bias lines against ring kickback
+XCPB pb vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, pole near 480 MHz
+XCNB nb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, pole near 560 MHz
+
+* shut the bias off when disabled
+XMOP pb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only, minimum size
+XMON nb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-down only, minimum size
+
+* wire loads
+CWPB pb vss 2f $ wire-load estimate, to the core's edge
+CWNB nb vss 2f $ wire-load estimate, to the core's edge
+CWFL fl vss 2f $ wire-load estimate
+CWTD td vss 1f $ wire-load estimate
+.ends vco_bias
