@@ -71,7 +71,7 @@ crossings:
 clean:
 	rm -rf build
 
-# Write the datasheet from a whole run: make datasheet RUN=name COMMIT=hash
+# Write the datasheet and the README's binding rows from a whole run: make datasheet RUN=name COMMIT=hash
 RUN_FOLDER := build/signoff/ermdutysynth
 
 datasheet:

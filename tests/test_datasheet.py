@@ -18,6 +18,8 @@ TABLE = os.path.join(CASES, "datasheet_table.md")
 VALUES = os.path.join(CASES, "datasheet_values.csv")
 PENDING = os.path.join(CASES, "datasheet_pending")
 TEMPLATE = os.path.join(CASES, "datasheet_template.rst")
+BINDING = ["band_high_edge", "duty_correction", "lock", "power", "dcc_drift",
+           "dcc_disabled_clock_low", "dcc_disabled_clock_high", "logic_bench", "logic_route"]
 
 
 def case_run(tmp_path, table=None, values=None):
@@ -53,8 +55,8 @@ def render(folder):
 def test_reads_the_case_tables(tmp_path):
     print("datasheet: parsing the case tables")
     found = {result.row.name: result for result in results(case_run(tmp_path))}
-    assert list(found) == ["band_high_edge", "duty_correction", "lock", "power", "dcc_drift",
-                           "dcc_disabled_clock_low", "dcc_disabled_clock_high", "logic_bench", "logic_route"]
+    assert list(found) == [*BINDING, "jitter_stretch"]
+    assert found["jitter_stretch"].row.stretch
     assert found["dcc_drift"].row.corners == ["tt"]
     assert found["band_high_edge"].worst.corner == "ss_hot_low"
     assert found["duty_correction"].worst.where == "ss_hot_low sample 2"
@@ -89,8 +91,7 @@ def test_missing_row_stops(tmp_path, dropped):
     print(f"datasheet: dropping line {dropped} of table.md")
     lines = case_text(TABLE).splitlines(keepends=True)
     folder = case_run(tmp_path, table="".join(lines[:dropped - 1] + lines[dropped:]))
-    name = ["band_high_edge", "duty_correction", "lock", "power", "dcc_drift", "dcc_disabled_clock_low",
-            "dcc_disabled_clock_high", "logic_bench", "logic_route"][dropped - 3]
+    name = BINDING[dropped - 3]
     with pytest.raises(DatasheetError, match=f"row {name} .*missing from table.md"):
         results(folder)
 
@@ -168,10 +169,87 @@ def test_shipped_configuration_reads():
     assert "model" in benches
 
 
-def test_command_fails_without_writing(tmp_path):
+def test_command_fails_without_writing(tmp_path, capsys):
+    print("datasheet: running the command on a table with an unparsed line")
     folder = case_run(tmp_path, table=case_text(TABLE) + "garbage\n")
+    readme = tmp_path / "README.md"
+    shutil.copy(datasheet.README, readme)
     output = tmp_path / "datasheet.rst"
     code = datasheet.main([str(folder), "--run", "Y", "--commit", "abc1234", "--output", str(output),
-                           "--config", CONFIG, "--pending", PENDING, "--template", TEMPLATE])
+                           "--config", CONFIG, "--pending", PENDING, "--template", TEMPLATE,
+                           "--readme", str(readme)])
     assert code == 1
+    assert "unparsed line" in capsys.readouterr().err
     assert not output.exists()
+    assert readme.read_text() == case_text(datasheet.README)
+
+
+# README table of the binding rows
+
+def table_cells(text):
+    """Cells of each body line of the README table, by row name."""
+    lines = [line for line in text.splitlines() if line.startswith("| `")]
+    return {cells[0].strip("`"): cells for cells in (datasheet.split_cells(line) for line in lines)}
+
+
+def reversed_values():
+    header, *body = case_text(VALUES).splitlines(keepends=True)
+    return header + "".join(reversed(body))
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_readme_table_holds_every_binding_row(tmp_path, order):
+    print(f"datasheet: README table from values.csv {order}")
+    folder = case_run(tmp_path, values=None if order == "as written" else reversed_values())
+    text = datasheet.binding_table(results(folder), "Y", "abc1234")
+    cells = table_cells(text)
+    assert list(cells) == BINDING
+    assert all(len(row) == 6 and row[5] == "Y" for row in cells.values())
+
+    # Check the worst figures and the margin signs
+    assert cells["band_high_edge"][1:4] == ["≥ 1200 MHz", "1442 MHz (ss_hot_low)", "242.2 MHz"]
+    assert cells["lock"][1:4] == ["≤ 50 ps", "61.2 ps (ss_hot_low)", "−11.2 ps"]
+    assert cells["duty_correction"][2:4] == ["0.568% (ss_hot_low sample 2)", "0.932%"]
+    assert cells["dcc_disabled_clock_low"][2:4] == ["45.07% (ff_cold_high)", "20.07%"]
+    assert cells["dcc_disabled_clock_high"][2:4] == ["49.29% (ss_hot_low)", "25.71%"]
+    assert cells["logic_route"][2:4] == ["not measured", "none"]
+    assert cells["power"][4] == "whole IP on transistors, ten cycles"
+    assert cells["logic_bench"][4] == "logic and bring-up code against the model"
+
+    # Keep the stretch row out of the table
+    assert "| `jitter_stretch`" not in text
+    assert "`jitter_stretch` 8.52 ps at ss_hot_low (limit ≤ 9 ps)" in text
+
+
+def case_readme(tmp_path, readme):
+    table = datasheet.binding_table(results(case_run(tmp_path)), "Y", "abc1234")
+    return datasheet.place_rows(readme, table, "Y", "abc1234")
+
+
+def test_readme_markers_frame_the_only_change(tmp_path):
+    print("datasheet: writing the case rows into the README's text")
+    readme = case_text(datasheet.README)
+    after = case_readme(tmp_path, readme)
+    start, end = "<!-- binding rows:", "<!-- end of binding rows -->"
+    assert after[:after.index(start)] == readme[:readme.index(start)]
+    assert after[after.index(end):] == readme[readme.index(end):]
+    assert "<!-- binding rows: generated by doc/datasheet.py from run Y (commit abc1234); do not edit -->" in after
+    assert "written here by `make datasheet`" not in after
+    assert list(table_cells(after[after.index(start):after.index(end)])) == BINDING
+
+    # Write again over its own output
+    assert case_readme(tmp_path / "again", after) == after
+
+
+@pytest.mark.parametrize("marker", ["<!-- binding rows:", "<!-- end of binding rows -->"])
+def test_readme_without_a_marker_stops(tmp_path, marker):
+    print(f"datasheet: README without {marker!r}")
+    readme = case_text(datasheet.README).replace(marker, "<!-- removed")
+    with pytest.raises(DatasheetError, match="exactly one line"):
+        case_readme(tmp_path, readme)
+
+
+def test_readme_markers_out_of_order_stop():
+    readme = "<!-- end of binding rows -->\ntext\n<!-- binding rows: old -->\n"
+    with pytest.raises(DatasheetError, match="before their start"):
+        datasheet.place_rows(readme, "table", "Y", "abc1234")

@@ -110,3 +110,11 @@ max = 0
 corners = ["tt"]
 reason = "the flow checks its routed database once and simulates no transistor corner"
 about = "routing and antenna violations after detailed routing"
+
+[[spec]]
+name = "jitter_stretch"
+figure = "loop.jitter_ps"
+max = 9
+unit = "ps"
+stretch = true
+about = "integrated rms jitter at 1200 MHz, stretch goal"

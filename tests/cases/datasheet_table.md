@@ -9,3 +9,4 @@
 | output duty with correction disabled, started from vcp and vcn 100 mV apart; the output must still toggle | at most 75 | 49.29 | % | ss_hot_low | 45.07 | 49.29 | met on the schematic |
 | failed checks of the self-checking logic and bring-up bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| integrated rms jitter at 1200 MHz, stretch goal | at most 9 | 8.52 | ps | ss_hot_low | 5.93 | 8.52 | met on the schematic (stretch) |
