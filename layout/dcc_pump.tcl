@@ -28,12 +28,12 @@ proc place {type x y orient args} {
 # Gate tracks of the row below come first and drain and source tracks of the row above last,
 # so that stubs from the two rows never meet. vcpg and vcng carry the XC1 and XC3 gates.
 set channels {
-    ch0 {vss vcp vcn vcm enb vdd s dacp dacn ca cb cc cd}
+    ch0 {vss vcp vcn vcm enb vdd upper lower s dacp dacn ca cb cc cd}
     ch1 {enb en vss dacp dacn vcp vcn}
     ch2 {s vcm vss ca cb cc cd dacp dacn ibias}
     ch3 {ibias vss vdd pb ca cb cc cd}
     ch4 {vcm vcpg vcng vdd vcp vcn pb}
-    ch5 {pb vdd enb vcp vcn vcm}
+    ch5 {pb vdd enb vcp vcn vcm upper}
     ch6 {en}
 }
 proc channel {name y} {
@@ -158,6 +158,7 @@ foreach sign {1 -1} net {vcp vcn} {
 # Common-centroid orders: XMP XMN XMN XMP, XC1 XC2 XC3 XC4 mirrored, XPL1 XPD XPL2 mirrored, dummies at both ends
 set switchN {
     {2 0.15 1 vcm vcp enb} {2 0.15 1 vcp vcn enb} {2 0.15 1 vcn vcm enb} {0.42 0.15 1 vss enb en}
+    {4 0.15 1 vss lower enb}
 }
 set sense {
     {4 0.5 2 vss vss tie} {4 0.5 2 dacp vcp s} {4 0.5 2 dacn vcn vcm}
@@ -179,11 +180,13 @@ set load {
 }
 set switchP {
     {2 0.15 1 vcm vcp en} {2 0.15 1 vcp vcn en} {2 0.15 1 vcn vcm en} {0.84 0.15 1 vdd enb en}
+    {4 0.15 1 vdd upper en} {4 0.15 1 upper vdd en} {4 0.15 1 vdd upper en} {4 0.15 1 upper vdd en}
+    {4 0.15 1 vdd upper en}
 }
 
 # Stack the rows and channels
-set ySwitchN [expr {$y + 0.6 + 1.84}]
-set y [channel ch1 [expr {$ySwitchN + 1.84 + 0.7}]]
+set ySwitchN [expr {$y + 0.6 + 2.84}]
+set y [channel ch1 [expr {$ySwitchN + 2.84 + 0.7}]]
 set ySense [expr {$y + 0.6 + 2.84}]
 set y [channel ch2 [expr {$ySense + 2.84 + 0.7}]]
 set yMirror [expr {$y + 0.6 + 2.84}]
@@ -192,8 +195,8 @@ set yCommon [expr {$y + 0.6 + 1.34}]
 set y [channel ch4 [expr {$yCommon + 1.34 + 0.7}]]
 set yLoad [expr {$y + 0.6 + 5.42}]
 set y [channel ch5 [expr {$yLoad + 5.42 + 0.7}]]
-set ySwitchP [expr {$y + 0.6 + 1.92}]
-channel ch6 [expr {$ySwitchP + 1.92 + 0.7}]
+set ySwitchP [expr {$y + 0.6 + 2.92}]
+channel ch6 [expr {$ySwitchP + 2.92 + 0.7}]
 
 # Switches centred on the axis with the inverter at the right
 row n $ySwitchN [expr {$X0 - 2.58}] $switchN ch0 ch1
@@ -223,6 +226,10 @@ respair 0p69 20.0 18 dacp dacn
 respair 0p69 25.5 26 ca cb
 respair 0p69 30.5 26 cc cd
 
+# Place the switched divider right of the sense-filter capacitor
+respair 0p69 117.0 1.5 upper vcm
+respair 0p69 122.0 1.5 vcm lower
+
 # Reference and sense-filter capacitors above the right end of ch0
 foreach {w net x} {10 vcm 95.0 7 s 110.0} {
     set h [expr {$w / 2.0 + 0.2}]
@@ -243,7 +250,7 @@ foreach {w net x} {10 vcm 95.0 7 s 110.0} {
 # Spines in metal3 beside the rows
 # vss and vdd get a spine on each side, so that vcp and vcn see mirrored neighbours.
 set left {vcp vss vdd vcm s dacp ca cb}
-set right {vcn vss vdd enb en pb ibias dacn cc cd}
+set right {vcn vss vdd enb en pb ibias dacn cc cd upper}
 foreach side {-1 1} names [list $left $right] {
     set k 0
     foreach net $names {
