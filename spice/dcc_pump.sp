@@ -61,8 +61,8 @@ XSP3 vcn en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 * stiff reference while disabled
 * The 40 kOhm divider alone takes about 200 ns to pull the two 5 pF capacitors to vdd/2,
 * and the pump's own current imbalance then holds them 40 mV above it.
-XSP4 upper en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 times XSN4, so both switches drop the same 50 mV and the pair divides evenly
-XRTS upper vcm vss sky130_fd_pr__res_high_po w=0.69 l=3 $ about 2.5 kOhm with its bar ends, 0.35 mA and 12 ns against 10 pF while en is low
+XSP4 upper en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 times XSN4, so both switches drop about 60 mV and the pair divides evenly
+XRTS upper vcm vss sky130_fd_pr__res_high_po w=0.69 l=3 $ about 2.5 kOhm with its bar ends, 0.34 mA and 13 ns against 10 pF while en is low
 XRBS vcm lower vss sky130_fd_pr__res_high_po w=0.69 l=3 $ matched to XRTS
 XSN4 lower enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full gate drive keeps its share of the divider small
 

@@ -27,7 +27,7 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `div_cell` | cin modin p cout modout | TSPC 2/3 cell with keepers for slow clocks |
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
 | `dcc_integrator` | inp inn outp outn vcp vcn ibias | clocked differential pair into PMOS loads about 20% stronger than the tail, clamps, and a degenerated offset pair driven by vcp − vcn (vcp above vcn raises the duty) |
-| `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 |
+| `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 and switches a 2.5 kΩ divider onto that reference, so that they settle within the correction-off case |
 | `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC whose unit is a seventh of a V/R reference current (half vdd across six copies of the pump's XRD), 1.2 µA at tt |
 | `out_buffer` | inp inn out | differential-to-CMOS stage and four inverters tapered by 3 into the 0.5 pF spine |
 
@@ -48,7 +48,7 @@ The two cells that set the duty, `dcc_integrator` and `dcc_pump`, are drawn. Eac
 | Cell | Size | Matching | Extracted wiring |
 |---|---|---|---|
 | `dcc_integrator` | 28.4 × 40.0 µm (1136 µm²) | clocked pair, offset pair with its split tails, and PMOS loads each in ABBA order with dummies at both ends; clamps mirrored about the centre line; outp and outn on tracks of equal span in every row | 143.8 fF in all; outp 32.34 fF, outn 32.18 fF |
-| `dcc_pump` | 114.9 × 127.3 µm (14,629 µm²) | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs | 832 fF in all; vcp 272.8 fF, vcn 272.0 fF (mostly the MIM top plates' own wiring) |
+| `dcc_pump` | 122.6 × 133.1 µm (16,318 µm²) | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs, the switched divider right of the sense-filter capacitor | 880 fF in all; vcp 274.2 fF, vcn 273.9 fF (mostly the MIM top plates' own wiring) |
 
 The MIM generator stops at 30 µm a side, so each 5 pF capacitor is four units in the schematic too. The pictures `doc/plots/layout_dcc_integrator.png` and `doc/plots/layout_dcc_pump.png` come from `layout/plot.py` (run with the klayout module's Python after `make layout`). The two integrators of the cascade are two instances of one cell, and no layout above the cells is drawn, so the wiring between them, to the buffer and to the pump is not extracted.
 
@@ -128,6 +128,7 @@ Every row of the specification at the three corners, with its limit, margin and 
 | L | `make loop-full` on the schematic DCC with floating plates: the whole transistor loop from preset through a phase step, at the three corners |
 | M | `signoff sim signoff/ermdutysynth.toml dcc dcc_adjust` at the three corners on commit 72ecff9, with the earlier DAC mirrored from the constant-gm current |
 | S | `make buffer-skew` on commit a7ff02d: the `dcc` bench at ss_hot_low and ff_cold_high, nominal and five samples, on a copy whose last buffer PMOS is cut from 110 to 64 µm. The DACs are at code 0 there, where every unit is steered to vss, so the V/R DAC leaves these cases as they were |
+| D | `signoff sim signoff/ermdutysynth.toml dcc --samples 5` and `dcc_adjust` at tt on commit d60ebe8 (the switched divider of the disabled pump), beside samples 1 and 2 of the same `dcc` run on the commit before it, and `signoff run signoff/dcc_core.toml` |
 | X, X2, X3 | short benches at the two crossings of the corners: X (`make crossings`, every block's short bench) before the DCC was drawn and the plates held, X2 the `dcc_adjust` and `dcc` benches on the drawn core, X3 the `vco` bench with the plates held (on the blocks of commit 391466c) |
 
 ### Sign-off
@@ -165,6 +166,8 @@ That run had not settled when its window closed: the error still drifted by 1.4 
 ### Duty-cycle corrector
 
 With the V/R DAC the adjust range is 40.20 to 60.40% at tt, 40.52 to 60.34% at ss_hot_low and 39.98 to 60.43% at ff_cold_high (run Z), and 40.47 to 60.57% at ss and −40 °C and 40.55 to 60.04% at ff, 125 °C and 1.71 V (run Q), with a smallest step of 0.47% or more. With the last buffer PMOS cut to 64 µm (design review case R5, about 21 ps of high-time loss at tt with correction off), the duty error stays within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, limit 1.5%).
+
+With correction off, the pump ties vcp and vcn to vcm and switches a 2.5 kΩ divider onto it, so the case settles well inside its 100 ns. In run D the correction-off case moves by at most 0.0029% over its last 20 ns at tt over five samples (0.0955% at sample 2 in run Z), and `dcc_drift`, now set by the binding cases, reads 0.0094% at sample 3. The output duty with correction off spans 40.9 to 52.4% over the samples. The worst `duty_correction` at tt is 0.897% at sample 3 (0.539% in run Z). Without mismatch, an enabled case (1200 MHz, 40% input, a development deck on the extracted cells) moves by only 0.0015% at tt and 0.019% at ss_hot_low between the two layouts, so the sample figures are taken to differ because the added devices change the extracted pump's mismatch draws. The adjust range at tt is unchanged at 40.20 to 60.40%, with a smallest step of 0.570%.
 
 ### Crossings
 
