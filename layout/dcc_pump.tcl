@@ -180,11 +180,12 @@ set load {
 }
 
 # Wide switches are repeated single-finger units, because multi-finger units at L = 0.15 um
-# put their stubs on the wrong diffusions.
+# put their stubs on the wrong diffusions. The PMOS inverter goes last, since a narrow unit
+# between two wider ones leaves an nwell notch under 1.27 um.
 set switchP {
-    {2 0.15 1 vcm vcp en} {2 0.15 1 vcp vcn en} {2 0.15 1 vcn vcm en} {0.84 0.15 1 vdd enb en}
+    {2 0.15 1 vcm vcp en} {2 0.15 1 vcp vcn en} {2 0.15 1 vcn vcm en}
     {4 0.15 1 vdd upper en} {4 0.15 1 upper vdd en} {4 0.15 1 vdd upper en} {4 0.15 1 upper vdd en}
-    {4 0.15 1 vdd upper en}
+    {4 0.15 1 vdd upper en} {0.84 0.15 1 vdd enb en}
 }
 
 # Stack the rows and channels
@@ -201,7 +202,7 @@ set y [channel ch5 [expr {$yLoad + 5.42 + 0.7}]]
 set ySwitchP [expr {$y + 0.6 + 2.92}]
 channel ch6 [expr {$ySwitchP + 2.92 + 0.7}]
 
-# Switches centred on the axis with the inverter and the divider switches at the right
+# Switches centred on the axis with the divider switches and the inverter at the right
 row n $ySwitchN [expr {$X0 - 2.58}] $switchN ch0 ch1
 row n $ySense [expr {$X0 - [rowwidth n $sense] / 2}] $sense ch1 ch2
 row n $yMirror [expr {$X0 - [rowwidth n $mirror] / 2}] $mirror ch2 ch3
