@@ -155,6 +155,12 @@ Duty-cycle corrector
    * - With correction off, the output duty still moved by 0.0955% over the last 20 ns of the 100 ns case (``dcc`` bench, tt sample 2, run Z), against a limit of 0.1%.
      - The disabled pump tied vcp and vcn to the tap of its 40 kΩ reference divider, so the two 5 pF capacitors settled through 20 kΩ with a time constant of about 200 ns. With both sides on its own reference the common-mode feedback sees no error, so the mismatch of the loads and tails also pushed the held level up. The common mode was still rising through 0.906 V at the end of the case (development deck, tt, extracted pump).
      - While ``en`` is low, a second divider of two 2.5 kΩ bars is switched onto vcm by a 20 µm PMOS and a 4 µm NMOS at the supply ends, where both have full gate drive and drop about 60 mV. It draws 0.34 mA with correction off and nothing with correction on. The common mode now comes within 1 mV of its held level (0.907 V) about 65 ns into the case (development deck, tt, extracted pump). The correction-off case moves by at most 0.0029% over its last 20 ns, and the worst ``dcc_drift`` of any case is 0.0094% (``dcc`` bench, tt sample 3, run D).
+   * - The first drawing of the divider switches failed LVS, with upper and lower merged into vdd and vss.
+     - The switches were drawn as multi-finger units at L = 0.15 µm, whose diffusions do not sit on the script's stub pitch, so stubs landed on the wrong diffusions and gates.
+     - Each switch is built from repeated single-finger units (five W = 4 µm PMOS, one W = 4 µm NMOS).
+   * - The pump then failed nwell.2a (nwell spacing under 1.27 µm) in KLayout and Magic.
+     - The 0.84 µm PMOS of the enable inverter sat between the 2 µm short switches and the 4 µm divider switches, so its shorter nwell left a notch on each side.
+     - The inverter goes last in its row.
 
 Divider
 -------

@@ -128,7 +128,7 @@ Every row of the specification at the three corners, with its limit, margin and 
 | L | `make loop-full` on the schematic DCC with floating plates: the whole transistor loop from preset through a phase step, at the three corners |
 | M | `signoff sim signoff/ermdutysynth.toml dcc dcc_adjust` at the three corners on commit 72ecff9, with the earlier DAC mirrored from the constant-gm current |
 | S | `make buffer-skew` on commit a7ff02d: the `dcc` bench at ss_hot_low and ff_cold_high, nominal and five samples, on a copy whose last buffer PMOS is cut from 110 to 64 µm. The DACs are at code 0 there, where every unit is steered to vss, so the V/R DAC leaves these cases as they were |
-| D | `signoff sim signoff/ermdutysynth.toml dcc --samples 5` and `dcc_adjust` at tt on commit d60ebe8 (the switched divider of the disabled pump), beside samples 1 and 2 of the same `dcc` run on the commit before it, and `signoff run signoff/dcc_core.toml` |
+| D | `signoff sim signoff/ermdutysynth.toml dcc --samples 5` and `dcc_adjust` at tt on commit d60ebe8 (the switched divider of the disabled pump, before the enable inverter's PMOS was moved to the end of its row for nwell spacing), beside samples 1 and 2 of the same `dcc` run on the commit before it, and `signoff run signoff/dcc_core.toml` |
 | X, X2, X3 | short benches at the two crossings of the corners: X (`make crossings`, every block's short bench) before the DCC was drawn and the plates held, X2 the `dcc_adjust` and `dcc` benches on the drawn core, X3 the `vco` bench with the plates held (on the blocks of commit 391466c) |
 
 ### Sign-off
