@@ -27,8 +27,6 @@ Rckn sn ckn 300
 Cspine out 0 0.5p
 
 * start 100 mV apart about the enabled loop's common mode
-.csparam vp0={0.885*vdd/1.8 + 0.05}
-.csparam vn0={0.885*vdd/1.8 - 0.05}
 .ic v(xdut.vcp)={0.885*vdd/1.8 + 0.05} v(xdut.vcn)={0.885*vdd/1.8 - 0.05} v(xdut.xpump.s)={vdd/2}
 
 .option method=trap
