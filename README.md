@@ -167,7 +167,7 @@ That run had not settled when its window closed: the error still drifted by 1.4 
 
 With the V/R DAC the adjust range is 40.20 to 60.40% at tt, 40.52 to 60.34% at ss_hot_low and 39.98 to 60.43% at ff_cold_high (run Z), and 40.47 to 60.57% at ss and −40 °C and 40.55 to 60.04% at ff, 125 °C and 1.71 V (run Q), with a smallest step of 0.47% or more. With the last buffer PMOS cut to 64 µm (design review case R5, about 21 ps of high-time loss at tt with correction off), the duty error stays within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, limit 1.5%).
 
-With correction off, the pump ties vcp and vcn to vcm and switches a 2.5 kΩ divider onto it, so the case settles well inside its 100 ns. In run D the correction-off case moves by at most 0.0029% over its last 20 ns at tt over five samples (0.0955% at sample 2 in run Z), and `dcc_drift`, now set by the 600 MHz case at 65% input (a wide case), reads 0.0094% at sample 3. The output duty with correction off spans 40.9 to 52.4% over the samples. The worst `duty_correction` at tt is 0.897% at sample 3 (0.539% in run Z). Without mismatch, an enabled case (1200 MHz, 40% input, a development deck on the extracted cells) moves by only 0.0015% at tt and 0.019% at ss_hot_low between the two layouts, so the sample figures are taken to differ because the added devices change the extracted pump's mismatch draws. The adjust range at tt is unchanged at 40.20 to 60.40%, with a smallest step of 0.570%.
+With correction off, the pump ties vcp and vcn to vcm and switches a 2.5 kΩ divider onto it, so the case settles well inside its 100 ns. In run D the correction-off case moves by at most 0.0029% over its last 20 ns at tt over five samples (0.0955% at sample 2 in run Z), and `dcc_drift`, now set by the 600 MHz case at 65% input (a wide case), reads 0.0094% at sample 3. The output duty with correction off spans 40.9 to 52.4% over the samples. The worst `duty_correction` at tt is 0.897% at sample 3 (0.539% in run Z). Without mismatch, an enabled case (1200 MHz, 40% input, a development deck on the extracted cells) moves by only 0.0015% at tt and 0.019% at ss_hot_low between the two layouts, so the sample figures are taken to differ because the added devices change the extracted pump's mismatch draws. The adjust range at tt is unchanged at 40.20 to 60.40%, with a smallest step of 0.570%. `signoff run signoff/dcc_core.toml` on commit 6498728 ended `SIGNOFF PASS` (DRC, LVS, extraction, the `core` bench and its layout fault), with a worst `core_duty_correction` of 0.859% at tt sample 2 over the three corners and five samples each.
 
 ### Crossings
 
