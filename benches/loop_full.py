@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.fallback import (BIAS, LAST_CYCLES, drift_per_cycle,  # noqa: E402
                               edge_errors, pfd_release, reference_edges, reference_source, ring_kick,
                               ring_release, run_counted)
-from benches.measure import fit_filter  # noqa: E402
+from model.measure import fit_filter  # noqa: E402
 from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, divider_state, progress, report,  # noqa: E402
                               run_ngspice, time_points, values)
 from model import MeasurementError  # noqa: E402

@@ -71,7 +71,7 @@ def cold_lock_rows(corner, params):
 
 
 def jitter_rows(corner, params):
-    from benches.jitter import estimate_jitter
+    from model.jitter import estimate_jitter
 
     calibration = calibrate(params, LOOP_N)
     lines = estimate_jitter(corner, params, calibration.band, calibration.code, n=LOOP_N,
@@ -99,7 +99,7 @@ def main():
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop runs")
     arguments = parser.parse_args()
 
-    from benches.measure import measure_blocks
+    from model.measure import measure_blocks
 
     corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V")

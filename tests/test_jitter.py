@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import jitter
+from model import jitter
 from benches.spicerun import BenchError, Corner
 from model import MeasurementError
 from model.parameters import ModelParameters

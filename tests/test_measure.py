@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.measure import (BANDS, REF_PERIOD, SETTLE_BAND, SETTLE_BAND_BIT, SETTLE_START, SETTLE_VCTRL, TAPS,
+from model.measure import (BANDS, REF_PERIOD, SETTLE_BAND, SETTLE_BAND_BIT, SETTLE_START, SETTLE_VCTRL, TAPS,
                              BenchError, Segment, band_guesses, band_schedule, cycle_charges, fit_filter,
                              fit_time_constant, input_charge_capacitance, launch_delays, map_frequencies,
                              window_results,
