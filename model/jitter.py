@@ -67,7 +67,13 @@ PB_STEP_A = 1e-6
 IREF_STEP_A = 0.5e-6
 
 RING_NODES = ("n1", "n2", "n3")
-RING_DEVICES = ("XMP{}", "XMN{}", "XMS{}", "XMT{}")
+
+# The ring's devices are found by their nets too, so that the drawn core's extracted netlist,
+# whose devices are renumbered fingers and whose unlabelled nets are renamed, works as the schematic does.
+RING_CORE = "vco_core"
+RING_TOP = {"xvco": ("vco_ring", ["vctrl", "band3", "band2", "band1", "band0", "en", "iref_vco", "vout",
+                                  "tap1", "tap2", "vdd", "0"])}
+RING_SIDES = {"pfet": ("pb", "vdd"), "nfet": ("nb", "vss")}
 
 # The DCC integrator's devices are found by their nets, because its drawn cell is simulated
 # from the extracted netlist, whose devices are renumbered fingers.
@@ -441,7 +447,7 @@ print {probes}
 """
 
 
-def ring_deck(corner, band, vlock, period, plan, segments, nodeset, name="ring"):
+def ring_deck(corner, band, vlock, period, plan, segments, nodeset, saved, name="ring"):
     """Ring at the lock voltage with its splitter and first divider load, kicked on each node.
 
     Without segments the deck stops where the kicks would start, which gives the period to plan them with.
@@ -467,8 +473,7 @@ def ring_deck(corner, band, vlock, period, plan, segments, nodeset, name="ring")
     else:
         stop = FIRST_KICK_S
     step = period / STEPS_PER_CYCLE
-    saves = " ".join([f"v(xvco.xcore.{node})" for node in ("n1", "n2", "n3", "sp1", "sp2", "sp3", "sn1", "sn2", "sn3")]
-                     + ["v(xvco.nb)", "v(xvco.pb)"])
+    saves = " ".join(f"v({node})" for node in saved)
     return f"""{_header(corner, f"ring kicks, band {band}, vctrl {vlock:.4f}")}
 {corner.levels(controls)}
 vctrl vctrl 0 {vlock:.6f}
@@ -770,6 +775,8 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
     netlist = Netlist(Path(corner.netlist).read_text(), *hierarchy)
     period = 1 / f_out
     edge_saves = _edge_saves(netlist, EDGE_INSTANCES)
+    stages = ring_devices(netlist)
+    ring_saves = _ring_saves(netlist, stages)
 
     # Find the bias core, then plan the kicks on the period of a short run of the same ring
     text = run_checked(work, "bias", bias_deck(corner))
@@ -777,7 +784,7 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
                                      for node in BIAS_CORE)
     with ThreadPoolExecutor(max_workers=2) as pool:
         start_job = pool.submit(run_checked, work, "ring_start",
-                                ring_deck(corner, band, vlock, period, [], None, nodeset, "ring_start"))
+                                ring_deck(corner, band, vlock, period, [], None, nodeset, ring_saves, "ring_start"))
         edge_job = pool.submit(run_checked, work, "edges",
                                edge_deck(corner, band, vlock, period, n, edge_saves, nodeset))
         start_job.result()
@@ -786,7 +793,7 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
         plan = kick_schedule(ring_period)
         segments = [plan[-1][0] + KICK_SPACING_CYCLES * ring_period + k * SEGMENT_S for k in range(4)]
         ring_job = pool.submit(run_checked, work, "ring",
-                               ring_deck(corner, band, vlock, period, plan, segments, nodeset))
+                               ring_deck(corner, band, vlock, period, plan, segments, nodeset, ring_saves))
         jobs = {"edges": edge_job, "ring": ring_job,
                 "oscillator_noise": pool.submit(run_checked, work, "oscillator_noise",
                                                 oscillator_noise_deck(corner, band, vlock, nodeset)),
@@ -802,12 +809,9 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
 
     # Hold every ring device at each bias point and every edge device at its crossing
     held = []
-    ring_top = {"xvco": ("vco_ring", ["vctrl", "band3", "band2", "band1", "band0", "en", "iref_vco", "vout",
-                                      "tap1", "tap2", "vdd", "0"])}
-    for stage in range(1, 4):
-        for pattern in RING_DEVICES:
-            name = pattern.format(stage)
-            nodes, model, parameters = netlist.terminals(ring_top, "xvco.xcore", name)
+    for stage, names in stages.items():
+        for name in names:
+            nodes, model, parameters = netlist.terminals(RING_TOP, "xvco.xcore", name)
             for point, time in enumerate(ring["bias_times"]):
                 voltages = [corner.vdd if node == "vdd" else _value_at(ring["raw"], node, time) for node in nodes]
                 held.append(((stage, name, point), voltages, model, parameters))
@@ -826,11 +830,11 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
         noise[item[0]] = next(iter(parts.values())) + (currents[index],)
 
     spectra = {}
-    spectra["ring"] = _ring_spectrum(ring, noise, frequency)
+    spectra["ring"] = _ring_spectrum(ring, stages, noise, frequency)
     reference_current = _printed(logs["oscillator_noise"], "iref_vco")
     if not 3e-6 < reference_current < 30e-6:
         raise BenchError(f"iref_vco is {reference_current * 1e6:.3g} uA in the noise deck, so the bias did not start")
-    spectra["control"], spectra["bias"], check = _oscillator_spectra(work, ring, frequency)
+    spectra["control"], spectra["bias"], check = _oscillator_spectra(work, ring, stages, frequency)
     progress(BENCH, f"oscillator bias noise through the iref_vco step: {check:.3g} of the route through nb and pb at 1 MHz")
     spectra["pump"], icp_bias = _pump_spectra(work, params, code, logs, frequency)
     spectra["reference"] = _edge_spectrum(edges, noise, "reference", frequency, F_REF)
@@ -954,14 +958,13 @@ def _ring_transient(corner, raw, plan, period, segments):
             "bias_phases": bias_phases, "per_nb": per_nb, "per_pb": per_pb, "per_iref": per_iref}
 
 
-def _ring_spectrum(ring, noise, frequency):
+def _ring_spectrum(ring, stages, noise, frequency):
     """Open-loop phase noise S_phi (rad^2/Hz) of the ring from its own devices."""
     grid = ring["grid"]
     total = np.zeros(frequency.size)
-    for stage in range(1, 4):
+    for stage, names in stages.items():
         thermal, flicker = [], []
-        for pattern in RING_DEVICES:
-            name = pattern.format(stage)
+        for name in names:
             white = np.array([noise[(stage, name, point)][0] for point in range(BIAS_POINTS)])
             low = np.array([noise[(stage, name, point)][1] for point in range(BIAS_POINTS)])
             thermal.append(periodic_on_grid(ring["bias_phases"], white, grid))
@@ -970,7 +973,20 @@ def _ring_spectrum(ring, noise, frequency):
     return total
 
 
-def _oscillator_spectra(work, ring, frequency):
+def oscillator_source(device, stages):
+    """Where a noise source of the oscillator decks belongs: ring, control, bias or None.
+
+    Every oscillator device off the ring stages is on the control path, the floor filter
+    included. The ring's own devices are counted from the ISF instead.
+    """
+    owner, _, leaf = device.lower().partition(".")
+    if owner == "xvco":
+        ring = {"xcore." + name for names in stages.values() for name in names}
+        return "ring" if leaf in ring else "control"
+    return "bias" if owner == "xbias" else None
+
+
+def _oscillator_spectra(work, ring, stages, frequency):
     """Phase noise of the ring from its control path and from iref_vco, rad^2/Hz."""
     plots = {name: read_noise_plot(work / f"noise_{name}.raw") for name in ("nb", "pb", "diff", "iref")}
     for name, plot in plots.items():
@@ -978,18 +994,16 @@ def _oscillator_spectra(work, ring, frequency):
             raise BenchError(f"noise plot {name} has another frequency grid")
     nb, pb, diff = (device_noise(plots[name], "") for name in ("nb", "pb", "diff"))
     a, b = ring["per_nb"], ring["per_pb"]
-    ring_leaves = {"xcore." + pattern.format(stage).lower() for pattern in RING_DEVICES for stage in (1, 2, 3)}
     control = np.zeros(frequency.size)
     through_lines = np.zeros(frequency.size)
     for device in nb:
         s_nb, s_pb, s_diff = (sum(part[device]) for part in (nb, pb, diff))
         cross = (s_nb + s_pb - s_diff) / 2
         frequency_noise = a ** 2 * s_nb + b ** 2 * s_pb + 2 * a * b * cross
-        owner, _, leaf = device.partition(".")
-        # Every oscillator device off the ring is on the control path, the floor filter included
-        if owner == "xvco" and leaf not in ring_leaves:
+        source = oscillator_source(device, stages)
+        if source == "control":
             control += frequency_noise
-        elif owner == "xbias":
+        elif source == "bias":
             through_lines += frequency_noise
 
     # The bias references reach the ring through nb and pb, which sees the floor filter.
@@ -1034,6 +1048,53 @@ def _filter_spectrum(corner, params, kvco, grid):
     return 4 * BOLTZMANN * kelvin * params.r_ohm * (kvco * divider) ** 2 / grid ** 2
 
 
+def _channel(model):
+    model = model.lower()
+    return "pfet" if "pfet" in model else ("nfet" if "nfet" in model else None)
+
+
+def ring_devices(netlist):
+    """Devices of each ring stage: the inverter on its node and the starving devices in series with it.
+
+    A stage's inverter is every MOS with a drain or source on the stage node and its gate on the
+    node before it. Each inverter side either meets its rail directly or meets a net that only a
+    device gated by pb (PMOS) or nb (NMOS) joins to that rail. Every stage needs both inverter
+    sides and at least one starving device, so a netlist that does not read as a starved ring fails.
+    """
+    devices = netlist.devices.get(RING_CORE)
+    if not devices:
+        raise BenchError(f"no subcircuit {RING_CORE} in the netlist")
+    ports = netlist.ports[RING_CORE]
+    live = {name: (nodes, _channel(model)) for name, (nodes, model, _) in devices.items()
+            if _channel(model) and len({nodes[0], nodes[1], nodes[2]}) > 1}
+    found = {}
+    for stage, node in enumerate(RING_NODES, start=1):
+        previous = RING_NODES[stage - 2]
+        inverter = [name for name, (nodes, _) in live.items() if nodes[1] == previous and node in (nodes[0], nodes[2])]
+        starving = []
+        for channel, (gate, rail) in RING_SIDES.items():
+            side = [name for name in inverter if live[name][1] == channel]
+            if not side:
+                raise BenchError(f"{RING_CORE}: no {channel} on {node} with its gate on {previous}")
+            inner = {live[name][0][2] if live[name][0][0] == node else live[name][0][0] for name in side} - {rail}
+            for net in sorted(inner):
+                if net in ports:
+                    raise BenchError(f"{RING_CORE}: the {channel} side of {node} meets port {net}, not {rail}")
+                feeders = [name for name, (nodes, kind) in live.items() if kind == channel and nodes[1] == gate
+                           and {nodes[0], nodes[2]} == {net, rail}]
+                if not feeders:
+                    raise BenchError(f"{RING_CORE}: nothing gated by {gate} feeds {net} under {node} from {rail}")
+                strays = [name for name, (nodes, _) in live.items() if net in (nodes[0], nodes[2])
+                          and name not in side and name not in feeders]
+                if strays:
+                    raise BenchError(f"{RING_CORE}: {net} under {node} also joins {', '.join(sorted(strays))}")
+                starving += feeders
+        if not starving:
+            raise BenchError(f"{RING_CORE}: stage {stage} is not starved on either side")
+        found[stage] = sorted(inverter) + sorted(set(starving))
+    return found
+
+
 def integrator_devices(netlist, output):
     """Devices of the DCC integrator that carry current into one output at its crossing.
 
@@ -1065,6 +1126,15 @@ def _edge_stages(netlist):
                     yield chain, group, instance, single, node, None, integrator_devices(netlist, output)
             else:
                 yield chain, group, instance, node, None, direction, devices
+
+
+def _ring_saves(netlist, stages):
+    """Ring nodes, bias lines and every net of the ring's devices."""
+    nodes = {f"xvco.xcore.{node}" for node in RING_NODES} | {"xvco.nb", "xvco.pb"}
+    for names in stages.values():
+        for name in names:
+            nodes.update(netlist.terminals(RING_TOP, "xvco.xcore", name)[0])
+    return sorted(node for node in nodes if node not in ("0", "vdd"))
 
 
 def _edge_saves(netlist, top):

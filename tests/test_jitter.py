@@ -1,6 +1,7 @@
 """Jitter estimate tests."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -308,3 +309,71 @@ def test_kick_schedule_covers_every_phase_bin_of_every_node():
         phases = [np.mod((time - jitter.FIRST_KICK_S) / PERIOD, 1) for time, kicked, _ in plan if kicked == node]
         assert sorted(np.floor(np.array(phases) * jitter.KICKS_PER_NODE)) == list(range(jitter.KICKS_PER_NODE))
     assert {charge for _, _, charge in plan} == {jitter.KICK_CHARGE_C, -jitter.KICK_CHARGE_C}
+
+
+# Ring devices by their nets
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice"
+
+
+def test_ring_devices_found_on_the_schematic():
+    print("reading the ring stages of the schematic core")
+    netlist = jitter.Netlist((SCHEMATIC / "vco_core.sp").read_text())
+    stages = jitter.ring_devices(netlist)
+    assert sorted(stages) == [1, 2, 3]
+    for stage, names in stages.items():
+        node, previous = f"n{stage}", f"n{(stage + 1) % 3 + 1}"
+        gates = {netlist.devices["vco_core"][name][0][1] for name in names}
+        assert gates <= {previous, "pb", "nb"} and previous in gates
+        assert {"pb", "nb"} & gates
+        assert any(node in netlist.devices["vco_core"][name][0] for name in names)
+
+
+def test_ring_devices_found_on_extracted_fingers():
+    print("reading the ring stages of an extracted-style core")
+    netlist = jitter.Netlist((CASES / "vco_core_extracted.spice").read_text())
+    stages = jitter.ring_devices(netlist)
+
+    # inverter fingers first, then the starving fingers, whichever way round source and drain were extracted
+    assert stages == {1: ["x3", "x4", "x5", "x1", "x2", "x6", "x7"],
+                      2: ["x12", "x13", "x14", "x10", "x11", "x15", "x16"],
+                      3: ["x20", "x21", "x22", "x23", "x18", "x19", "x24"]}
+
+
+def test_ring_saves_follow_the_renamed_nets():
+    netlist = jitter.Netlist((CASES / "vco_core_extracted.spice").read_text(),
+                             (SCHEMATIC / "vco_ring.sp").read_text())
+    saves = jitter._ring_saves(netlist, jitter.ring_devices(netlist))
+    assert "xvco.xcore.a_212_n96#" in saves and "xvco.xcore.a_2054_n640#" in saves
+    assert {"xvco.xcore.n1", "xvco.xcore.n2", "xvco.xcore.n3", "xvco.nb", "xvco.pb"} <= set(saves)
+
+
+def test_garbled_ring_fails():
+    print("reading a core whose second stage sink is gated by a wrong net")
+    netlist = jitter.Netlist((CASES / "vco_core_garbled.spice").read_text())
+    with pytest.raises(BenchError, match="nb"):
+        jitter.ring_devices(netlist)
+
+
+def test_ring_devices_need_the_core():
+    with pytest.raises(BenchError):
+        jitter.ring_devices(jitter.Netlist(NETLIST))
+
+
+def test_ring_stage_without_its_nmos_fails():
+    text = (CASES / "vco_core_extracted.spice").read_text().replace("X22 n3 n2", "X22 tap2 n2").replace(
+        "X23 a_2054_n640# n2 n3", "X23 a_2054_n640# n2 tap2")
+    with pytest.raises(BenchError, match="n3"):
+        jitter.ring_devices(jitter.Netlist(text))
+
+
+def test_noise_sources_follow_the_found_ring():
+    netlist = jitter.Netlist((CASES / "vco_core_extracted.spice").read_text())
+    stages = jitter.ring_devices(netlist)
+    assert jitter.oscillator_source("xvco.xcore.x13", stages) == "ring"
+    assert jitter.oscillator_source("xvco.xcore.x24", stages) == "ring"
+    assert jitter.oscillator_source("xvco.xcore.x33", stages) == "control"
+    assert jitter.oscillator_source("xvco.xbias.xmpd", stages) == "control"
+    assert jitter.oscillator_source("xbias.xmr1", stages) == "bias"
+    assert jitter.oscillator_source("xsplit.xmp1", stages) is None
