@@ -105,17 +105,15 @@ def main():
     say(f"corner {corner.name}, vdd {corner.vdd} V")
     params = measure_blocks(corner)
     params.save(corner.work / "model_parameters.json")
-    disorder = band_order_errors(params)
-    report("band_order_errors", disorder)
 
-    # Fail on an untrusted band map only after its order is out
+    # Check the band map before any figure rests on it
     problems = params.notes["band_map_problems"]
     if problems:
         raise BenchError(f"the band map is not trusted ({len(problems)} problems): " + "; ".join(problems[:3]))
+    disorder = band_order_errors(params)
     if disorder:
-        # The search and the fitted curves assume a monotonic map, so no other figure is printed
-        say(f"{disorder} band steps do not raise the frequency at vmid, so the model is not fitted")
-        return
+        # The search and the fitted curves assume a monotonic map
+        raise BenchError(f"{disorder} band steps do not raise the frequency at vmid, so the model is not fitted")
 
     if arguments.loop:
         loop_rows(corner, params)
