@@ -56,26 +56,30 @@ while band < nband
   alter vb1 = $&b1v
   alter vb0 = $&b0v
 
-  * The ring runs within 0.1% of its final frequency from its second cycle after release, so the
-  * cycles from the third rising edge to the last are timed. A guess below the band keeps at least
-  * 50 steps a cycle. A band slower than its guess, as a wrong bit order gives, runs again for
-  * longer, and its run is still timed from four rising edges so that no measure comes up empty.
+  * The ring runs within 0.1% of its final frequency from its second cycle after release, so an
+  * even number of cycles (the divider loads alternate cycles unequally) is timed from the third
+  * rising edge. A guess below the band keeps at least 50 steps a cycle. A band slower than its
+  * guess, as a wrong bit order gives, runs again for longer, and every run is first counted from
+  * its third and fourth rising edges and its last, so that no measure comes up empty.
   let tries = 0
   let fnow = -1
   while tries < 4
     let tstep = 1 / (64 * fguess)
-    let tstop = 2e-9 + 15 / fguess
+    let tstop = 2e-9 + 11 / fguess
     tran $&tstep $&tstop 0 $&tstep
     rusage tranpoints time
     meas tran t1 when v(ckp)=$&vsup/2 rise=3
     meas tran t2 when v(ckp)=$&vsup/2 rise=4
     meas tran tl when v(ckp)=$&vsup/2 rise=last
-    let cycles = floor((tl - t1) / (t2 - t1) + 0.5)
-    let fnow = cycles / (tl - t1)
-    if cycles < 10
-      let fguess = 0.9 * fnow
-      let fnow = -1
+    let period = t2 - t1
+    let cycles = 2 * floor(((tl - t1) / period + 0.5) / 2)
+    let fnow = -1
+    if cycles < 6
+      let fguess = 0.9 / period
     else
+      let last = 3 + cycles
+      meas tran te when v(ckp)=$&vsup/2 rise=$&last
+      let fnow = cycles / (te - t1)
       if fnow > 1.28 * fguess
         let fguess = fnow
         let fnow = -1

@@ -70,19 +70,23 @@ while band < nband
     alter vctrl = $&vcv
 
     * size the run from the last frequency, retry on a short or coarse run
+    * The ring runs within 0.1% of its final frequency from its second cycle after release,
+    * so six cycles (an even number, as the divider loads alternate cycles unequally) are
+    * timed from the third rising edge.
     let tries = 0
     let fnow = -1
     while tries < 4
       let tstep = 1 / (64 * fguess)
-      let tstop = 14e-9 + 15 / fguess
+      let tstop = 2e-9 + 11 / fguess
       tran $&tstep $&tstop 0 $&tstep
+      rusage tranpoints time
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(ckp)=$&vsup/2 rise=3 td=13n
-      meas tran t2 when v(ckp)=$&vsup/2 rise=13 td=13n
+      meas tran t1 when v(ckp)=$&vsup/2 rise=3
+      meas tran t2 when v(ckp)=$&vsup/2 rise=9
       if t2 > t1
         if t1 > 0
-          let fnow = 10 / (t2 - t1)
+          let fnow = 6 / (t2 - t1)
         end
       end
       if fnow < 0
