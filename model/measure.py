@@ -29,12 +29,16 @@ DCC_COMMON_FRACTION = 0.885 / 1.8
 # Band map
 STEPS_PER_CYCLE = 50
 STEP_MARGIN = 1.03
+# The guesses at vhi fall up to 9% low below band 15 (tt), so the lower bands' step has this margin
+LOWER_STEP_MARGIN = 1.12
 SIZING_STEP = 10e-12
 WINDOW_PERIODS = 4
 WINDOW_MARGIN = 1.15
 FREQUENCY_TOLERANCE = 5e-4
-SETTLE_START = 25e-9
-SETTLE_VCTRL = 15e-9
+# A released ring runs within 2e-4 of its frequency from its first cycles, and a vctrl step
+# settles in under 5 ns at tt (band 0), so these hold about twice what was measured
+SETTLE_START = 10e-9
+SETTLE_VCTRL = 8e-9
 SETTLE_BAND = 4e-9
 SETTLE_BAND_BIT = 2e-9
 CONTROL_EDGE = 0.2e-9
@@ -354,15 +358,15 @@ def run_segments(corner, log, name, segments, taps, step):
 
 
 def band_map(corner, log, taps):
-    """Oscillator frequency of every band at the three ladder taps, in one transient.
+    """Oscillator frequency of every band at the three ladder taps, in one transient for each half of the bands.
 
-    A short run at the corners of the map sizes the step and the windows of the main run,
-    and a second run measures again any window that came out short or drifting.
+    A short run at the corners of the map sizes the steps and the windows of the main runs,
+    and a further run measures again any window that came out short or drifting.
     The windows that cannot be trusted come back as a list of problems instead of an
-    error, so that the bench reports the map and its band order before it fails on them.
+    error, so that the bench reports the map before it fails on them.
     """
     sizing = []
-    for band, tap, settle, window in ((15, 2, 12e-9, 3e-9), (15, 0, 6e-9, 3e-9), (0, 0, 6e-9, 16e-9)):
+    for band, tap, settle, window in ((15, 2, 4e-9, 3e-9), (15, 0, 6e-9, 3e-9), (0, 0, 6e-9, 16e-9)):
         begin = sizing[-1].stop if sizing else 1e-9
         sizing.append(Segment(band, tap, begin, begin + settle, begin + settle + window))
     _, edges = run_segments(corner, log, "band_sizing", sizing, taps, SIZING_STEP)
@@ -373,13 +377,37 @@ def band_map(corner, log, taps):
         raise BenchError(f"band sizing run: {error}") from None
     say(f"sizing: band 15 {fast_low / 1e6:.0f} to {top / 1e6:.0f} MHz, band 0 at vlo {slow_low / 1e6:.0f} MHz")
 
-    # Step every band and tap in one run
+    # Step each half of the bands at every tap in its own run, at the step of its own fastest band
+    # One run at band 15's step spent four times the steps a cycle needed on band 0.
     step = 1 / (STEPS_PER_CYCLE * top * STEP_MARGIN)
     guesses = band_guesses(slow_low, fast_low, top / fast_low)
-    segments = band_schedule(guesses, start=1e-9)
-    say(f"band map: {len(segments)} segments, {segments[-1].stop * 1e9:.0f} ns at {step * 1e12:.2f} ps")
-    raw, edges = run_segments(corner, log, "band_map", segments, taps, step)
-    measured = list(zip(segments, window_results(edges, segments)))
+    measured, running_c, coarse = [], {}, []
+    for name, bands in (("band_map_low", range(BANDS // 2)), ("band_map_high", range(BANDS // 2, BANDS))):
+        order = [(band, tap) for tap in range(len(TAPS))
+                 for band in (bands if tap % 2 == 0 else reversed(bands))]
+        if BANDS - 1 in bands:
+            half_step = step
+        else:
+            half_step = 1 / (STEPS_PER_CYCLE * guesses[bands[-1]][-1] * LOWER_STEP_MARGIN * STEP_MARGIN)
+        segments = band_schedule(guesses, start=1e-9, order=order)
+        say(f"{name}: {len(segments)} segments, {segments[-1].stop * 1e9:.0f} ns at {half_step * 1e12:.2f} ps")
+        raw, edges = run_segments(corner, log, name, segments, taps, half_step)
+        results = window_results(edges, segments)
+
+        # Run the half again at a finer step if its fastest band beat the guess by more than the margin
+        fastest = max((result[0] for result in results if result), default=0.0)
+        if fastest > 0 and half_step > 1 / (STEPS_PER_CYCLE * fastest):
+            half_step = 1 / (STEPS_PER_CYCLE * fastest * STEP_MARGIN)
+            say(f"{name}: {fastest / 1e6:.0f} MHz needs a finer step, run again at {half_step * 1e12:.2f} ps")
+            raw, edges = run_segments(corner, log, f"{name}_fine", segments, taps, half_step)
+            results = window_results(edges, segments)
+        fastest = max((result[0] for result in results if result), default=0.0)
+        if fastest > 0 and half_step > 1 / (STEPS_PER_CYCLE * fastest):
+            coarse.append(f"{name}: the step {half_step * 1e12:.2f} ps is under {STEPS_PER_CYCLE} a cycle "
+                          f"at {fastest / 1e6:.0f} MHz")
+        measured += zip(segments, results)
+        running_c.update({f"{pair}_b{bands[0]}_{bands[-1]}": c
+                          for pair, c in input_charge_capacitance(raw, segments, taps).items()})
 
     # Measure again, each after a start's settling time, the windows that came out short or drifting
     # A map whose period is not linear in the code (a crossing corner, a wrong bit order) makes some
@@ -398,17 +426,18 @@ def band_map(corner, log, taps):
             measured[index] = (segment, result)
 
     freqs, worst, problems = map_frequencies(measured)
+    problems += coarse
     for band, row in enumerate(freqs):
         say(f"band {band:2d}: " + ", ".join(f"{f / 1e6:7.1f}" for f in row) + " MHz")
     say(f"window halves agree within {worst:.4%}")
 
     # Judge the step and the windows only after the map is out, so a failing map is still seen
     fastest = max(max(row) for row in freqs)
-    if step > 1 / (STEPS_PER_CYCLE * fastest):
+    if again and step > 1 / (STEPS_PER_CYCLE * fastest):
         problems.append(f"the step {step * 1e12:.2f} ps is under {STEPS_PER_CYCLE} a cycle at {fastest / 1e6:.0f} MHz")
     for problem in problems:
         say(f"band map: {problem}")
-    return freqs, worst, problems, input_charge_capacitance(raw, segments, taps)
+    return freqs, worst, problems, running_c
 
 
 def input_charge_capacitance(raw, segments, taps):
@@ -772,7 +801,8 @@ vcp vcp 0 {common:.4f}
 vcn vcn 0 {common:.4f}
 .ic {divider_state("xdiv", corner.vdd)}"""
     # The TSPC state is set for the operating point, which does not converge at ff_cold_high without it
-    stop = 62e-9
+    # Two fb edges after the first, which come 20 ns apart at N = 24
+    stop = 42e-9
     control = f"""save v(ckp) v(fb)
 tran 2p {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e}
 write divider.raw
