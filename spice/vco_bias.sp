@@ -9,7 +9,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd
 XMR iref iref vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ port diode, 10 uA, long for matching
 XRF iref fl vss sky130_fd_pr__res_high_po w=0.35 l=1990 $ 2 MOhm, pole near 12 kHz with XCF, far below the loop bandwidth
 XCF fl vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.8 pF, large so that the noise of XRF stays small above the pole
-XMF pv fl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=55.3 ad=16.04 as=16.04 pd=111.18 ps=111.18 $ 27.7x, floor about 320 uA, trimmed for the frequency at vlo
+XMF pf fl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=55.3 ad=16.04 as=16.04 pd=111.18 ps=111.18 $ 27.7x, floor about 320 uA, trimmed for the frequency at vlo
 
 * bypass the filter after enable
 * XCF charges from the 10 uA of iref alone, so XMBY shorts XRF while en is low and for about 2 us after en rises.
@@ -26,12 +26,17 @@ XMV vd vctrl vdeg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 ad=27.84 as=27.84 
 XRD vdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.75 $ about 1.6 kOhm degeneration, sets Kvco
 XMSW pv en vd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, about 20 mV drop at the top of the range
 
-* mirror to the starving bias lines
-* XMSW switches only the V-to-I, so the floor current keeps XMPV on while en is low and the drain of XMF barely moves when the ring starts.
-* A full step there would couple into fl through the gate-drain capacitance of XMF and take XCF tens of ns to recover.
-* In power-down iref is off and XMPV carries no current.
-XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ short and wide keeps pv high enough for XMV
-XMPS ps pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1:1 with XMPV
+* mirrors to the starving bias lines
+* The floor and the V-to-I have their own PMOS diodes and sum at ps. The drain of XMF then carries the
+* floor alone and keeps its voltage when en rises. On a shared diode the V-to-I current stepped that drain
+* by 33 mV, which coupled 0.09 mV into fl through the gate-drain capacitance of XMF, and fl took 100 ns
+* to recover through the port diode, about 200 ppm of frequency at the start.
+* XMSW switches only the V-to-I, so the floor keeps XMPF on while en is low.
+* In power-down iref is off and neither diode carries current.
+XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ floor diode, 5 uA/um at 320 uA as the V-to-I diode at its top
+XMPSF ps pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 1:1 with XMPF
+XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short and wide keeps pv high enough for XMV, 5 uA/um at 480 uA
+XMPS ps pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 1:1 with XMPV
 XMNS ps en nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide, because its drop lowers the current of XMPS
 XMND nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same size as a ring sink, so its noise reaches the ring at unity gain
 XMNP pb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1:1 with XMND
