@@ -33,11 +33,11 @@ XMSW pv en vd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 ad=23.2 as=23.2 pd=160
 * to recover through the port diode, about 200 ppm of frequency at the start.
 * XMSW switches only the V-to-I, so the floor keeps XMPF on while en is low.
 * In power-down iref is off and neither diode carries current.
-XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ floor diode, 5 uA/um at 320 uA as the V-to-I diode at its top
-XMPSF ps pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 1:1 with XMPF
-XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short and wide keeps pv high enough for XMV, 5 uA/um at 480 uA
-XMPS ps pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 1:1 with XMPV
-XMNS ps en nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide, because its drop lowers the current of XMPS
+XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=104 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ floor diode, 3 uA/um, wider lifts the low band edges and the current at mid together
+XMPSF ps pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=104 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ 1:1 with XMPF
+XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ short and wide keeps pv high enough for XMV, 6 uA/um at 480 uA
+XMPS ps pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1:1 with XMPV
+XMNS ps en nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide, because its drop lowers the current of both masters
 XMND nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same size as a ring sink, so its noise reaches the ring at unity gain
 XMNP pb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1:1 with XMND
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same size as a ring source

@@ -1,4 +1,4 @@
-"""Oscillator start-up drift: runs vco_start.sp at tt and prints the period and bias nodes over time."""
+"""Oscillator start-up drift."""
 
 import argparse
 import os
@@ -20,6 +20,7 @@ NODES = {"fl": "v(xvco.xbias.fl)", "pb": "v(xvco.pb)", "nb": "v(xvco.nb)", "td":
          "fast": "v(xvco.xbias.fast)", "pv": "v(xvco.xbias.pv)", "vd": "v(xvco.xbias.vd)", "iref": "v(iref)",
          "ib_int": "v(ib_int)", "iref_cp": "v(iref_cp)", "vbp": "v(xbias.vbp)", "vbr": "v(xbias.vbr)",
          "cgm_nb": "v(xbias.nb)"}
+ATTRIBUTED = ["fl", "iref", "pv", "vd", "pb", "nb"]
 WINDOWS = [(50e-9, 100e-9), (100e-9, 150e-9), (150e-9, 200e-9), (200e-9, 250e-9), (250e-9, 300e-9),
            (300e-9, 400e-9), (400e-9, 500e-9), (500e-9, 600e-9)]
 
@@ -32,16 +33,20 @@ def header():
     return "\n".join(lines)
 
 
-def run(work, band, vctrl, tstop):
+def run(work, band, vctrl, tstop, tstep):
+    # fill in the deck and put the corner's models under its title
     work.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches/dev/vco_start.sp").read_text()
-    values = {"$ROOT": str(ROOT), "$VCTRL": f"{vctrl:g}", "$TSTOP": f"{tstop:g}", "$OUT": str(work / "wave.txt")}
+    values = {"$ROOT": str(ROOT), "$VCTRL": f"{vctrl:g}", "$TSTOP": f"{tstop:g}", "$TSTEP": f"{tstep:g}",
+              "$OUT": str(work / "wave.txt")}
     for bit in range(4):
         values[f"$B{bit}"] = str((band >> bit) & 1)
     for key, value in values.items():
         deck = deck.replace(key, value)
     title, body = deck.split("\n", 1)
     (work / "run.sp").write_text(f"{title}\n{header()}\n{body}")
+
+    # run ngspice at low priority
     print(f"vco_start: running band {band}, vctrl {vctrl} V, {tstop * 1e9:g} ns in {work}", flush=True)
     with open(work / "run.log", "w") as log:
         code = subprocess.call(["nice", "ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
@@ -62,6 +67,7 @@ def window_period(edges, start, stop):
 
 
 def analyse(work, vdd=1.8):
+    # read the waveforms and time every rising edge of n1
     data = np.loadtxt(work / "wave.txt", skiprows=1)
     names = (work / "wave.txt").read_text().split("\n", 1)[0].split()
     column = {name: index for index, name in enumerate(names)}
@@ -71,7 +77,13 @@ def analyse(work, vdd=1.8):
     middle = 0.5 * (edges[1:] + edges[:-1])
     np.savetxt(work / "periods.txt", np.column_stack([middle, periods]), header="time period")
 
-    # period over each window
+    # report a short run's period over its second half alone
+    if time[-1] < 300e-9:
+        period = window_period(edges, time[-1] / 2, time[-1])
+        print(f"frequency_mhz = {1e-6 / period:.3f} (over {time[-1] * 0.5e9:g} to {time[-1] * 1e9:g} ns)")
+        return
+
+    # compare the period over each window with the one at 250 to 300 ns
     reference = window_period(edges, 250e-9, 300e-9)
     print(f"{'window ns':>12} {'period ps':>11} {'ppm vs 250-300':>15}")
     for start, stop in WINDOWS:
@@ -86,23 +98,48 @@ def analyse(work, vdd=1.8):
         print(f"drift_250_300_to_end_ppm = {1e6 * (late - reference) / reference:.1f}")
         print(f"frequency_end_mhz = {1e-6 / late:.3f}")
 
-    # node averages over each window, so that ring ripple cancels
+    # average each node over the windows, so that the ring's ripple cancels
     print(f"\n{'node mV':>10}" + "".join(f"{start * 1e9:>6.0f}-{stop * 1e9:<4.0f}" for start, stop in WINDOWS))
     for label, vector in NODES.items():
-        if vector not in column:
-            continue
         wave = data[:, column[vector]]
-        row = []
-        for start, stop in WINDOWS:
-            keep = (time >= start) & (time <= stop)
-            row.append(np.trapezoid(wave[keep], time[keep]) / (time[keep][-1] - time[keep][0]) if keep.any() else np.nan)
+        row = [window_average(time, wave, start, stop) for start, stop in WINDOWS if stop <= time[-1] + 1e-12]
         print(f"{label:>10}" + "".join(f"{1e3 * value:11.3f}" for value in row))
+
+    # relate each node to the period over 25 ns steps, against the last 100 ns
+    steps = [(start, start + 25e-9) for start in np.arange(25e-9, time[-1] - 100e-9, 25e-9)]
+    centres = np.array([0.5 * (start + stop) for start, stop in steps])
+    settled = window_period(edges, time[-1] - 100e-9, time[-1])
+    ppm = np.array([1e6 * (window_period(edges, start, stop) - settled) / settled for start, stop in steps])
+    print(f"\n{'node':>10} {'ppm/mV':>9} {'25-50 ns uV':>12} {'tau ns':>8}")
+    for label in ATTRIBUTED:
+        wave = data[:, column[NODES[label]]]
+        final = window_average(time, wave, time[-1] - 100e-9, time[-1])
+        excursion = np.array([window_average(time, wave, start, stop) - final for start, stop in steps])
+        slope = np.polyfit(1e3 * excursion, -ppm, 1)[0]
+        print(f"{label:>10} {slope:9.0f} {1e6 * excursion[0]:12.1f} {time_constant(centres, excursion):8.1f}")
+    print(f"{'frequency':>10} {'':>9} {'':>12} {time_constant(centres, ppm):8.1f}")
+
+    # average the supply current, the ring's power
     supply = -data[:, column["i(vdd)"]]
     for start, stop in WINDOWS:
-        keep = (time >= start) & (time <= stop)
-        if keep.any():
+        if stop <= time[-1] + 1e-12:
             print(f"supply current {start * 1e9:.0f}-{stop * 1e9:.0f} ns: "
-                  f"{1e3 * np.trapezoid(supply[keep], time[keep]) / (time[keep][-1] - time[keep][0]):.4f} mA")
+                  f"{1e3 * window_average(time, supply, start, stop):.4f} mA")
+
+
+def window_average(time, wave, start, stop):
+    keep = (time >= start) & (time <= stop)
+    return np.trapezoid(wave[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def time_constant(centres, excursion):
+    """Decay time from a log fit until the excursion first falls below a tenth of its start."""
+    size = np.abs(excursion)
+    small = np.nonzero(size < 0.1 * size[0])[0]
+    end = small[0] if len(small) else len(size)
+    if end < 3:
+        return float("nan")
+    return -1e9 / np.polyfit(centres[:end], np.log(size[:end]), 1)[0]
 
 
 def main():
@@ -110,12 +147,13 @@ def main():
     parser.add_argument("--band", type=int, default=13)
     parser.add_argument("--vctrl", type=float, default=0.9)
     parser.add_argument("--tstop", type=float, default=600e-9)
+    parser.add_argument("--tstep", type=float, default=5e-12)
     parser.add_argument("--work", default=str(ROOT / "build/dev/vco_start"))
     parser.add_argument("--analyse-only", action="store_true")
     options = parser.parse_args()
     work = Path(options.work).resolve()
     if not options.analyse_only:
-        run(work, options.band, options.vctrl, options.tstop)
+        run(work, options.band, options.vctrl, options.tstop, options.tstep)
     analyse(work)
 
 

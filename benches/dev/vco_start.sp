@@ -1,4 +1,4 @@
-* Oscillator start-up drift at band 13 and vctrl 0.9 V
+* Oscillator start-up drift
 
 * development aid, no row reads it, run through vco_start.py
 .include $ROOT/spice/bias_cgm.sp
@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p $TSTOP 0 5p
+tran $TSTEP $TSTOP 0 $TSTEP
 wrdata $OUT v(xvco.xcore.n1) v(ckp) v(xvco.xbias.fl) v(xvco.pb) v(xvco.nb) v(xvco.xbias.td) v(xvco.xbias.fast) v(xvco.xbias.pv) v(xvco.xbias.vd) v(iref) v(ib_int) v(iref_cp) v(xbias.vbp) v(xbias.vbr) v(xbias.nb) i(vdd)
 .endc
 .end
