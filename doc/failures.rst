@@ -97,7 +97,7 @@ Oscillator and splitter
      - Each keeper's gate and junctions load its ring node whenever its plate is switched out, about 7% of the top band at every corner.
      - Not fixed. A 6% smaller V-to-I degeneration reached only 1192.4 MHz there (attempt 1), because the top band at that crossing is set by the ring's drive and node capacitance more than by the control current. The case stays open.
    * - With the plates held, the ring still ran 74 ppm slow 50 to 100 ns after enable and drifted by 35 ppm from 100 to 150 ns to 250 to 300 ns (band 13, vctrl 0.9 V, tt), with ``fl``, ``pb`` and ``nb`` all recovering at 100 ns.
-     - Turning on the V-to-I stepped the PMOS diode shared with the floor by 33 mV. Through the floor mirror's gate-drain capacitance this moved ``fl`` by 0.09 mV, at 2300 ppm of frequency for each mV, and the bypassed filter restored through the port diode and bypass switch (about 15 kΩ with 6.8 pF).
+     - Turning on the V-to-I stepped the PMOS diode shared with the floor by 33 mV. Through the floor mirror's gate-drain capacitance this moved ``fl`` by 0.09 mV, at 2300 ppm of frequency for each mV, and the bypassed filter restored it through the port diode and bypass switch (about 15 kΩ with 6.8 pF).
      - The floor and the V-to-I each have their own diode and master (104 and 80 µm, one 160 µm pair before), summed at the masters' drains. The drift is now below 0.1 ppm. The band edges moved by −3.3 to +0.6% (``vco`` bench at tt), and the supply current at band 13 and 0.9 V rose by 26 µA.
 
 Duty-cycle corrector
