@@ -1,6 +1,7 @@
 """Two-run loop fallback"""
 
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,23 +11,23 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.spicerun import (ITERATION_OPTIONS, BenchError, bits, divider_state, progress, run_ngspice,  # noqa: E402
-                              time_points, values)
+from benches.spicerun import (ERROR_PATTERN, ITERATION_OPTIONS, BenchError, bits, divider_state,  # noqa: E402
+                              progress, run_ngspice, time_points, values)
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
 from model.spur import reference_spur_dbc  # noqa: E402
-from model.waveform import crossings, frequency, paired_reference_edges, phase_errors  # noqa: E402
+from model.transistor_loop import (F_REF, LAST_CYCLES, STEP_S, correction_sign, count_error,  # noqa: E402
+                                   divide_bits, drift_per_cycle, edge_errors, polynomial_root,
+                                   reference_edges, settle_window, tuning_polynomial)
+from model.waveform import crossings, frequency  # noqa: E402
 
 try:
     from model import edge_model
 except ImportError:
     edge_model = None
 
-F_REF = 50e6
-STEP_S = 200e-12
 START_ERROR_S = 300e-12
-LAST_CYCLES = 10
 
 # The correction run starts the reference this much early, so that its residual error stands well
 # clear of the few picoseconds by which the transistor loop's balance point differs from the model's
@@ -34,30 +35,41 @@ CORRECTION_STEP_S = 20e-12
 STEPS_PER_OUTPUT_CYCLE = 50
 SAMPLING_DELAY = 0.5 / F_REF
 
-# Settling run length in reference cycles, each half long enough for the linear model to come within 1 ps
-SETTLE_WITHIN_S = 1e-12
-SETTLE_MARGIN = 1.25
-SETTLE_CYCLES_MIN = 60
+# Settling run bounds in reference cycles on each side of the step, and its step count a cycle.
+# 200 steps a cycle moved the errors by up to 27 ps against 400.
 SETTLE_CYCLES_MAX = 200
+SETTLE_STEPS_PER_CYCLE = 400
+
+# Each side of the step ends once its last ten cycles drift less than this. The loop still creeps
+# by about 1.7 ps over the next 70 cycles when it drifts 0.2 ps a cycle, and by 0.9 ps at this limit.
+SETTLE_DRIFT_S = 0.05e-12
 
 # Behavioural divider output, first rising edge and sharpness of the squared phase
 FB_FIRST_EDGE = 5e-9
 FB_SHARPNESS = 12
 
-# Tuning refinement, lead-in before counting, the counted oscillator periods and the run's margin on them
-TUNE_LEAD = 15e-9
-TUNE_PERIODS = 60
+# Tuning runs, lead-in before counting, the counted oscillator periods and the run's margin on them
+TUNE_LEAD = 10e-9
+TUNE_PERIODS = 48
 TUNE_MARGIN = 1.15
 TUNE_STEP_MIN_V = 0.01
 
-# The ring speeds up by about 0.1% over its first 250 ns, as the floating plates of the switched-out
-# band capacitors pump up. The second tuning run therefore also counts over the ten-cycle run's own
-# window after the release, and the difference from the early count moves the first point as well.
+# The first run starts from the DCC bench's state and counts once early, to show the creep, and
+# once here, where it has settled to within a few ppm
+TUNE_SETTLE_LEAD = 45e-9
 
-# Ten-cycle run lead-in, and the alignment run that finds the first divider edge
-ALIGN_STOP = 45e-9
-# The divider starts one input edge before an output edge, so its first edges come while the ring
-# and its bias are still starting; the reference is aligned to the first divider edge after this
+# Oscillator and DCC nodes that each tuning run hands on, averaged over its last nanoseconds.
+# Every run starts with the bypass timer expired, so the floor filter starts from its operating
+# point, as in a loop that has run for longer than the 2 us bypass.
+OSCILLATOR_NODES = ("xbias.fl", "xbias.pv", "pb", "nb")
+DCC_NODES = ("vcp", "vcn", "xpump.s")
+STATE_AVERAGE_S = 5e-9
+
+# Ten-cycle run, the alignment run that finds the first divider edge
+ALIGN_STOP = 30e-9
+# The divider starts one input edge before an output edge, so its first edge comes 1.5 ns after the
+# release, amid the release transients. A reference aligned to it drew about 7 fC of net down charge
+# and read the output 450 ppm off over ten cycles, so the reference is aligned to the second edge.
 ALIGN_LEAD = 10e-9
 PFD_LEAD = 2e-9
 PFD_HELD = 1.0
@@ -76,16 +88,6 @@ QUIET_BEFORE_EDGE = 1e-9
 BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"
 
 
-def divide_bits(n):
-    """Divider controls for a ratio, N = 16 + P with ext low, N = 8 + P[2:0] with ext high."""
-    if not (8 <= n <= 31) or int(n) != n:
-        raise BenchError(f"divide ratio {n} is outside 8 to 31")
-    n = int(n)
-    if n >= 16:
-        return {**bits("p", n - 16), "ext": 0}
-    return {**bits("p", n - 8), "ext": 1}
-
-
 def pfd_release(vdd, at=0.5e-9):
     """PFD reset held through the operating point, whose flip-flops would settle mid-rail."""
     return f"vpfd_rst pfd_rst 0 pwl(0 {vdd} {at:.4e} {vdd} {at + 0.1e-9:.4e} 0)"
@@ -101,6 +103,11 @@ def ring_kick(instance, vdd):
     return f"v({instance}.xcore.n1)=0 v({instance}.xcore.n2)={vdd} v({instance}.xcore.n3)=0"
 
 
+def state_ic(instance, state):
+    """.ic assignments of saved node voltages under an instance."""
+    return " ".join(f"v({instance}.{node})={value:.6f}" for node, value in state.items())
+
+
 def consumer_diodes(nodes):
     """Diode loads for bias outputs whose own block is left out of a deck."""
     lines = []
@@ -110,24 +117,33 @@ def consumer_diodes(nodes):
     return "\n".join(lines)
 
 
-def reference_source(edges, vdd):
-    """Reference as a PWL source with 0.2 ns edges and half-period pulses, through 50 ohm."""
+def pwl_points(edges, vdd):
+    """Reference waveform with 0.2 ns edges and half-period pulses."""
     points = [(0.0, 0.0)]
     for edge in edges:
         if edge - 0.1e-9 <= points[-1][0]:
             continue
         points += [(edge - 0.1e-9, 0.0), (edge + 0.1e-9, vdd), (edge + 0.5 / F_REF - 0.1e-9, vdd),
                    (edge + 0.5 / F_REF + 0.1e-9, 0.0)]
-    body = " ".join(f"{t:.9e} {v:g}" for t, v in points)
-    return f"vrefsrc refsrc 0 pwl({body})\nrref refsrc ref 50"
+    return " ".join(f"{t:.9e} {v:g}" for t, v in points)
 
 
-def reference_edges(first_edge, cycles, step_at=None, step_s=STEP_S):
-    """Reference edge times, earlier by step_s from step_at on."""
-    edges = first_edge + np.arange(cycles + 1) / F_REF
-    if step_at is not None:
-        edges = np.where(edges >= step_at, edges - step_s, edges)
-    return edges
+def reference_source(edges, vdd):
+    """Reference as a PWL source through 50 ohm."""
+    return f"vrefsrc refsrc 0 pwl({pwl_points(edges, vdd)})\nrref refsrc ref 50"
+
+
+def stepped_reference(edges, vdd, step_s=STEP_S):
+    """Reference that moves step_s earlier once the source vstep is altered to 1.
+
+    Both waveforms are low from 0.6 to 0.99 of a period after each edge, so the
+    switch must fall there.
+    """
+    return (f"vrefa refa 0 pwl({pwl_points(edges, vdd)})\n"
+            f"vrefb refb 0 pwl({pwl_points(np.asarray(edges) - step_s, vdd)})\n"
+            f"vstep stepsel 0 dc 0\n"
+            f"bref refsrc 0 v = v(refa) + v(stepsel)*(v(refb) - v(refa))\n"
+            f"rref refsrc ref 50")
 
 
 def run_counted(work, name, deck):
@@ -140,84 +156,93 @@ def run_counted(work, name, deck):
     return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def drift_per_cycle(errors, cycles=LAST_CYCLES):
-    """Slope of the phase error over the last cycles, in the error's unit per reference cycle."""
-    errors = np.asarray(errors, dtype=np.float64)
-    if errors.ndim != 1 or errors.size < cycles + 1 or cycles < 2:
-        raise MeasurementError(f"drift needs {cycles + 1} errors, got {errors.size}")
-    if not np.isfinite(errors).all():
-        raise MeasurementError("phase errors hold non-finite values")
-    last = errors[-(cycles + 1):]
-    return float(np.polyfit(np.arange(last.size), last, 1)[0])
+class PausedRun:
+    """One ngspice transient that the bench pauses at chosen times, reads and resumes.
 
-
-def correction_sign(net_charge, residual_error):
-    """1 when the pump's net charge opposes the residual error, else 0.
-
-    A positive error means the divider lags, so a correcting pump delivers positive
-    charge into vctrl. A zero on either side leaves the sign undecided, which fails.
+    ngspice runs in pipe mode. Each command batch ends with an echoed mark, and the
+    bench reads the log up to that mark before it sends more. The transient stops at
+    its stop time at the latest, so the run stays bounded by counts.
     """
-    for name, value in (("net charge", net_charge), ("residual error", residual_error)):
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} must be finite, got {value}")
-        if value == 0:
-            raise MeasurementError(f"{name} is exactly zero, so the correction sign is undecided")
-    return int(np.sign(net_charge) == np.sign(residual_error))
 
+    def __init__(self, work, name, deck, tran):
+        self.work = Path(work)
+        self.name = name
+        self.tran = tran
+        self.marks = 0
+        self.started = False
+        self.text = []
+        (self.work / f"{name}.sp").write_text(deck)
+        self.log = open(self.work / f"{name}.log", "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.work, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("echo loaded")
 
-def count_error(out_edges, start, n, cycles=LAST_CYCLES):
-    """Output rising edges over a whole number of reference cycles, less cycles * n.
+    def command(self, *lines):
+        self.marks += 1
+        mark = f"@@mark {self.marks}"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice has ended") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.end()
+                raise BenchError(f"{self.name}: ngspice ended before it finished: " + "".join(output[-3:]).strip())
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.text.append(text)
+        bad = [match for match in ERROR_PATTERN.finditer(text) if "no error" not in match.group(0).lower()]
+        if bad:
+            self.end()
+            raise BenchError(f"{self.name}: ngspice failed: " + "; ".join(m.group(0).strip() for m in bad[:3]))
+        if "Transient op started" in text:
+            self.end()
+            raise BenchError(f"{self.name}: the operating point fell back to a transient op")
+        return text
 
-    The window starts half an output period before the first output edge at or after
-    start, so no window end falls on an edge of a loop that is near lock.
-    """
-    out_edges = np.asarray(out_edges, dtype=np.float64)
-    if out_edges.ndim != 1 or out_edges.size < 2 or np.any(np.diff(out_edges) <= 0):
-        raise MeasurementError("output edges must be at least two increasing times")
-    period = 1 / (n * F_REF)
-    first = out_edges[out_edges >= start]
-    if first.size == 0:
-        raise MeasurementError("no output edge after the window start")
-    low = first[0] - period / 2
-    high = low + cycles / F_REF
-    if out_edges[-1] < high - period:
-        raise MeasurementError("the output record ends before the counting window")
-    count = int(np.count_nonzero((out_edges >= low) & (out_edges < high)))
-    return count - cycles * n
+    def run_to(self, time):
+        """Go on to the first time point after time."""
+        stop = f"stop when time > {time:.6e}"
+        if self.started:
+            text = self.command("delete all", stop, "resume")
+        else:
+            text = self.command(stop, self.tran)
+            self.started = True
+        if "condition met" not in text:
+            raise BenchError(f"{self.name}: the transient ended before {time * 1e9:.1f} ns")
+        return text
 
+    def write(self, raw_name, vectors):
+        self.command(f"write {raw_name} {vectors}")
+        return read_raw(self.work / raw_name)
 
-def edge_errors(time, ref, fb, vdd):
-    """Reference edges and fb minus ref at each, from the PFD inputs."""
-    fb_edges = crossings(time, fb, vdd / 2, "rise")
-    ref_edges = paired_reference_edges(crossings(time, ref, vdd / 2, "rise"), fb_edges)
-    return ref_edges, phase_errors(ref_edges, fb_edges)
+    def end(self):
+        """Quit ngspice, whatever state it is in."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("rusage all\nquit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            tail, _ = self.process.communicate()
+            self.text.append(tail)
+            if not self.log.closed:
+                self.log.write(tail)
+        self.log.close()
 
-
-def tuning_polynomial(params, band, points):
-    """Band quadratic of the model, moved to pass through two measured (vctrl, frequency) points.
-
-    Returns the coefficients c0, c1, c2 of c0 + c1 v + c2 v^2.
-    """
-    x = params.ladder_v
-    y = params.band_freq_hz[band]
-    coefficients = np.polyfit(x, y, 2)[::-1]
-    (v0, f0), (v1, f1) = points
-    if abs(v1 - v0) < 1e-6:
-        raise BenchError("the two tuning points are at the same control voltage")
-    quadratic = [params.frequency(band, v) for v in (v0, v1)]
-    slope = ((f1 - quadratic[1]) - (f0 - quadratic[0])) / (v1 - v0)
-    offset = (f0 - quadratic[0]) - slope * v0
-    return coefficients[0] + offset, coefficients[1] + slope, coefficients[2]
-
-
-def polynomial_root(coefficients, target, near):
-    """Control voltage nearest near at which the polynomial reaches target."""
-    c0, c1, c2 = coefficients
-    roots = np.roots([c2, c1, c0 - target]) if c2 != 0 else np.array([(target - c0) / c1])
-    roots = roots[np.isreal(roots)].real
-    if roots.size == 0:
-        raise BenchError(f"the refined tuning curve never reaches {target / 1e6:.1f} MHz")
-    return float(roots[np.argmin(np.abs(roots - near))])
+    def close(self):
+        """End the session and return its time points and CPU seconds."""
+        self.end()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
+        return time_points("".join(self.text)), cpu
 
 
 class Fallback:
@@ -236,16 +261,22 @@ class Fallback:
         self.max_step = 1 / (self.f_out * STEPS_PER_OUTPUT_CYCLE)
         self.figures = {}
         self.cpu_s = 0.0
+        self.runs = []
 
-        # DCC pump capacitors and sense node, from the dcc bench's settled state until a tuning run ends
-        self.dcc_state = (0.885 * self.vdd / 1.8, 0.885 * self.vdd / 1.8, self.vdd / 2)
+        # Start the DCC from the dcc bench's settled state
+        self.dcc_state = {"vcp": 0.885 * self.vdd / 1.8, "vcn": 0.885 * self.vdd / 1.8, "xpump.s": self.vdd / 2}
+        self.oscillator_state = {}
 
     def say(self, text):
         progress("fallback", text)
 
+    def oscillator_ic(self, instance):
+        return state_ic(instance, {"xbias.td": self.vdd, **self.oscillator_state})
+
     def run(self, name, deck):
         text, cpu = run_counted(self.work, name, deck)
         self.cpu_s += cpu
+        self.runs.append((name, time_points(text), cpu))
         return text, cpu
 
     # Oscillator as loaded in the product
@@ -254,7 +285,6 @@ class Fallback:
         vdd = self.vdd
         controls = {"pd": 0, "dcc_en": 1, **bits("band", self.band), **divide_bits(self.n),
                     **bits("dacp", 0), **bits("dacn", 0)}
-        vcp_start, vcn_start, sense_start = self.dcc_state
         stop = max(lead + TUNE_MARGIN * (periods + 2) / expected for lead, periods in windows)
         counts = []
         for index, (lead, periods) in enumerate(windows):
@@ -262,6 +292,9 @@ class Fallback:
                        f"meas tran tlast{index} when v(ckp)={vdd / 2} rise={periods + 1} td={lead:.4e}",
                        f"let fosc{index} = {periods}/(tlast{index} - tfirst{index})",
                        f"print fosc{index}"]
+        nodes = [f"xvco.{node}" for node in OSCILLATOR_NODES] + [f"xdcc.{node}" for node in DCC_NODES]
+        for index, node in enumerate(nodes):
+            counts.append(f"meas tran state{index} avg v({node}) from={stop - STATE_AVERAGE_S:.6e} to={stop:.6e}")
         counts = "\n".join(counts)
         return f"""* oscillator band {self.band} at vctrl {vctrl:.4f} V
 {self.corner.includes("divider.sp", "dcc.sp")}
@@ -289,7 +322,8 @@ vpfd_rst pfd_rst 0 {vdd}
 xpfd 0 fb pfd_rst up upb dn dnb inwin vdd 0 pfd
 cinwin inwin 0 5f
 
-.ic {ring_kick("xvco", vdd)} v(xdcc.vcp)={vcp_start:.4f} v(xdcc.vcn)={vcn_start:.4f} v(xdcc.xpump.s)={sense_start:.4f}
+.ic {ring_kick("xvco", vdd)} {state_ic("xdcc", self.dcc_state)}
++ {self.oscillator_ic("xvco")}
 + {divider_state("xdiv", vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
@@ -297,33 +331,40 @@ cinwin inwin 0 5f
 set num_threads=1
 tran 10p {stop:.6e} 0 {1 / (expected * STEPS_PER_OUTPUT_CYCLE):.4e}
 {counts}
-let last = length(time) - 1
-let dcc_vcp = v(xdcc.vcp)[last]
-let dcc_vcn = v(xdcc.vcn)[last]
-let dcc_sense = v(xdcc.xpump.s)[last]
-print dcc_vcp dcc_vcn dcc_sense
 rusage all
 .endc
 .end
 """
 
-    def oscillator_frequency(self, vctrl, label, expected=None, windows=((TUNE_LEAD, TUNE_PERIODS),)):
-        """Mean oscillator frequency over each (lead-in, periods) window after the release."""
-        expected = self.f_out if expected is None else expected
-        text, cpu = self.run(f"tune_{label}", self.oscillator_deck(vctrl, expected, windows))
+    def oscillator_frequency(self, vctrl, label, windows):
+        """Mean oscillator frequency over each (lead-in, periods) window, and the state at the end."""
+        text, cpu = self.run(f"tune_{label}", self.oscillator_deck(vctrl, self.f_out, windows))
         freqs = [values(text, f"fosc{index}")[-1] for index in range(len(windows))]
-        self.dcc_state = tuple(values(text, name)[-1] for name in ("dcc_vcp", "dcc_vcn", "dcc_sense"))
+        ends = [values(text, f"state{index}")[-1] for index in range(len(OSCILLATOR_NODES) + len(DCC_NODES))]
+        oscillator = dict(zip(OSCILLATOR_NODES, ends[:len(OSCILLATOR_NODES)]))
+        dcc = dict(zip(DCC_NODES, ends[len(OSCILLATOR_NODES):]))
         self.say(f"oscillator at {vctrl:.4f} V: " + ", ".join(f"{f / 1e6:.4f} MHz" for f in freqs)
                  + f", {time_points(text)} time points, {cpu:.0f} s")
-        return freqs, time_points(text)
+        return freqs, oscillator, dcc
 
     def refine_tuning(self):
-        """Two transistor runs near the expected lock voltage, the second at the corrected guess."""
+        """Two transistor runs near the expected lock voltage, the second at the corrected guess.
+
+        The first run is long enough for the oscillator and the DCC to settle, and hands its
+        state on, so the second run and the ten-cycle runs start settled.
+        """
         params, band = self.params, self.band
         guess = params.lock_voltage(band, self.f_out)
         if guess is None:
             raise BenchError(f"band {band} does not reach {self.f_out / 1e6:.0f} MHz between the ladder taps")
-        (first,), points_first = self.oscillator_frequency(guess, "first")
+
+        # Count early and late in the first run
+        (early, first), state_first, dcc_first = self.oscillator_frequency(
+            guess, "first", windows=((TUNE_LEAD, TUNE_PERIODS), (TUNE_SETTLE_LEAD, TUNE_PERIODS)))
+        creep = first - early
+        self.oscillator_state = state_first
+        self.dcc_state = dcc_first
+
         kvco = params.kvco(band, guess)
         if not kvco > 0:
             raise BenchError(f"the band {band} model has no positive gain at {guess:.3f} V")
@@ -331,39 +372,34 @@ rusage all
         if abs(second_v - guess) < TUNE_STEP_MIN_V:
             second_v = guess + np.copysign(TUNE_STEP_MIN_V, second_v - guess)
 
-        # Count the second run early and over the ten-cycle window
-        window = (ALIGN_LEAD + self.n / self.f_out / 2, LAST_CYCLES * self.n)
-        (early, second), points_second = self.oscillator_frequency(
-            second_v, "second", windows=((TUNE_LEAD, TUNE_PERIODS), window))
-        creep = second - early
+        # Count the second run from the settled state
+        (second,), state_second, dcc_second = self.oscillator_frequency(
+            second_v, "second", windows=((TUNE_LEAD, TUNE_PERIODS),))
 
-        self.tuning = tuning_polynomial(params, band, [(guess, first + creep), (second_v, second)])
+        self.tuning = tuning_polynomial(params, band, [(guess, first), (second_v, second)])
         self.vlock = polynomial_root(self.tuning, self.f_out, second_v)
         c0, c1, c2 = self.tuning
         self.kvco = c1 + 2 * c2 * self.vlock
+
+        # Start the ten-cycle runs from the bias at the lock voltage, between the two runs' ends
+        share = (self.vlock - guess) / (second_v - guess)
+        self.oscillator_state = {node: state_first[node] + share * (state_second[node] - state_first[node])
+                                 for node in OSCILLATOR_NODES}
+        self.dcc_state = dcc_second
+
         self.figures.update({
             "model_tuning_error_pct": 100 * (params.frequency(band, guess) / first - 1),
             "oscillator_creep_ppm": creep / early * 1e6,
             "vlock_model_v": guess,
             "vlock_v": self.vlock,
             "kvco_mhz_per_v": self.kvco / 1e6,
-            "tune_time_points": points_first + points_second,
         })
         self.say(f"model lock voltage {guess:.4f} V misses by "
-                 f"{self.figures['model_tuning_error_pct']:.3f}%, creep {creep / early * 1e6:.0f} ppm, "
-                 f"refined {self.vlock:.4f} V, gain {self.kvco / 1e6:.1f} MHz/V")
+                 f"{self.figures['model_tuning_error_pct']:.3f}%, first run creeps {creep / early * 1e6:.0f} ppm, "
+                 f"refined {self.vlock:.4f} V, gain {self.kvco / 1e6:.1f} MHz/V; start state "
+                 + ", ".join(f"{node} {value:.4f} V" for node, value in self.oscillator_state.items()))
 
     # Run 1: settling run with the phase-domain oscillator
-
-    def settle_cycles(self):
-        """Cycles for the linear model to come within SETTLE_WITHIN_S after a start error."""
-        parameters = self.loop_parameters()
-        times = np.arange(SETTLE_CYCLES_MAX) / F_REF
-        response = phase_step_response(parameters, START_ERROR_S, times)
-        outside = np.flatnonzero(np.abs(response) > SETTLE_WITHIN_S)
-        cycles = (outside[-1] + 1) if outside.size else LAST_CYCLES
-        cycles = int(np.ceil(cycles * SETTLE_MARGIN / 10) * 10)
-        return int(np.clip(cycles, SETTLE_CYCLES_MIN, SETTLE_CYCLES_MAX))
 
     def loop_parameters(self):
         params = self.params
@@ -371,7 +407,7 @@ rusage all
                               r_ohm=params.r_ohm, c1_f=params.c1_f, c2_f=params.c2_f, n=self.n, f_ref_hz=F_REF,
                               delay_s=SAMPLING_DELAY)
 
-    def settling_deck(self, edges, stop):
+    def settling_deck(self, edges):
         vdd, n = self.vdd, self.n
         c0, c1, c2 = self.tuning
         controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1,
@@ -387,7 +423,7 @@ rusage all
 vsupply vdd 0 {vdd}
 {self.corner.levels(controls)}
 {pfd_release(vdd)}
-{reference_source(edges, vdd)}
+{stepped_reference(edges, vdd)}
 
 * bias, with the blocks left out as diode loads
 {BIAS}
@@ -418,34 +454,65 @@ xfbbuf fbin fb vdd 0 refbuf
 .control
 set num_threads=1
 save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
-tran 10p {stop:.6e} 0 {1 / (F_REF * 400):.4e}
-write settle.raw
-rusage all
 .endc
 .end
 """
 
     def settling_run(self):
-        settle = self.settle_cycles()
-        cycles = 2 * settle
+        """Settle from the start error, step the reference once the drift is small, settle again.
+
+        The run pauses after every reference cycle, at a time when both reference
+        waveforms are low, and the bench reads the errors so far. Each side ends at its
+        cycle bound at the latest.
+        """
         first_edge = FB_FIRST_EDGE - START_ERROR_S
-        step_at = first_edge + (settle + 0.5) / F_REF
-        edges = reference_edges(first_edge, cycles + 1, step_at)
-        stop = first_edge + (cycles + 0.5) / F_REF
-        self.say(f"settling run: {settle} cycles to settle, a {STEP_S * 1e12:.0f} ps step, {settle} more")
-        text, cpu = self.run("settle", self.settling_deck(edges, stop))
-        points = time_points(text)
-        raw = read_raw(self.work / "settle.raw")
+        edges = reference_edges(first_edge, 2 * SETTLE_CYCLES_MAX + 2, None)
+        stop = edges[-1]
+        step = 1 / (F_REF * SETTLE_STEPS_PER_CYCLE)
+        run = PausedRun(self.work, "settle", self.settling_deck(edges), f"tran 10p {stop:.6e} 0 {step:.4e}")
+        vectors = "v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1)"
+        step_at, before_close, after_close = None, None, None
+        try:
+            for cycle in range(1, edges.size - 1):
+                run.run_to(edges[cycle] + 0.75 / F_REF)
+                raw = run.write("settle.raw", vectors)
+                ref_edges, errors = edge_errors(raw["time"], raw["v(refck)"], raw["v(fb)"], self.vdd)
+                if step_at is None:
+                    before_close = settle_window(errors, SETTLE_CYCLES_MAX, SETTLE_DRIFT_S)
+                    if before_close is not None:
+                        # Both reference waveforms are low here, so the switch makes no edge
+                        run.command("alter vstep dc=1")
+                        step_at = raw["time"][-1]
+                        stepped = ref_edges.size
+                else:
+                    after = errors[stepped:]
+                    if after.size:
+                        after_close = settle_window(after, SETTLE_CYCLES_MAX, SETTLE_DRIFT_S)
+                    if after_close is not None:
+                        break
+        except BaseException:
+            run.end()
+            raise
+        points, cpu = run.close()
+        self.cpu_s += cpu
+        self.runs.append(("settle", points, cpu))
+        if after_close is None:
+            raise BenchError("the settling run ended before its windows closed")
+
         time = raw["time"]
         ref_edges, errors = edge_errors(time, raw["v(refck)"], raw["v(fb)"], self.vdd)
+        self.say(f"settling run: settled {'within' if before_close.settled else 'NOT within'} "
+                 f"{before_close.edge} cycles before the step and "
+                 f"{'within' if after_close.settled else 'NOT within'} {after_close.edge} after it")
 
         # Reference buffer delay, from the source edges that the record holds
-        source = edges[(edges > ref_edges[0] - 0.5 / F_REF) & (edges < ref_edges[-1] + 0.5 / F_REF)]
+        source = np.where(edges >= step_at, edges - STEP_S, edges)
+        source = source[(source > ref_edges[0] - 0.5 / F_REF) & (source < ref_edges[-1] + 0.5 / F_REF)]
         if source.size != ref_edges.size:
             raise BenchError(f"{ref_edges.size} buffered reference edges against {source.size} source edges")
         self.refbuf_delay = float(np.median(ref_edges - source))
 
-        before = ref_edges < step_at + self.refbuf_delay
+        before = ref_edges < step_at
         after = ~before
         if before.sum() < LAST_CYCLES + 1 or after.sum() < LAST_CYCLES + 1:
             raise BenchError("too few reference edges on one side of the step")
@@ -465,6 +532,9 @@ rusage all
             "settle_drift_before_step_ps_per_cycle": drift_per_cycle(errors[before]) * 1e12,
             "settled_error_ps": settled * 1e12,
             "settle_drift_ps_per_cycle": drift_per_cycle(errors) * 1e12,
+            "settle_cycles_before_step": int(before.sum()),
+            "settle_cycles_after_step": int(after.sum()),
+            "settle_windows_closed": int(before_close.settled and after_close.settled),
             "model_error_pct": model_error,
             "edge_model_used": 1 if model_name == "edge" else 0,
             "refbuf_delay_ps": self.refbuf_delay * 1e12,
@@ -516,7 +586,6 @@ rusage all
         controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
                     **bits("band", self.band), **bits("icp", self.code), **divide_bits(self.n),
                     **bits("dacp", 0), **bits("dacn", 0)}
-        vcp_start, vcn_start, sense_start = self.dcc_state
         source = reference_source(edges, vdd) if len(edges) else "vrefsrc ref 0 0"
         return f"""* whole IP, band {self.band}, pump code {self.code}, from the settled state
 {self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
@@ -536,7 +605,8 @@ cout out 0 0.5p
 cinwin inwin 0 5f
 
 .ic v(xip.vctrl)={vctrl_start:.6f} v(xip.xlf.c1)={c1_start:.6f}
-+ v(xip.xdcc.vcp)={vcp_start:.4f} v(xip.xdcc.vcn)={vcn_start:.4f} v(xip.xdcc.xpump.s)={sense_start:.4f}
++ {state_ic("xip.xdcc", self.dcc_state)}
++ {self.oscillator_ic("xip.xvco")}
 + {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
@@ -582,11 +652,10 @@ rusage all
         self.say(f"alignment: first divider edge at {fb_edges[0] * 1e9:.3f} ns, {align_points} time points, "
                  f"{align_cpu:.0f} s")
 
-        # Run the ten cycles
-        # Hold the PFD in reset through the divider's first edges, as the logic does until it closes the loop
+        # Run the ten cycles, with the PFD held in reset until just before the first reference edge
         save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply)"
-        text, cpu = self.run("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start,
-                                                        pfd_at=first_edge - PFD_LEAD))
+        pfd_at = first_edge - PFD_LEAD
+        text, cpu = self.run("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start, pfd_at=pfd_at))
         points = time_points(text)
         raw = read_raw(self.work / "ten_cycles.raw")
         time = raw["time"]
@@ -607,7 +676,7 @@ rusage all
         # Pump charge against the residual error of a run started off its balance point
         correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
         text, correction_cpu = self.run("correction", self.ip_deck(
-            correction_edges, stop, save, "correction.raw", start, pfd_at=first_edge - PFD_LEAD))
+            correction_edges, stop, save, "correction.raw", start, pfd_at=pfd_at))
         correction_points = time_points(text)
         charge, residual = self.net_correction(read_raw(self.work / "correction.raw"))
         sign = correction_sign(charge, residual)
@@ -658,6 +727,10 @@ rusage all
                   + (self.params.c2_f + self.params.vco_input_f) * (vctrl_v[1] - vctrl_v[0]))
         return charge, float(np.mean(errors) - self.settled_error)
 
+    def print_runs(self):
+        for name, points, cpu in self.runs:
+            self.say(f"run {name}: {points} time points, {cpu:.1f} CPU s")
+
 
 def run_fallback(corner, params, band, code, n=24, work_dir=None):
     """Settling run with a phase-domain oscillator, then ten cycles of the whole transistor IP.
@@ -674,5 +747,6 @@ def run_fallback(corner, params, band, code, n=24, work_dir=None):
         fallback.ten_cycle_run()
     except MeasurementError as error:
         raise BenchError(f"fallback: {error}") from None
+    fallback.print_runs()
     fallback.figures["fallback_cpu_s"] = fallback.cpu_s
     return fallback.figures

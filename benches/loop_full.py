@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop at N = 24"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -8,9 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.fallback import (BIAS, LAST_CYCLES, drift_per_cycle,  # noqa: E402
-                              edge_errors, pfd_release, reference_edges, reference_source, ring_kick,
-                              ring_release, run_counted)
+from benches.fallback import (BIAS, PausedRun, pfd_release, reference_source, ring_kick,  # noqa: E402
+                              ring_release, run_counted, stepped_reference)
 from benches.measure import fit_filter  # noqa: E402
 from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, divider_state, progress, report,  # noqa: E402
                               run_ngspice, time_points, values)
@@ -18,6 +18,8 @@ from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
 from model.spur import reference_spur_dbc  # noqa: E402
+from model.transistor_loop import (DRIFT_LIMIT_S, LAST_CYCLES, drift_per_cycle, edge_errors,  # noqa: E402
+                                   reference_edges, settle_window)
 from model.waveform import crossings, frequency  # noqa: E402
 
 N = 24
@@ -27,11 +29,17 @@ TARGET_BANDWIDTH = 1.7e6
 DIVIDE_BITS = {"p3": 1, "p2": 0, "p1": 0, "p0": 0, "ext": 0}
 SAMPLING_DELAY = 0.5 / F_REF
 
-# Start error, the cycles before the phase step and after it
+# Start error and phase step
 START_ERROR_S = 150e-12
 STEP_S = 200e-12
-SETTLE_CYCLES = 45
-AFTER_STEP_CYCLES = 35
+
+# Most reference cycles before the step and after it. Each window closes earlier once its last
+# ten cycles drift less than 0.2 ps a cycle; one that reaches its count is a miss.
+BEFORE_STEP_CYCLES = 90
+AFTER_STEP_CYCLES = 70
+
+# Reference cycles between the pauses at which the drift is read
+CHUNK_CYCLES = 5
 
 ALIGN_STOP = 45e-9
 # The divider starts one input edge before an output edge, so its first edges come while the ring
@@ -252,12 +260,18 @@ end
 
     # Closed loop
 
-    def closed_loop_deck(self, band, code, vlock, edges, stop, save, raw_name):
+    def closed_loop_deck(self, band, code, vlock, edges, stop, save, raw_name, paused=False):
+        """Whole IP from the preset state; a paused deck leaves its transient to PausedRun."""
         vdd = self.vdd
         controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
                     **bits("band", band), **bits("icp", code), **DIVIDE_BITS, **bits("dacp", 0),
                     **bits("dacn", 0)}
-        source = reference_source(edges, vdd) if len(edges) else "vrefsrc ref 0 0"
+        if paused:
+            source = stepped_reference(edges, vdd, STEP_S)
+            analysis = ""
+        else:
+            source = reference_source(edges, vdd) if len(edges) else "vrefsrc ref 0 0"
+            analysis = f"{self.loop_tran(stop)}\nwrite {raw_name}\nrusage all"
         return f"""* closed loop band {band} code {code}
 {self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
 vsupply vdd 0 {vdd}
@@ -278,15 +292,73 @@ cinwin inwin 0 5f
 .control
 set num_threads=1
 save {save}
-tran 10p {stop:.6e} 0 {1 / F_OUT / 50:.4e}
-write {raw_name}
-rusage all
+{analysis}
 .endc
 .end
 """
 
+    @staticmethod
+    def loop_tran(stop):
+        return f"tran 10p {stop:.6e} 0 {1 / F_OUT / 50:.4e}"
+
+    def settling_loop(self, band, code, vlock, first_edge, before_cycles, after_cycles):
+        """Run the loop until it settles, step the reference, and run it until it settles again.
+
+        The run pauses every CHUNK_CYCLES reference cycles, at a time when both reference
+        waveforms are low, and reads the errors so far. Returns the raw record, the step
+        time and the two window closes.
+        """
+        vdd = self.vdd
+        edges = reference_edges(first_edge, before_cycles + after_cycles + CHUNK_CYCLES + 2)
+        stop = edges[-1]
+        save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) i(vsupply)"
+        run = PausedRun(self.work, "loop", self.closed_loop_deck(band, code, vlock, edges, stop, save, "loop.raw",
+                                                                 paused=True), self.loop_tran(stop))
+        step_at, stepped, before_close, after_close = None, None, None, None
+        try:
+            for cycle in range(CHUNK_CYCLES, edges.size - 1, CHUNK_CYCLES):
+                run.run_to(edges[cycle] + 0.75 / F_REF)
+                raw = run.write("loop_chunk.raw", "v(xip.refck) v(fb)")
+                ref_edges, errors = edge_errors(raw["time"], raw["v(xip.refck)"], raw["v(fb)"], vdd)
+                if step_at is None:
+                    before_close = settle_window(errors, before_cycles)
+                    say(f"{ref_edges.size} cycles, drift {drift_per_cycle(errors) * 1e12:.3f} ps a cycle"
+                        if errors.size > LAST_CYCLES else f"{ref_edges.size} cycles")
+                    if before_close is not None:
+                        # Both reference waveforms are low here, so the switch makes no edge
+                        run.command("alter vstep dc=1")
+                        step_at = raw["time"][-1]
+                        stepped = ref_edges.size
+                        say(f"step at {step_at * 1e6:.4f} us, window closed at cycle {before_close.edge} "
+                            f"{'settled' if before_close.settled else 'UNSETTLED'}, "
+                            f"drift {before_close.drift * 1e12:.3f} ps a cycle")
+                else:
+                    after = errors[stepped:]
+                    if after.size > LAST_CYCLES:
+                        say(f"{after.size - 1} cycles after the step, drift {drift_per_cycle(after) * 1e12:.3f} ps a cycle")
+                    after_close = settle_window(after, after_cycles) if after.size else None
+                    if after_close is not None:
+                        break
+            raw = run.write("loop.raw", save)
+        except BaseException:
+            run.end()
+            raise
+        points, cpu = run.close()
+        if after_close is None:
+            raise BenchError("the loop run ended before its windows closed")
+        return raw, step_at, stepped, before_close, after_close, points, cpu
+
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--before-cycles", type=int, default=BEFORE_STEP_CYCLES,
+                        help="most reference cycles before the step")
+    parser.add_argument("--after-cycles", type=int, default=AFTER_STEP_CYCLES,
+                        help="most reference cycles after the step")
+    arguments = parser.parse_args()
+    if min(arguments.before_cycles, arguments.after_cycles) < LAST_CYCLES:
+        raise BenchError(f"each side of the step needs at least {LAST_CYCLES} cycles")
+
     corner = Corner()
     bench = Bench(corner)
     vdd = corner.vdd
@@ -314,32 +386,40 @@ def main():
     if fb_edges.size < 1:
         raise BenchError(f"no divider edge between {ALIGN_LEAD * 1e9:.0f} and {ALIGN_STOP * 1e9:.0f} ns")
     first_edge = fb_edges[0] - delay - offset - START_ERROR_S
-    cycles = SETTLE_CYCLES + AFTER_STEP_CYCLES
-    step_at = first_edge + (SETTLE_CYCLES - 0.5) / F_REF
-    edges = reference_edges(first_edge, cycles + 1, step_at, STEP_S)
-    stop = first_edge + cycles / F_REF + delay + 2e-9
     say(f"first divider edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer delay {delay * 1e12:.1f} ps, "
         f"static offset {offset * 1e12:.1f} ps, alignment run {time_points(text)} time points, {align_cpu:.0f} s")
 
-    # Run the whole transistor loop
-    say(f"loop run to {stop * 1e6:.3f} us with the step at {step_at * 1e6:.3f} us")
-    save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) i(vsupply)"
-    text, cpu = run_counted(corner.work, "loop",
-                            bench.closed_loop_deck(band, code, vlock, edges, stop, save, "loop.raw"))
+    # Run the whole transistor loop until it settles on each side of the step
+    say(f"loop run, at most {arguments.before_cycles} cycles before the step and {arguments.after_cycles} after it")
+    raw, step_at, stepped, before_close, after_close, points, cpu = bench.settling_loop(
+        band, code, vlock, first_edge, arguments.before_cycles, arguments.after_cycles)
     measured = {"band": band, "icp_code": code, "vlock_v": vlock, "kvco": kvco, "iup": iup, "idn": idn,
                 "r": r, "c1": c1, "c2": c2, "offset": offset, "delay": delay, "step_at": step_at,
-                "time_points": time_points(text), "cpu_s": cpu}
-    say(f"loop run: {measured['time_points']} time points, {cpu:.0f} s")
-    analyse(read_raw(corner.work / "loop.raw"), measured, vdd, corner.work)
+                "stepped": stepped, "before_close": before_close, "after_close": after_close,
+                "time_points": points, "cpu_s": cpu}
+    say(f"loop run: {points} time points, {cpu:.0f} s")
+    settled = analyse(raw, measured, vdd, corner.work)
+    if not settled:
+        raise BenchError("a window reached its cycle count before the loop drifted less than "
+                         f"{DRIFT_LIMIT_S * 1e12:.1f} ps a cycle, which is a miss")
 
 
 def analyse(raw, measured, vdd, work):
-    """Lock figures, each with the drift beside it, and the agreement with the linear model."""
+    """Lock figures, each with the drift beside it, and the agreement with the linear model.
+
+    The record is cut where the window after the step closed. Returns whether both
+    windows closed settled.
+    """
     time = raw["time"]
     ref_edges, errors = edge_errors(time, raw["v(xip.refck)"], raw["v(fb)"], vdd)
-    after_step = ref_edges >= measured["step_at"] + measured["delay"]
+    before_close, after_close = measured["before_close"], measured["after_close"]
+    end = measured["stepped"] + after_close.edge + 1
+    if ref_edges.size < end:
+        raise BenchError(f"the record holds {ref_edges.size} paired edges, {end} are needed")
+    ref_edges, errors = ref_edges[:end], errors[:end]
+    after_step = np.arange(end) >= measured["stepped"]
     before_step = ~after_step
-    if after_step.sum() < LAST_CYCLES + 3 or before_step.sum() < LAST_CYCLES + 1:
+    if after_step.sum() < LAST_CYCLES + 1 or before_step.sum() < LAST_CYCLES + 1:
         raise BenchError("too few reference edges on one side of the step")
     last = slice(-LAST_CYCLES - 1, None)
     window = (ref_edges[-LAST_CYCLES - 1], ref_edges[-1])
@@ -363,9 +443,14 @@ def analyse(raw, measured, vdd, work):
     model = phase_step_response(parameters, STEP_S, step_times)
     model_error = model_error_pct(step_times, errors[after_step] - baseline, step_times, model, STEP_S)
 
+    settled = before_close.settled and after_close.settled
     report("start_error_ps", abs(errors[0]) * 1e12)
     report("error_before_step_ps", baseline * 1e12)
     report("drift_before_step_ps_per_cycle", drift_per_cycle(errors[before_step]) * 1e12)
+    report("cycles_before_step", int(before_step.sum()) - 1)
+    report("cycles_after_step", int(after_step.sum()) - 1)
+    report("settled_before_step", int(before_close.settled))
+    report("settled_after_step", int(after_close.settled))
     report("phase_error_ps", np.max(np.abs(errors[last])) * 1e12)
     report("freq_error_ppm", abs(out_freq / F_OUT - 1) * 1e6)
     report("drift_ps_per_cycle", drift_per_cycle(errors) * 1e12)
@@ -390,6 +475,11 @@ def analyse(raw, measured, vdd, work):
     model_at_edges = np.interp(ref_edges, ref_edges[after_step], model + baseline, left=np.nan)
     np.savetxt(work / "phase_error.txt", np.column_stack([ref_edges, errors, model_at_edges]),
                header="reference edge (s), fb minus ref (s), linear model (s)")
+    say(f"{'settled' if settled else 'MISS, not settled'}: {before_step.sum() - 1} cycles before the step, "
+        f"{after_step.sum() - 1} after it, start error {abs(errors[0]) * 1e12:.1f} ps, last ten cycles "
+        f"{np.max(np.abs(errors[last])) * 1e12:.1f} ps, drift {drift_per_cycle(errors) * 1e12:.3f} ps a cycle, "
+        f"frequency error {abs(out_freq / F_OUT - 1) * 1e6:.1f} ppm, model error {model_error:.1f}%")
+    return settled
 
 
 if __name__ == "__main__":

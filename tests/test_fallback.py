@@ -1,14 +1,13 @@
-"""Loop fallback figure tests."""
+"""Transistor loop measurement tests."""
 
 import numpy as np
 import pytest
 
-from benches import fallback
-from benches.fallback import (F_REF, correction_sign, count_error, divide_bits, drift_per_cycle,
-                              polynomial_root, reference_edges, tuning_polynomial)
-from benches.spicerun import BenchError
-from model import MeasurementError
+from model import MeasurementError, transistor_loop
 from model.parameters import ModelParameters
+from model.transistor_loop import (F_REF, correction_sign, count_error, divide_bits, drift_per_cycle,
+                                   polynomial_root, reference_edges, settle_window, settled_at,
+                                   tuning_polynomial)
 
 
 def parameters(taps=(900e6, 1200e6, 1400e6)):
@@ -110,7 +109,7 @@ def test_divide_bits(n, expected):
 
 @pytest.mark.parametrize("n", [7, 32, 12.5])
 def test_divide_bits_out_of_range(n):
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasurementError):
         divide_bits(n)
 
 
@@ -118,7 +117,7 @@ def test_reference_step_moves_later_edges_earlier():
     edges = reference_edges(5e-9, 10, step_at=5e-9 + 4.5 / F_REF)
     steps = np.diff(edges)
     assert steps[:4] == pytest.approx([1 / F_REF] * 4)
-    assert steps[4] == pytest.approx(1 / F_REF - fallback.STEP_S)
+    assert steps[4] == pytest.approx(1 / F_REF - transistor_loop.STEP_S)
     assert steps[5:] == pytest.approx([1 / F_REF] * 5)
 
 
@@ -147,7 +146,7 @@ def test_tuning_of_an_exact_model_is_unchanged():
 
 
 def test_tuning_rejects_one_point_twice():
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasurementError):
         tuning_polynomial(parameters(), 13, [(0.9, 1.2e9), (0.9, 1.21e9)])
 
 
@@ -160,5 +159,62 @@ def test_root_nearest_the_guess():
 
 
 def test_root_of_an_unreachable_frequency():
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasurementError):
         polynomial_root((1.0, 0.0, 1.0), 0.5, 0.0)
+
+
+# Settling window
+
+PS = 1e-12
+
+
+def ramp_then_flat(ramp_cycles, total):
+    """1 ps a cycle up to edge ramp_cycles, then flat."""
+    return np.minimum(np.arange(total + 1), ramp_cycles) * PS
+
+
+def test_window_of_a_steady_loop_closes_at_once():
+    close = settle_window(np.full(30, 17 * PS), 100)
+    assert (close.edge, close.settled) == (10, True)
+    assert close.drift == pytest.approx(0.0, abs=1e-20)
+
+
+def test_window_closes_once_the_ramp_has_left_both_halves():
+    # The whole window drifts 0.127 ps a cycle at edge 38, but its first half still 0.371
+    close = settle_window(ramp_then_flat(30, 60), 100)
+    assert (close.edge, close.settled) == (39, True)
+    assert close.drift == pytest.approx(5 / 110 * PS)
+
+
+def test_window_that_never_settles_stops_at_its_count():
+    close = settle_window(np.arange(61) * PS, 40)
+    assert (close.edge, close.settled) == (40, False)
+    assert close.drift == pytest.approx(1 * PS)
+
+
+def test_window_stays_open_while_the_record_is_short():
+    assert settle_window(np.arange(30) * PS, 40) is None
+    assert settle_window(np.full(8, 1 * PS), 40) is None
+
+
+def test_turning_point_of_an_overshoot_is_not_settled():
+    errors = -0.05 * (np.arange(26) - 20.0) ** 2 * PS
+    assert drift_per_cycle(errors) == pytest.approx(0.0, abs=1e-20)
+    assert not settled_at(errors)
+
+
+def test_window_starts_looking_from_the_first_edge_given():
+    close = settle_window(np.full(30, 17 * PS), 100, first=20)
+    assert close.edge == 20
+
+
+@pytest.mark.parametrize("errors, max_cycles, limit", [
+    ([1.0, np.nan] * 8, 40, 0.2 * PS),
+    (np.zeros((12, 2)), 40, 0.2 * PS),
+    (np.zeros(20), 5, 0.2 * PS),
+    (np.zeros(20), 40.5, 0.2 * PS),
+    (np.zeros(20), 40, -0.2 * PS),
+])
+def test_window_rejects_garbled_input(errors, max_cycles, limit):
+    with pytest.raises(MeasurementError):
+        settle_window(errors, max_cycles, limit)
