@@ -136,8 +136,8 @@ def reference_source(edges, vdd):
 def stepped_reference(edges, vdd, step_s=STEP_S):
     """Reference that moves step_s earlier once the source vstep is altered to 1.
 
-    Both waveforms are low from 0.6 to 0.99 of a period after each edge, so the
-    switch must fall there.
+    With a 200 ps step both waveforms are low from 0.51 to 0.98 of a period after
+    each unstepped edge, so the switch must fall there.
     """
     return (f"vrefa refa 0 pwl({pwl_points(edges, vdd)})\n"
             f"vrefb refb 0 pwl({pwl_points(np.asarray(edges) - step_s, vdd)})\n"
