@@ -66,16 +66,17 @@ DCC_NODES = ("vcp", "vcn", "xpump.s")
 STATE_AVERAGE_S = 5e-9
 
 # Ten-cycle run, the alignment run that finds the first divider edge
-ALIGN_STOP = 30e-9
+ALIGN_STOP = 50e-9
 # The divider starts one input edge before an output edge, so its first edge comes 1.5 ns after the
 # release, amid the release transients. A reference aligned to it drew about 7 fC of net down charge
-# and read the output 450 ppm off over ten cycles, so the reference is aligned to the second edge.
-ALIGN_LEAD = 10e-9
+# and read the output 450 ppm off over ten cycles. The delay from fb to out still grows by 18 ps over
+# the 40 ns after the second edge, so the reference is aligned to the third divider edge.
+ALIGN_LEAD = 30e-9
 PFD_LEAD = 2e-9
 PFD_HELD = 1.0
 TAIL = 2e-9
 
-# The PFD and ring releases put a fixed step of about 30 mV on vctrl. It is read this long after
+# The PFD and ring releases put a fixed step of about 68 mV on vctrl at tt. It is read this long after
 # the start and taken off the start state, so the filter holds the settled charge once they are over.
 KICK_AT = 1.5e-9
 
