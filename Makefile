@@ -20,9 +20,9 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-# Draw the DCC core's cells into build/gds
+# Draw the DCC core's cells and the ring core into build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN_CELLS := dcc_integrator dcc_pump
+DRAWN_CELLS := dcc_integrator dcc_pump vco_core
 
 layout: $(DRAWN_CELLS:%=build/gds/%.gds)
 

@@ -35,7 +35,7 @@ def plot(cell, out):
 
 
 def main():
-    cells = sys.argv[1:] or ["dcc_integrator", "dcc_pump"]
+    cells = sys.argv[1:] or ["dcc_integrator", "dcc_pump", "vco_core"]
     for cell in cells:
         plot(cell, ROOT / "doc/plots" / f"layout_{cell}.png")
 

@@ -24,9 +24,13 @@ XMN3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.5
 XMT3 sn3 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as stage 1
 
 * stop state n1 low, n2 high, n3 low
+* Every node carries one stop device of each kind, the unused one held off, so the three slices are alike.
 XMZ1 n1 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
+XMZ1P n1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ held off, copy of XMZ2
 XMZ2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
+XMZ2N n2 vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ held off, copy of XMZ1
 XMZ3 n3 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
+XMZ3P n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ held off, copy of XMZ2
 
 * band switch drivers, a high bit takes its capacitors out
 XMB0P s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
@@ -46,41 +50,74 @@ XMB3N s3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12
 XC10 n1 m10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit, 11 fF
 XW10 m10 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, off-capacitance limits the top band
 XK10 m10 s0 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a few kOhm on, so even an 88 fF plate settles in a few ns
-XC11 n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ 2 units
+XC11a n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 1
+XC11b n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW11 m11 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x unit switch, same R times C
 XK11 m11 s1 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
-XC12 n1 m12 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 4 units
+XC12a n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 2
+XC12b n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC12c n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC12d n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW12 m12 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x unit switch, same R times C
 XK12 m12 s2 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
-XC13 n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ 8 units
+XC13a n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 3
+XC13b n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC13c n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC13d n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC13e n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC13f n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC13g n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC13h n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8x unit switch, same R times C
 XK13 m13 s3 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
 
 * band bank on n2, keepers as on n1
-XC20 n2 m20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ as on n1
+XC20 n2 m20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 0
 XW20 m20 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
 XK20 m20 s0 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC21 n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ as on n1
+XC21a n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 1
+XC21b n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW21 m21 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
 XK21 m21 s1 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC22 n2 m22 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ as on n1
+XC22a n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 2
+XC22b n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC22c n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC22d n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW22 m22 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
 XK22 m22 s2 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC23 n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ as on n1
+XC23a n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 3
+XC23b n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC23c n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC23d n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC23e n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC23f n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC23g n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC23h n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW23 m23 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
 XK23 m23 s3 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
 * band bank on n3, keepers as on n1
-XC30 n3 m30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ as on n1
+XC30 n3 m30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 0
 XW30 m30 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
 XK30 m30 s0 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC31 n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.4 $ as on n1
+XC31a n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 1
+XC31b n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW31 m31 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
 XK31 m31 s1 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC32 n3 m32 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ as on n1
+XC32a n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 2
+XC32b n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC32c n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC32d n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW32 m32 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
 XK32 m32 s2 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC33 n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=8.8 $ as on n1
+XC33a n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 3
+XC33b n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC33c n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC33d n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC33e n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC33f n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC33g n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
+XC33h n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
 XW33 m33 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
 XK33 m33 s3 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
@@ -99,15 +136,4 @@ XTA2P t2 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.9
 XTA2N t2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of XMO1N
 XTB2P tap2 t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMO2P
 XTB2N tap2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMO2N
-
-* wire loads
-CW1 n1 vss 4f $ wire-load estimate
-CW2 n2 vss 4f $ wire-load estimate
-CW3 n3 vss 4f $ wire-load estimate
-CWK1 n1 vss 1f $ keeper straps, wire-load estimate
-CWK2 n2 vss 1f $ keeper straps, wire-load estimate
-CWK3 n3 vss 1f $ keeper straps, wire-load estimate
-CWPB pb vss 3f $ bias lines across the slices, wire-load estimate
-CWNB nb vss 3f $ bias lines across the slices, wire-load estimate
-CWO out vss 3f $ wire-load estimate
 .ends vco_core
