@@ -40,7 +40,7 @@ Cfb fb 0 10f
 Cint1 ckp 0 8f
 Cint2 ckn 0 8f
 
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)={vdd}
 
 .option method=trap itl1=300 itl2=200 itl4=50
 .control

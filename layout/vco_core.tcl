@@ -22,36 +22,25 @@ proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.
 proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 proc via3 {x y} { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
-# Stage devices of one slice: kind, width, length, fingers, left, right and gate nets
-# Nets in lower case are roles that each slice maps to its own nets; "tie" makes a device that is held off.
-set slice_n {
-    {n 3.36 0.15 1 vss m3 s3}
-    {n 3.5 0.5 4 vss sn nb}
-    {n 1.68 0.15 1 vss m2 s2}
-    {n 2.5 0.3 2 sn out in}
-    {n 0.84 0.15 1 vss out zn}
-    {n 0.84 0.15 1 vss m1 s1}
-    {n 0.84 0.15 1 vss t out}
-    {n 2 0.15 1 vss o t}
-    {n 0.42 0.15 1 vss m0 s0}
-}
-set slice_p {
-    {p 0.42 0.15 1 out m3 s3}
-    {p 7 0.2 1 vdd sp pb}
-    {p 7 0.2 1 vdd sp pb}
-    {p 0.42 0.15 1 out m2 s2}
-    {p 7 0.2 1 vdd sp pb}
-    {p 7 0.2 1 vdd sp pb}
-    {p 0.42 0.15 1 out m1 s1}
-    {p 4 0.15 1 sp out in}
-    {p 4 0.15 1 sp out in}
-    {p 4 0.15 1 sp out in}
-    {p 4 0.15 1 sp out in}
+# Stage devices of a slice, left to right: kind, width, length, fingers, left, right and gate nets
+# Lower-case names are roles, which each slice maps to its own nets; a "tie" gate holds the device off.
+set pmos_units 4
+set nmos_fingers 4
+set sink_fingers 12
+set slice_n [list \
+    [list n 3.5 0.5 $sink_fingers vss sn nb] \
+    [list n 2 0.3 $nmos_fingers sn out in] \
+    {n 0.84 0.15 1 vss out zn} \
+    {n 0.84 0.15 1 vss t out} \
+    {n 2 0.15 1 vss o t}]
+set slice_p [concat [lrepeat $pmos_units {p 4 0.15 1 vdd out in}] {
     {p 0.84 0.15 1 vdd out zp}
     {p 1.68 0.15 1 vdd t out}
     {p 4 0.15 1 vdd o t}
-    {p 0.42 0.15 1 out m0 s0}
-}
+}]
+
+# Band switch and plate keeper of each bit, under its capacitor column
+set switch {0 0.42 1 0.84 2 1.68 3 3.36}
 
 # Enable inverter and band switch drivers, left of the slices
 set control_n {
@@ -69,46 +58,24 @@ set control_p {
     {p 0.84 0.15 1 vdd s3 band3}
 }
 
-# Roles of each slice in ring order; slice 2 holds its stop device on the PMOS side
+# Slices in ring order; each node has both stop devices, the unused one held off
 set slices {
-    {in n3 out n1 o tap1 zn enb zp tie}
-    {in n1 out n2 o tap2 zn tie zp en}
-    {in n2 out n3 o out zn enb zp tie}
+    {in n3 out n1 k n1 o tap1 zn enb zp tie}
+    {in n1 out n2 k n2 o tap2 zn tie zp en}
+    {in n2 out n3 k n3 o out zn tie zp en}
 }
-set roles {in out o sn sp t m0 m1 m2 m3}
+set roles {sn t m0 m1 m2 m3}
 set globals {vss vdd nb pb en enb band0 band1 band2 band3 s0 s1 s2 s3}
 
-# Bank: MIM unit side, bit columns left to right, and the column centres in a slice
-set unit 2.2
-set bits {3 2 1 0}
-set pitch [expr {$unit + 3.0}]
-proc rowwidth {kind units} {
-    set width 0
-    foreach unit $units {
-        lassign $unit k w l nf
-        set edge [expr {$kind eq "n" ? 0.635 : 0.69}]
-        set width [expr {$width + $nf * $l + ($nf + 1) * 0.29 + 2 * $edge + 0.3}]
-    }
-    return $width
-}
-set slice_width [expr {max(4 * $pitch, [rowwidth n $slice_n], [rowwidth p $slice_p]) + 1.4}]
-foreach bit $bits k {0 1 2 3} {
-    set cx($bit) [expr {2.4 + $k * $pitch}]
-}
-
-# Riser of each role in a slice, metal3; a plate's riser sits under its column's bottom-plate strip
-set rx(in) 0.8
-set rx(out) [expr {$cx(3) + $pitch / 2.0 + 0.8}]
-set rx(t) [expr {$cx(2) + $pitch / 2.0 + 0.8}]
-set rx(o) [expr {$cx(1) + $pitch / 2.0 + 0.8}]
-foreach bit $bits { set rx(m$bit) [expr {$cx($bit) + $unit / 2.0 + 0.67}] }
-
-# Track slots of each channel, bottom to top; a slot may hold a role and a control-only net
+# Track slots of each channel, bottom to top; a slot may hold a role and a control net
+# ch0 to ch3 serve the stage rows, chb and chg the bank row.
 set channels {
-    ch0 {vss sn/enb out/s0 m0/s1 m1/s2 m2/s3 m3 t o}
-    ch1 {nb s0 s1 s2 s3 enb in/en out/band0 t/band1 band2 band3}
-    ch2 {vdd sp/enb out/s0 m0/s1 m1/s2 m2/s3 m3 t o}
-    ch3 {pb s0 s1 s2 s3 en in/band0 out/band1 t/band2 band3}
+    ch0 {vss sn out t o}
+    ch1 {nb enb in out t}
+    ch2 {vdd out t o}
+    ch3 {en in out t}
+    chb {vss vdd k/enb m0/m1/m2/m3/s0 s1 s2 s3}
+    chg {s0 s1 s2 s3 en band0 band1 band2 band3}
 }
 proc channel {name y} {
     foreach slot [dict get $::channels $name] {
@@ -131,25 +98,25 @@ proc stub {x y0 ch role net} {
     lappend ::tx($ch,$net,$role) $x
 }
 
-# Place one device with its guard ring tied to its rail and its stubs
+# Place one device with its guard ring tied to its rail, and its stubs
 # Each terminal is a pair of role and net.
+proc halfwidth {kind l nf} {
+    return [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0 + ($kind eq "n" ? 0.635 : 0.69)}]
+}
 proc mos {kind x yc w l nf s d g chdown chup} {
     if {$kind eq "n"} {
         set type sky130_fd_pr__nfet_01v8_lvt
         set off 0.155
         set gap 0.16
-        set edge 0.635
         set rail vss
     } else {
         set type sky130_fd_pr__pfet_01v8
         set off 0.18
         set gap 0.205
-        set edge 0.69
         set rail vdd
     }
     place $type $x $yc w $w l $l nf $nf guard 1 topc 1 botc 0
-    set hw [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0 + $edge}]
-    set bar [expr {$x - $hw + ($kind eq "n" ? 0.21 : 0.265)}]
+    set bar [expr {$x - [halfwidth $kind $l $nf] + ($kind eq "n" ? 0.21 : 0.265)}]
     rect mcon [expr {$bar - 0.085}] [expr {$yc - 0.5}] [expr {$bar + 0.085}] [expr {$yc + 0.5}]
     rect metal1 [expr {$bar - 0.115}] [expr {$yc - 0.53}] [expr {$bar + 0.115}] [expr {$yc + 0.53}]
     stub $bar [expr {$yc + 0.4}] $chdown $rail $rail
@@ -173,27 +140,39 @@ proc mos {kind x yc w l nf s d g chdown chup} {
         set term [expr {$i % 2 == 0 ? $s : $d}]
         stub [expr {$xs0 + $i * $pitch}] [expr {$dbot + 0.3}] $chdown {*}$term
     }
-    return [expr {2 * $hw}]
 }
 
-# Place a row of devices from x0 with a gap between guard rings; roles map to nets through map
-proc row {kind yc x0 units chdown chup map} {
+# Resolve a device's roles through a slice's map
+proc terms {unit map} {
+    lassign $unit kind w l nf s d g
+    set out {}
+    foreach role [list $s $d $g] {
+        set net $role
+        if {[dict exists $map $role]} { set net [dict get $map $role] }
+        lappend out [list $role $net]
+    }
+    return $out
+}
+
+# Place a row of devices from x0 with a gap between guard rings
+proc row {yc x0 units chdown chup map} {
     set x $x0
     foreach unit $units {
-        lassign $unit k w l nf s d g
-        foreach name {s d g} {
-            set role [set $name]
-            set net $role
-            if {[dict exists $map $role]} { set net [dict get $map $role] }
-            set $name [list $role $net]
-        }
-        set edge [expr {$kind eq "n" ? 0.635 : 0.69}]
-        set hw [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0 + $edge}]
+        lassign $unit kind w l nf
+        set hw [halfwidth $kind $l $nf]
         set x [expr {$x + $hw}]
-        mos $kind $x $yc $w $l $nf $s $d $g $chdown $chup
+        mos $kind $x $yc $w $l $nf {*}[terms $unit $map] $chdown $chup
         set x [expr {$x + $hw + 0.3}]
     }
     return $x
+}
+proc rowwidth {units} {
+    set width 0
+    foreach unit $units {
+        lassign $unit kind w l nf
+        set width [expr {$width + 2 * [halfwidth $kind $l $nf] + 0.3}]
+    }
+    return $width
 }
 proc rowheight {kind units} {
     set w 0
@@ -201,9 +180,21 @@ proc rowheight {kind units} {
     return [expr {$w / 2.0 + ($kind eq "n" ? 0.84 : 0.92)}]
 }
 
-# Stack the channels and rows
-set hn [rowheight n [concat $slice_n $control_n]]
-set hp [rowheight p [concat $slice_p $control_p]]
+# Bank geometry: MIM unit side, bit columns left to right and their centres in a slice
+set unit 3.8
+set bits {3 2 1 0}
+set cpitch [expr {$unit + 3.0}]
+set upitch [expr {$unit + 1.6}]
+foreach bit $bits k {0 1 2 3} { set cx($bit) [expr {2.5 + $k * $cpitch}] }
+set slice_width [expr {max(4 * $cpitch, [rowwidth $slice_n], [rowwidth $slice_p]) + 1.4}]
+
+# Plate risers under each column's bottom-plate strip
+foreach bit $bits { set rx(m$bit) [expr {$cx($bit) + $unit / 2.0 + 0.67}] }
+
+# Stack the channels and rows, bottom to top
+set hn [rowheight n $slice_n]
+set hp [rowheight p $slice_p]
+set hb [expr {[lindex [lsort -real [dict values $switch]] end] / 2.0 + 0.92}]
 set y [channel ch0 0.0]
 set yN [expr {$y + 0.6 + $hn}]
 set y [channel ch1 [expr {$yN + $hn + 0.7}]]
@@ -211,58 +202,86 @@ set y [channel ch2 [expr {$y + 0.3}]]
 set yP [expr {$y + 0.6 + $hp}]
 set y [channel ch3 [expr {$yP + $hp + 0.7}]]
 
-# Node bus: metal4 tracks the whole width of the slices, so every node carries the same wire
+# Node bus: metal4 tracks of equal span, so every node carries the same wire
 set ybus [expr {$y + 0.8}]
-foreach net {n1 n2 n3} k {0 1 2} { set yb($net) [expr {$ybus + $k * 1.2}] }
-set ytop [expr {$yb(n3) + 1.4}]
-set ybank [expr {$ytop + 1.4}]
+foreach net {n1 n2 n3} k {0 1 2} { set yb($net) [expr {$ybus + $k * 1.6}] }
+set y [channel chb [expr {$yb(n3) + 1.0}]]
+set yB [expr {$y + 0.6 + $hb}]
+set y [channel chg [expr {$yB + $hb + 0.7}]]
+set ytop [expr {$y + 0.8}]
+set ybank [expr {$ytop + 1.2}]
 
-# Control devices left of the slices
-set xc0 -13.0
-row n $yN $xc0 $control_n ch0 ch1 {}
-row p $yP $xc0 $control_p ch2 ch3 {}
+# Control devices in the bank row, left of the slices, the PMOS group under one well
+set xc0 [expr {-[rowwidth $control_n] - [rowwidth $control_p] - 1.0}]
+set xcp [expr {[row $yB $xc0 $control_n chb chg {}] + 0.7}]
+row $yB $xcp $control_p chb chg {}
+set hc [rowheight p $control_p]
+rect nwell [expr {$xcp - 0.1}] [expr {$yB - $hc}] [expr {$xcp + [rowwidth $control_p]}] [expr {$yB + $hc}]
 
-# Slices in ring order
+# Stage rows of each slice
 set nslice [llength $slices]
 for {set k 0} {$k < $nslice} {incr k} {
     set x0 [expr {$k * $slice_width}]
     set map [lindex $slices $k]
-    foreach role $roles {
-        if {![dict exists $map $role]} { dict set map $role $role$k }
-    }
+    foreach role $roles { dict set map $role $role$k }
     set slicemap($k) $map
-    row n $yN [expr {$x0 + 0.2}] $slice_n ch0 ch1 $map
-    row p $yP [expr {$x0 + 0.2}] $slice_p ch2 ch3 $map
+    row $yN [expr {$x0 + 0.2}] $slice_n ch0 ch1 $map
+    row $yP [expr {$x0 + 0.2}] $slice_p ch2 ch3 $map
 }
 set xend [expr {$nslice * $slice_width}]
 
-# Bank columns: top plates up to a metal4 bar under the bank, bottom plates straight down a riser
-set l $unit
-set upitch [expr {$l + 1.6}]
+# Each role's riser at the mean of its stubs in the first slice, kept 0.8 um from the others
+set taken {}
+foreach bit $bits { lappend taken $rx(m$bit) }
+foreach role {out in t o} {
+    set net [dict get $slicemap(0) $role]
+    set xs {}
+    foreach key [array names tx *,$net,$role] {
+        foreach x $tx($key) { lappend xs $x }
+    }
+    set x [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set step 0.1
+    while 1 {
+        set clear 1
+        foreach other $taken {
+            if {abs($x - $other) < 0.8} { set clear 0 }
+        }
+        if {$clear} break
+        set x [expr {$x + $step}]
+        set step [expr {-$step - ($step > 0 ? 0.1 : -0.1)}]
+    }
+    set rx($role) $x
+    lappend taken $x
+}
+
+# Bank of each slice: switch and keeper under each column, the plate's riser straight up into it
 for {set k 0} {$k < $nslice} {incr k} {
     set x0 [expr {$k * $slice_width}]
     set map $slicemap($k)
     foreach bit $bits {
-        set n [expr {1 << $bit}]
         set xc [expr {$x0 + $cx($bit)}]
+        set w [dict get $switch $bit]
+        mos n [expr {$xc - 1.3}] $yB $w 0.15 1 {vss vss} [list m$bit m$bit$k] [list s$bit s$bit] chb chg
+        mos p [expr {$xc + 1.3}] $yB 0.42 0.15 1 [list k [dict get $map k]] [list m$bit m$bit$k] [list s$bit s$bit] chb chg
+
+        set n [expr {1 << $bit}]
         set yc [expr {$ybank + $n * $upitch / 2.0}]
         place sky130_fd_pr__cap_mim_m3_1 $xc $yc w $unit l $unit nx 1 ny $n
-        rect metal4 [expr {$xc - 0.99}] $ytop [expr {$xc - 0.47}] [expr {$ybank + $upitch / 2.0}]
+        rect metal4 [expr {$xc - 0.99}] [expr {$ytop - 0.25}] [expr {$xc - 0.47}] [expr {$ybank + $upitch / 2.0}]
+
         set xr [expr {$x0 + $rx(m$bit)}]
-        set key [dict get $map m$bit],m$bit
-        rect metal3 [expr {$xr - 0.2}] [expr {$trk(ch0,$key) - 0.3}] [expr {$xr + 0.2}] [expr {$ybank + 1.0}]
-        foreach ch {ch0 ch2} {
-            via2 $xr $trk($ch,$key)
-            lappend tx($ch,$key) $xr
-        }
+        set key chb,m$bit$k,m$bit
+        via2 $xr $trk($key)
+        lappend tx($key) $xr
+        rect metal3 [expr {$xr - 0.2}] [expr {$trk($key) - 0.3}] [expr {$xr + 0.2}] [expr {$ybank + 1.0}]
     }
     set xo [expr {$x0 + $rx(out)}]
-    rect metal4 [expr {$x0 + $cx(3) - 0.99}] [expr {$ytop - 0.4}] [expr {$x0 + $cx(0) - 0.47}] [expr {$ytop + 0.4}]
-    rect metal4 [expr {$xo - 0.3}] [expr {$ytop - 0.4}] [expr {$xo + 0.3}] [expr {$ytop + 0.4}]
+    rect metal4 [expr {$x0 + $cx(3) - 0.99}] [expr {$ytop - 0.25}] [expr {$x0 + $cx(0) - 0.47}] [expr {$ytop + 0.25}]
     via3 $xo $ytop
 }
 
-# Risers of the roles in each slice, through the tracks of their own net
+# Risers of each slice through the tracks of their own net
+# The output node's riser also takes the keepers' track and the bank's top plates.
 for {set k 0} {$k < $nslice} {incr k} {
     set x0 [expr {$k * $slice_width}]
     set map $slicemap($k)
@@ -270,17 +289,20 @@ for {set k 0} {$k < $nslice} {incr k} {
         set net [dict get $map $role]
         set xr [expr {$x0 + $rx($role)}]
         set ys {}
-        foreach ch {ch0 ch1 ch2 ch3} {
-            set key $ch,$net,$role
-            if {![info exists trk($key)]} continue
-            via2 $xr $trk($key)
-            lappend tx($key) $xr
-            lappend ys $trk($key)
+        foreach ch {ch0 ch1 ch2 ch3 chb} {
+            foreach r [list $role k] {
+                if {$r eq "k" && $role ne "out"} continue
+                set key $ch,$net,$r
+                if {![info exists trk($key)]} continue
+                via2 $xr $trk($key)
+                lappend tx($key) $xr
+                lappend ys $trk($key)
+            }
         }
         if {$role eq "in" || $role eq "out"} {
             lappend ys $yb($net)
             via3 $xr $yb($net)
-            rect metal2 [expr {$xr - 0.3}] [expr {$yb($net) - 0.2}] [expr {$xr + 0.3}] [expr {$yb($net) + 0.2}]
+            set bus($net,[expr {$role eq "in" ? 0 : 1}],$k) $xr
         }
         if {$role eq "out"} { lappend ys $ytop }
         set ys [lsort -real $ys]
@@ -288,8 +310,12 @@ for {set k 0} {$k < $nslice} {incr k} {
         set riser($k,$role) [list $xr [lindex $ys 0]]
     }
 }
+
+# Bus tracks from the first slice's input riser to the last slice's output riser
+set xb0 [expr {$rx(in) - 0.3}]
+set xb1 [expr {($nslice - 1) * $slice_width + $rx(out) + 0.3}]
 foreach net {n1 n2 n3} {
-    rect metal4 -0.3 [expr {$yb($net) - 0.3}] [expr {$xend - 0.3}] [expr {$yb($net) + 0.3}]
+    rect metal4 $xb0 [expr {$yb($net) - 0.2}] $xb1 [expr {$yb($net) + 0.2}]
 }
 
 # Spines of the shared nets, metal3 left of the control devices
@@ -300,15 +326,14 @@ foreach net $globals {
     set ys {}
     foreach key [array names trk] {
         lassign [split $key ,] ch tnet
-        if {$tnet ne $net} continue
-        if {[lsearch $ys $trk($key)] >= 0} continue
+        if {$tnet ne $net || [lsearch $ys $trk($key)] >= 0} continue
         via2 $xs $trk($key)
         lappend tx($key) $xs
         lappend ys $trk($key)
     }
-    if {$ys eq {}} { set ys [list $yb(n1)] }
+    if {$ys eq {}} { set ys [list $ybus] }
     set ys [lsort -real $ys]
-    rect metal3 [expr {$xs - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$xs + 0.2}] [expr {$ybus + 0.3}]
+    rect metal3 [expr {$xs - 0.2}] [expr {min([lindex $ys 0], $ybus) - 0.3}] [expr {$xs + 0.2}] [expr {max([lindex $ys end], $ybus) + 0.3}]
     set spine($net) $xs
 }
 
@@ -319,8 +344,8 @@ foreach key [array names tx] {
     rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.16}]
 }
 
-# One well over each PMOS row
-rect nwell [expr {$xc0 - 0.3}] [expr {$yP - $hp}] [expr {$xend + 0.3}] [expr {$yP + $hp}]
+# One well over the PMOS stage row
+rect nwell -0.1 [expr {$yP - $hp}] [expr {$xend + 0.1}] [expr {$yP + $hp}]
 
 # Ports on metal, and the ring nodes labelled for probes
 proc pin {name layer x y} {
@@ -331,13 +356,12 @@ proc pin {name layer x y} {
 foreach net {pb nb band3 band2 band1 band0 en vdd vss} {
     pin $net metal3 $spine($net) $ybus
 }
-foreach k {0 1 2} {
-    set net [dict get $slicemap($k) o]
+for {set k 0} {$k < $nslice} {incr k} {
     lassign $riser($k,o) xr yr
-    pin $net metal3 $xr $yr
+    pin [dict get $slicemap($k) o] metal3 $xr $yr
 }
 foreach net {n1 n2 n3} {
-    box [u 0.0] [u [expr {$yb($net) - 0.1}]] [u 0.2] [u [expr {$yb($net) + 0.1}]]
+    box [u [expr {$xb0 + 0.1}]] [u [expr {$yb($net) - 0.1}]] [u [expr {$xb0 + 0.3}]] [u [expr {$yb($net) + 0.1}]]
     label $net c metal4
 }
 

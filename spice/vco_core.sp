@@ -2,138 +2,139 @@
 .subckt vco_core pb nb band3 band2 band1 band0 en out tap1 tap2 vdd vss
 
 * enable complement
-XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static logic, minimum size
-XMEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, minimum size
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, minimum size
 
-* stage 1
-XMS1 sp1 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same size as the master XMPD in vco_bias, wide for a low saturation voltage
-XMP1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ minimum length, pfet vth reaches 0.93 V at 0.3 um
-XMN1 n1 n3 sn1 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x min length for flicker
-XMT1 sn1 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same size as the master XMND in vco_bias, long for flicker
+* stages, starved on the NMOS side only
+* The PMOS switch runs from vdd, because at ss, 1.71 V and -40 C a starving source in series left it
+* too little gate drive to reach the top band. pb is no longer used here, and the rise is unstarved.
+* The sinks mirror the master 3:1, because the drawn node carries about twice the schematic's capacitance.
+XMP1 n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ four 4 um units, sized for the rise at ss cold against the node wiring
+XMN1 n1 n3 sn1 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=8 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four fingers, 2x min length for flicker
+XMT1 sn1 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=42 ad=6.09 as=7.105 pd=45.48 ps=53.06 $ twelve fingers, three times the master XMND in vco_bias, long for flicker
 
-* stage 2
-XMS2 sp2 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as stage 1
-XMP2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as stage 1
-XMN2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as stage 1
-XMT2 sn2 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as stage 1
+XMP2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as stage 1
+XMN2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=8 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as stage 1
+XMT2 sn2 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=42 ad=6.09 as=7.105 pd=45.48 ps=53.06 $ as stage 1
 
-* stage 3
-XMS3 sp3 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as stage 1
-XMP3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as stage 1
-XMN3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as stage 1
-XMT3 sn3 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as stage 1
+XMP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as stage 1
+XMN3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=8 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as stage 1
+XMT3 sn3 nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=42 ad=6.09 as=7.105 pd=45.48 ps=53.06 $ as stage 1
 
-* stop state n1 low, n2 high, n3 low
-* Every node carries one stop device of each kind, the unused one held off, so the three slices are alike.
-XMZ1 n1 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
-XMZ1P n1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ held off, copy of XMZ2
-XMZ2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
-XMZ2N n2 vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ held off, copy of XMZ1
-XMZ3 n3 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the starved stages are off when it acts
-XMZ3P n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ held off, copy of XMZ2
+* stop state n1 low, n2 and n3 high
+* With unstarved PMOS switches the only stop state that no switch fights holds n3 high, so XMP1 is off
+* while XMZ1 pulls n1 low. Every node carries one stop device of each kind, the unused one held off,
+* so the three slices are alike.
+XMZ1 n1 enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the stages are off when it acts
+XMZ1P n1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ held off, copy of XMZ2
+XMZ2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the stages are off when it acts
+XMZ2N n2 vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ held off, copy of XMZ1
+XMZ3 n3 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMZ2
+XMZ3N n3 vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ held off, copy of XMZ1
 
 * band switch drivers, a high bit takes its capacitors out
-XMB0P s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
-XMB0N s0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
-XMB1P s1 band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
-XMB1N s1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
-XMB2P s2 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
-XMB2N s2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
-XMB3P s3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum size
-XMB3N s3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+XMB0P s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+XMB0N s0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
+XMB1P s1 band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+XMB1N s1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
+XMB2P s2 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+XMB2N s2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
+XMB3P s3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+XMB3N s3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
 
 * band bank on n1, each plate with a keeper to its own ring node
 * A switched-out bottom plate would otherwise be held only by its switch's drain junction, which rectifies
 * the swing and lets the frequency creep for about 250 ns after a start or a band change. Each PMOS keeper
 * shares its switch's gate and ties the plate to the node it follows while the switch is off, so the plate
-* stays inside the node's own swing and no junction is forward biased.
-XC10 n1 m10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit, 11 fF
-XW10 m10 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, off-capacitance limits the top band
-XK10 m10 s0 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a few kOhm on, so even an 88 fF plate settles in a few ns
-XC11a n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 1
-XC11b n1 m11 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW11 m11 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x unit switch, same R times C
-XK11 m11 s1 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
-XC12a n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 2
-XC12b n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC12c n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC12d n1 m12 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW12 m12 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x unit switch, same R times C
-XK12 m12 s2 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
-XC13a n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 3
-XC13b n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC13c n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC13d n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC13e n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC13f n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC13g n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC13h n1 m13 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8x unit switch, same R times C
-XK13 m13 s3 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC, so a larger one would only load the node
+* stays inside the node's own swing and no junction is forward biased. Each bit is a column of 31 fF units,
+* drawn with its switch and keeper under its bottom plate, so a switched-out plate adds little wire.
+XC10 n1 m10 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit, 31 fF, large enough to hold the bottom band below 600 MHz at ff_cold_high
+XW10 m10 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, off-capacitance limits the top band
+XK10 m10 s0 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a few kOhm on, so even a 250 fF plate settles in a few ns
+XC11a n1 m11 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 2 units in one column
+XC11b n1 m11 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XW11 m11 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x unit switch
+XK11 m11 s1 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC
+XC12a n1 m12 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 4 units in one column
+XC12b n1 m12 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC12c n1 m12 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC12d n1 m12 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XW12 m12 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x unit switch
+XK12 m12 s2 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC
+XC13a n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 8 units in one column
+XC13b n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC13c n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC13d n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC13e n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC13f n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC13g n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XC13h n1 m13 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit
+XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8x unit switch
+XK13 m13 s3 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC
 
-* band bank on n2, keepers as on n1
-XC20 n2 m20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 0
-XW20 m20 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
+* band bank on n2, as on n1
+XC20 n2 m20 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW20 m20 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XK20 m20 s0 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC21a n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 1
-XC21b n2 m21 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW21 m21 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
+XC21a n2 m21 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC21b n2 m21 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW21 m21 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as on n1
 XK21 m21 s1 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC22a n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 2
-XC22b n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC22c n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC22d n2 m22 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW22 m22 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
+XC22a n2 m22 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC22b n2 m22 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC22c n2 m22 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC22d n2 m22 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW22 m22 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as on n1
 XK22 m22 s2 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC23a n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 3
-XC23b n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC23c n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC23d n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC23e n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC23f n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC23g n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC23h n2 m23 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW23 m23 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
+XC23a n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23b n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23c n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23d n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23e n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23f n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23g n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC23h n2 m23 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW23 m23 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as on n1
 XK23 m23 s3 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
-* band bank on n3, keepers as on n1
-XC30 n3 m30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 0
-XW30 m30 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as on n1
+* band bank on n3, as on n1
+XC30 n3 m30 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW30 m30 s0 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 XK30 m30 s0 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC31a n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 1
-XC31b n3 m31 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW31 m31 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as on n1
+XC31a n3 m31 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC31b n3 m31 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW31 m31 s1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as on n1
 XK31 m31 s1 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC32a n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 2
-XC32b n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC32c n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC32d n3 m32 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW32 m32 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as on n1
+XC32a n3 m32 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC32b n3 m32 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC32c n3 m32 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC32d n3 m32 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW32 m32 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as on n1
 XK32 m32 s2 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
-XC33a n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit of bit 3
-XC33b n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC33c n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC33d n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC33e n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC33f n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC33g n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XC33h n3 m33 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ unit
-XW33 m33 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as on n1
+XC33a n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33b n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33c n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33d n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33e n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33f n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33g n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XC33h n3 m33 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as on n1
+XW33 m33 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as on n1
 XK33 m33 s3 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
 * output buffer from n3
-XMO1P o1 n3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ light load on the ring node
-XMO1N o1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light load on the ring node
+XMO1P o1 n3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ light load on the ring node
+XMO1N o1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the ring node
 XMO2P out o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper about 2.5, drives the splitter
 XMO2N out o1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper about 2.5, drives the splitter
 
 * tap buffers on n1 and n2, copies of the output buffer so the three nodes are loaded alike
-XTA1P t1 n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ copy of XMO1P
-XTA1N t1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of XMO1N
+XTA1P t1 n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of XMO1P
+XTA1N t1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XMO1N
 XTB1P tap1 t1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMO2P
 XTB1N tap1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMO2N
-XTA2P t2 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ copy of XMO1P
-XTA2N t2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of XMO1N
+XTA2P t2 n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of XMO1P
+XTA2N t2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XMO1N
 XTB2P tap2 t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMO2P
 XTB2N tap2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMO2N
 .ends vco_core
