@@ -24,15 +24,15 @@ proc via3 {x y} { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.
 
 # Stage devices of a slice, left to right: kind, width, length, fingers, left, right and gate nets
 # Lower-case names are roles, which each slice maps to its own nets; a "tie" gate holds the device off.
-set pmos_units 4
-set nmos_fingers 4
+set pmos_units 6
+set nmos_units 4
 set sink_fingers 12
-set slice_n [list \
-    [list n 3.5 0.5 $sink_fingers vss sn nb] \
-    [list n 2 0.3 $nmos_fingers sn out in] \
-    {n 0.84 0.15 1 vss out zn} \
-    {n 0.84 0.15 1 vss t out} \
-    {n 2 0.15 1 vss o t}]
+set slice_n [concat [list [list n 3.5 0.5 $sink_fingers vss sn nb]] \
+    [lrepeat $nmos_units {n 2 0.15 1 sn out in}] {
+    {n 0.84 0.15 1 vss out zn}
+    {n 0.84 0.15 1 vss t out}
+    {n 2 0.15 1 vss o t}
+}]
 set slice_p [concat [lrepeat $pmos_units {p 4 0.15 1 vdd out in}] {
     {p 0.84 0.15 1 vdd out zp}
     {p 1.68 0.15 1 vdd t out}
@@ -40,7 +40,7 @@ set slice_p [concat [lrepeat $pmos_units {p 4 0.15 1 vdd out in}] {
 }]
 
 # Band switch and plate keeper of each bit, under its capacitor column
-set switch {0 0.42 1 0.84 2 1.68 3 3.36}
+set switch {0 1.3 1 2.6 2 5.2 3 5.2}
 
 # Enable inverter and band switch drivers, left of the slices
 set control_n {
@@ -181,7 +181,7 @@ proc rowheight {kind units} {
 }
 
 # Bank geometry: MIM unit side, bit columns left to right and their centres in a slice
-set unit 3.8
+set unit 4.0
 set bits {3 2 1 0}
 set cpitch [expr {$unit + 3.0}]
 set upitch [expr {$unit + 1.6}]
