@@ -96,6 +96,57 @@ Oscillator and splitter
    * - With the plates held, the top band at ss and −40 °C with high R and C (a crossing of the corners) reaches 1179.6 MHz, short of 1200 MHz (``vco`` bench, run X3; 1266.6 MHz in run X).
      - Each keeper's gate and junctions load its ring node whenever its plate is switched out, about 7% of the top band at every corner.
      - Not fixed. A 6% smaller V-to-I degeneration reached only 1192.4 MHz there (attempt 1), because the top band at that crossing is set by the ring's drive and node capacitance more than by the control current. The case stays open.
+   * - A first layout of that core (three slices whose every net ran on shared channel tracks, with a node bus the width of the core) ran its top band at 374 MHz at ss, 1.71 V and −40 °C (``ring`` bench, extracted), 0.32 of its schematic. Each node carried about 149 fF against about 41 fF in the schematic (first table below).
+     - The node's tracks and risers added 72 to 76 fF, and each switched-out plate hung 44 fF of wire and junction on its node through 30 µm risers to switches at the far side of the rows. The estimate of 5 fF of wiring a node was far too low.
+     - The slices were redrawn with each bit's switch and keeper under its own column and the node's tracks kept to its own devices. On the old stage this gave 744 MHz there.
+   * - At ss, 1.71 V and −40 °C the starving PMOS and its switch could not pull a drawn node up fast enough. At the top of the range the PMOS master carries 432 µA with pb at 0.42 V (0.26 V of overdrive over a 1.03 V threshold), and the switch's threshold is 0.92 V.
+     - The PMOS stack of starving source and switch shares 1.71 V, so more control current barely helps, and the drawn node's wiring doubled the load.
+     - The stages are starved on the NMOS side only. The PMOS switches (24 µm) run from vdd and the sinks mirror the master 3:1 (42 µm). The extracted top band there is now 1318 MHz (second table below for the node).
+   * - With the PMOS switches unstarved the ring could not be stopped in its old state (n1 low, n2 high, n3 low).
+     - With n3 low the PMOS switch of stage 1 pulls n1 up against its 0.84 µm stop device.
+     - The stop state holds n3 high as well, through a PMOS stop device, so no switch is on against a stop device. Every node carries a stop device of each kind with the unused one held off, so the three slices stay alike. A bench that sets initial conditions on the ring should set n3 to vdd.
+   * - With 3.8 µm units and the old switch widths (0.42 to 3.36 µm), band 14 ran faster than band 15 at ss_hot_low and the map lost its overlap (−46.6%, ``vco`` bench on the extracted core at ss_hot_low).
+     - Each switch had the width chosen for 2.2 µm units, so its bottom plate swung from −0.53 to 0.90 V with the node and a switched-in bit hardly loaded it at the top bands.
+     - The switches are 1.3, 2.6, 5.2 and 5.2 µm. Bit 3 keeps the width of bit 2, because it is switched in only in the bands below about 560 MHz.
+   * - With the switches widened, the fine range at ss_hot_low was only 1.12 times in the top band, against a step of 1.18 times from band 14 to band 15.
+     - The NMOS switches at twice the minimum length (8 µm at 0.3 µm) limited the fall at the top of the range, so the sink no longer set the period there.
+     - The NMOS switches are four 2 µm units at 0.15 µm, and the sinks 3:1. The range is now 1.22 times with 30% overlap at the top (extracted, development runs), and the bottom band at ff_cold_high is 583 MHz. The shorter NMOS switches raise their flicker noise.
+   * - The drawn core draws 3.49 mW at 1219 MHz at tt in band 12 with vctrl at 1.0 V, and 3.10 mW at 1202 MHz in band 13 with vctrl at 0.6 V, against 3 mW (extracted core, development runs). The schematic bias draws 3.13 and 2.37 mW more.
+     - The unstarved PMOS switch conducts against the starved sink while its input falls slowly, and each node switches about 140 fF at the top band with the bank out.
+     - Not fixed. The bias's pb branch (XMNP, XMPD and XCPB) is no longer used by the core and could be removed, which saves its master current.
+
+The node capacitance of the ring core by part is given below for the first layout of the old stage and for the drawn core as it stands. Gate and junction parts are the kit model's capacitances at ss, 1.71 V and −40 °C with every ring node held at vdd/2 and the control at the top of its range. The bank part is the switched-out plates' junctions and their extracted wire, and the wiring part is the node's own extracted wire, both from ``signoff extract``. Wire from a node to its own plates is in parallel with the MIM units and is listed apart. The figures are in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Node
+     - Next stage's gates
+     - Drain junctions
+     - Switched-out bank
+     - Tap or output buffer
+     - Wiring
+     - Total
+     - Wire to own plates
+   * - First (old stage)
+     - n1, n2, n3
+     - 19.7
+     - 10.5
+     - 42.6 to 43.7
+     - 2.1
+     - 71.5 to 75.5
+     - 146.5 to 151.5
+     - 23.1
+   * - Drawn (NMOS-starved stage)
+     - n1, n2, n3
+     - 23.5
+     - 15.4
+     - 39.8 to 40.4
+     - 2.1
+     - 57.1 to 58.2
+     - 138.4 to 139.6
+     - 37.3 to 37.4
 
 Duty-cycle corrector
 --------------------
