@@ -302,7 +302,6 @@ for {set k 0} {$k < $nslice} {incr k} {
         if {$role eq "in" || $role eq "out"} {
             lappend ys $yb($net)
             via3 $xr $yb($net)
-            set bus($net,[expr {$role eq "in" ? 0 : 1}],$k) $xr
         }
         if {$role eq "out"} { lappend ys $ytop }
         set ys [lsort -real $ys]
@@ -348,6 +347,7 @@ foreach key [array names tx] {
 rect nwell -0.1 [expr {$yP - $hp}] [expr {$xend + 0.1}] [expr {$yP + $hp}]
 
 # Ports on metal, and the ring nodes labelled for probes
+# No stage uses pb any more, so its port is a bare spine kept for the interface.
 proc pin {name layer x y} {
     box [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
     label $name c $layer
