@@ -30,13 +30,14 @@ xload5 ib_int2 0 bias_load
 xload6 ib_int 0 bias_load
 
 * oscillator, splitter and first divider cell as at N = 24
+* 15 fF stands in for the clock input of divider cell 2 and 10 fF for the PFD and counter on fb.
 xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv1 ckp 0 0 div2 fb vdd 0 div_cell
 Cdiv2 div2 0 15f
 Cfb fb 0 10f
 
-* stand in for the DCC integrator's clocked pair on ckp and ckn
+* stand in for the gates of the first DCC integrator's clocked pair on ckp and ckn
 Cint1 ckp 0 8f
 Cint2 ckn 0 8f
 
