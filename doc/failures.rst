@@ -114,6 +114,9 @@ Oscillator and splitter
    * - The drawn core draws 3.49 mW at 1219 MHz at tt in band 12 with vctrl at 1.0 V, and 3.10 mW at 1202 MHz in band 13 with vctrl at 0.6 V, against 3 mW (extracted core, development runs). The schematic bias draws 3.13 and 2.37 mW more.
      - The unstarved PMOS switch conducts against the starved sink while its input falls slowly, and each node switches about 140 fF at the top band with the bank out.
      - Not fixed. The bias's pb branch (XMNP, XMPD and XCPB) is no longer used by the core and could be removed, which saves its master current.
+   * - At ff, 125 °C and 1.71 V with low R and C (a crossing of the corners) the bands no longer overlap: the least overlap is −28.4%, and the bottom band starts at 619.6 MHz (``vco`` bench on the extracted core, development run). At the three corners the overlap is 22.3 to 37.7%, and at ss and −40 °C 40.6%.
+     - With the rise unstarved only the fall is tuned, and at that crossing each band's fine range is 1.09 to 1.13 times against band steps of up to 1.14 times.
+     - Not fixed. A wider V-to-I range in the bias, or a lightly starved PMOS part beside the unstarved switch, would widen the fine range.
 
 The node capacitance of the ring core by part is given below for the first layout of the old stage and for the drawn core as it stands. Gate and junction parts are the kit model's capacitances at ss, 1.71 V and −40 °C with every ring node held at vdd/2 and the control at the top of its range. The bank part is the switched-out plates' junctions and their extracted wire, and the wiring part is the node's own extracted wire, both from ``signoff extract``. Wire from a node to its own plates is in parallel with the MIM units and is listed apart. The figures are in fF.
 
