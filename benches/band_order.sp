@@ -34,7 +34,7 @@ Vcp vcp 0 {0.885*vdd/1.8}
 Vcn vcn 0 {0.885*vdd/1.8}
 
 * start the ring from its stop state
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)={vdd}
 
 .option method=trap
 .option itl1=300 itl2=200 itl4=50 gminsteps=1 srcsteps=1

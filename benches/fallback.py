@@ -101,7 +101,7 @@ def ring_release(vdd):
 
 def ring_kick(instance, vdd):
     """Stop state of the ring, which starts it at once on release."""
-    return f"v({instance}.xcore.n1)=0 v({instance}.xcore.n2)={vdd} v({instance}.xcore.n3)=0"
+    return f"v({instance}.xcore.n1)=0 v({instance}.xcore.n2)={vdd} v({instance}.xcore.n3)={vdd}"
 
 
 def state_ic(instance, state):

@@ -40,7 +40,7 @@ Vcp vcp 0 {0.885*vdd/1.8}
 Vcn vcn 0 {0.885*vdd/1.8}
 
 * start the ring from its stop state
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={vdd} v(xvco.xcore.n3)={vdd}
 
 .option method=trap
 .control

@@ -490,7 +490,7 @@ cfb fb 0 10f
 xint ckp ckn intp intn vcm vcm ib_int1 vdd 0 dcc_integrator
 vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
 {chr(10).join(sources)}
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)={corner.vdd}
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}
@@ -540,7 +540,7 @@ xbuf o2p o2n out vdd 0 out_buffer
 vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
 cout out 0 0.5p
 cinwin inwin 0 5f
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)=0
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)={corner.vdd}
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}

@@ -341,7 +341,7 @@ cfb fb 0 10f $ PFD and counter inputs on fb
 xint ckp ckn intp intn vcp vcn ib_int1 vdd 0 dcc_integrator
 vcp vcp 0 {common:.4f}
 vcn vcn 0 {common:.4f}
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)=0"""
+.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)={corner.vdd}"""
     control = f"""save v(ckp) i(vctrl)
 tran {step:.4e} {segments[-1].stop:.4e} 0 {step:.4e}
 write {name}.raw
