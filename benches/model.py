@@ -88,6 +88,9 @@ def loop_rows(corner, params):
     calibration = calibrate(params, LOOP_N)
     say(f"loop at N = {LOOP_N}: band {calibration.band}, code {calibration.code}, "
         f"lock voltage {calibration.lock_voltage:.3f} V")
+
+    # Read the edge model's offset now, so that a code the measurement left out fails before the runs
+    say(f"static offset at code {calibration.code}: {params.offset(calibration.code) * 1e12:.1f} ps")
     figures = run_fallback(corner, params, calibration.band, calibration.code, n=LOOP_N,
                            work_dir=corner.work)
     for name, value in figures.items():
@@ -103,7 +106,7 @@ def main():
 
     corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V")
-    params = measure_blocks(corner)
+    params = measure_blocks(corner, loop_n=LOOP_N if arguments.loop else None)
     params.save(corner.work / "model_parameters.json")
 
     # Check the band map before any figure rests on it

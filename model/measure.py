@@ -9,6 +9,7 @@ from scipy.optimize import least_squares
 
 from benches.spicerun import BenchError, bits, divider_state, progress, run_ngspice, time_points, values
 from model import MeasurementError
+from model.calibration import calibrate
 from model.parameters import BANDS, CODES, TAPS, ModelParameters
 from model.rawfile import read_raw
 from model.waveform import crossings
@@ -22,6 +23,7 @@ OP_FAILURE = re.compile(r"(?im)^.*(source stepping failed|transient op started).
 F_REF = 50e6
 REF_PERIOD = 1 / F_REF
 OFFSET_CODES = (1, 2, 3, 4, 5, 6)
+RESET_PULSE_CODE = 5
 
 # DCC integrator pump inputs, held at the common mode that the dcc bench settles to
 DCC_COMMON_FRACTION = 0.885 / 1.8
@@ -636,16 +638,20 @@ def pulse_overlap(time, upb, dn, level, start, stop):
     return float(min(up_off, dn_off) - max(up_on, dn_on))
 
 
-def static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay):
-    """Zero-charge lag of refbuf, PFD and pump at codes 1 to 6, and the reset pulse at code 5."""
+def static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, codes=OFFSET_CODES):
+    """Zero-charge lag of refbuf, PFD and pump at each code, and the reset pulse at code 5."""
+    codes = sorted(set(codes))
+    if RESET_PULSE_CODE not in codes or not all(1 <= code < CODES for code in codes):
+        raise BenchError(f"offset codes {codes} must lie in 1 to {CODES - 1} and hold code {RESET_PULSE_CODE} "
+                         "for the reset pulse")
     lags = [0.0] * OFFSET_SETTLE_CYCLES + [-OFFSET_LAG, 0.0, OFFSET_LAG]
     ref_edges, fb_edges = lagged_edges(lags, ref_delay)
     stop = ref_edges[-1] + REF_PERIOD - 5e-9
-    body = phase_path(corner, ref_edges, fb_edges, OFFSET_CODES[0], vmid)
+    body = phase_path(corner, ref_edges, fb_edges, codes[0], vmid)
 
     # Each code gets its own operating point, because a code change unsettles the pump bias for many cycles
     control = ["save v(refck) v(fb) v(upb) v(dn) i(vctrl)"]
-    for code in OFFSET_CODES:
+    for code in codes:
         control += [f"alter vicp{bit} dc={corner.vdd * ((code >> bit) & 1)}" for bit in range(4)]
         control += [f"tran 10p {stop:.4e} 0 0.1n", f"write offset_{code}.raw", "rusage all"]
     log.run("offset", deck(corner, "static phase offset", body, "\n".join(control), options=EDGE_OPTIONS))
@@ -654,7 +660,7 @@ def static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay):
     reset_pulse = None
     half = corner.vdd / 2
     measured = slice(OFFSET_SETTLE_CYCLES, OFFSET_SETTLE_CYCLES + 3)
-    for code in OFFSET_CODES:
+    for code in codes:
         raw = read_raw(corner.work / f"offset_{code}.raw")
         time = raw_vector(raw, "time")
         ref_at = crossings(time, raw_vector(raw, "v(refck)"), half, "rise")
@@ -674,12 +680,12 @@ def static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay):
         say(f"code {code}: offset {offset * 1e12:.1f} ps, charge at zero {charges[measured][1] * 1e15:.3f} fC, "
             f"slope {slope * 1e6:.2f} uA, settling cycle {charges[OFFSET_SETTLE_CYCLES - 1] * 1e15:.3f} fC")
         offsets[code] = offset
-        if code == 5:
+        if code == RESET_PULSE_CODE:
             zero = ref_at[OFFSET_SETTLE_CYCLES + 1]
             reset_pulse = pulse_overlap(time, raw_vector(raw, "v(upb)"), raw_vector(raw, "v(dn)"), half,
                                         zero - 1e-9, zero + 5e-9)
     if reset_pulse is None:
-        raise BenchError("the offset runs have no code 5 for the reset pulse")
+        raise BenchError(f"the offset runs have no code {RESET_PULSE_CODE} for the reset pulse")
     say(f"reset pulse {reset_pulse * 1e12:.1f} ps")
     return offsets, reset_pulse
 
@@ -937,37 +943,67 @@ def table_column(text, name):
 
 # All blocks
 
-def measure_blocks(corner):
-    """Every block figure of the loop model at the corner set by signoff."""
+def measure_blocks(corner, loop_n=None):
+    """Every block figure of the loop model at the corner set by signoff.
+
+    With loop_n, only the figures that the loop runs at that ratio read: the lock window,
+    divider and preset decks are left out, and the static offset is measured at the pump
+    code that the logic picks for loop_n and at the reset pulse's code.
+    """
     corner.work.mkdir(parents=True, exist_ok=True)
     log = DeckLog(corner)
-    say(f"corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C")
+    loop_only = loop_n is not None
+    say(f"corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C"
+        + (f", only what the loop at N = {loop_n} reads" if loop_only else ""))
 
+    # Measure the oscillator, pump and filter
     taps = ladder_taps(corner, log)
     vmid = taps[1]
     pump_up, pump_dn = pump_currents(corner, log, vmid)
     r, c1, c2 = filter_values(corner, log, vmid)
-    ref_delay = refbuf_delay(corner, log)
-    offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay)
-    window, window_sides = lock_window(corner, log, vmid, ref_delay)
-    div_delay = divider_delay(corner, log)
-    tau = preset_time_constant(corner, log)
     input_c = vco_input_capacitance(corner, log, vmid)
     freqs, halves, map_problems, running_c = band_map(corner, log, taps)
     say("oscillator input while running: " + ", ".join(f"{pair} {c * 1e15:.1f} fF" for pair, c in running_c.items()))
-    say(f"all decks: {log.total_cpu():.1f} CPU s")
+
+    # Pick the offset codes, the loop's own from the band map
+    offset_codes = OFFSET_CODES
+    if loop_only:
+        trial = ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps,
+                                band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1,
+                                c2_f=c2, static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None,
+                                divider_delay_s=None, refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
+        try:
+            loop_code = calibrate(trial, loop_n).code
+        except MeasurementError as error:
+            raise BenchError(f"the loop's pump code: {error}") from None
+        offset_codes = (loop_code, RESET_PULSE_CODE)
+        say(f"loop at N = {loop_n} uses pump code {loop_code}")
+
+    # Measure the phase path
+    ref_delay = refbuf_delay(corner, log)
+    offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, offset_codes)
+    notes = {}
+    if loop_only:
+        window = div_delay = tau = None
+    else:
+        window, window_sides = lock_window(corner, log, vmid, ref_delay)
+        div_delay = divider_delay(corner, log)
+        tau = preset_time_constant(corner, log)
+        notes = {"window_lead_s": window_sides["lead"][0], "window_lag_s": window_sides["lag"][0]}
+    say(f"all decks: {log.total_cpu():.1f} CPU s, "
+        f"{sum(deck['time_points'] for deck in log.decks.values())} time points")
 
     notes = {
         "decks": log.decks,
-        "window_lead_s": window_sides["lead"][0],
-        "window_lag_s": window_sides["lag"][0],
+        **notes,
         "band_map_half_difference": halves,
         "band_map_problems": map_problems,
         **{f"vco_input_running_{pair}_f": c for pair, c in running_c.items()},
         "offset_reference": "fb lag behind the refbuf output at the PFD inputs",
     }
-    return ModelParameters(corner=corner.name, vdd=corner.vdd, run=f"schematic blocks at {corner.name}",
+    run = f"schematic blocks at {corner.name}" + (f", for the loop at N = {loop_n}" if loop_only else "")
+    return ModelParameters(corner=corner.name, vdd=corner.vdd, run=run,
                            ladder_v=taps, band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn,
                            r_ohm=r, c1_f=c1, c2_f=c2, static_offset_s=offsets, reset_pulse_s=reset_pulse,
                            window_s=window, divider_delay_s=div_delay, refbuf_delay_s=ref_delay,
-                           preset_tau_s=tau, vco_input_f=input_c, notes=notes)
+                           preset_tau_s=tau, vco_input_f=input_c, notes=notes, loop_only=loop_only)

@@ -2,13 +2,16 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field, fields
 
 from model import MeasurementError
 
 BANDS = 16
 CODES = 16
 TAPS = ("vlo", "vmid", "vhi")
+
+# Figures that a set measured for the loop alone can leave as None
+LOOP_OPTIONAL = ("reset_pulse_s", "window_s", "divider_delay_s", "refbuf_delay_s", "preset_tau_s")
 
 
 @dataclass
@@ -21,6 +24,11 @@ class ModelParameters:
     indexed by pump code too, with None where it was not measured; it is the
     divider lag behind the reference at which the PFD and pump deliver no net
     charge. window_s is the largest |fb - ref| that the PFD reads as in window.
+
+    A set with loop_only holds only what the loop runs read. Any figure of
+    LOOP_OPTIONAL can be None there, and static_offset_s holds only the codes
+    that were measured. Reading a missing figure raises MeasurementError
+    instead of giving a value.
     """
 
     corner: str
@@ -41,9 +49,28 @@ class ModelParameters:
     preset_tau_s: float
     vco_input_f: float = 0.0
     notes: dict = field(default_factory=dict)
+    loop_only: bool = False
 
     def __post_init__(self):
         self.check()
+
+    def __getattribute__(self, name):
+        value = object.__getattribute__(self, name)
+        if value is None and name in LOOP_OPTIONAL:
+            raise MeasurementError(f"{name} was not measured, because the block measurement "
+                                   "was made for the loop runs alone")
+        return value
+
+    def stored(self):
+        """Every field as stored, missing figures as None."""
+        data = vars(self)
+        return {item.name: data[item.name] for item in fields(self)}
+
+    def __eq__(self, other):
+        return type(other) is type(self) and self.stored() == other.stored()
+
+    def __repr__(self):
+        return f"{type(self).__name__}({', '.join(f'{k}={v!r}' for k, v in self.stored().items())})"
 
     def check(self):
         if len(self.ladder_v) != len(TAPS) or not all(a < b for a, b in zip(self.ladder_v, self.ladder_v[1:])):
@@ -56,9 +83,14 @@ class ModelParameters:
         for name in ("pump_up_a", "pump_dn_a", "static_offset_s"):
             if len(getattr(self, name)) != CODES:
                 raise MeasurementError(f"{name} needs one entry for each code 0 to 15")
+        if not isinstance(self.loop_only, bool):
+            raise MeasurementError(f"loop_only must be true or false, got {self.loop_only!r}")
+        stored = self.stored()
         for name in ("r_ohm", "c1_f", "c2_f", "reset_pulse_s", "window_s", "divider_delay_s",
                      "refbuf_delay_s", "preset_tau_s"):
-            value = getattr(self, name)
+            value = stored[name]
+            if value is None and self.loop_only and name in LOOP_OPTIONAL:
+                continue
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise MeasurementError(f"{name} must be positive and finite, got {value!r}")
 
@@ -109,10 +141,17 @@ class ModelParameters:
         return 0.5 * (self.pump_up_a[code] + self.pump_dn_a[code])
 
     def offset(self, code):
-        """Static phase offset at a code, from the nearest measured codes."""
+        """Static phase offset at a code, from the nearest measured codes.
+
+        A loop-only set gives the offset of a measured code only.
+        """
         known = [(c, v) for c, v in enumerate(self.static_offset_s) if v is not None]
         if not known:
             raise MeasurementError("no static offset was measured")
+        if self.loop_only and self.static_offset_s[code] is None:
+            measured = [c for c, _ in known]
+            raise MeasurementError(f"the static offset at code {code} was not measured, only at codes {measured}, "
+                                   "because the block measurement was made for the loop runs alone")
         below = [item for item in known if item[0] <= code]
         above = [item for item in known if item[0] >= code]
         if not below:
@@ -129,7 +168,7 @@ class ModelParameters:
     # Storage
 
     def to_json(self):
-        return json.dumps(asdict(self), indent=1)
+        return json.dumps(self.stored(), indent=1)
 
     @classmethod
     def from_json(cls, text):
