@@ -982,20 +982,20 @@ def measure_blocks(corner, loop_n=None):
     # Measure the phase path
     ref_delay = refbuf_delay(corner, log)
     offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, offset_codes)
-    notes = {}
+    window_notes = {}
     if loop_only:
         window = div_delay = tau = None
     else:
         window, window_sides = lock_window(corner, log, vmid, ref_delay)
         div_delay = divider_delay(corner, log)
         tau = preset_time_constant(corner, log)
-        notes = {"window_lead_s": window_sides["lead"][0], "window_lag_s": window_sides["lag"][0]}
+        window_notes = {"window_lead_s": window_sides["lead"][0], "window_lag_s": window_sides["lag"][0]}
     say(f"all decks: {log.total_cpu():.1f} CPU s, "
         f"{sum(deck['time_points'] for deck in log.decks.values())} time points")
 
     notes = {
         "decks": log.decks,
-        **notes,
+        **window_notes,
         "band_map_half_difference": halves,
         "band_map_problems": map_problems,
         **{f"vco_input_running_{pair}_f": c for pair, c in running_c.items()},
