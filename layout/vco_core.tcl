@@ -39,6 +39,9 @@ set slice_p [concat [lrepeat $pmos_units {p 4 0.15 1 vdd out in}] {
     {p 4 0.15 1 vdd o t}
 }]
 
+# MIM units of each bit; bit 3 carries ten, because its switch is too slow to ground a full eight at ss_hot_low
+set units {0 1 1 2 2 4 3 10}
+
 # Band switch and plate keeper of each bit, under its capacitor column
 set switch {0 1.3 1 2.6 2 5.2 3 5.2}
 
@@ -264,7 +267,7 @@ for {set k 0} {$k < $nslice} {incr k} {
         mos n [expr {$xc - 1.3}] $yB $w 0.15 1 {vss vss} [list m$bit m$bit$k] [list s$bit s$bit] chb chg
         mos p [expr {$xc + 1.3}] $yB 0.42 0.15 1 [list k [dict get $map k]] [list m$bit m$bit$k] [list s$bit s$bit] chb chg
 
-        set n [expr {1 << $bit}]
+        set n [dict get $units $bit]
         set yc [expr {$ybank + $n * $upitch / 2.0}]
         place sky130_fd_pr__cap_mim_m3_1 $xc $yc w $unit l $unit nx 1 ny $n
         rect metal4 [expr {$xc - 0.99}] [expr {$ytop - 0.25}] [expr {$xc - 0.47}] [expr {$ybank + $upitch / 2.0}]

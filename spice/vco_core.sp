@@ -61,7 +61,7 @@ XC12c n1 m12 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XC12d n1 m12 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XW12 m12 s2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4x unit switch
 XK12 m12 s2 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC
-XC13a n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 8 units in one column
+XC13a n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 10 units in one column, two over binary because the 5.2 um switch grounds only about seven at ss_hot_low
 XC13b n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XC13c n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XC13d n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
@@ -69,7 +69,9 @@ XC13e n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XC13f n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XC13g n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
 XC13h n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
-XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as bit 2, because bit 3 is in only for the bands below about 560 MHz
+XC13i n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
+XC13j n1 m13 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit
+XW13 m13 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as bit 2, because bit 3 is in only for the bands below about 600 MHz, and its two extra units make up for the plate it cannot fully ground at ss_hot_low
 XK13 m13 s3 n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK10, a keeper only holds DC
 
 * band bank on n2, as on n1
@@ -94,6 +96,8 @@ XC23e n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XC23f n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XC23g n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XC23h n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
+XC23i n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
+XC23j n2 m23 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XW23 m23 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as on n1
 XK23 m23 s3 n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
@@ -119,6 +123,8 @@ XC33e n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XC33f n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XC33g n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XC33h n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
+XC33i n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
+XC33j n3 m33 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as on n1
 XW33 m33 s3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as on n1
 XK33 m33 s3 n3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on n1
 
