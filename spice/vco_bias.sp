@@ -9,7 +9,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd
 XMR iref iref vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ port diode, 10 uA, long for matching
 XRF iref fl vss sky130_fd_pr__res_high_po w=0.35 l=1990 $ 2 MOhm, pole near 12 kHz with XCF, far below the loop bandwidth
 XCF fl vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.8 pF, large so that the noise of XRF stays small above the pole
-XMF pf fl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=55.3 ad=16.04 as=16.04 pd=111.18 ps=111.18 $ 27.7x, floor about 320 uA, trimmed for the frequency at vlo
+XMF pf fl vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=38 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 19x, floor about 220 uA at tt, low so that the fine range holds the band overlap at ff and 125 C
 
 * bypass the filter after enable
 * XCF charges from the 10 uA of iref alone, so XMBY shorts XRF while en is low and for about 2 us after en rises.
@@ -22,8 +22,8 @@ XMTN fast td vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 ad=0.1218 as=0.1218 
 XMBY iref fast fl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size for the least charge on fl
 
 * control V-to-I
-XMV vd vctrl vdeg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short for a small load on vctrl, wide so vgs stays near vth up to 480 uA
-XRD vdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.75 $ about 1.6 kOhm degeneration, sets Kvco
+XMV vd vctrl vdeg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short for a small load on vctrl, wide so vgs stays near vth up to about 600 uA
+XRD vdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=4.3 $ about 1.2 kOhm degeneration, sets Kvco, strong enough to restore the top band over the lower floor
 XMSW pv en vd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, about 20 mV drop at the top of the range
 
 * mirrors to the starving bias lines
@@ -33,25 +33,25 @@ XMSW pv en vd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 ad=23.2 as=23.2 pd=160
 * to recover through the port diode, about 200 ppm of frequency at the start.
 * XMSW switches only the V-to-I, so the floor keeps XMPF on while en is low.
 * In power-down iref is off and neither diode carries current.
-XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=104 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ floor diode, 3 uA/um, wider lifts the low band edges and the current at mid together
+XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=104 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ floor diode, about 2 uA/um, wider lifts the low band edges and the current at mid together
 XMPSF ps pf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=104 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ 1:1 with XMPF
-XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ short and wide keeps pv high enough for XMV, 6 uA/um at 480 uA
+XMPV pv pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ short and wide keeps pv high enough for XMV, about 7 uA/um at the top of the range
 XMPS ps pv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1:1 with XMPV
 XMNS ps en nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide, because its drop lowers the current of both masters
-XMND nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same size as a ring sink, so its noise reaches the ring at unity gain
-XMNP pb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1:1 with XMND
-XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same size as a ring source
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ a third of a ring sink, so its noise reaches the ring at a gain of three
 
-* hold the bias lines against ring kickback
-XCPB pb vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, pole near 480 MHz
+* hold nb against ring kickback
 XCNB nb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, pole near 560 MHz
 
+* tie off the unused pb port
+* The core's PMOS switches run from vdd and leave pb unconnected. The port is tied to vdd here
+* so that it never floats and the core keeps its ports.
+Rpb pb vdd 1 $ metal tie, no device
+
 * shut the bias off when disabled
-XMOP pb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only, minimum size
 XMON nb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-down only, minimum size
 
 * wire loads
-CWPB pb vss 2f $ wire-load estimate, to the core's edge
 CWNB nb vss 2f $ wire-load estimate, to the core's edge
 CWFL fl vss 2f $ wire-load estimate
 CWTD td vss 1f $ wire-load estimate
