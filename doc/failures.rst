@@ -116,10 +116,10 @@ Oscillator and splitter
      - The NMOS switches are four 2 µm units at 0.15 µm, and the sinks 3:1. The range is now 1.22 times with 30% overlap at the top (extracted, development runs), and the bottom band at ff_cold_high is 583 MHz. The shorter NMOS switches raise their flicker noise.
    * - The drawn core draws 3.49 mW at 1219 MHz at tt in band 12 with vctrl at 1.0 V, and 3.10 mW at 1202 MHz in band 13 with vctrl at 0.6 V, against 3 mW (extracted core, development runs). The schematic bias draws 3.13 and 2.37 mW more.
      - The unstarved PMOS switch conducts against the starved sink while its input falls slowly, and each node switches about 140 fF at the top band with the bank out.
-     - Not fixed. The bias's pb branch (XMNP, XMPD and XCPB) is no longer used by the core and could be removed, which saves its master current.
+     - The core's own draw is not changed. The bias's pb branch (XMNP and XMPD with XCPB and XMOP), which the core no longer uses, is removed and ``pb`` is tied to vdd inside the bias. With the lower floor of the row below, the bias draws 1.55 mW at 1214 MHz in band 13 with vctrl at 0.775 V and 2.01 mW at 1203 MHz in band 12 with vctrl at 1.025 V. At band 13 and 0.6 V its supply current fell from 1315 to 693 µA (extracted core with the schematic bias, development runs at tt).
    * - At ff, 125 °C and 1.71 V with low R and C (a crossing of the corners) the bands no longer overlap: the least overlap is −28.4%, and the bottom band starts at 619.6 MHz (``vco`` bench on the extracted core, development run). At the three corners the overlap is 22.3 to 37.7%, and at ss and −40 °C 40.6%.
      - With the rise unstarved only the fall is tuned, and at that crossing each band's fine range is 1.09 to 1.13 times against band steps of up to 1.14 times.
-     - Not fixed. A wider V-to-I range in the bias, or a lightly starved PMOS part beside the unstarved switch, would widen the fine range.
+     - The floor mirror is cut from 27.7 to 19 times ``iref`` (about 220 µA at tt) and the V-to-I degeneration from about 1.6 to 1.2 kΩ, so the master current spans 516 to 864 µA at the crossing. Its least overlap is now 15.5% and the bottom band starts at 580.0 MHz (``vco`` bench on the extracted core). The overlap is 59.6% at tt, 52.1% at ss_hot_low and 59.8% at ff_cold_high, where the bottom band starts at 495.5 MHz. At ss, 1.71 V and −40 °C the top band reaches 1303.2 MHz (1303.6 MHz in the ``ring`` bench) with 59.9% overlap. The gain at 1200 MHz rose to 539 and 594 MHz/V at tt (bands 12 and 13 at vmid), 534 MHz/V at ss_hot_low and 409 MHz/V at ff_cold_high (development runs), against 380 to 440 MHz/V at tt before. A 14 times floor with about 0.95 kΩ widened the top band's fine range further (1.20 times against 1.15) but set the gain near 740 MHz/V at tt, so it was not taken.
 
 The node capacitance of the ring core by part is given below for the first layout of the old stage and for the drawn core as it stands. Gate and junction parts are the kit model's capacitances at ss, 1.71 V and −40 °C with every ring node held at vdd/2 and the control at the top of its range. The bank part is the switched-out plates' junctions and their extracted wire, and the wiring part is the node's own extracted wire, both from ``signoff extract``. Wire from a node to its own plates is in parallel with the MIM units and is listed apart. The figures are in fF.
 
