@@ -8,7 +8,7 @@ CONFIG := signoff/ermdutysynth.toml
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-SHORT_BENCHES := vco divider pfd cp offset preset dcc_adjust
+SHORT_BENCHES := vco band_order divider pfd cp offset preset dcc_adjust
 
 test: pytest pending layout signoff
 
