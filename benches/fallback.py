@@ -29,8 +29,9 @@ except ImportError:
 
 START_ERROR_S = 300e-12
 
-# The correction run starts the reference this much early, so that its residual error stands well
-# clear of the few picoseconds by which the transistor loop's balance point differs from the model's
+# The correction run starts the reference this much early. Its charge and error are taken against
+# the ten-cycle run's, because the transistor loop's balance point differs from the phase-domain
+# model's by up to about 20 ps (ss_hot_low), which swamps the offset when taken against the model.
 CORRECTION_STEP_S = 20e-12
 STEPS_PER_OUTPUT_CYCLE = 50
 SAMPLING_DELAY = 0.5 / F_REF
@@ -674,12 +675,14 @@ rusage all
         inside = (time >= window[0]) & (time <= window[1])
         current = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
 
-        # Pump charge against the residual error of a run started off its balance point
+        # Extra pump charge against the extra error of a run started off the ten-cycle run's point
         correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
         text, correction_cpu = self.run("correction", self.ip_deck(
             correction_edges, stop, save, "correction.raw", start, pfd_at=pfd_at))
         correction_points = time_points(text)
-        charge, residual = self.net_correction(read_raw(self.work / "correction.raw"))
+        base_charge, base_error = self.net_correction(raw)
+        offset_charge, offset_error = self.net_correction(read_raw(self.work / "correction.raw"))
+        charge, residual = offset_charge - base_charge, offset_error - base_error
         sign = correction_sign(charge, residual)
 
         self.figures.update({
@@ -716,7 +719,7 @@ rusage all
         return ref_edges[:LAST_CYCLES + 1], errors[:LAST_CYCLES + 1]
 
     def net_correction(self, raw):
-        """Net pump charge into the filter over ten cycles, and their mean error from the settled one."""
+        """Net pump charge into the filter over ten cycles of a whole-IP run, and their mean error."""
         time = raw["time"]
         ref_edges, errors = self.ten_cycle_errors(raw, "correction")
 
@@ -726,7 +729,7 @@ rusage all
         vctrl_v = np.interp(quiet, time, raw["v(xip.vctrl)"])
         charge = (self.params.c1_f * (c1_v[1] - c1_v[0])
                   + (self.params.c2_f + self.params.vco_input_f) * (vctrl_v[1] - vctrl_v[0]))
-        return charge, float(np.mean(errors) - self.settled_error)
+        return charge, float(np.mean(errors))
 
     def print_runs(self):
         for name, points, cpu in self.runs:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below has a failing case worked through the plan's own numbers, a fix that the plan now carries, and the test or run that covers it. No limit of the specification was eased. A second round of cases (L1 to L5) was found later by reading the plan against the specification, and each was checked against the built blocks where one exists. A third round (V1 to V4) read the revised plan for the calibration, the two-run loop fallback and the model against the first loop's measured figures.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below has a failing case worked through the plan's own numbers, a fix that the plan now carries, and the test or run that covers it. No limit of the specification was eased. A second round of cases (L1 to L5) was found later by reading the plan against the specification, and each was checked against the built blocks where one exists. A third round (V1 to V4) read the revised plan for the calibration, the two-run loop fallback and the model against the first loop's measured figures. A fourth round (W1 to W5) read the additions for the drawn ring core and the quadrature strobe output against the built netlists and their figures.
 
 Status words: *built* means the covering bench or row exists in this repository and runs in CI; *pending* means the part that will carry the check is not built yet, and the named key stands in ``signoff/pending``.
 
@@ -133,3 +133,42 @@ Third round
      - medium
      - The window enable is launched on the falling edge of the reference, half a period from every fb edge in lock, and passes two fb flip-flops. The crossing gets a max-delay constraint in the flow.
      - Logic bench case ``fb_edges_near_window_ends`` (fb within ±0.5 ns of ref at both window ends must count 32): built. The max-delay constraints of the window enable, the done toggle and the count: built in the flow's constraints, timed after routing by the ``flow`` bench (``logic_setup_slack``).
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - W1
+     - The Q path's interpolator delay has no match on ``out``. With a linear ramp the interpolator crosses at its inputs' midpoint plus half the ramp, so an interpolator sized for 600 MHz puts its equal split at 120° or more at 1200 MHz, and its 60° to 120° range never reaches 90°.
+     - high
+     - An identical ``quad_interp`` on ``out`` with both inputs on the 0° edge, drive copied from the ring's starving bias, a/b mismatch held to 5°.
+     - ``quad_interp`` bench and the quadrature rows: pending (``quadrature_output``). The ring core's equal tap buffers on n1 and n2, which the interpolators will use: built.
+   * - W2
+     - The disabled Q path draws 0.49 to 1.2 mW against 0.1 mW, because ``out_buffer`` has no enable and the pump's divider draws 22.5 µA whatever ``en`` is.
+     - high
+     - ``out_buffer`` gains an enable in both instances, the Q integrators' outputs are parked, and the pump's divider is counted within the 0.1 mW.
+     - Row ``quadrature_off_power``: pending (``quadrature_output``). Note that the disabled ``dcc_pump`` now switches a 2.5 kΩ divider onto its reference (about 0.34 mA), which a disabled Q path must not draw.
+   * - W3
+     - At ss, 1.71 V and −40 °C the schematic ring reached 1179.6 MHz with about 5 fF of estimated wiring a node. A first drawn layout of that stage carried about 149 fF a node (72 to 76 fF of it wiring) and ran at 374 MHz there, because the PMOS stack of starving source and switch shares 1.71 V with a threshold of up to 0.93 V.
+     - high
+     - The stages are starved on the NMOS side only, with unstarved 24 µm PMOS switches and 3:1 sinks, and the slices are drawn with each bit's switch and keeper under its own column. The node capacitance by part is kept in the design failure notes.
+     - Row ``core_band_high_edge`` of ``signoff/vco_core.toml`` at −40 and 125 °C at every corner, on the extracted core, with each node's extracted capacitance printed by the ``ring`` bench: built (run C).
+   * - W4
+     - ``quad_ready`` rose only once after ``quad_en`` rose while locked, so after an N change it never returned, an enable before lock timed out, and a DUTY write moved ``out`` by up to 36° while ready stayed high.
+     - medium
+     - Count 125 cycles while both ``locked`` and ``quad_enable`` are high, restart on either rising and on every DIVIDE, DUTY or dcc_enable write, and hold ``quad_sense`` at its midpoint while ``locked`` is low.
+     - Logic bench cases for the quadrature mode: pending (``quadrature_output``).
+   * - W5
+     - The quadrature rows as first written cost about 6.7 CPU hours of CI.
+     - medium
+     - Nominal cases at every corner, mismatch at tt with two cases, every case but the settle cases preset at its settled point, about 10 CPU minutes a run.
+     - CI time with the quadrature benches: pending (``quadrature_output``).
+

@@ -17,7 +17,7 @@ The table of binding rows is written here by `make datasheet` from the tables of
 
 ## Blocks
 
-Every leaf block is one file in `spice/`, a hand-written subcircuit whose devices carry their junction areas and the reason for each size. The blocks that are not drawn also carry estimated wire loads. Digital controls are static CMOS levels. Every bias input is a current sourced by `bias_cgm` into a diode-connected NMOS in the receiving block.
+Every leaf block is one file in `spice/`, a hand-written subcircuit whose devices carry their junction areas and the reason for each size. The blocks that are not drawn also carry estimated wire loads, and the drawn ones are simulated from their extracted layout. Digital controls are static CMOS levels. Every bias input is a current sourced by `bias_cgm` into a diode-connected NMOS in the receiving block.
 
 | Block | Ports | Function |
 |---|---|---|
@@ -26,7 +26,8 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `pfd` | ref fb rst up upb dn dnb inwin | two static resettable flip-flops with an AOI reset (150 to 300 ps), make-before-break pump drives whose dummy switch stays on until its pump switch is on, and `inwin` from two samples taken 1.2 ns after ref and after fb |
 | `cp` | up upb dn dnb en icp3..0 iref out | current-steering pump built from repeated 10 µA unit devices, dummy node held within 1 mV of the output by a rail-to-rail unity-gain amplifier with wide-swing cascode mirrors |
 | `loop_filter` | vctrl preset_en preset_sel1..0 vlo vmid vhi | R = 20 kΩ, C1 = 22 pF, C2 = 0.8 pF, and transmission gates that preset vctrl and C1 from one ladder tap |
-| `vco_ring` | vctrl band3..0 en iref out | three current-starved inverters, a floor current from `iref` through a 12 kHz low-pass plus a degenerated V-to-I from vctrl, starving masters at the ring devices' own size, and a 4-bit binary MIM bank on each ring node (band 1111 is the fastest) whose switched-out bottom plates are held at their ring node by minimum PMOS keepers |
+| `vco_bias` | vctrl en iref pb nb | floor current from `iref` through a 12 kHz low-pass (bypassed for 2 µs after enable) and a degenerated V-to-I from vctrl, each with its own PMOS diode and master, summed into the NMOS master that sets `nb`; `pb` is tied to vdd, because the core no longer uses it |
+| `vco_core` | pb nb band3..0 en out tap1 tap2 | three inverters starved on the NMOS side only (sinks 3:1 from the master, unstarved 24 µm PMOS switches), a 4-bit MIM bank on each node (band 1111 is the fastest; bit 3 has ten units) whose switched-out bottom plates are held at their node by minimum PMOS keepers, stop devices, a buffer from n3 to `out` and equal tap buffers on n1 and n2 (`tap1`, `tap2`); drawn |
 | `splitter` | in ckp ckn | complementary edges within 6.3 ps |
 | `div_cell` | cin modin p cout modout | TSPC 2/3 cell with keepers for slow clocks |
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
@@ -35,7 +36,7 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC whose unit is a seventh of a V/R reference current (half vdd across six copies of the pump's XRD), 1.2 µA at tt |
 | `out_buffer` | inp inn out | differential-to-CMOS stage and four inverters tapered by 3 into the 0.5 pF spine |
 
-The hierarchy files `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
+The hierarchy files `vco_ring.sp` (the oscillator: `vco_bias` and `vco_core`, with ports vctrl band3..0 en iref out tap1 tap2), `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
 
 ### Where the design departs from the plan
 
