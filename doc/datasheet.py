@@ -32,7 +32,8 @@ ROWS_END = re.compile(r"^<!-- end of binding rows -->[ \t]*$", re.M)
 
 # What each bench simulates, for the view column
 VIEWS = {
-    "vco": "schematic",
+    "vco": "extracted ring core, schematic bias",
+    "band_order": "extracted ring core, schematic bias",
     "divider": "schematic",
     "pfd": "schematic",
     "cp": "schematic",
@@ -40,8 +41,8 @@ VIEWS = {
     "preset": "schematic",
     "dcc": "extracted DCC core, schematic buffer, DACs and bias",
     "dcc_adjust": "extracted DCC core, schematic buffer, DACs and bias",
-    "model": "model fitted to the blocks at the corner",
-    "loop": "whole IP on transistors, ten cycles",
+    "model": "model fitted to the blocks at the corner, extracted ring and DCC cores",
+    "loop": "whole IP on transistors with the extracted ring and DCC cores, ten cycles",
     "logic": "logic and bring-up code against the model",
     "reset": "logic in Icarus",
     "flow": "logic after place and route",

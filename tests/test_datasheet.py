@@ -213,7 +213,7 @@ def test_readme_table_holds_every_binding_row(tmp_path, order):
     assert cells["dcc_disabled_clock_low"][2:4] == ["45.07% (ff_cold_high)", "20.07%"]
     assert cells["dcc_disabled_clock_high"][2:4] == ["49.29% (ss_hot_low)", "25.71%"]
     assert cells["logic_route"][2:4] == ["not measured", "none"]
-    assert cells["power"][4] == "whole IP on transistors, ten cycles"
+    assert cells["power"][4] == "whole IP on transistors with the extracted ring and DCC cores, ten cycles"
     assert cells["logic_bench"][4] == "logic and bring-up code against the model"
 
     # Keep the stretch row out of the table

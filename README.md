@@ -40,22 +40,24 @@ The hierarchy files `vco_ring.sp` (the oscillator: `vco_bias` and `vco_core`, wi
 
 ### Where the design departs from the plan
 
-- The oscillator gain is about 380 to 440 MHz/V at 1200 MHz at tt, well above the planned 240 MHz/V. The binary band bank's top step and the corner spread of the small MIM units need the wider fine range to keep the overlap at ss_hot_low. The pump code therefore sits near 3 instead of 5 for a 1.7 MHz bandwidth.
+- The oscillator's stages are starved on the NMOS side only. At ss, 1.71 V and −40 °C the planned stack of PMOS starving source and switch could not pull a drawn node up in time, so the PMOS switches run from vdd, the sinks mirror the bias master 3:1, and only the fall is tuned. The oscillator gain at 1200 MHz is therefore about 400 to 560 MHz/V over the corners (planned 240), and the pump code sits near 2 or 3.
 - The DCC pump averages the output pin with an RC before its sense pair, instead of switching the pair with the pin. It still senses the pin alone against vdd/2. A directly switched pair was estimated (not simulated) to feed through 1 to 2 fC an edge against 8 fC of pump charge.
 - The DCC pump's sense filter is 40 kΩ with 0.1 pF, half the resistance first designed. On the drawn core the integrators' output wiring raised the duty loop's gain, and with the longer filter the loop overshot by 5% of duty from start-up and rang for over 100 ns.
 - The divider's range extension needs an OR gate that no planned leaf holds, so `div_ext` was added as a thirteenth leaf.
-- The oscillator's starving masters run at the ring devices' own size (1:1), not 1:8, and its floor current passes a 12 kHz low-pass that a timer bypasses for 2 µs after enable. At 1:8 the masters' thermal noise reached the ring amplified eight times, and the jitter estimate read 19 ps at tt against the 12 ps limit. The oscillator now draws about 2.6 mW more than planned, and the whole IP about 12.2 mW at tt.
+- The oscillator's floor current passes a 12 kHz low-pass that a timer bypasses for 2 µs after enable, and the floor and the V-to-I each have their own PMOS diode and master, summed at the NMOS master. With one shared diode, turning on the V-to-I kicked the filtered floor and the ring drifted by 35 ppm over its first 300 ns.
+- Band bit 3 has ten MIM units a node instead of eight. Its 5.2 µm switch grounds only about seven at ss_hot_low, where band 8 otherwise ran no faster than band 7.
+- The drawn ring core draws 3.1 to 3.5 mW at 1200 MHz at tt against its 3 mW budget (listed in `signoff/pending`), because each unstarved PMOS switch conducts against its starved sink while its input falls slowly.
 
 ## Drawn cells
 
-The two cells that set the duty, `dcc_integrator` and `dcc_pump`, are drawn. Each has one short Magic script in `layout/` that places the kit's own device generators and draws its wiring, and `make layout` writes their GDS to `build/gds/` (the GDS is not committed). The configuration `signoff/dcc_core.toml` (kind analog) checks them: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and a capacitance-only extraction, whose netlist the `core` bench simulates at the three corners with five mismatch samples. The models configuration takes the same extracted netlists through the cells' `layout` keys, so the `dcc`, `dcc_adjust`, `model` and `loop` benches simulate the drawn cells. Their schematics carry no wire-load estimates.
+Three cells are drawn: the two that set the duty, `dcc_integrator` and `dcc_pump`, and the ring oscillator core `vco_core`. Each has one short Magic script in `layout/` that places the kit's own device generators and draws its wiring, and `make layout` writes their GDS to `build/gds/` (the GDS is not committed). The configuration `signoff/dcc_core.toml` (kind analog) checks them: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and a capacitance-only extraction, whose netlist the `core` bench simulates at the three corners with five mismatch samples. The configuration `signoff/vco_core.toml` checks the ring core in the same way, and its `ring` bench feeds the extracted core from the schematic `vco_bias`, loads `out` with the splitter and the first divider cell, and holds the row `core_band_high_edge` (the top band at vctrl = vdd − 0.4 V) at −40 and 125 °C at every corner. The models configuration takes the extracted netlists through the cells' `layout` keys, so the `vco`, `band_order`, `dcc`, `dcc_adjust`, `model` and `loop` benches simulate the drawn cells. Their schematics carry no wire-load estimates.
 
 | Cell | Size | Matching | Extracted wiring |
 |---|---|---|---|
 | `dcc_integrator` | 28.4 × 40.0 µm (1136 µm²) | clocked pair, offset pair with its split tails, and PMOS loads each in ABBA order with dummies at both ends; clamps mirrored about the centre line; outp and outn on tracks of equal span in every row | 143.8 fF in all; outp 32.34 fF, outn 32.18 fF |
 | `dcc_pump` | 122.6 × 133.1 µm (16,318 µm²) | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs, the switched divider right of the sense-filter capacitor | 880 fF in all; vcp 274.2 fF, vcn 273.9 fF (mostly the MIM top plates' own wiring) |
 
-The MIM generator stops at 30 µm a side, so each 5 pF capacitor is four units in the schematic too. The pictures `doc/plots/layout_dcc_integrator.png` and `doc/plots/layout_dcc_pump.png` come from `layout/plot.py` (run with the klayout module's Python after `make layout`). The two integrators of the cascade are two instances of one cell, and no layout above the cells is drawn, so the wiring between them, to the buffer and to the pump is not extracted.
+The MIM generator stops at 30 µm a side, so each 5 pF capacitor is four units in the schematic too. The pictures `doc/plots/layout_dcc_integrator.png`, `doc/plots/layout_dcc_pump.png` and `doc/plots/layout_vco_core.png` come from `layout/plot.py` (run with the klayout module's Python after `make layout`). The two integrators of the cascade are two instances of one cell, and no layout above the cells is drawn, so the wiring between them, to the buffer and to the pump is not extracted.
 
 ## Logic and registers
 
@@ -114,9 +116,9 @@ make setup
 make test
 ```
 
-`make test` runs the Python tests, prints the open items in `signoff/pending`, draws the two DCC cells, and runs `signoff run` whole on each configuration in `signoff/` (`dcc_core.toml`, then `ermdutysynth.toml`). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
+`make test` runs the Python tests, prints the open items in `signoff/pending`, draws the three drawn cells, and runs `signoff run` whole on each configuration in `signoff/` (`dcc_core.toml`, `ermdutysynth.toml`, then `vco_core.toml`). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
 
-Other targets: `make layout` draws the two DCC cells into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset to settled at the three corners (about 45 CPU minutes a corner, outside CI), `make crossings` runs each block's short bench at the crossings of the corners, and `make flow` runs the logic through the stock OpenROAD flow into `build/flow`. `make datasheet RUN=name COMMIT=hash` writes `doc/datasheet.rst` from the tables that the last `signoff run signoff/ermdutysynth.toml` left in `build/signoff/ermdutysynth/spec/`, and `make plots` redraws `doc/plots/tuning.png`, `lock.png` and `phase_noise.png` from the same run's bench folders. `make datasheet` also rewrites the table of binding rows below the block diagram at the top of this README.
+Other targets: `make layout` draws the DCC cells and the ring core into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset until it has settled, then through a reference step until it has settled again, at the three corners (outside CI), `make crossings` runs each block's short bench at the crossings of the corners, and `make flow` runs the logic through the stock OpenROAD flow into `build/flow`. `make datasheet RUN=name COMMIT=hash` writes `doc/datasheet.rst` from the tables that the last `signoff run signoff/ermdutysynth.toml` left in `build/signoff/ermdutysynth/spec/`, and `make plots` redraws `doc/plots/tuning.png`, `lock.png` and `phase_noise.png` from the same run's bench folders. `make datasheet` also rewrites the table of binding rows below the block diagram at the top of this README.
 
 ## Results
 
@@ -199,11 +201,12 @@ The plate keepers cost about 7% of the top band at every corner, and at ss and �
 
 ## Open problems
 
-- The oscillator still drifts by about 70 to 110 ppm over its first 300 ns after a start, with or without switched-out band capacitors, most likely while the floor-current filter recovers from the enable step. The loop bench measures the oscillator over the ten-cycle run's own window to allow for it.
-- The band plate keepers cost about 7% of the top band (1719.8 MHz at tt, 1332.6 MHz at ss_hot_low, against at least 1200 MHz).
-- The whole transistor run (`make loop-full`, run L) was made before the plates were held and had not settled within its 80 cycles, missing the lock and model agreement limits at ss_hot_low there. It has not been rerun.
-- Four planted faults are wired: the pump unit current halved (caught by `bandwidth_n24`), the band bank bit order swapped (caught by `band_order`), the band search compare inverted (caught by the logic bench), and a missing gate via in the drawn integrator (caught by LVS in `signoff/dcc_core.toml`).
-- Only the DCC's integrator and pump are drawn. The buffer, the DACs and every block of the PLL are schematics with estimated wire loads. The logic is placed and routed by the stock OpenROAD flow, and its layout is judged by the flow's own routing and antenna checks; the flow's `make lvs` fails as installed and is not run.
+- The drawn ring core draws 3.1 to 3.5 mW at 1200 MHz at tt against its 3 mW budget (development runs on the extracted core, before bit 3 gained its two units). The IP's power row is met.
+- The ring's output duty is about 57% at `out` and 57 to 61% at the splitter's `ckp` (development runs on the extracted core, bands 0 and 15 at both ends of the control range, three corners at −40 and 125 °C), because only the fall of each stage is tuned. The DCC corrects it, but it sits at the top of the 40 to 60% input range of `duty_correction` and inside the 35 to 65% range of `duty_correction_wide`.
+- When the floor filter's bypass opens 2.1 µs after enable, its switch charge steps `fl` by about 35 µV (−70 ppm of frequency at tt), which recovers through the 14 µs filter. It falls during the band search and is corrected by the loop.
+- The disabled `dcc_pump` draws about 0.34 mA through its switched 2.5 kΩ divider. A disabled second pump (for a quadrature output) must not draw it.
+- Four planted faults are wired: the pump unit current halved (caught by `bandwidth_n24`), the band bank bit order swapped in the drawn core's schematic and layout (caught by the short `band_order` bench), the band search compare inverted (caught by the logic bench), and a missing gate via in the drawn integrator (caught by LVS in `signoff/dcc_core.toml`).
+- The DCC's integrator and pump and the ring core are drawn. The buffer, the DACs, the oscillator bias and every other block of the PLL are schematics with estimated wire loads, and no layout above the drawn cells exists. The logic is placed and routed by the stock OpenROAD flow, and its layout is judged by the flow's own routing and antenna checks; the flow's `make lvs` fails as installed and is not run.
 
 Everything that is not met or not built is listed in `signoff/pending`, which `make test` prints.
 
@@ -211,13 +214,13 @@ Everything that is not met or not built is listed in `signoff/pending`, which `m
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one leaf block a file, and the hierarchy files `divider.sp`, `dcc.sp`, `dcc_core.sp` and `ermdutysynth.sp` |
-| `layout/` | the Magic scripts of the two drawn DCC cells, and the generator of their pictures |
+| `spice/` | one leaf block a file, and the hierarchy files `vco_ring.sp`, `divider.sp`, `dcc.sp`, `dcc_core.sp` and `ermdutysynth.sp` |
+| `layout/` | the Magic scripts of the drawn DCC cells and ring core, and the generator of their pictures |
 | `rtl/` | the calibration and lock logic in SystemVerilog, and its lint script |
 | `flow/` | the OpenROAD flow configuration of the logic, its constraints and its timing script, run by `benches/flow.py` |
 | `bringup/` | the C++ bring-up code, its register header and its ctypes binding |
-| `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches, `logic.py`, `reset.py`), `loop_full.py` with its own configuration for `make loop-full`; `benches/dev/` holds development decks that no row reads |
-| `model/` | waveform, duty-cycle and spur measurement, the fitted parameters, the calibration rule, the linear loop model and the edge-by-edge model |
+| `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches with the transistor loop runs in `fallback.py`, `logic.py`, `reset.py`, `ring.sp` with `ring_caps.py` for the drawn ring core), `loop_full.py` with its own configuration for `make loop-full`; `benches/dev/` holds development decks that no row reads |
+| `model/` | waveform, duty-cycle and spur measurement, the block measurements (`measure.py`), the jitter estimate (`jitter.py`), the transistor loop runs' measurements (`transistor_loop.py`), the fitted parameters, the calibration rule, the linear loop model and the edge-by-edge model |
 | `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/`, among them the skewed-buffer patch of `make buffer-skew`, and the datasheet generator's and flow bench's tests |
 | `doc/` | the datasheet `datasheet.rst`, generated by `datasheet.py` from its template `datasheet.in.rst` and a whole run's tables, the design review table, design failure notes, and plots with their generators (`plots/tuning.py`, `plots/lock.py`, `plots/phase_noise.py`, and `layout/plot.py` for the cells) |
-| `signoff/` | the sign-off configurations of the IP (`ermdutysynth.toml`) and of the drawn DCC core (`dcc_core.toml`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the IP (`ermdutysynth.toml`), of the drawn DCC core (`dcc_core.toml`) and of the drawn ring core (`vco_core.toml`), the locked limits (with the quadrature rows, not yet included) and the pending list |
