@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.spicerun import (ERROR_PATTERN, ITERATION_OPTIONS, BenchError, bits, divider_state,  # noqa: E402
-                              progress, run_ngspice, time_points, values)
+                              progress, ring_kick, run_ngspice, time_points, values)
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
@@ -98,11 +98,6 @@ def pfd_release(vdd, at=0.5e-9):
 def ring_release(vdd):
     """Oscillator enable held low through the operating point and released just after it."""
     return f"vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {vdd})"
-
-
-def ring_kick(instance, vdd):
-    """Stop state of the ring, which starts it at once on release."""
-    return f"v({instance}.xcore.n1)=0 v({instance}.xcore.n2)={vdd} v({instance}.xcore.n3)={vdd}"
 
 
 def state_ic(instance, state):

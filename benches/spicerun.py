@@ -61,6 +61,11 @@ def bits(prefix, value, width=4):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
+def ring_kick(instance, vdd):
+    """Stop state of the ring core, which starts the ring at once on release."""
+    return f"v({instance}.xcore.n1)=0 v({instance}.xcore.n2)={vdd} v({instance}.xcore.n3)={vdd}"
+
+
 def divider_state(instance, vdd):
     """.ic assignments that start a divider one input edge before a divider edge.
 

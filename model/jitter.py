@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.spicerun import ITERATION_OPTIONS, BenchError, Corner, bits, progress, run_ngspice  # noqa: E402
+from benches.spicerun import ITERATION_OPTIONS, BenchError, Corner, bits, progress, ring_kick, run_ngspice  # noqa: E402
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, open_loop  # noqa: E402
 from model.parameters import ModelParameters  # noqa: E402
@@ -490,7 +490,7 @@ cfb fb 0 10f
 xint ckp ckn intp intn vcm vcm ib_int1 vdd 0 dcc_integrator
 vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
 {chr(10).join(sources)}
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)={corner.vdd}
+.ic {ring_kick("xvco", corner.vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}
@@ -540,7 +540,7 @@ xbuf o2p o2n out vdd 0 out_buffer
 vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
 cout out 0 0.5p
 cinwin inwin 0 5f
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)={corner.vdd}
+.ic {ring_kick("xvco", corner.vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}

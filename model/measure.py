@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches.spicerun import BenchError, bits, divider_state, progress, run_ngspice, time_points, values
+from benches.spicerun import BenchError, bits, divider_state, progress, ring_kick, run_ngspice, time_points, values
 from model import MeasurementError
 from model.calibration import calibrate
 from model.parameters import BANDS, CODES, TAPS, ModelParameters
@@ -343,7 +343,7 @@ cfb fb 0 10f $ PFD and counter inputs on fb
 xint ckp ckn intp intn vcp vcn ib_int1 vdd 0 dcc_integrator
 vcp vcp 0 {common:.4f}
 vcn vcn 0 {common:.4f}
-.ic v(xvco.xcore.n1)=0 v(xvco.xcore.n2)={corner.vdd} v(xvco.xcore.n3)={corner.vdd}"""
+.ic {ring_kick("xvco", corner.vdd)}"""
     control = f"""save v(ckp) i(vctrl)
 tran {step:.4e} {segments[-1].stop:.4e} 0 {step:.4e}
 write {name}.raw
