@@ -55,9 +55,11 @@ STEPS_PER_CYCLE = 200
 BIAS_POINTS = 8
 ISF_GRID = 256
 
-# Edge deck, whose window holds one reference edge and at least one divider edge after settling
-EDGE_SETTLE_S = 19e-9
-REFERENCE_EDGE_S = 24e-9
+# Edge deck, whose window holds one reference edge and at least one divider edge after settling.
+# Its duty loop runs, because the ring's own duty (up to about 61% at the splitter) leaves the
+# integrators without a crossing when vcp and vcn are held together, and it settles in under 90 ns.
+EDGE_SETTLE_S = 130e-9
+REFERENCE_EDGE_S = 135e-9
 
 # Frequency sensitivity segments after the kicks
 SEGMENT_S = 14e-9
@@ -85,8 +87,8 @@ INTEGRATOR_BIAS = "ibias"
 # with a current gain of 2 (XP1, XN1, XP2, XN2) or 1 (XP4, XN4).
 EDGE_INSTANCES = {"xrefbuf": ("refbuf", ["ref", "refck", "vdd", "0"]),
                   "xdiv": ("divider", ["ckp", "p3", "p2", "p1", "p0", "ext", "fb", "vdd", "0"]),
-                  "xint1": ("dcc_integrator", ["ckp", "ckn", "o1p", "o1n", "vcm", "vcm", "ib_int1", "vdd", "0"]),
-                  "xint2": ("dcc_integrator", ["o1p", "o1n", "o2p", "o2n", "vcm", "vcm", "ib_int2", "vdd", "0"]),
+                  "xint1": ("dcc_integrator", ["ckp", "ckn", "o1p", "o1n", "vcp", "vcn", "ib_int1", "vdd", "0"]),
+                  "xint2": ("dcc_integrator", ["o1p", "o1n", "o2p", "o2n", "vcp", "vcn", "ib_int2", "vdd", "0"]),
                   "xbuf": ("out_buffer", ["o2p", "o2n", "out", "vdd", "0"])}
 CHAINS = {
     "refbuf": ("reference", [("xrefbuf", "xrefbuf.mid", "fall", [("XMP1", 1), ("XMN1", 1)]),
@@ -513,7 +515,9 @@ def divide_bits(n):
 
 def edge_deck(corner, band, vlock, period, n, edge_saves, nodeset):
     """Reference buffer into the PFD, and the ring through the divider, DCC integrators and output buffer."""
-    controls = {"pd": 0, **bits("band", band), **divide_bits(n), "pfd_rst": 1}
+    controls = {"pd": 0, **bits("band", band), **divide_bits(n), "pfd_rst": 1, "dcc_en": 1,
+                **bits("dacp", 0), **bits("dacn", 0)}
+    held = 0.885 * corner.vdd / 1.8
     reference_edge = REFERENCE_EDGE_S
     high = corner.vdd
     pulse = [(0, 0), (reference_edge - 0.1e-9, 0), (reference_edge + 0.1e-9, high),
@@ -526,7 +530,7 @@ vctrl vctrl 0 {vlock:.6f}
 ven en 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})
 {BIAS}
 {nodeset}
-{_consumer_diodes(["iref_cp", "ib_pump", "ib_dacp", "ib_dacn"])}
+{_consumer_diodes(["iref_cp"])}
 vrefsrc refsrc 0 {_pwl(pulse)}
 rref refsrc ref 50
 xrefbuf ref refck vdd 0 refbuf
@@ -534,13 +538,15 @@ xpfd refck fb pfd_rst up upb dn dnb inwin vdd 0 pfd
 xvco vctrl band3 band2 band1 band0 en iref_bias vout tap1 tap2 vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
-xint1 ckp ckn o1p o1n vcm vcm ib_int1 vdd 0 dcc_integrator
-xint2 o1p o1n o2p o2n vcm vcm ib_int2 vdd 0 dcc_integrator
+xint1 ckp ckn o1p o1n vcp vcn ib_int1 vdd 0 dcc_integrator
+xint2 o1p o1n o2p o2n vcp vcn ib_int2 vdd 0 dcc_integrator
 xbuf o2p o2n out vdd 0 out_buffer
-vcm vcm 0 {0.885 * corner.vdd / 1.8:.4f}
+xpump out dacp dacn dcc_en ib_pump vcp vcn vdd 0 dcc_pump
+xdacp dacp3 dacp2 dacp1 dacp0 ib_dacp dacp vdd 0 dcc_dac
+xdacn dacn3 dacn2 dacn1 dacn0 ib_dacn dacn vdd 0 dcc_dac
 cout out 0 0.5p
 cinwin inwin 0 5f
-.ic {ring_kick("xvco", corner.vdd)}
+.ic {ring_kick("xvco", corner.vdd)} v(vcp)={held:.4f} v(vcn)={held:.4f} v(xpump.s)={corner.vdd / 2:.4f}
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}
