@@ -98,7 +98,7 @@ def main(arguments):
     axes[0].plot([], [], "k.-", markersize=4, label="model bench band map, at vlo, vmid, vhi")
     axes[0].plot([], [], "kx", markersize=4, label="vco bench, lowest and highest of\nvctrl 0.4 V to vdd − 0.4 V")
     axes[0].legend(fontsize=6, loc="upper left")
-    figure.suptitle("Bands 0 (dark) to 15 (light), schematic oscillator, 600 to 1200 MHz shaded", fontsize=9)
+    figure.suptitle("Bands 0 (dark) to 15 (light), extracted ring core with schematic bias, 600 to 1200 MHz shaded", fontsize=9)
     return save(figure, target, "tuning")
 
 
