@@ -160,7 +160,7 @@ Fourth round
      - At ss, 1.71 V and −40 °C the schematic ring reached 1179.6 MHz with about 5 fF of estimated wiring a node. A first drawn layout of that stage carried about 149 fF a node (72 to 76 fF of it wiring) and ran at 374 MHz there, because the PMOS stack of starving source and switch shares 1.71 V with a threshold of up to 0.93 V.
      - high
      - The stages are starved on the NMOS side only, with unstarved 24 µm PMOS switches and 3:1 sinks, and the slices are drawn with each bit's switch and keeper under its own column. The node capacitance by part is kept in the design failure notes.
-     - Row ``core_band_high_edge`` of ``signoff/vco_core.toml`` at −40 and 125 °C at every corner, on the extracted core, with each node's extracted capacitance printed by the ``ring`` bench: built (run C).
+     - Row ``core_band_high_edge`` of ``signoff/vco_core.toml`` at −40 and 125 °C at every corner, on the extracted core, with each node's extracted capacitance printed by the ``ring`` bench: built (run C3, 1283.2 MHz at worst, at ss_hot_low and −40 °C).
    * - W4
      - ``quad_ready`` rose only once after ``quad_en`` rose while locked, so after an N change it never returned, an enable before lock timed out, and a DUTY write moved ``out`` by up to 36° while ready stayed high.
      - medium

@@ -120,6 +120,9 @@ Oscillator and splitter
    * - At ff, 125 °C and 1.71 V with low R and C (a crossing of the corners) the bands no longer overlap: the least overlap is −28.4%, and the bottom band starts at 619.6 MHz (``vco`` bench on the extracted core, development run). At the three corners the overlap is 22.3 to 37.7%, and at ss and −40 °C 40.6%.
      - With the rise unstarved only the fall is tuned, and at that crossing each band's fine range is 1.09 to 1.13 times against band steps of up to 1.14 times.
      - The floor mirror is cut from 27.7 to 19 times ``iref`` (about 220 µA at tt) and the V-to-I degeneration from about 1.6 to 1.2 kΩ, so the master current spans 516 to 864 µA at the crossing. Its least overlap is now 15.5% and the bottom band starts at 580.0 MHz (``vco`` bench on the extracted core). The overlap is 59.6% at tt, 52.1% at ss_hot_low and 59.8% at ff_cold_high, where the bottom band starts at 495.5 MHz. At ss, 1.71 V and −40 °C the top band reaches 1303.2 MHz (1303.6 MHz in the ``ring`` bench) with 59.9% overlap. The gain at 1200 MHz rose to 539 and 594 MHz/V at tt (bands 12 and 13 at vmid), 534 MHz/V at ss_hot_low and 409 MHz/V at ff_cold_high (development runs), against 380 to 440 MHz/V at tt before. A 14 times floor with about 0.95 kΩ widened the top band's fine range further (1.20 times against 1.15) but set the gain near 740 MHz/V at tt, so it was not taken.
+   * - On the extracted core with the 8-unit bit 3, band 8 ran no faster than band 7 at ss_hot_low (576.37 against 576.39 MHz at vmid, ``band_order`` bench, run H), so ``band_order`` read 1.
+     - Bit 3's 5.2 µm switch grounds only about seven of its eight units' plates within an edge at ss_hot_low, so band 7 ran as fast as band 8.
+     - Bit 3 has ten units a node. Band 8 is now 12% above band 7 at ss_hot_low and 16% at ff_cold_high, and ``band_order`` reads 0 at every corner. A 10.4 µm switch also restored the order but its junction took the top band at ss and −40 °C from 1318 to 1254 MHz (``ring`` bench), against 1299 MHz with ten units.
 
 The node capacitance of the ring core by part is given below for the first layout of the old stage and for the drawn core as it stands. Gate and junction parts are the kit model's capacitances at ss, 1.71 V and −40 °C with every ring node held at vdd/2 and the control at the top of its range. The bank part is the switched-out plates' junctions and their extracted wire, and the wiring part is the node's own extracted wire, both from ``signoff extract``. Wire from a node to its own plates is in parallel with the MIM units and is listed apart. The figures are in fF.
 
@@ -350,6 +353,9 @@ Whole loop
    * - Once the band plates were held, the ten-cycle run read a correction sign of 0 at ss_hot_low (net charge 0.60 fC against a residual error of −0.94 ps).
      - The run starts at the settling run's balance point, and the transistor loop's own balance point differs from it by a few picoseconds, so a residual of about 1 ps has no sign to correct. Before, the oscillator's creep pushed the error off by several picoseconds and supplied the perturbation.
      - The sign is taken from a second ten-cycle run whose reference starts 20 ps early. Its net charge and residual are 3.27 fC and 13.99 ps at tt, 3.08 fC and 4.98 ps at ss_hot_low, and 6.59 fC and 13.65 ps at ff_cold_high (loop bench, schematic). The lock figures still come from the run started at the balance point.
+   * - On the drawn ring core the correction run read a correction sign of 0 at ss_hot_low (net charge 2.98 fC against a residual of −2.21 ps, development run H), and at tt its residual was only 2.40 ps.
+     - The transistor loop's balance point now differs from the phase-domain settling run's by up to about 20 ps, so the 20 ps early start left a residual of either sign when taken against the settling run.
+     - The extra charge and error of the correction run are taken against the ten-cycle run, which starts at the same point less the 20 ps. On run H's raw files this gives 2.30 fC against 6.11 ps at tt and 1.69 fC against 5.88 ps at ss_hot_low, and run C reads 1 at every corner.
 
 Model bench and block measurements
 ----------------------------------
@@ -403,6 +409,9 @@ Model bench and block measurements
    * - The same fault aimed at the ``vco`` bench voided its run.
      - The bench re-sizes a run after a failed measure, and signoff voids a run with any failed measure.
      - The fault is caught by ``band_order`` in the ``model`` bench (7 errors at each corner).
+   * - In run C the model bench stopped at ss_hot_low in the jitter estimate: the edge deck gave no rising edge of ``out`` after settling, so the seven model rows were not measured there.
+     - The edge deck held vcp and vcn together at their common mode, and the drawn ring's own duty of about 58% at the splitter left the two integrators' outputs without a crossing (o2p stayed above o2n), so ``out`` stayed high.
+     - The edge deck runs the DCC pump and DACs at code 0, starts vcp and vcn at their common mode and measures the edges after 130 ns, when the duty loop has settled. The jitter reads 4.33, 5.30 and ``C2_FF`` ps at tt, ss_hot_low and ff_cold_high (run C2).
 
 Logic
 -----

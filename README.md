@@ -109,6 +109,16 @@ Three cells are drawn: the two that set the duty, `dcc_integrator` and `dcc_pump
 |---|---|---|---|
 | `dcc_integrator` | 28.4 × 40.0 µm (1136 µm²) | clocked pair, offset pair with its split tails, and PMOS loads each in ABBA order with dummies at both ends; clamps mirrored about the centre line; outp and outn on tracks of equal span in every row | 143.8 fF in all; outp 32.34 fF, outn 32.18 fF |
 | `dcc_pump` | 122.6 × 133.1 µm (16,318 µm²) | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs, the switched divider right of the sense-filter capacitor | 880 fF in all; vcp 274.2 fF, vcn 273.9 fF (mostly the MIM top plates' own wiring) |
+| `vco_core` | 124.5 × 106.6 µm (13,272 µm²) | three identical stage slices in ring order, each with its stage devices, its own band bank (the MIM units of a bit in one column, each switch and keeper under its bottom plate) and its tap or output buffer at the same place; the n1, n2 and n3 tracks of equal span, so n3 to n1 is as long as n1 to n2 | 729 fF in all; n1 98.4 fF, n2 99.6 fF, n3 99.2 fF, of which 40.6 fF each is wire to the node's own plates (run C3, printed by the `ring` bench) |
+
+The ring node's capacitance by part, from the extracted netlist and the kit model's gate and junction capacitances at ss, 1.71 V and −40 °C (run E, before bit 3 gained its two units), shows where the headroom went and came from:
+
+| Layout | Next stage's gates | Drain junctions | Switched-out bank | Tap or output buffer | Wiring | Total |
+|---|---|---|---|---|---|---|
+| first layout of the old stage | 19.7 fF | 10.5 fF | 42.6 to 43.7 fF | 2.1 fF | 71.5 to 75.5 fF | 146.5 to 151.5 fF |
+| reworked stage, drawn | 23.5 fF | 15.4 fF | 39.8 to 40.4 fF | 2.1 fF | 57.1 to 58.2 fF | 138.4 to 139.6 fF |
+
+The first layout ran its top band at 374 MHz at ss, 1.71 V and −40 °C, 0.32 of its schematic, and the reworked stage at 1318 MHz there (run E). With bit 3's two extra units and the bias sized for the fast hot crossing it reads 1283.2 MHz (run C3).
 
 The MIM generator stops at 30 µm a side, so each 5 pF capacitor is four units in the schematic too. The pictures `doc/plots/layout_dcc_integrator.png`, `doc/plots/layout_dcc_pump.png` and `doc/plots/layout_vco_core.png` come from `layout/plot.py` (run with the klayout module's Python after `make layout`). The two integrators of the cascade are two instances of one cell, and no layout above the cells is drawn, so the wiring between them, to the buffer and to the pump is not extracted.
 
@@ -182,6 +192,7 @@ The table of binding rows above and the datasheet `doc/datasheet.rst` are genera
 | C | `bash .ci/run` on a clean clone of commit 3139fa2 with an empty HOME, beside low-priority crossing runs: the Python tests, `make layout`, and `signoff run` on `signoff/dcc_core.toml` and `signoff/ermdutysynth.toml`, which ended there (see below), so `signoff/vco_core.toml` was not reached. The datasheet and the README table are made from its tables |
 | C2 | `signoff sim signoff/ermdutysynth.toml model` at the three corners on commit ed596b5, which runs the duty loop in the jitter estimate's edge deck |
 | C3 | `signoff run signoff/vco_core.toml` on a clean clone of commit ed596b5 |
+| H | `signoff sim signoff/ermdutysynth.toml model loop vco band_order` at the three corners on commit 169a393 (bit 3 with eight units) and again on commit a9f2490 (ten units, bias for the fast hot crossing), before the correction sign and the edge deck were changed |
 | E | development runs of the ring core on its extracted layout: a first layout of the old stage, the reworked stage, its power at 1200 MHz, its output duty, and the bias sizing for the fast hot crossing |
 | G | `signoff sim` of the `vco`, `band_order` and `dcc_adjust` benches at the two crossings of the corners on the blocks of commit 3139fa2 |
 | D | `signoff sim signoff/ermdutysynth.toml dcc --samples 5` and `dcc_adjust` at tt on commit d60ebe8 (the switched divider of the disabled pump), and `signoff run signoff/dcc_core.toml` |
