@@ -411,7 +411,7 @@ Model bench and block measurements
      - The fault is caught by ``band_order`` in the ``model`` bench (7 errors at each corner).
    * - In run C the model bench stopped at ss_hot_low in the jitter estimate: the edge deck gave no rising edge of ``out`` after settling, so the seven model rows were not measured there.
      - The edge deck held vcp and vcn together at their common mode, and the drawn ring's own duty of about 58% at the splitter left the two integrators' outputs without a crossing (o2p stayed above o2n), so ``out`` stayed high.
-     - The edge deck runs the DCC pump and DACs at code 0, starts vcp and vcn at their common mode and measures the edges after 130 ns, when the duty loop has settled. The jitter reads 4.33, 5.30 and ``C2_FF`` ps at tt, ss_hot_low and ff_cold_high (run C2).
+     - The edge deck runs the DCC pump and DACs at code 0, starts vcp and vcn at their common mode and measures the edges after 130 ns, when the duty loop has settled. The jitter reads 4.33, 5.30 and 3.89 ps at tt, ss_hot_low and ff_cold_high (run C2).
 
 Logic
 -----
