@@ -1,6 +1,7 @@
 """Settling time of the duty loop from vcp = vcn."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,11 +12,27 @@ from model.rawfile import read_raw
 from model.waveform import duty_settling_time
 
 BAND_PCT = 0.5
+# index of the start-up case in the deck's case list
+START_UP_CASE = 11
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # read how many cases the deck ran; a mismatch sample runs the binding cases alone
+    try:
+        log = (work / "run.log").read_text(errors="replace")
+    except OSError as error:
+        print(f"dcc_settle: {error}", file=sys.stderr)
+        return 1
+    counts = re.findall(r"(?m)^cases run: (\d+)\s*$", log)
+    if not counts:
+        print("dcc_settle: the deck's log gives no case count", file=sys.stderr)
+        return 1
+    if int(counts[-1]) < START_UP_CASE + 1:
+        print(f"dcc_settle: {counts[-1]} cases run, so no start-up case to measure in this run", file=sys.stderr)
+        return 0
 
     # measure the start-up case that the dcc deck wrote
     try:

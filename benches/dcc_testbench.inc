@@ -2,6 +2,7 @@
 .param per=833.33p duty=0.5 edge=35p enable=1 vcp0=0.9 vcn0=0.9
 .csparam vh={vdd/2}
 .csparam vsup={vdd}
+.csparam mismatch_sample={MC_MM_SWITCH}
 
 * supply and enable
 Vdd vdd 0 {vdd}
@@ -19,7 +20,7 @@ Cspine out 0 0.5p
 * start the pump capacitors near their settled values
 .ic v(xdut.vcp)={vcp0} v(xdut.vcn)={vcn0} v(xdut.xpump.s)={vdd/2}
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 
@@ -32,11 +33,17 @@ compose settles values 150e-9 150e-9 150e-9 200e-9 200e-9 200e-9 150e-9 150e-9 2
 compose slopes values 1.19 1.19 1.19 1.28 1.28 1.28 1.19 1.19 1.28 1.28 0 0
 compose offsets values 0.013 0.013 0.013 0.010 0.010 0.010 0.013 0.013 0.010 0.010 0 0
 
-* run the six binding cases alone for the drawn core
+* run the six binding cases alone for the drawn core and in a mismatch sample
+* Only duty_correction and dcc_drift read the samples, so the wide, enable-low and start-up
+* cases run at the nominal corners, where their own rows read them.
 let ncases = length(periods)
 if core_only = 1
   let ncases = 6
 end
+if mismatch_sample = 1
+  let ncases = 6
+end
+echo "cases run: $&ncases"
 
 let worst = 0
 let worst_wide = 0
@@ -165,8 +172,11 @@ while icase < ncases
   let icase = icase + 1
 end
 
+* print only the figures of the cases that ran
 echo "duty_error_pct = $&worst"
-echo "duty_error_wide_pct = $&worst_wide"
-echo "off_duty_pct = $&off_duty"
+if ncases > 6
+  echo "duty_error_wide_pct = $&worst_wide"
+  echo "off_duty_pct = $&off_duty"
+end
 echo "drift_pct = $&worst_drift"
 .endc

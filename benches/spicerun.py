@@ -83,18 +83,29 @@ def run_ngspice(work, name, deck):
     Every deck bounds itself by counts (iteration limits, stop time and step), so no
     wall-clock limit is set here.
     """
+    return run_ngspice_timed(work, name, deck)[0]
+
+
+def run_ngspice_timed(work, name, deck):
+    """run_ngspice, with the CPU seconds of this ngspice process alone.
+
+    The CPU time is read from the child's own resource usage, so decks that run
+    side by side in threads each get their own figure.
+    """
     work = Path(work)
     path = work / f"{name}.sp"
     path.write_text(deck)
     log = work / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = [match for match in ERROR_PATTERN.finditer(text) if "no error" not in match.group(0).lower()]
-    if done.returncode != 0 or bad:
+    if child.returncode != 0 or bad:
         lines = "; ".join(match.group(0).strip() for match in bad[:3])
-        raise BenchError(f"{name}: ngspice failed ({done.returncode}): {lines}")
-    return text
+        raise BenchError(f"{name}: ngspice failed ({child.returncode}): {lines}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def values(text, name):

@@ -1,13 +1,14 @@
 """Block measurements for the loop model."""
 
 import re
-import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches.spicerun import BenchError, bits, divider_state, progress, ring_kick, run_ngspice, time_points, values
+from benches.spicerun import (BenchError, bits, divider_state, progress, ring_kick, run_ngspice_timed, time_points,
+                              values)
 from model import MeasurementError
 from model.calibration import calibrate
 from model.parameters import BANDS, CODES, TAPS, ModelParameters
@@ -24,6 +25,9 @@ F_REF = 50e6
 REF_PERIOD = 1 / F_REF
 OFFSET_CODES = (1, 2, 3, 4, 5, 6)
 RESET_PULSE_CODE = 5
+
+# Decks that run side by side beside the main thread (the band map runs its two halves together)
+MEASURE_WORKERS = 3
 
 # DCC integrator pump inputs, held at the common mode that the dcc bench settles to
 DCC_COMMON_FRACTION = 0.885 / 1.8
@@ -84,13 +88,10 @@ class DeckLog:
         self.decks = {}
 
     def run(self, name, deck, transient=True):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = run_ngspice(self.corner.work, name, deck)
+        text, cpu = run_ngspice_timed(self.corner.work, name, deck)
         failed = OP_FAILURE.search(text)
         if failed:
             raise BenchError(f"{name}: the operating point did not converge ({failed.group(0).strip()})")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         points = time_points(text) if transient else 0
         self.decks[name] = {"time_points": points, "cpu_s": round(cpu, 2)}
         say(f"{name}: {points} time points, {cpu:.1f} CPU s" if transient else f"{name}: {cpu:.1f} CPU s")
@@ -383,8 +384,8 @@ def band_map(corner, log, taps):
     # One run at band 15's step spent four times the steps a cycle needed on band 0.
     step = 1 / (STEPS_PER_CYCLE * top * STEP_MARGIN)
     guesses = band_guesses(slow_low, fast_low, top / fast_low)
-    measured, running_c, coarse = [], {}, []
-    for name, bands in (("band_map_low", range(BANDS // 2)), ("band_map_high", range(BANDS // 2, BANDS))):
+
+    def map_half(name, bands):
         order = [(band, tap) for tap in range(len(TAPS))
                  for band in (bands if tap % 2 == 0 else reversed(bands))]
         if BANDS - 1 in bands:
@@ -404,12 +405,24 @@ def band_map(corner, log, taps):
             raw, edges = run_segments(corner, log, f"{name}_fine", segments, taps, half_step)
             results = window_results(edges, segments)
         fastest = max((result[0] for result in results if result), default=0.0)
+        coarse = []
         if fastest > 0 and half_step > 1 / (STEPS_PER_CYCLE * fastest):
             coarse.append(f"{name}: the step {half_step * 1e12:.2f} ps is under {STEPS_PER_CYCLE} a cycle "
                           f"at {fastest / 1e6:.0f} MHz")
-        measured += zip(segments, results)
-        running_c.update({f"{pair}_b{bands[0]}_{bands[-1]}": c
-                          for pair, c in input_charge_capacitance(raw, segments, taps).items()})
+        running = {f"{pair}_b{bands[0]}_{bands[-1]}": c
+                   for pair, c in input_charge_capacitance(raw, segments, taps).items()}
+        return list(zip(segments, results)), running, coarse
+
+    # The two halves are independent runs, so they run side by side
+    measured, running_c, coarse = [], {}, []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        halves = [pool.submit(map_half, name, bands)
+                  for name, bands in (("band_map_low", range(BANDS // 2)), ("band_map_high", range(BANDS // 2, BANDS)))]
+        for half in halves:
+            half_measured, half_running, half_coarse = half.result()
+            measured += half_measured
+            running_c.update(half_running)
+            coarse += half_coarse
 
     # Measure again, each after a start's settling time, the windows that came out short or drifting
     # A map whose period is not linear in the code (a crossing corner, a wrong bit order) makes some
@@ -957,39 +970,47 @@ def measure_blocks(corner, loop_n=None):
         + (f", only what the loop at N = {loop_n} reads" if loop_only else ""))
 
     # Measure the oscillator, pump and filter
+    # The band map is the longest part, so the phase path, divider and preset decks run beside it;
+    # each deck is the same as when they ran one after another.
     taps = ladder_taps(corner, log)
     vmid = taps[1]
-    pump_up, pump_dn = pump_currents(corner, log, vmid)
-    r, c1, c2 = filter_values(corner, log, vmid)
-    input_c = vco_input_capacitance(corner, log, vmid)
-    freqs, halves, map_problems, running_c = band_map(corner, log, taps)
-    say("oscillator input while running: " + ", ".join(f"{pair} {c * 1e15:.1f} fF" for pair, c in running_c.items()))
+    with ThreadPoolExecutor(max_workers=MEASURE_WORKERS) as pool:
+        map_job = pool.submit(band_map, corner, log, taps)
+        ref_job = pool.submit(refbuf_delay, corner, log)
+        pump_up, pump_dn = pump_currents(corner, log, vmid)
+        r, c1, c2 = filter_values(corner, log, vmid)
+        input_c = vco_input_capacitance(corner, log, vmid)
+        ref_delay = ref_job.result()
+        window_notes = {}
+        if loop_only:
+            window = div_delay = tau = None
+        else:
+            window_job = pool.submit(lock_window, corner, log, vmid, ref_delay)
+            divider_job = pool.submit(divider_delay, corner, log)
+            preset_job = pool.submit(preset_time_constant, corner, log)
+            offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, OFFSET_CODES)
+        freqs, halves, map_problems, running_c = map_job.result()
+        say("oscillator input while running: "
+            + ", ".join(f"{pair} {c * 1e15:.1f} fF" for pair, c in running_c.items()))
 
-    # Pick the offset codes, the loop's own from the band map
-    offset_codes = OFFSET_CODES
-    if loop_only:
-        trial = ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps,
-                                band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1,
-                                c2_f=c2, static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None,
-                                divider_delay_s=None, refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
-        try:
-            loop_code = calibrate(trial, loop_n).code
-        except MeasurementError as error:
-            raise BenchError(f"the loop's pump code: {error}") from None
-        offset_codes = (loop_code, RESET_PULSE_CODE)
-        say(f"loop at N = {loop_n} uses pump code {loop_code}")
-
-    # Measure the phase path
-    ref_delay = refbuf_delay(corner, log)
-    offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, offset_codes)
-    window_notes = {}
-    if loop_only:
-        window = div_delay = tau = None
-    else:
-        window, window_sides = lock_window(corner, log, vmid, ref_delay)
-        div_delay = divider_delay(corner, log)
-        tau = preset_time_constant(corner, log)
-        window_notes = {"window_lead_s": window_sides["lead"][0], "window_lag_s": window_sides["lag"][0]}
+        if loop_only:
+            # The loop's offset codes: its own, picked from the band map, and the reset pulse's
+            trial = ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps,
+                                    band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1,
+                                    c2_f=c2, static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None,
+                                    divider_delay_s=None, refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
+            try:
+                loop_code = calibrate(trial, loop_n).code
+            except MeasurementError as error:
+                raise BenchError(f"the loop's pump code: {error}") from None
+            say(f"loop at N = {loop_n} uses pump code {loop_code}")
+            offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay,
+                                                  (loop_code, RESET_PULSE_CODE))
+        else:
+            window, window_sides = window_job.result()
+            div_delay = divider_job.result()
+            tau = preset_job.result()
+            window_notes = {"window_lead_s": window_sides["lead"][0], "window_lag_s": window_sides["lag"][0]}
     say(f"all decks: {log.total_cpu():.1f} CPU s, "
         f"{sum(deck['time_points'] for deck in log.decks.values())} time points")
 
