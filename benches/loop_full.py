@@ -35,7 +35,9 @@ STEP_S = 200e-12
 
 # Most reference cycles before the step and after it. Each window closes earlier once its last
 # ten cycles drift less than 0.2 ps a cycle; one that reaches its count is a miss.
-BEFORE_STEP_CYCLES = 90
+# At ss_hot_low the drift before the step fell only from 0.31 to 0.20 ps a cycle over cycles
+# 76 to 91, so 90 cycles stopped it a few cycles short of settling.
+BEFORE_STEP_CYCLES = 130
 AFTER_STEP_CYCLES = 70
 
 # Reference cycles between the pauses at which the drift is read
