@@ -356,6 +356,9 @@ Whole loop
    * - On the drawn ring core the correction run read a correction sign of 0 at ss_hot_low (net charge 2.98 fC against a residual of −2.21 ps, development run H), and at tt its residual was only 2.40 ps.
      - The transistor loop's balance point now differs from the phase-domain settling run's by up to about 20 ps, so the 20 ps early start left a residual of either sign when taken against the settling run.
      - The extra charge and error of the correction run are taken against the ten-cycle run, which starts at the same point less the 20 ps. On run H's raw files this gives 2.30 fC against 6.11 ps at tt and 1.69 fC against 5.88 ps at ss_hot_low, and run C reads 1 at every corner.
+   * - ``make loop-full`` stopped at ss_hot_low before the step with its last ten cycles drifting 0.202 ps a cycle, against 0.2, at its bound of 90 cycles (run F).
+     - At ss_hot_low the loop's last picoseconds settle slowly: the drift fell only from 0.31 to 0.20 ps a cycle over cycles 76 to 91. tt and ff_cold_high closed the same window at cycles 72 and 69.
+     - The bound before the step is 130 cycles. The drift limit is unchanged.
 
 Model bench and block measurements
 ----------------------------------
@@ -412,6 +415,9 @@ Model bench and block measurements
    * - In run C the model bench stopped at ss_hot_low in the jitter estimate: the edge deck gave no rising edge of ``out`` after settling, so the seven model rows were not measured there.
      - The edge deck held vcp and vcn together at their common mode, and the drawn ring's own duty of about 58% at the splitter left the two integrators' outputs without a crossing (o2p stayed above o2n), so ``out`` stayed high.
      - The edge deck runs the DCC pump and DACs at code 0, starts vcp and vcn at their common mode and measures the edges after 130 ns, when the duty loop has settled. The jitter reads 4.33, 5.30 and 3.89 ps at tt, ss_hot_low and ff_cold_high (run C2).
+   * - The jitter estimate's edge deck reached its operating point at ff_cold_high only through ngspice's transient fallback, which ignores the .ic levels, so vcp and vcn started about 0.97 V apart and the duty loop needed most of the deck to settle.
+     - The deck holds the whole divider, whose TSPC cells have no DC state, and unlike the loop decks it did not set the divider's state.
+     - The edge deck sets the divider's state by .ic as the loop decks do, and the pump starts near its settled point from the splitter's duty. Every deck of the estimate now fails on a transient operating point, as the block decks do. The window after settling starts at 80 ns instead of 130 ns, with the same estimate at the three corners (4.33, 5.30 and 3.89 ps, model bench, development run on the extracted cores).
 
 Logic
 -----

@@ -14,12 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.spicerun import ITERATION_OPTIONS, BenchError, Corner, bits, progress, ring_kick, run_ngspice  # noqa: E402
+from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, divider_state, progress, ring_kick,  # noqa: E402
+                              run_ngspice)
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, open_loop  # noqa: E402
 from model.parameters import ModelParameters  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
-from model.waveform import crossings  # noqa: E402
+from model.waveform import crossings, duty_cycle  # noqa: E402
 
 BENCH = "jitter"
 BOLTZMANN = 1.380649e-23
@@ -57,9 +58,15 @@ ISF_GRID = 256
 
 # Edge deck, whose window holds one reference edge and at least one divider edge after settling.
 # Its duty loop runs, because the ring's own duty (up to about 61% at the splitter) leaves the
-# integrators without a crossing when vcp and vcn are held together, and it settles in under 90 ns.
-EDGE_SETTLE_S = 130e-9
-REFERENCE_EDGE_S = 135e-9
+# integrators without a crossing when vcp and vcn are held together. The pump starts near its
+# settled point, from the splitter's duty in the ring_start deck and the dcc bench's fit at
+# 1200 MHz and tt, and the output duty is within 0.1% of its final value by 80 ns at the three
+# corners (130 ns were needed from vcp = vcn).
+EDGE_SETTLE_S = 80e-9
+REFERENCE_EDGE_S = 85e-9
+DCC_SLOPE_V = 1.19
+DCC_OFFSET_V = 0.013
+DCC_COMMON_FRACTION = 0.915 / 1.8
 
 # Frequency sensitivity segments after the kicks
 SEGMENT_S = 14e-9
@@ -513,11 +520,12 @@ def divide_bits(n):
     return {**bits("p", program), "ext": ext}
 
 
-def edge_deck(corner, band, vlock, period, n, edge_saves, nodeset):
+def edge_deck(corner, band, vlock, period, n, edge_saves, nodeset, splitter_duty):
     """Reference buffer into the PFD, and the ring through the divider, DCC integrators and output buffer."""
     controls = {"pd": 0, **bits("band", band), **divide_bits(n), "pfd_rst": 1, "dcc_en": 1,
                 **bits("dacp", 0), **bits("dacn", 0)}
-    held = 0.885 * corner.vdd / 1.8
+    held = DCC_COMMON_FRACTION * corner.vdd
+    split = 0.5 * (DCC_SLOPE_V * (0.5 - splitter_duty) + DCC_OFFSET_V)
     reference_edge = REFERENCE_EDGE_S
     high = corner.vdd
     pulse = [(0, 0), (reference_edge - 0.1e-9, 0), (reference_edge + 0.1e-9, high),
@@ -546,7 +554,8 @@ xdacp dacp3 dacp2 dacp1 dacp0 ib_dacp dacp vdd 0 dcc_dac
 xdacn dacn3 dacn2 dacn1 dacn0 ib_dacn dacn vdd 0 dcc_dac
 cout out 0 0.5p
 cinwin inwin 0 5f
-.ic {ring_kick("xvco", corner.vdd)} v(vcp)={held:.4f} v(vcn)={held:.4f} v(xpump.s)={corner.vdd / 2:.4f}
+.ic {ring_kick("xvco", corner.vdd)} v(vcp)={held + split:.4f} v(vcn)={held - split:.4f} v(xpump.s)={corner.vdd / 2:.4f}
++ {divider_state("xdiv", corner.vdd)}
 .option method=trap klu
 {ITERATION_OPTIONS}
 {OPERATING_POINT_OPTIONS}
@@ -692,11 +701,11 @@ write noise_held.raw
 def run_checked(work, name, deck):
     """Run a deck and fail on an operating point that did not converge, which ngspice only warns about.
 
-    At ff_cold_high gmin and source stepping fail and the transient operating
-    point converges, so only a source stepping failure without that recovery fails.
+    ngspice falls back on a transient operating point, which ignores the .ic levels and can
+    leave a node floating, so that fails too.
     """
     text = run_ngspice(work, name, deck)
-    if text.count("source stepping failed") > text.count("Transient op finished successfully"):
+    if re.search(r"(?i)source stepping failed|transient op started", text):
         raise BenchError(f"{name}: the operating point did not converge")
     return text
 
@@ -788,22 +797,26 @@ def estimate_jitter(corner, params, band, code, n=24, work_dir=None):
     text = run_checked(work, "bias", bias_deck(corner))
     nodeset = ".nodeset " + " ".join(f"v(xbias.{node})={_printed(text, f'v(xbias.{node})'):.6f}"
                                      for node in BIAS_CORE)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         start_job = pool.submit(run_checked, work, "ring_start",
-                                ring_deck(corner, band, vlock, period, [], None, nodeset, ring_saves, "ring_start"))
-        edge_job = pool.submit(run_checked, work, "edges",
-                               edge_deck(corner, band, vlock, period, n, edge_saves, nodeset))
+                                ring_deck(corner, band, vlock, period, [], None, nodeset, ring_saves + ["ckp"],
+                                          "ring_start"))
+        noise_job = pool.submit(run_checked, work, "oscillator_noise",
+                                oscillator_noise_deck(corner, band, vlock, nodeset))
+        pump_job = pool.submit(_pump_runs, work, corner, code, vlock, nodeset)
         start_job.result()
-        ring_period = _steady_period(corner, read_raw(work / "ring_start.raw"), period)
-        progress(BENCH, f"ring_start deck done, ring at {1e-6 / ring_period:.2f} MHz")
+        start = read_raw(work / "ring_start.raw")
+        ring_period = _steady_period(corner, start, period)
+        splitter_duty = duty_cycle(start["time"], start["v(ckp)"], corner.vdd / 2, start=RING_START_S) / 100
+        progress(BENCH, f"ring_start deck done, ring at {1e-6 / ring_period:.2f} MHz, "
+                        f"splitter duty {100 * splitter_duty:.2f}%")
         plan = kick_schedule(ring_period)
         segments = [plan[-1][0] + KICK_SPACING_CYCLES * ring_period + k * SEGMENT_S for k in range(4)]
+        edge_job = pool.submit(run_checked, work, "edges",
+                               edge_deck(corner, band, vlock, period, n, edge_saves, nodeset, splitter_duty))
         ring_job = pool.submit(run_checked, work, "ring",
                                ring_deck(corner, band, vlock, period, plan, segments, nodeset, ring_saves))
-        jobs = {"edges": edge_job, "ring": ring_job,
-                "oscillator_noise": pool.submit(run_checked, work, "oscillator_noise",
-                                                oscillator_noise_deck(corner, band, vlock, nodeset)),
-                "pump": pool.submit(_pump_runs, work, corner, code, vlock, nodeset)}
+        jobs = {"edges": edge_job, "ring": ring_job, "oscillator_noise": noise_job, "pump": pump_job}
         logs = {}
         for name, job in jobs.items():
             logs[name] = job.result()
