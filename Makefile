@@ -15,10 +15,25 @@ test: pytest pending layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run the two drawn cores' configurations beside the models configuration on a few cores,
+# because the models configuration leaves most cores idle while its last benches finish
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@rm -f build/signoff-*.log build/signoff-*.status
+	@echo "signoff: running $(SIGNOFF_CONFIGS) at once; each log is printed when its run ends"
+	@for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cores=2; [ $$name = dcc_core ] && cores=3; [ $$config = $(CONFIG) ] && cores=8; \
+		( signoff run $$config -j $$cores > build/signoff-$$name.log 2>&1; \
+		  echo $$? > build/signoff-$$name.status; cat build/signoff-$$name.log ) & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff: $$name: $$(tail -n 1 build/signoff-$$name.log)"; \
+		[ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # Draw the DCC core's cells and the ring core into build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

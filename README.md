@@ -179,7 +179,7 @@ make setup
 make test
 ```
 
-`make test` runs the Python tests, prints the open items in `signoff/pending`, draws the three drawn cells, and runs `signoff run` whole on each configuration in `signoff/` (`dcc_core.toml`, `ermdutysynth.toml`, then `vco_core.toml`). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
+`make test` runs the Python tests, prints the open items in `signoff/pending`, draws the three drawn cells, and runs `signoff run` whole on each configuration in `signoff/` at once: `ermdutysynth.toml` on eight cores, with `dcc_core.toml` on three and `vco_core.toml` on two beside it. Each configuration's log goes to `build/signoff-NAME.log` and is printed when its run ends, followed by the last line of each. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
 
 Other targets: `make layout` draws the DCC cells and the ring core into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset until it has settled, then through a reference step until it has settled again, at the three corners (outside CI), `make crossings` runs each block's short bench at the crossings of the corners, and `make flow` runs the logic through the stock OpenROAD flow into `build/flow`. `make datasheet RUN=name COMMIT=hash` writes `doc/datasheet.rst` from the tables that the last `signoff run signoff/ermdutysynth.toml` left in `build/signoff/ermdutysynth/spec/`, and `make plots` redraws `doc/plots/tuning.png`, `lock.png` and `phase_noise.png` from the same run's bench folders. `make datasheet` also rewrites the table of binding rows below the block diagram at the top of this README.
 
