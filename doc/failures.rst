@@ -498,7 +498,7 @@ Continuous integration time
 
    * - A clean clone's CI on commit 82b2009 failed (run T): the loop bench's runs at the three corners, the ``dcc`` bench's nominal runs at ss_hot_low and ff_cold_high, and the ``pfd``, ``offset`` and ``cp`` benches' runs reached their wall-time guards (10 to 40 minutes), so 22 of the 47 rows gave no value. The 25 rows that gave a value were met.
      - Development runs at low priority shared the machine with it. Under that load the loop bench's runs, about 21 CPU minutes each on an idle machine, took over 40 minutes of wall time, and every bench's guard had been set near its idle time.
-     - Every bench's guard was raised to about twice its run in run T. In run U, alone on the machine with the three configurations at once, no run used more than two thirds of its guard (the loop bench 60.6 of 90 minutes, the vco bench 39.3 of 60). The runs themselves stay bounded by their own counts.
+     - Every bench's guard was raised, the loop bench's from 40 to 90 minutes. In run U, alone on the machine with the three configurations at once, no run used more than two thirds of its guard (the loop bench 60.6 of 90 minutes, the vco bench 39.3 of 60). The runs themselves stay bounded by their own counts.
    * - Shorter settling in the ``dcc`` bench's binding cases (90 to 140 ns instead of 150 and 200 ns, each case started from the settled point of the run's earlier cases) left drift of up to 0.122% against the 0.1% of ``dcc_drift`` (development run on the mismatch samples).
      - Besides vcp and vcn, the 600 MHz cases carry a slower settling part that a closer start of the pump does not remove.
      - Not adopted. The binding cases keep 150 ns at 1200 MHz and 200 ns at 600 MHz.
