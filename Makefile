@@ -16,7 +16,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run the two drawn cores' configurations beside the models configuration on a few cores,
-# because the models configuration leaves most cores idle while its last benches finish
+# because the models configuration leaves most cores idle while its last benches finish.
+# signoff gives each of a configuration's planted faults an equal share of its cores, so the models
+# configuration's nine let the pump fault run the model bench at its three corners at once.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff:
@@ -25,7 +27,7 @@ signoff:
 	@echo "signoff: running $(SIGNOFF_CONFIGS) at once; each log is printed when its run ends"
 	@for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		cores=2; [ $$name = dcc_core ] && cores=3; [ $$config = $(CONFIG) ] && cores=8; \
+		cores=1; [ $$name = dcc_core ] && cores=2; [ $$config = $(CONFIG) ] && cores=9; \
 		( signoff run $$config -j $$cores > build/signoff-$$name.log 2>&1; \
 		  echo $$? > build/signoff-$$name.status; cat build/signoff-$$name.log ) & \
 	done; wait

@@ -25,7 +25,7 @@ Cspine out 0 0.5p
 set num_threads=1
 
 * cases: period, input duty, class (0 binding, 1 wide, 2 enable low, 3 start from vcp = vcn)
-* with the run time of each, and the settled vcp - vcn at tt as a slope per unit of input duty below 50% and an offset
+* with the longest run time of each, and the settled vcp - vcn at tt as a slope per unit of input duty below 50% and an offset
 compose periods values 833.33e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 1666.67e-12 833.33e-12 833.33e-12 1666.67e-12 1666.67e-12 833.33e-12 1666.67e-12
 compose inputs values 0.40 0.50 0.60 0.40 0.50 0.60 0.35 0.65 0.35 0.65 0.50 0.40
 compose classes values 0 0 0 0 0 0 1 1 1 1 2 3
@@ -45,6 +45,12 @@ if mismatch_sample = 1
 end
 echo "cases run: $&ncases"
 
+* close of the binding and wide cases once settled: first check, checks apart, agreement of the
+* three windows (a fifth of the 0.1% that dcc_drift allows)
+let close_from = 60e-9
+let close_every = 10e-9
+let close_pct = 0.02
+
 let worst = 0
 let worst_wide = 0
 let worst_drift = 0
@@ -57,7 +63,9 @@ while icase < ncases
   let cls = classes[icase]
 
   * preset the pump near its settled point, or apart for the enable-low case
-  let vmid = 0.885 * vsup / 1.8
+  * The common mode settles near 0.92 V at tt and 1.8 V. From 0.885 V it took about 100 ns to
+  * get there and moved the duty by 0.03% on the way, so the cases start from 0.915 V, scaled with vdd.
+  let vmid = 0.915 * vsup / 1.8
   let split = 0.5 * (slopes[icase] * (0.5 - din) + offsets[icase])
   if cls = 2
     let split = 0.05
@@ -79,54 +87,120 @@ while icase < ncases
   alterparam vcn0 = $&vn0
   reset
 
-  * run to settle, then ncycles more
+  * Run the binding and wide cases until the duty has settled: from close_from on, every
+  * close_every the duty over the last ncycles periods is compared with the same window 10 and
+  * 20 ns earlier, and the case closes once all three agree within close_pct. The middle window
+  * keeps a turning point of the duty, where the two outer windows read alike, from closing it.
+  * The case's run time in settles bounds it, so a case that does not settle ends there as before
+  * and reports its drift. The enable-low and start-up cases run their whole time.
   let tstop = settles[icase] + (ncycles + 2) * p
   let tstep = p / 100
-  tran $&tstep $&tstop 0 $&tstep
-
-  * duty over the last ncycles periods; a missing crossing leaves -1
-  let window = 0
-  let duty_a = -1
-  let duty_b = -1
-  while window < 2
-    let tm = tstop - (ncycles + 1.5) * p - window * 20e-9
-    let ok = 1
-    let r1 = -1
-    meas tran r1 when v(out)=$&vh rise=1 td=$&tm
-    let rlast = -1
-    let nrise = ncycles + 1
-    meas tran rlast when v(out)=$&vh rise=$&nrise td=$&tm
-    if r1 < 0
-      let ok = 0
-    end
-    if rlast < 0
-      let ok = 0
-    end
-    let high = 0
-    let k = 1
-    while k <= ncycles
-      let rk = -1
-      let fk = -1
-      meas tran rk when v(out)=$&vh rise=$&k td=$&tm
-      meas tran fk when v(out)=$&vh fall=$&k td=$&r1
-      if rk < 0
-        let ok = 0
-      end
-      if fk < 0
-        let ok = 0
-      end
-      let high = high + fk - rk
-      let k = k + 1
-    end
-    if ok = 1
-      if window = 0
-        let duty_a = 100 * high / (rlast - r1)
-      else
-        let duty_b = 100 * high / (rlast - r1)
-      end
-    end
-    let window = window + 1
+  let adaptive = 0
+  if cls < 2
+    let adaptive = 1
   end
+  let tend = tstop
+  if adaptive = 1
+    let tend = close_from + (ncycles + 2) * p
+    if tend > tstop
+      let tend = tstop
+    end
+  end
+  if tend < tstop
+    stop when time > $&tend
+  end
+  tran $&tstep $&tstop 0 $&tstep
+  let checks = 1
+
+  * duty over the last ncycles periods before tend, and 20 ns earlier; a missing crossing leaves -1
+  let measuring = 1
+  while measuring = 1
+    let window = 0
+    let duty_a = -1
+    let duty_b = -1
+    let duty_c = -1
+    while window < 3
+      let tm = tend - (ncycles + 1.5) * p - window * 10e-9
+      let ok = 1
+      let r1 = -1
+      meas tran r1 when v(out)=$&vh rise=1 td=$&tm
+      let rlast = -1
+      let nrise = ncycles + 1
+      meas tran rlast when v(out)=$&vh rise=$&nrise td=$&tm
+      if r1 < 0
+        let ok = 0
+      end
+      if rlast < 0
+        let ok = 0
+      end
+      let high = 0
+      let k = 1
+      while k <= ncycles
+        let rk = -1
+        let fk = -1
+        meas tran rk when v(out)=$&vh rise=$&k td=$&tm
+        meas tran fk when v(out)=$&vh fall=$&k td=$&r1
+        if rk < 0
+          let ok = 0
+        end
+        if fk < 0
+          let ok = 0
+        end
+        let high = high + fk - rk
+        let k = k + 1
+      end
+      if ok = 1
+        if window = 0
+          let duty_a = 100 * high / (rlast - r1)
+        end
+        if window = 1
+          let duty_c = 100 * high / (rlast - r1)
+        end
+        if window = 2
+          let duty_b = 100 * high / (rlast - r1)
+        end
+      end
+      let window = window + 1
+    end
+
+    * close, or go on to the next check or to the bound
+    let measuring = 0
+    if tend < tstop
+      let settled = 0
+      if duty_a >= 0
+        if duty_b >= 0
+          if duty_c >= 0
+            let settled = 1
+            if abs(duty_a - duty_b) >= close_pct
+              let settled = 0
+            end
+            if abs(duty_a - duty_c) >= close_pct
+              let settled = 0
+            end
+            if abs(duty_c - duty_b) >= close_pct
+              let settled = 0
+            end
+          end
+        end
+      end
+      if settled = 0
+        let tend = tend + close_every
+        if tend > tstop
+          let tend = tstop
+        end
+        delete all
+        if tend < tstop
+          stop when time > $&tend
+        end
+        resume
+        let checks = checks + 1
+        let measuring = 1
+      end
+    end
+  end
+  delete all
+  let tclose = tend * 1e9
+  echo "case run to $&tclose ns after $&checks checks"
 
   let dvend = v(xdut.vcp)[length(time) - 1] - v(xdut.vcn)[length(time) - 1]
 

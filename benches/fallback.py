@@ -3,6 +3,7 @@
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.spicerun import (ERROR_PATTERN, ITERATION_OPTIONS, BenchError, bits, divider_state,  # noqa: E402
-                              progress, ring_kick, run_ngspice, time_points, values)
+                              progress, ring_kick, run_ngspice, run_ngspice_timed, time_points, values)
 from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
@@ -275,6 +276,18 @@ class Fallback:
         self.cpu_s += cpu
         self.runs.append((name, time_points(text), cpu))
         return text, cpu
+
+    def run_side_by_side(self, decks):
+        """Run independent decks at once, one ngspice process each; returns (log, CPU s) in order."""
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            futures = [pool.submit(run_ngspice_timed, self.work, name, deck) for name, deck in decks]
+            results = [future.result() for future in futures]
+        for (name, deck), (text, cpu) in zip(decks, results):
+            if ".ic " in deck and "Transient op started" in text:
+                raise BenchError(f"{name}: the operating point fell back to a transient op, which drops the .ic state")
+            self.cpu_s += cpu
+            self.runs.append((name, time_points(text), cpu))
+        return results
 
     # Oscillator as loaded in the product
 
@@ -649,10 +662,15 @@ rusage all
         self.say(f"alignment: first divider edge at {fb_edges[0] * 1e9:.3f} ns, {align_points} time points, "
                  f"{align_cpu:.0f} s")
 
-        # Run the ten cycles, with the PFD held in reset until just before the first reference edge
+        # Run the ten cycles, with the PFD held in reset until just before the first reference edge,
+        # and beside it the same run with the reference started early, whose extra pump charge is
+        # taken against the ten-cycle run's. Neither reads the other, so they run at once.
         save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply)"
         pfd_at = first_edge - PFD_LEAD
-        text, cpu = self.run("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start, pfd_at=pfd_at))
+        correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
+        (text, cpu), (correction_text, correction_cpu) = self.run_side_by_side([
+            ("ten_cycles", self.ip_deck(edges, stop, save, "ten_cycles.raw", start, pfd_at=pfd_at)),
+            ("correction", self.ip_deck(correction_edges, stop, save, "correction.raw", start, pfd_at=pfd_at))])
         points = time_points(text)
         raw = read_raw(self.work / "ten_cycles.raw")
         time = raw["time"]
@@ -671,10 +689,7 @@ rusage all
         current = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
 
         # Extra pump charge against the extra error of a run started off the ten-cycle run's point
-        correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
-        text, correction_cpu = self.run("correction", self.ip_deck(
-            correction_edges, stop, save, "correction.raw", start, pfd_at=pfd_at))
-        correction_points = time_points(text)
+        correction_points = time_points(correction_text)
         base_charge, base_error = self.net_correction(raw)
         offset_charge, offset_error = self.net_correction(read_raw(self.work / "correction.raw"))
         charge, residual = offset_charge - base_charge, offset_error - base_error

@@ -64,6 +64,15 @@ while band < nband
   alter vb2 = $&b2v
   alter vb1 = $&b1v
   alter vb0 = $&b0v
+  * The ring's frequency rises with vctrl in every band, so a band's range is set by its two ends.
+  * The end bands are measured at all five points as well, for the gain at vmid.
+  let pstep = npoint - 1
+  if band = 0
+    let pstep = 1
+  end
+  if band = nband - 1
+    let pstep = 1
+  end
   let point = 0
   while point < npoint
     let vcv = vlo + point * dv
@@ -107,8 +116,13 @@ while band < nband
     else
       let fguess = fnow
       let freq[band * npoint + point] = fnow
+      * the top end of a band runs 1.39 to 1.57 times as fast as its bottom end over the corners,
+      * so its run is sized from that ratio rather than retried at a finer step
+      if pstep > 1
+        let fguess = 1.45 * fnow
+      end
     end
-    let point = point + 1
+    let point = point + pstep
   end
   let fguess = freq[band * npoint]
   let band = band + 1
@@ -123,18 +137,7 @@ else
   let band = 0
   while band < nband
     let lo = freq[band * npoint]
-    let hi = lo
-    let point = 1
-    while point < npoint
-      let fp = freq[band * npoint + point]
-      if fp < lo
-        let lo = fp
-      end
-      if fp > hi
-        let hi = fp
-      end
-      let point = point + 1
-    end
+    let hi = freq[band * npoint + npoint - 1]
     let fmin[band] = lo
     let fmax[band] = hi
     let lomhz = lo / 1e6

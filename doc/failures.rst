@@ -505,3 +505,9 @@ Continuous integration time
    * - A time step of a fiftieth of a period in the ``dcc`` bench cut its CPU time by about 35%, but moved the duty of a mismatch sample by up to 0.07% and its drift between the two windows to 0.058% where a hundredth of a period gives 0.002% (development run on the mismatch samples, compared with run T).
      - Each edge then falls on fewer time points, and the interpolated crossing moves by about 0.5 ps.
      - Not adopted. The step stays a hundredth of a period.
+   * - The CI of commit 43e9d9f was refused: it had not ended after 120 minutes. The models configuration was still running; ``dcc_core`` had passed after a 2780 s spec.
+     - Run U had already taken 121.5 minutes (779 CPU minutes). Every binding and wide ``dcc`` and ``core`` case ran its fixed 150 or 200 ns although most had settled well before; the ``vco`` bench timed five control voltages in every band where the rows read only the two ends; the pump fault's three model runs ran two and then one, because signoff gives each of a configuration's three faults a third of its eight cores; and the three configurations put about 20 processes on the 8 cores at the start, where an ngspice process used about 30% more CPU time than on a lightly loaded machine (the model bench at tt: 1735 CPU s in run U's spec against 1311 s in its fault run).
+     - The binding and wide cases close once settled (next entry), the ``vco`` bench times only the two ends of bands 1 to 14, the ten-cycle and correction runs of the ``loop`` bench run side by side, and the models configuration runs on nine cores so that each fault gets three, with ``dcc_core`` on two and ``vco_core`` on one. Its time is under CI time in the README.
+   * - A first close rule for the binding and wide cases, two duty windows 20 ns apart within 0.02%, closed a 1200 MHz case at 78 ns on a turning point of its duty, 0.09% below where it settled (development run W, tt sample 1: 49.913% against 50.004%).
+     - The duty loop overshoots once; around the turning point two windows 20 ns apart read alike.
+     - A case now closes once three windows 10 ns apart agree within 0.02% (a fifth of the 0.1% that ``dcc_drift`` allows), checked every 10 ns from 60 ns on and bounded by the old 150 and 200 ns. vcp and vcn start from a common mode of 0.915 V at 1.8 V instead of 0.885 V, near where they settle at tt (about 0.92 V), which took the old start about 100 ns and 0.03% of duty to reach. In development run W the cases closed after 98 to 197 ns, and the duty of the mismatch samples moved by up to 0.06% against run U's fixed-time figures at ss_hot_low (within 0.02% at tt), where run U's cases still crept by about 0.01% each 20 ns.

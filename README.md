@@ -192,6 +192,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 |---|---|
 | U | `bash .ci/run` on a clean clone of commit 149e014 with an empty HOME, alone on the machine: the Python tests, `make layout`, and `signoff run` on the three configurations at once. The datasheet and the README table are made from its tables |
 | T | `bash .ci/run` on a clean clone of commit 82b2009 beside low-priority development runs. It failed: 22 rows reached their benches' wall-time guards (see the failures in `doc/failures.rst`), and the 25 rows that gave a value were met. It was stopped in its faults |
+| W | development runs of the CI-time changes (the dcc cases closed once settled, the vco bench's band ends, the loop bench's side-by-side runs) on commit 43e9d9f before they were committed: `signoff sim signoff/ermdutysynth.toml dcc` at tt and ss_hot_low (nominal and five samples), `vco` at ss_hot_low and ff_cold_high and `loop` at tt, and `signoff sim signoff/dcc_core.toml core` at ss_hot_low |
 | F | `make loop-full` on commit 04b743f: the whole transistor loop from preset through a reference step, at the three corners |
 | R | a development run of the extracted ring core alone at 1201 MHz at tt (band 12, vctrl = 1.047 V), with its own supply, for its power |
 | C | `bash .ci/run` on a clean clone of commit 3139fa2 with an empty HOME, beside low-priority crossing runs, which ended in the models configuration, so `signoff/vco_core.toml` was not reached |
