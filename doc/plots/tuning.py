@@ -24,7 +24,7 @@ class PlotError(Exception):
 
 
 def read_vco(folder):
-    """Each band's lowest and highest frequency, the sweep's ends and the gain printed by the vco bench."""
+    """Each band's frequency at the two ends of the sweep, the sweep's ends and the gain printed by the vco bench."""
     log, deck = folder / "run.log", folder / "run.sp"
     try:
         text, deck_text = log.read_text(), deck.read_text()
@@ -96,7 +96,7 @@ def main(arguments):
         panel.grid(True, linewidth=0.3)
     axes[0].set_ylabel("frequency (MHz)", fontsize=8)
     axes[0].plot([], [], "k.-", markersize=4, label="model bench band map, at vlo, vmid, vhi")
-    axes[0].plot([], [], "kx", markersize=4, label="vco bench, lowest and highest of\nvctrl 0.4 V to vdd − 0.4 V")
+    axes[0].plot([], [], "kx", markersize=4, label="vco bench, at vctrl 0.4 V\nand vdd − 0.4 V")
     axes[0].legend(fontsize=6, loc="upper left")
     figure.suptitle("Bands 0 (dark) to 15 (light), extracted ring core with schematic bias, 600 to 1200 MHz shaded", fontsize=9)
     return save(figure, target, "tuning")
