@@ -190,6 +190,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| V2 | `bash .ci/run` on a clean clone of commit be1c100 (run V's benches, with the documents generated from run V) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations with every figure equal to run V's |
 | V | `bash .ci/run` on a clean clone of commit 3b4c7e3 with an empty HOME and the shared lock beside it, alone on the machine: the Python tests, `make layout`, and `signoff run` on the three configurations at once. The datasheet, the README table and the plots are made from its tables |
 | U | `bash .ci/run` on a clean clone of commit 149e014 with an empty HOME, alone on the machine: the Python tests, `make layout`, and `signoff run` on the three configurations at once |
 | T | `bash .ci/run` on a clean clone of commit 82b2009 beside low-priority development runs. It failed: 22 rows reached their benches' wall-time guards (see the failures in `doc/failures.rst`), and the 25 rows that gave a value were met. It was stopped in its faults |
@@ -229,7 +230,7 @@ The logic's trim constant (`GAIN_K16` = 62, K = 3.875) is unchanged: with the ex
 
 ### CI time
 
-Run V took 99.1 minutes of wall time and 693 CPU minutes, against the aim of 45 and under the 120 minutes at which CI is refused. Run U, on commit 149e014, had taken 121.5 minutes and 779 CPU minutes, and the CI of commit 43e9d9f was refused. Between them the binding and wide cases of the `dcc` and `core` benches close once settled (see the DCC section), the `vco` bench times only the two ends of bands 1 to 14 (38 operating points and transients instead of 80; the band edges are those of run U and the overlap moved by at most 0.01 of a percentage point), the `loop` bench's ten-cycle and correction runs run side by side, and the models configuration runs on nine cores, which gives each of its three planted faults three: the pump fault's model runs at the three corners then run at once (18 minutes in run V) rather than two and then one (28.5 minutes in run U).
+Run V took 99.1 minutes of wall time and 693 CPU minutes, against the aim of 45 and under the 120 minutes at which CI is refused. Run V2, the same benches on the next commit, took 84.7 minutes and 607 CPU minutes (spec 70.1, faults 13.8), so the machine's speed moves the time by about 15%. Run U, on commit 149e014, had taken 121.5 minutes and 779 CPU minutes, and the CI of commit 43e9d9f was refused. Between them the binding and wide cases of the `dcc` and `core` benches close once settled (see the DCC section), the `vco` bench times only the two ends of bands 1 to 14 (38 operating points and transients instead of 80; the band edges are those of run U and the overlap moved by at most 0.01 of a percentage point), the `loop` bench's ten-cycle and correction runs run side by side, and the models configuration runs on nine cores, which gives each of its three planted faults three: the pump fault's model runs at the three corners then run at once (18 minutes in run V) rather than two and then one (28.5 minutes in run U).
 
 The three configurations ran at once: `vco_core` on one core ended after 5.4 minutes, `dcc_core` on two after 51.6, and the models configuration on nine ended its spec after 80.7 minutes and its faults after 18.0 more. Each bench's runs in the models configuration (wall minutes, with up to about 15 processes sharing the eight cores):
 
