@@ -112,7 +112,7 @@ while icase < ncases
   tran $&tstep $&tstop 0 $&tstep
   let checks = 1
 
-  * duty over the last ncycles periods before tend, and 20 ns earlier; a missing crossing leaves -1
+  * duty over the last ncycles periods before tend, and 10 and 20 ns earlier; a missing crossing leaves -1
   let measuring = 1
   while measuring = 1
     let window = 0

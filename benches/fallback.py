@@ -144,13 +144,18 @@ def stepped_reference(edges, vdd, step_s=STEP_S):
             f"rref refsrc ref 50")
 
 
+def check_ic_kept(name, deck, text):
+    """Fail a run whose .ic state was dropped by ngspice's transient op fallback."""
+    if ".ic " in deck and "Transient op started" in text:
+        raise BenchError(f"{name}: the operating point fell back to a transient op, which drops the .ic state")
+
+
 def run_counted(work, name, deck):
     """Run a deck and return its log and the CPU seconds it used."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = run_ngspice(work, name, deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if ".ic " in deck and "Transient op started" in text:
-        raise BenchError(f"{name}: the operating point fell back to a transient op, which drops the .ic state")
+    check_ic_kept(name, deck, text)
     return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -283,8 +288,7 @@ class Fallback:
             futures = [pool.submit(run_ngspice_timed, self.work, name, deck) for name, deck in decks]
             results = [future.result() for future in futures]
         for (name, deck), (text, cpu) in zip(decks, results):
-            if ".ic " in deck and "Transient op started" in text:
-                raise BenchError(f"{name}: the operating point fell back to a transient op, which drops the .ic state")
+            check_ic_kept(name, deck, text)
             self.cpu_s += cpu
             self.runs.append((name, time_points(text), cpu))
         return results
