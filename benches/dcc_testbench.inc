@@ -1,5 +1,5 @@
 * DCC duty correction testbench body
-.param per=833.33p duty=0.5 edge=35p enable=1 vcp0=0.9 vcn0=0.9
+.param per=833.33p duty=0.5 edge=35p enable=1 vcp0=0.9 vcn0=0.9 hold=0
 .csparam vh={vdd/2}
 .csparam vsup={vdd}
 .csparam mismatch_sample={MC_MM_SWITCH}
@@ -19,6 +19,11 @@ Cspine out 0 0.5p
 
 * start the pump capacitors near their settled values
 .ic v(xdut.vcp)={vcp0} v(xdut.vcn)={vcn0} v(xdut.xpump.s)={vdd/2}
+
+* hold the pump's average of the pin at its start value until the chain has started
+* The output stays at its operating-point level for about 1.6 ns, which pulled the average 0.18 V
+* off and vcp - vcn 15 mV off at tt, and the case then took about 100 ns to come back.
+Bhold xdut.xpump.s 0 i=(time < {hold} ? 0.01*(v(xdut.xpump.s) - {vdd/2}) : 0)
 
 .option method=trap klu
 .control
@@ -80,11 +85,16 @@ while icase < ncases
   if cls = 2
     let enb = 0
   end
+  let hold_for = 0
+  if cls < 2
+    let hold_for = 5e-9
+  end
   alterparam per = $&p
   alterparam duty = $&din
   alterparam enable = $&enb
   alterparam vcp0 = $&vp0
   alterparam vcn0 = $&vn0
+  alterparam hold = $&hold_for
   reset
 
   * Run the binding and wide cases until the duty has settled: from close_from on, every

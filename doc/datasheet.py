@@ -470,10 +470,11 @@ def binding_table(results, run, commit):
     if not binding:
         raise DatasheetError("the configuration holds no binding row for the README table")
     lines = [f"Binding rows of run {run} (commit {commit}), each at its worst corner and sample:", "",
-             markdown_row(["Row", "Limit", "Worst", "Margin", "View", "Run"]), "|---|---|---|---|---|---|"]
+             markdown_row(["Row", "Limit", "Worst", "Margin", "Bench", "View", "Run"]),
+             "|---|---|---|---|---|---|---|"]
     for result in binding:
         lines.append(markdown_row([f"`{result.row.name}`", limit_text(result.row), *worst_cells(result),
-                                   view_text(result), run]))
+                                   f"`{result.row.bench}`", view_text(result), run]))
 
     # List the stretch rows in one sentence
     stretch = [f"`{result.row.name}` {figure_text(result)} (limit {limit_text(result.row)})"

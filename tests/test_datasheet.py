@@ -204,7 +204,8 @@ def test_readme_table_holds_every_binding_row(tmp_path, order):
     text = datasheet.binding_table(results(folder), "Y", "abc1234")
     cells = table_cells(text)
     assert list(cells) == BINDING
-    assert all(len(row) == 6 and row[5] == "Y" for row in cells.values())
+    assert all(len(row) == 7 and row[6] == "Y" for row in cells.values())
+    assert cells["lock"][4] == "`loop`" and cells["duty_correction"][4] == "`dcc`"
 
     # Check the worst figures and the margin signs
     assert cells["band_high_edge"][1:4] == ["≥ 1200 MHz", "1442 MHz (ss_hot_low)", "242.2 MHz"]
@@ -213,8 +214,8 @@ def test_readme_table_holds_every_binding_row(tmp_path, order):
     assert cells["dcc_disabled_clock_low"][2:4] == ["45.07% (ff_cold_high)", "20.07%"]
     assert cells["dcc_disabled_clock_high"][2:4] == ["49.29% (ss_hot_low)", "25.71%"]
     assert cells["logic_route"][2:4] == ["not measured", "none"]
-    assert cells["power"][4] == "whole IP on transistors with the extracted ring and DCC cores, ten cycles"
-    assert cells["logic_bench"][4] == "logic and bring-up code against the model"
+    assert cells["power"][5] == "whole IP on transistors with the extracted ring and DCC cores, ten cycles"
+    assert cells["logic_bench"][5] == "logic and bring-up code against the model"
 
     # Keep the stretch row out of the table
     assert "| `jitter_stretch`" not in text
