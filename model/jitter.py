@@ -60,10 +60,12 @@ ISF_GRID = 256
 # Its duty loop runs, because the ring's own duty (up to about 61% at the splitter) leaves the
 # integrators without a crossing when vcp and vcn are held together. The pump starts near its
 # settled point, from the splitter's duty in the ring_start deck and the dcc bench's fit at
-# 1200 MHz and tt, and the output duty is within 0.1% of its final value by 80 ns at the three
-# corners (130 ns were needed from vcp = vcn).
-EDGE_SETTLE_S = 80e-9
-REFERENCE_EDGE_S = 85e-9
+# 1200 MHz and tt, with its average of the pin held for the first few nanoseconds as in the dcc
+# bench, while the output starts from its operating point. Without the hold the output duty came
+# within 0.1% of its final value by 80 ns at the three corners (130 ns were needed from vcp = vcn).
+EDGE_SETTLE_S = 50e-9
+REFERENCE_EDGE_S = 55e-9
+EDGE_HOLD_S = 5e-9
 DCC_SLOPE_V = 1.19
 DCC_OFFSET_V = 0.013
 DCC_COMMON_FRACTION = 0.915 / 1.8
@@ -554,6 +556,7 @@ xdacp dacp3 dacp2 dacp1 dacp0 ib_dacp dacp vdd 0 dcc_dac
 xdacn dacn3 dacn2 dacn1 dacn0 ib_dacn dacn vdd 0 dcc_dac
 cout out 0 0.5p
 cinwin inwin 0 5f
+bhold xpump.s 0 i=(time < {EDGE_HOLD_S:.4e} ? 0.01*(v(xpump.s) - {corner.vdd / 2:.4f}) : 0)
 .ic {ring_kick("xvco", corner.vdd)} v(vcp)={held + split:.4f} v(vcn)={held - split:.4f} v(xpump.s)={corner.vdd / 2:.4f}
 + {divider_state("xdiv", corner.vdd)}
 .option method=trap klu

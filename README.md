@@ -190,6 +190,9 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| Y | `bash .ci/run` on a clean clone of commit bac7491 with an empty HOME and the shared lock beside it, alone on an idle machine with eight cores: SIGNOFF PASS on all three configurations in 38.3 minutes, with every row's worst figure equal to run V's |
+| Y1 | development runs of the held pump average on commit 333b40a: `signoff sim signoff/ermdutysynth.toml dcc` at tt (nominal and five samples) and `signoff sim signoff/dcc_core.toml core` at tt |
+| F2 | `make loop-full` on commit bac7491: the whole transistor loop from preset through a reference step, at the three corners |
 | V2 | `bash .ci/run` on a clean clone of commit be1c100 (run V's benches, with the documents generated from run V) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations with every figure equal to run V's |
 | V | `bash .ci/run` on a clean clone of commit 3b4c7e3 with an empty HOME and the shared lock beside it, alone on the machine: the Python tests, `make layout`, and `signoff run` on the three configurations at once. The datasheet, the README table and the plots are made from its tables |
 | U | `bash .ci/run` on a clean clone of commit 149e014 with an empty HOME, alone on the machine: the Python tests, `make layout`, and `signoff run` on the three configurations at once |
@@ -230,23 +233,25 @@ The logic's trim constant (`GAIN_K16` = 62, K = 3.875) is unchanged: with the ex
 
 ### CI time
 
-Run V took 99.1 minutes of wall time and 693 CPU minutes, against the aim of 45 and under the 120 minutes at which CI is refused. Run V2, the same benches on the next commit, took 84.7 minutes and 607 CPU minutes (spec 70.1, faults 13.8), so the machine's speed moves the time by about 15%. Run U, on commit 149e014, had taken 121.5 minutes and 779 CPU minutes, and the CI of commit 43e9d9f was refused. Between them the binding and wide cases of the `dcc` and `core` benches close once settled (see the DCC section), the `vco` bench times only the two ends of bands 1 to 14 (38 operating points and transients instead of 80; the band edges are those of run U and the overlap moved by at most 0.01 of a percentage point), the `loop` bench's ten-cycle and correction runs run side by side, and the models configuration runs on nine cores, which gives each of its three planted faults three: the pump fault's model runs at the three corners then run at once (18 minutes in run V) rather than two and then one (28.5 minutes in run U).
+Run Y, a clean clone of commit bac7491 on an idle machine with eight cores, took 38.3 minutes of wall time and 265 CPU minutes, within the aim of 45. Its benches are those of run V, and every row's worst figure equals run V's. Run V took 99.1 minutes and 693 CPU minutes, and run V2 84.7 minutes and 607 CPU minutes, on the same benches on another machine, so the machine alone moves the time by a factor of up to about 2.6. The time of a CI run depends on the machine it runs on, and the same benches can go over 45 minutes on a slower one.
 
-The three configurations ran at once: `vco_core` on one core ended after 5.4 minutes, `dcc_core` on two after 51.6, and the models configuration on nine ended its spec after 80.7 minutes and its faults after 18.0 more. Each bench's runs in the models configuration (wall minutes, with up to about 15 processes sharing the eight cores):
+The three configurations ran at once: `vco_core` on one core ended after about 4 minutes, `dcc_core` on two after about 24, and the models configuration on nine ended its spec after 28.6 minutes and its faults after 9.5 more. Each bench's runs in the models configuration of run Y (wall minutes, with up to about 15 processes sharing the eight cores):
 
 | Bench | Runs | Started (minute) | Ended (minute) | Sum of the runs' wall minutes | Longest run |
 |---|---|---|---|---|---|
-| `loop` | 3 | 0.0 | 52.7 | 156.0 | 52.6 |
-| `model` | 3 | 0.0 | 27.9 | 81.9 | 27.9 |
-| `vco` | 3 | 0.0 | 24.2 | 53.2 | 24.2 |
-| `dcc` | 18 | 14.0 | 68.4 | 217.4 | 21.2 |
-| `dcc_adjust` | 3 | 49.1 | 66.1 | 43.1 | 14.8 |
-| `flow` | 1 | 52.7 | 68.3 | 15.6 | 15.6 |
-| `cp` | 3 | 68.1 | 80.6 | 31.9 | 12.2 |
-| `pfd`, `offset`, `divider`, `band_order`, `preset` | 15 | 53.1 | 72.0 | 62.4 | 6.5 |
-| `logic`, `reset` | 2 | 52.2 | 53.1 | 0.9 | 0.9 |
+| `loop` | 3 | 0.0 | 19.6 | 57.4 | 19.5 |
+| `model` | 3 | 0.0 | 9.6 | 28.0 | 9.6 |
+| `vco` | 3 | 0.0 | 8.1 | 16.7 | 8.1 |
+| `dcc` | 18 | 4.1 | 24.7 | 81.7 | 7.1 |
+| `dcc_adjust` | 3 | 17.7 | 23.2 | 13.9 | 5.0 |
+| `flow` | 1 | 19.6 | 25.2 | 5.6 | 5.6 |
+| `cp` | 3 | 23.9 | 28.6 | 10.3 | 3.9 |
+| `pfd`, `offset`, `divider`, `band_order`, `preset` | 15 | 19.6 | 25.6 | 21.3 | 2.4 |
+| `logic`, `reset` | 2 | 19.3 | 19.6 | 0.4 | 0.4 |
 
-A loop run used about 43 CPU minutes in run V against 32.5 alone on the machine (run W at tt), and a model run 27 to 30 CPU minutes against 22 at tt in run U's fault run, where the machine was lightly loaded: with more processes than cores each run spends about a third more CPU time. The `dcc` bench's nominal runs, its longest, start after its fifteen mismatch samples, and the `cp` bench's runs, which took 10 to 12 minutes at the end of the spec where the machine was nearly idle, started last because their guard is among the shortest; signoff starts the benches with the longest guards first. The rest of the time is in the whole-transistor decks of the loop, model and duty-corrector benches. CI stays over its 45-minute aim (listed in `signoff/pending` as `ci_time`).
+Alone on the machine, a loop run at tt used 11.4 CPU minutes (2.1 of them in the block measurements, 9.2 in the tuning, settling and ten-cycle runs) and a model run 7.2 (3.1 in the measurements, 4.1 in the jitter estimate's decks). The faults took 9.5 minutes because the pump fault reruns the model bench at the three corners, and its longest deck, the jitter estimate's edge deck, ran 4.8 minutes there.
+
+Two changes since run Y cut the time further and keep every row, corner, sample and case. The `cp` bench, whose runs ran alone for the last three minutes of the spec, has a longer guard than the other short benches, so it starts before them. Each binding and wide case of the `dcc` and `core` benches holds the pump's average of the pin (`xpump.s`) at its start value for the first 5 ns. The output stays at its operating-point level until the integrators have started, which pulled that average 0.18 V off and vcp − vcn 15 mV off at tt, and the case then needed about 100 ns to come back. With the hold, the 1200 MHz cases at tt close after 68 to 78 ns instead of 118 (run Y1), and the duty errors moved by at most 0.021%.
 
 ### Logic flow (runs P and U)
 
@@ -280,7 +285,7 @@ Run L, made on the schematic ring before the plates were held and before the DCC
 
 ### Duty-cycle corrector
 
-In run V the adjust range is 39.92 to 60.43% over the three corners, with a smallest step of 0.535%, and the worst duty error over the five samples is 0.698% (ss_hot_low sample 3). The mismatch samples run only the six binding cases, which are all that `duty_correction` and `dcc_drift` read there, and the wide, enable-low and start-up cases run at the nominal corners, where their own rows and `dcc_drift_nominal` read them. Each binding and wide case runs until the duty over its last eight periods agrees within 0.02% with the same window 10 and 20 ns earlier, checked every 10 ns from 60 ns on, and at most its old 150 ns (1200 MHz) or 200 ns (600 MHz) before the windows; vcp and vcn start from a common mode of 0.915 V scaled with vdd. In run V the 120 such cases of the `dcc` bench closed after 77 to 197 ns (119 ns on average, none at its bound), and of the `core` bench's 90 one reached its bound. `dcc_drift` therefore reads at most the close limit unless a case reaches its bound: 0.0197% at worst (ff_cold_high sample 2), and `dcc_drift_nominal` 0.0196% (ff_cold_high). The duty figures moved by up to 0.06% against run U's fixed-time cases (development run W at ss_hot_low, where run U's cases still crept by about 0.01% each 20 ns). With correction off, the pump ties vcp and vcn to vcm and switches a 2.5 kΩ divider onto it, so that case settles well inside its 100 ns, against 0.0955% of drift in the correction-off case of run Z. With the last buffer PMOS cut to 64 µm (design review case R5), the duty error stayed within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, on the earlier pump).
+In run V the adjust range is 39.92 to 60.43% over the three corners, with a smallest step of 0.535%, and the worst duty error over the five samples is 0.698% (ss_hot_low sample 3). The mismatch samples run only the six binding cases, which are all that `duty_correction` and `dcc_drift` read there, and the wide, enable-low and start-up cases run at the nominal corners, where their own rows and `dcc_drift_nominal` read them. Each binding and wide case runs until the duty over its last eight periods agrees within 0.02% with the same window 10 and 20 ns earlier, checked every 10 ns from 60 ns on, and at most its old 150 ns (1200 MHz) or 200 ns (600 MHz) before the windows; vcp and vcn start from a common mode of 0.915 V scaled with vdd. Since commit 333b40a the pump's average of the pin is also held at its start value for the first 5 ns of these cases, while the integrators start from their operating point, and at tt the 1200 MHz cases close 40 to 50 ns earlier than in run V (run Y1). In run V the 120 such cases of the `dcc` bench closed after 77 to 197 ns (119 ns on average, none at its bound), and of the `core` bench's 90 one reached its bound. `dcc_drift` therefore reads at most the close limit unless a case reaches its bound: 0.0197% at worst (ff_cold_high sample 2), and `dcc_drift_nominal` 0.0196% (ff_cold_high). The duty figures moved by up to 0.06% against run U's fixed-time cases (development run W at ss_hot_low, where run U's cases still crept by about 0.01% each 20 ns). With correction off, the pump ties vcp and vcn to vcm and switches a 2.5 kΩ divider onto it, so that case settles well inside its 100 ns, against 0.0955% of drift in the correction-off case of run Z. With the last buffer PMOS cut to 64 µm (design review case R5), the duty error stayed within 1.117% at ss_hot_low and 0.875% at ff_cold_high over the nominal run and five samples (run S, on the earlier pump).
 
 ### Crossings
 
