@@ -358,7 +358,7 @@ Whole loop
      - The extra charge and error of the correction run are taken against the ten-cycle run, which starts at the same point less the 20 ps. On run H's raw files this gives 2.30 fC against 6.11 ps at tt and 1.69 fC against 5.88 ps at ss_hot_low, and run C reads 1 at every corner.
    * - ``make loop-full`` stopped at ss_hot_low before the step with its last ten cycles drifting 0.202 ps a cycle, against 0.2, at its bound of 90 cycles (run F).
      - At ss_hot_low the loop's last picoseconds settle slowly: the drift fell only from 0.31 to 0.20 ps a cycle over cycles 76 to 91. tt and ff_cold_high closed the same window at cycles 72 and 69.
-     - The bound before the step is 130 cycles. The drift limit is unchanged.
+     - The bound before the step is 130 cycles. The drift limit is unchanged. In run F2 (commit bac7491) ss_hot_low closed that window after 95 cycles and met every figure.
 
 Model bench and block measurements
 ----------------------------------

@@ -267,21 +267,21 @@ The `flow` bench runs the logic through the stock OpenROAD flow on sky130_fd_sc_
 
 ### Whole transistor loop (make loop-full)
 
-`make loop-full` runs the whole transistor IP from the preset state with a start error, steps the reference by 200 ps once the last ten cycles drift less than 0.2 ps a cycle, and stops once they do so again. Each side is bounded by a count of reference cycles, and a side that reaches its bound reports the drift it reached as a miss. Run F (commit 04b743f, drawn ring and DCC cores, at most 90 cycles before the step and 70 after) settled on both sides at tt and ff_cold_high. At ss_hot_low the window before the step reached its 90 cycles with the drift at 0.202 ps a cycle, falling from 0.31 over cycles 76 to 91, so commit 3f2f2b7 bounds that side at 130 cycles. That corner has not been rerun with the new bound: a run at low priority beside run T reached the bench's 120-minute guard during its band map, and the row stays in `signoff/pending` (`loop_full`).
+`make loop-full` runs the whole transistor IP from the preset state with a start error, steps the reference by 200 ps once the last ten cycles drift less than 0.2 ps a cycle, and stops once they do so again. Each side is bounded by a count of reference cycles (at most 130 before the step and 70 after it), and a side that reaches its bound reports the drift it reached as a miss. In run F2 (commit bac7491, the drawn ring and DCC cores, the blocks of run Y) the loop settled on both sides at the three corners and met every figure. At tt and ff_cold_high it gave the same loop figures as run F (commit 04b743f). At ss_hot_low, where run F's window before the step reached its old bound of 90 cycles with the drift at 0.202 ps a cycle, it closed after 95 cycles.
 
-| Figure (run F) | tt | ss_hot_low | ff_cold_high |
+| Figure (run F2) | tt | ss_hot_low | ff_cold_high |
 |---|---|---|---|
-| cycles before the step, after it | 75, 62 | **90 (bound reached, drift 0.202)**, 70 | 70, 60 |
+| cycles before the step, after it | 75, 62 | 95, 66 | 70, 60 |
 | start error (ps) | 148.6 | 153.4 | 145.1 |
-| phase error, last ten cycles (ps, limit 50) | 4.97 | 6.7 | 3.93 |
-| drift over the last ten cycles (ps a cycle) | 0.075 | 0.072 | 0.140 |
-| frequency error (ppm, limit 200) | 8.6 | 6.1 | 2.9 |
-| reference spur (dBc) | −83.9 | not printed (miss) | −80.3 |
-| power (mW) | 13.37 | not printed (miss) | 16.46 |
-| model error (%, limit 20) | 13.5 | 8.7 | 10.5 |
-| CPU time (minutes) | 29.6 | not printed (miss) | 30.5 |
+| phase error, last ten cycles (ps, limit 50) | 4.97 | 7.59 | 3.93 |
+| drift over the last ten cycles (ps a cycle) | 0.075 | 0.117 | 0.140 |
+| frequency error (ppm, limit 200) | 8.6 | 8.0 | 2.9 |
+| reference spur (dBc) | −83.9 | −80.1 | −80.3 |
+| power (mW) | 13.37 | 10.91 | 16.46 |
+| model error (%, limit 20) | 13.5 | 8.9 | 10.5 |
+| CPU time (minutes) | 32.1 | 36.7 | 35.2 |
 
-Run L, made on the schematic ring before the plates were held and before the DCC was drawn, missed the lock and model rows at ss_hot_low (72.4 ps and 21.9%) with a fixed window of 45 cycles before the step and 35 after. Run F replaces it.
+Run L, made on the schematic ring before the plates were held and before the DCC was drawn, missed the lock and model rows at ss_hot_low (72.4 ps and 21.9%) with a fixed window of 45 cycles before the step and 35 after. Runs F and F2 replace it.
 
 ### Duty-cycle corrector
 
