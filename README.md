@@ -191,7 +191,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 | Run | What was run |
 |---|---|
 | Y | `bash .ci/run` on a clean clone of commit bac7491 with an empty HOME and the shared lock beside it, alone on an idle machine with eight cores: SIGNOFF PASS on all three configurations in 38.3 minutes, with every row's worst figure equal to run V's |
-| Y1 | development runs of the held pump average on commit 333b40a: `signoff sim signoff/ermdutysynth.toml dcc` at tt (nominal and five samples) and `signoff sim signoff/dcc_core.toml core` at tt |
+| Y1 | development runs of the held pump average: `signoff sim signoff/ermdutysynth.toml dcc` at tt (nominal and five samples) and `signoff sim signoff/dcc_core.toml core` at tt on commit 333b40a, and `signoff sim signoff/ermdutysynth.toml model` at the three corners with the edge deck of commit 7155a0e |
 | F2 | `make loop-full` on commit bac7491: the whole transistor loop from preset through a reference step, at the three corners |
 | V2 | `bash .ci/run` on a clean clone of commit be1c100 (run V's benches, with the documents generated from run V) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations with every figure equal to run V's |
 | V | `bash .ci/run` on a clean clone of commit 3b4c7e3 with an empty HOME and the shared lock beside it, alone on the machine: the Python tests, `make layout`, and `signoff run` on the three configurations at once. The datasheet, the README table and the plots are made from its tables |
@@ -251,7 +251,7 @@ The three configurations ran at once: `vco_core` on one core ended after about 4
 
 Alone on the machine, a loop run at tt used 11.4 CPU minutes (2.1 of them in the block measurements, 9.2 in the tuning, settling and ten-cycle runs) and a model run 7.2 (3.1 in the measurements, 4.1 in the jitter estimate's decks). The faults took 9.5 minutes because the pump fault reruns the model bench at the three corners, and its longest deck, the jitter estimate's edge deck, ran 4.8 minutes there.
 
-Two changes since run Y cut the time further and keep every row, corner, sample and case. The `cp` bench, whose runs ran alone for the last three minutes of the spec, has a longer guard than the other short benches, so it starts before them. Each binding and wide case of the `dcc` and `core` benches holds the pump's average of the pin (`xpump.s`) at its start value for the first 5 ns. The output stays at its operating-point level until the integrators have started, which pulled that average 0.18 V off and vcp − vcn 15 mV off at tt, and the case then needed about 100 ns to come back. With the hold, the 1200 MHz cases at tt close after 68 to 78 ns instead of 118 (run Y1), and the duty errors moved by at most 0.021%.
+Three changes since run Y cut the time further and keep every row, corner, sample and case. The `cp` bench, whose runs ran alone for the last three minutes of the spec, has a longer guard than the other short benches, so it starts before them. Each binding and wide case of the `dcc` and `core` benches holds the pump's average of the pin (`xpump.s`) at its start value for the first 5 ns. The output stays at its operating-point level until the integrators have started, which pulled that average 0.18 V off and vcp − vcn 15 mV off at tt, and the case then needed about 100 ns to come back. With the hold, the 1200 MHz cases at tt close after 68 to 78 ns instead of 118 (run Y1), and the duty errors moved by at most 0.021%. The jitter estimate's edge deck holds the same average for its first 5 ns and reads its edges after 50 ns of settling instead of 80, which cut the estimate's CPU time by about a quarter at each corner and moved only its DCC line, by at most 0.007 ps (model bench at the three corners on commit 7155a0e, run Y1).
 
 ### Logic flow (runs P and U)
 
