@@ -190,6 +190,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| Y3 | `bash .ci/run` on a clean clone of commit 22e3e81 (the short benches' rows reordered) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 35.8 minutes (270 CPU minutes) |
 | Y2 | `bash .ci/run` on a clean clone of commit 5530215 (the held pump average in the dcc cases and the edge deck) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 38.3 minutes. The datasheet, the README table and the plots are made from its tables |
 | Y | `bash .ci/run` on a clean clone of commit bac7491 with an empty HOME and the shared lock beside it, alone on an idle machine with eight cores: SIGNOFF PASS on all three configurations in 38.3 minutes, with every row's worst figure equal to run V's |
 | Y1 | development runs of the held pump average: `signoff sim signoff/ermdutysynth.toml dcc` at tt (nominal and five samples) and `signoff sim signoff/dcc_core.toml core` at tt on commit 333b40a, and `signoff sim signoff/ermdutysynth.toml model` at the three corners with the edge deck of commit 7155a0e |
@@ -255,6 +256,8 @@ Alone on the machine, a loop run at tt used 11.4 CPU minutes (2.1 of them in the
 Three changes since run Y cut the time further and keep every row, corner, sample and case. The `cp` bench, whose runs ran alone for the last three minutes of the spec, was given a longer guard than the other short benches, so that it would start before them. Each binding and wide case of the `dcc` and `core` benches holds the pump's average of the pin (`xpump.s`) at its start value for the first 5 ns. The output stays at its operating-point level until the integrators have started, which pulled that average 0.18 V off and vcp − vcn 15 mV off at tt, and the case then needed about 100 ns to come back. With the hold, the 1200 MHz cases at tt close after 68 to 78 ns instead of 118 (run Y1), and the duty errors moved by at most 0.021%. The jitter estimate's edge deck holds the same average for its first 5 ns and reads its edges after 50 ns of settling instead of 80, which cut the estimate's CPU time by about a quarter at each corner and moved only its DCC line, by at most 0.007 ps (model bench at the three corners on commit 7155a0e, run Y1).
 
 Run Y2, on commit 5530215 with these changes, also took 38.3 minutes (267 CPU minutes). Its faults took 6.5 minutes instead of 9.5, because the pump fault's model runs ended sooner, and its spec 31.6 minutes instead of 28.6: the benches whose decks had not changed ran 7 to 18% longer than in run Y (the `vco`, `loop` and `flow` benches), and the `cp` runs still came last. signoff starts the runs in the order of the rows that read them, not by their guards, so since run Y2 the rows of the `cp`, `pfd`, `offset` and `divider` benches stand ahead of the other short benches, longest run first, and the `cp` guard is back to 20 minutes.
+
+Run Y3, on commit 22e3e81 with that order, took 35.8 minutes (270 CPU minutes, spec 30.0 and faults 5.7), within the aim of 45 on this machine. The time depends on the machine: the benches of run Y took 85 to 99 minutes on the machine of runs V and V2.
 
 ### Logic flow (runs P and U)
 
