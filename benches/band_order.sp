@@ -14,7 +14,7 @@ Vb0 band0 0 0
 
 * bias, with its other outputs into consumer diodes, and vctrl on the middle ladder tap as in a preset
 Vpd pd 0 0
-xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi 0 0 0 0 0 vdd 0 bias_cgm
 .include benches/bias_loads.inc
 xload1 iref_cp 0 bias_load
 xload2 ib_pump 0 bias_load
@@ -24,7 +24,7 @@ xload5 ib_int2 0 bias_load
 Vctrl tap_mid vctrl 0
 
 * oscillator, splitter and first divider cell as in the vco bench
-xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv1 ckp 0 0 div2 fb vdd 0 div_cell
 Cdiv2 div2 0 15f

@@ -15,9 +15,9 @@ Vb0 b0 0 {vdd}
 * a bias block for each pump, with its unused outputs into consumer diodes
 .include benches/bias_loads.inc
 Vpd pd 0 0
-xbias_u pd vco_u iu int1_u int2_u pump_u dacp_u dacn_u lo_u mid_u hi_u vdd 0 bias_cgm
-xbias_d pd vco_d id int1_d int2_d pump_d dacp_d dacn_d lo_d mid_d hi_d vdd 0 bias_cgm
-xbias_q pd vco_q iq int1_q int2_q pump_q dacp_q dacn_q lo_q mid_q hi_q vdd 0 bias_cgm
+xbias_u pd vco_u iu int1_u int2_u pump_u dacp_u dacn_u lo_u mid_u hi_u 0 0 0 0 0 vdd 0 bias_cgm
+xbias_d pd vco_d id int1_d int2_d pump_d dacp_d dacn_d lo_d mid_d hi_d 0 0 0 0 0 vdd 0 bias_cgm
+xbias_q pd vco_q iq int1_q int2_q pump_q dacp_q dacn_q lo_q mid_q hi_q 0 0 0 0 0 vdd 0 bias_cgm
 xload_u1 vco_u 0 bias_load
 xload_u2 int1_u 0 bias_load
 xload_u3 int2_u 0 bias_load

@@ -88,7 +88,7 @@ EDGE_MODEL_LEAD_CYCLES = 30
 # Sample the filter this long before a reference edge, when the pump is idle
 QUIET_BEFORE_EDGE = 1e-9
 
-BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"
+BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm"
 
 
 def pfd_release(vdd, at=0.5e-9):
@@ -104,6 +104,17 @@ def ring_release(vdd):
 def state_ic(instance, state):
     """.ic assignments of saved node voltages under an instance."""
     return " ".join(f"v({instance}.{node})={value:.6f}" for node, value in state.items())
+
+
+def oscillator_net(instance, node):
+    """Net of an oscillator node under a vco_ring instance.
+
+    nb is a port of vco_ring, so its net is the ring_nb of the level above, not a node of the instance.
+    """
+    if node != "nb":
+        return f"{instance}.{node}"
+    parent = instance.rpartition(".")[0]
+    return f"{parent}.ring_nb" if parent else "ring_nb"
 
 
 def consumer_diodes(nodes):
@@ -274,7 +285,8 @@ class Fallback:
         progress("fallback", text)
 
     def oscillator_ic(self, instance):
-        return state_ic(instance, {"xbias.td": self.vdd, **self.oscillator_state})
+        state = {"xbias.td": self.vdd, **self.oscillator_state}
+        return " ".join(f"v({oscillator_net(instance, node)})={value:.6f}" for node, value in state.items())
 
     def run(self, name, deck):
         text, cpu = run_counted(self.work, name, deck)
@@ -306,7 +318,7 @@ class Fallback:
                        f"meas tran tlast{index} when v(ckp)={vdd / 2} rise={periods + 1} td={lead:.4e}",
                        f"let fosc{index} = {periods}/(tlast{index} - tfirst{index})",
                        f"print fosc{index}"]
-        nodes = [f"xvco.{node}" for node in OSCILLATOR_NODES] + [f"xdcc.{node}" for node in DCC_NODES]
+        nodes = [oscillator_net("xvco", node) for node in OSCILLATOR_NODES] + [f"xdcc.{node}" for node in DCC_NODES]
         for index, node in enumerate(nodes):
             counts.append(f"meas tran state{index} avg v({node}) from={stop - STATE_AVERAGE_S:.6e} to={stop:.6e}")
         counts = "\n".join(counts)
@@ -324,7 +336,7 @@ vctrl vctrl 0 {vctrl:.6f}
 {consumer_diodes(["iref_cp"])}
 
 * oscillator, splitter, divider and DCC as in the top level
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xdcc ckp ckn dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0

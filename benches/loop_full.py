@@ -79,7 +79,7 @@ vctrl vctrl 0 {vctrl}
 {BIAS}
 
 * ring, splitter and divider, with the first DCC integrator as the splitter's load
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xint ckp ckn o1p o1n vcm vcm ib_int1 vdd 0 dcc_integrator

@@ -15,7 +15,7 @@ Vb0 icp0 0 {vdd}
 
 * bias, with its unused outputs into consumer diodes
 .include benches/bias_loads.inc
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm
 xload1 iref_vco 0 bias_load
 xload2 ib_int1 0 bias_load
 xload3 ib_int2 0 bias_load

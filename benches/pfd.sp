@@ -91,7 +91,7 @@ Xcp0 up0 upb0 dn0 dnb0 vdd 0 vdd 0 vdd ib0 vcp vdd 0 cp
 * pump bias, with its unused outputs into consumer diodes
 .include benches/bias_loads.inc
 Vpd pd 0 0
-xbias pd iref_vco ib0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+xbias pd iref_vco ib0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi 0 0 0 0 0 vdd 0 bias_cgm
 xload1 iref_vco 0 bias_load
 xload2 ib_int1 0 bias_load
 xload3 ib_int2 0 bias_load

@@ -14,7 +14,7 @@ Vlow lo 0 0
 Vhigh hi 0 {vdd}
 
 * bias, filter and pump
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm
+xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm
 xlf vctrl preset_en preset_sel1 preset_sel0 vlo vmid vhi vdd 0 loop_filter
 xcp lo hi lo hi lo lo hi lo hi iref_cp vctrl vdd 0 cp
 

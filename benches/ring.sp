@@ -21,7 +21,7 @@ Ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
 
 * bias reference, its other outputs into consumer diodes
 Vpd pd 0 0
-xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi 0 0 0 0 0 vdd 0 bias_cgm
 xload1 iref_cp 0 bias_load
 xload2 ib_pump 0 bias_load
 xload3 ib_dacp 0 bias_load
@@ -31,7 +31,7 @@ xload6 ib_int 0 bias_load
 
 * oscillator, splitter and first divider cell as at N = 24
 * 15 fF stands in for the clock input of divider cell 2 and 10 fF for the PFD and counter on fb.
-xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv1 ckp 0 0 div2 fb vdd 0 div_cell
 Cdiv2 div2 0 15f

@@ -15,7 +15,7 @@ Vb0 band0 0 0
 
 * bias, with its other outputs into consumer diodes
 Vpd pd 0 0
-xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+xbias pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi 0 0 0 0 0 vdd 0 bias_cgm
 .include benches/bias_loads.inc
 xload1 iref_cp 0 bias_load
 xload2 ib_pump 0 bias_load
@@ -24,7 +24,7 @@ xload4 ib_dacn 0 bias_load
 xload5 ib_int2 0 bias_load
 
 * oscillator and splitter
-xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 
 * first divider cell as at N = 24, where p0 = 0 makes it a plain divide-by-2

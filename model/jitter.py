@@ -41,7 +41,7 @@ OPERATING_POINT_OPTIONS = ".option itl1=1000"
 
 # Reference nodes of the pump, set in its noise deck from the deck with up alone, for the same reason
 PUMP_CORE = ("nd", "nr", "nq", "pcas", "pb", "pr")
-BIAS = "xbias pd iref_bias iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"
+BIAS = "xbias pd iref_bias iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm"
 
 # Ring kicks
 KICKS_PER_NODE = 12
@@ -83,7 +83,7 @@ RING_NODES = ("n1", "n2", "n3")
 # whose devices are renumbered fingers and whose unlabelled nets are renamed, works as the schematic does.
 RING_CORE = "vco_core"
 RING_TOP = {"xvco": ("vco_ring", ["vctrl", "band3", "band2", "band1", "band0", "en", "iref_vco", "vout",
-                                  "tap1", "tap2", "vdd", "0"])}
+                                  "tap1", "tap2", "ring_nb", "vdd", "0"])}
 RING_SIDES = {"pfet": ("pb", "vdd"), "nfet": ("nb", "vss")}
 
 # The DCC integrator's devices are found by their nets, because its drawn cell is simulated
@@ -478,7 +478,7 @@ def ring_deck(corner, band, vlock, period, plan, segments, nodeset, saved, name=
                    (segments[2] + 0.2e-9, 0)]
         pb_step = [(0, 0), (segments[2], 0), (segments[2] + 0.2e-9, PB_STEP_A), (segments[3], PB_STEP_A),
                    (segments[3] + 0.2e-9, 0)]
-        sources += [f"inb 0 xvco.nb {_pwl(nb_step)}", f"ipb xvco.pb 0 {_pwl(pb_step)}",
+        sources += [f"inb 0 ring_nb {_pwl(nb_step)}", f"ipb xvco.pb 0 {_pwl(pb_step)}",
                     f"iiref 0 iref_vco {_pwl(_step(segments[3], IREF_STEP_A))}"]
         stop = segments[3] + SEGMENT_S
     else:
@@ -493,7 +493,7 @@ ven en 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})
 {nodeset}
 vsense iref_bias iref_vco 0
 {_consumer_diodes(["iref_cp", "ib_pump", "ib_dacp", "ib_dacn", "ib_int2"])}
-xvco vctrl band3 band2 band1 band0 en iref_vco vout tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_vco vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv1 ckp 0 p0 div2 fb vdd 0 div_cell
 cdiv2 div2 0 15f
@@ -545,7 +545,7 @@ vrefsrc refsrc 0 {_pwl(pulse)}
 rref refsrc ref 50
 xrefbuf ref refck vdd 0 refbuf
 xpfd refck fb pfd_rst up upb dn dnb inwin vdd 0 pfd
-xvco vctrl band3 band2 band1 band0 en iref_bias vout tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_bias vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xint1 ckp ckn o1p o1n vcp vcn ib_int1 vdd 0 dcc_integrator
@@ -584,7 +584,7 @@ vctrl vctrl 0 dc {vlock:.6f} ac 1
 vsense iref_bias iref_vco 0
 hsense siref 0 vsense 1
 {_consumer_diodes(["iref_cp", "ib_pump", "ib_dacp", "ib_dacn", "ib_int1", "ib_int2"])}
-xvco vctrl band3 band2 band1 band0 en iref_vco vout tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_vco vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 cckp ckp 0 25f
 cckn ckn 0 25f
@@ -597,13 +597,13 @@ op
 let iref_vco = i(vsense)
 print iref_vco
 destroy all
-noise v(xvco.nb) vctrl {NOISE_SWEEP} 1
+noise v(ring_nb) vctrl {NOISE_SWEEP} 1
 setplot noise1
 write noise_nb.raw
 noise v(xvco.pb) vctrl {NOISE_SWEEP} 1
 setplot noise3
 write noise_pb.raw
-noise v(xvco.nb,xvco.pb) vctrl {NOISE_SWEEP} 1
+noise v(ring_nb,xvco.pb) vctrl {NOISE_SWEEP} 1
 setplot noise5
 write noise_diff.raw
 noise v(siref) vctrl {NOISE_SWEEP} 1
@@ -962,7 +962,7 @@ def _ring_transient(corner, raw, plan, period, segments):
     figures = []
     for start_time in segments:
         window = (start_time + SEGMENT_SETTLE_S, start_time + SEGMENT_S)
-        figures.append((_window_frequency(edges, *window), _window_mean(raw, "xvco.nb", *window),
+        figures.append((_window_frequency(edges, *window), _window_mean(raw, "ring_nb", *window),
                         _window_mean(raw, "xvco.pb", *window)))
     base, nb_run, pb_run, iref_run = figures
     matrix = np.array([[nb_run[1] - base[1], nb_run[2] - base[2]], [pb_run[1] - base[1], pb_run[2] - base[2]]])
@@ -1152,7 +1152,7 @@ def _edge_stages(netlist):
 
 def _ring_saves(netlist, stages):
     """Ring nodes, bias lines and every net of the ring's devices."""
-    nodes = {f"xvco.xcore.{node}" for node in RING_NODES} | {"xvco.nb", "xvco.pb"}
+    nodes = {f"xvco.xcore.{node}" for node in RING_NODES} | {"ring_nb", "xvco.pb"}
     for names in stages.values():
         for name in names:
             nodes.update(netlist.terminals(RING_TOP, "xvco.xcore", name)[0])

@@ -119,7 +119,7 @@ set num_threads=1
 def bias(used):
     """bias_cgm with pd low, and a consumer diode on every current output that no block takes."""
     lines = ["vpd pd 0 0",
-             "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"]
+             "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm"]
     for name in BIAS_OUTPUTS:
         if name not in used:
             lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 "
@@ -336,7 +336,7 @@ def oscillator_deck(corner, name, segments, taps, step):
 vctrl vctrl 0 {vctrl}
 * ring held stopped through the operating point and released at 0.5 ns
 ven en 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})
-xvco vctrl band3 band2 band1 band0 en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 en iref_vco vco_out tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv1 ckp 0 0 div2 fb vdd 0 div_cell
 cdiv2 div2 0 15f $ clock input of divider cell 2
@@ -891,7 +891,7 @@ vlow low 0 0
 vhigh high 0 {corner.vdd}
 xlf vctrl preset_en preset_sel1 preset_sel0 vlo vmid vhi vdd 0 loop_filter
 xcp low high low high cp_en icp3 icp2 icp1 icp0 iref_cp vctrl vdd 0 cp
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring"""
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 ring_nb vdd 0 vco_ring"""
     stop = PRESET_STEP_AT + PRESET_RUN
     control = f"""save v(vctrl) v(vhi)
 tran 1n {stop:.4e} 0 2n
@@ -917,7 +917,7 @@ def vco_input_capacitance(corner, log, vmid):
     controls = {"vco_en": 0, **bits("band", 8)}
     body = f"""{bias(("iref_vco",))}
 {corner.levels(controls)}
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 ring_nb vdd 0 vco_ring
 vdrive vctrl 0 dc {vmid:.5f} ac 1"""
     control = """ac dec 5 100k 10meg
 let input_c = imag(-i(vdrive)) / (2 * pi * real(frequency))

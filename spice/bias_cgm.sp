@@ -1,5 +1,6 @@
 * bias, references and preset ladder
-.subckt bias_cgm pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd vss
+.subckt bias_cgm pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi
++ quad_en ibq_int1 ibq_int2 ibq_pump ibq_sense vdd vss
 
 * power-down inverter
 XMPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min length logic
@@ -36,6 +37,20 @@ XMPO_ib_int2 ib_int2 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.2
 XMPO_ib_pump ib_pump vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
 XMPO_ib_dacp ib_dacp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
 XMPO_ib_dacn ib_dacn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
+
+* quadrature path outputs, switched off with the mode
+* Each switch sits at the mirror's drain, where it costs the mirror no headroom, and its off state
+* leaves the consumer's diode with no current at all.
+XMQI quad_enb quad_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min length logic
+XMQN quad_enb quad_en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min length logic
+XMPO_ibq_int1 xq1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
+XMSQ_ibq_int1 ibq_int1 quad_enb xq1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, a few mV at 10 uA
+XMPO_ibq_int2 xq2 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
+XMSQ_ibq_int2 ibq_int2 quad_enb xq2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSQ_ibq_int1
+XMPO_ibq_pump xq3 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
+XMSQ_ibq_pump ibq_pump quad_enb xq3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSQ_ibq_int1
+XMPO_ibq_sense xq4 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches MPC3
+XMSQ_ibq_sense ibq_sense quad_enb xq4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSQ_ibq_int1
 
 * ladder, tap at half vdd
 XMPL ltop pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cuts the ladder in pd, 0.1% of its resistance
@@ -123,6 +138,10 @@ CW_ib_int2 ib_int2 vss 50f $ wire-load estimate
 CW_ib_pump ib_pump vss 50f $ wire-load estimate
 CW_ib_dacp ib_dacp vss 50f $ wire-load estimate
 CW_ib_dacn ib_dacn vss 50f $ wire-load estimate
+CW_ibq_int1 ibq_int1 vss 50f $ wire-load estimate
+CW_ibq_int2 ibq_int2 vss 50f $ wire-load estimate
+CW_ibq_pump ibq_pump vss 50f $ wire-load estimate
+CW_ibq_sense ibq_sense vss 50f $ wire-load estimate
 CW_nb nb vss 20f $ wire-load estimate
 CW_vbp vbp vss 30f $ wire-load estimate
 CW_sn sn vss 5f $ wire-load estimate

@@ -15,7 +15,7 @@ xcp up upb dn dnb cp_en icp3 icp2 icp1 icp0 iref_cp vctrl vdd vss cp
 xlf vctrl preset_en preset_sel1 preset_sel0 vlo vmid vhi vdd vss loop_filter
 
 * oscillator and feedback divider
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd vss vco_ring
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 ring_nb vdd vss vco_ring
 xsplit vco_out ckp ckn vdd vss splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd vss divider
 

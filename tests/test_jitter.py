@@ -346,7 +346,7 @@ def test_ring_saves_follow_the_renamed_nets():
                              (SCHEMATIC / "vco_ring.sp").read_text())
     saves = jitter._ring_saves(netlist, jitter.ring_devices(netlist))
     assert "xvco.xcore.a_212_n96#" in saves and "xvco.xcore.a_2054_n640#" in saves
-    assert {"xvco.xcore.n1", "xvco.xcore.n2", "xvco.xcore.n3", "xvco.nb", "xvco.pb"} <= set(saves)
+    assert {"xvco.xcore.n1", "xvco.xcore.n2", "xvco.xcore.n3", "ring_nb", "xvco.pb"} <= set(saves)
 
 
 def test_garbled_ring_fails():

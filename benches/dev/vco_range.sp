@@ -23,7 +23,7 @@ Vb0 band0 0 {vdd*$B0}
 
 * bias reference, its other outputs into consumer diodes
 Vpd pd 0 0
-xref pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi vdd 0 bias_cgm
+xref pd iref iref_cp ib_int ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi 0 0 0 0 0 vdd 0 bias_cgm
 xload1 iref_cp 0 bias_load
 xload2 ib_pump 0 bias_load
 xload3 ib_dacp 0 bias_load

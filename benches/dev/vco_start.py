@@ -16,7 +16,7 @@ MODEL_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_
                "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
                "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
                "rescap/res_typical__cap_typical__lin.spice"]
-NODES = {"fl": "v(xvco.xbias.fl)", "pb": "v(xvco.pb)", "nb": "v(xvco.nb)", "td": "v(xvco.xbias.td)",
+NODES = {"fl": "v(xvco.xbias.fl)", "pb": "v(xvco.pb)", "nb": "v(ring_nb)", "td": "v(xvco.xbias.td)",
          "fast": "v(xvco.xbias.fast)", "pv": "v(xvco.xbias.pv)", "vd": "v(xvco.xbias.vd)", "iref": "v(iref)",
          "ib_int": "v(ib_int)", "iref_cp": "v(iref_cp)", "vbp": "v(xbias.vbp)", "vbr": "v(xbias.vbr)",
          "cgm_nb": "v(xbias.nb)"}
