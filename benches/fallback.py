@@ -18,6 +18,7 @@ from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
 from model.spur import reference_spur_dbc  # noqa: E402
+from model.supply import block_key, power_by_block, probed_hierarchy  # noqa: E402
 from model.transistor_loop import (F_REF, LAST_CYCLES, STEP_S, correction_sign, count_error,  # noqa: E402
                                    divide_bits, drift_per_cycle, edge_errors, polynomial_root,
                                    reference_edges, settle_window, tuning_polynomial)
@@ -89,6 +90,10 @@ EDGE_MODEL_LEAD_CYCLES = 30
 QUIET_BEFORE_EDGE = 1e-9
 
 BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm"
+
+
+# Hierarchy files under the top level, whose leaf blocks get supply probes
+IP_HIERARCHY = ("vco_ring.sp", "divider.sp", "dcc.sp", "ermdutysynth.sp")
 
 
 def pfd_release(vdd, at=0.5e-9):
@@ -608,6 +613,7 @@ save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
 
     def ip_deck(self, edges, stop, save, raw_name, start, pfd_at=0.5e-9):
         vdd = self.vdd
+        hierarchy, probes = probed_hierarchy([ROOT / "spice" / name for name in IP_HIERARCHY])
         vctrl_start, c1_start = start
         controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
                     **bits("band", self.band), **bits("icp", self.code), **divide_bits(self.n),
@@ -616,6 +622,8 @@ save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
         return f"""* whole IP, band {self.band}, pump code {self.code}, from the settled state
 {self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
 
+* hierarchy with a supply probe on every leaf block
+{hierarchy}
 * supply, controls and reference
 vsupply vdd 0 {vdd}
 {self.corner.levels(controls)}
@@ -626,7 +634,7 @@ vsupply vdd 0 {vdd}
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
 + dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
-+ out fb inwin vdd 0 ermdutysynth
++ out fb inwin vdd 0 ermdutysynth_probed
 cout out 0 0.5p
 cinwin inwin 0 5f
 
@@ -681,7 +689,9 @@ rusage all
         # Run the ten cycles, with the PFD held in reset until just before the first reference edge,
         # and beside it the same run with the reference started early, whose extra pump charge is
         # taken against the ten-cycle run's. Neither reads the other, so they run at once.
-        save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply)"
+        probes = probed_hierarchy([ROOT / "spice" / name for name in IP_HIERARCHY])[1]["ermdutysynth"]
+        save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply) " + " ".join(
+            f"i(v.xip.{probe})" for probe in probes.values())
         pfd_at = first_edge - PFD_LEAD
         correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
         (text, cpu), (correction_text, correction_cpu) = self.run_side_by_side([
@@ -703,6 +713,16 @@ rusage all
         # Supply power over the ten cycles
         inside = (time >= window[0]) & (time <= window[1])
         current = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
+
+        # Supply power of each block over the same cycles, which must add up to the whole
+        blocks = power_by_block(time, {leaf: raw[f"i(v.xip.{probe})"] for leaf, probe in probes.items()},
+                                vdd, *window)
+        total = sum(blocks.values())
+        if abs(total - current * vdd) > 0.005 * current * vdd:
+            raise BenchError(f"the blocks' power adds up to {total * 1e3:.3f} mW against "
+                             f"{current * vdd * 1e3:.3f} mW from the supply")
+        self.say("power by block: " + ", ".join(f"{block} {power * 1e3:.3f} mW" for block, power in blocks.items()))
+        self.figures.update({block_key(block): power * 1e3 for block, power in blocks.items()})
 
         # Extra pump charge against the extra error of a run started off the ten-cycle run's point
         correction_points = time_points(correction_text)
