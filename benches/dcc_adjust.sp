@@ -49,7 +49,7 @@ Vdacn0 dacn0 0 pwl(0.000n {vdd} 150.000n {vdd} 150.100n 0 185.000n 0 185.100n {v
 + 640.100n 0)
 
 * corrector driving the output spine
-xdut ckp ckn en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
+xdut ckp ckn en 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 Cspine out 0 0.5p
 

@@ -8,8 +8,8 @@ Iint1 vdd ib_int1 10u
 Iint2 vdd ib_int2 10u
 Ipump vdd ib_pump 10u
 
-* integrator pair, buffer and pump
-xdut ckp ckn en ib_int1 ib_int2 ib_pump out vdd 0 dcc_core
+* integrator pair, buffer and pump, powered, buffer enabled
+xdut ckp ckn en 0 vdd ib_int1 ib_int2 ib_pump out vdd 0 dcc_core
 
 .include dcc_testbench.inc
 .end

@@ -327,7 +327,7 @@ vctrl vctrl 0 {vctrl:.6f}
 xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
-xdcc ckp ckn dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
+xdcc ckp ckn dcc_en 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 cout out 0 0.5p
 

@@ -28,13 +28,13 @@ proc place {type x y orient args} {
 # Gate tracks of the row below come first and drain and source tracks of the row above last,
 # so that stubs from the two rows never meet. vcpg and vcng carry the XC1 and XC3 gates.
 set channels {
-    ch0 {vss vcp vcn vcm enb vdd upper lower s dacp dacn ca cb cc cd}
-    ch1 {enb en vss dacp dacn vcp vcn}
-    ch2 {s vcm vss ca cb cc cd dacp dacn ibias}
-    ch3 {ibias vss vdd pb ca cb cc cd}
+    ch0 {vss vcp vcn vcm enb vdd upper lower sw swb pdb ibias nb s dacp dacn ca cb cc cd}
+    ch1 {enb en sw pd pdb vss dacp dacn vcp vcn}
+    ch2 {s vcm vss ca cb cc cd dacp dacn nb}
+    ch3 {nb vss vdd pb ca cb cc cd}
     ch4 {vcm vcpg vcng vdd vcp vcn pb}
-    ch5 {pb vdd enb vcp vcn vcm upper}
-    ch6 {en}
+    ch5 {pb vdd enb vcp vcn vcm upper swp sw swb pdb}
+    ch6 {en pd sw swb}
 }
 proc channel {name y} {
     foreach net [dict get $::channels $name] {
@@ -157,17 +157,19 @@ foreach sign {1 -1} net {vcp vcn} {
 # Unit lists: width, length, fingers, left, right and gate nets
 # Common-centroid orders: XMP XMN XMN XMP, XC1 XC2 XC3 XC4 mirrored, XPL1 XPD XPL2 mirrored, dummies at both ends
 set switchN {
+    {0.42 0.15 1 vss sw en} {0.42 0.15 1 vss sw pd} {0.42 0.15 1 vss swb sw} {0.42 0.15 1 vss pdb pd}
+    {0.42 0.15 1 vss nb pd} {2 0.15 1 ibias nb pdb}
     {2 0.15 1 vcm vcp enb} {2 0.15 1 vcp vcn enb} {2 0.15 1 vcn vcm enb} {0.42 0.15 1 vss enb en}
-    {4 0.15 1 vss lower enb}
+    {4 0.15 1 vss lower sw}
 }
 set sense {
     {4 0.5 2 vss vss tie} {4 0.5 2 dacp vcp s} {4 0.5 2 dacn vcn vcm}
     {4 0.5 2 dacn vcn vcm} {4 0.5 2 dacp vcp s} {4 0.5 2 vss vss tie}
 }
 set mirror {
-    {4 1 1 vss vss tie} {4 1 1 vss ca ibias} {4 1 1 vss cc ibias} {4 1 1 vss dacp ibias}
-    {4 1 1 vss dacn ibias} {4 1 1 vss ibias ibias} {4 1 1 vss dacn ibias} {4 1 1 vss dacp ibias}
-    {4 1 1 vss cd ibias} {4 1 1 vss cb ibias} {4 1 1 vss vss tie}
+    {4 1 1 vss vss tie} {4 1 1 vss ca nb} {4 1 1 vss cc nb} {4 1 1 vss dacp nb}
+    {4 1 1 vss dacn nb} {4 1 1 vss nb nb} {4 1 1 vss dacn nb} {4 1 1 vss dacp nb}
+    {4 1 1 vss cd nb} {4 1 1 vss cb nb} {4 1 1 vss vss tie}
 }
 set common {
     {1 0.5 1 vss vss tie} {1 0.5 1 ca vdd vcpg} {1 0.5 1 cb pb vcm} {1 0.5 1 cc vdd vcng}
@@ -180,12 +182,13 @@ set load {
 }
 
 # Wide switches are repeated single-finger units, because multi-finger units at L = 0.15 um
-# put their stubs on the wrong diffusions. The PMOS inverter goes last, since a narrow unit
-# between two wider ones leaves an nwell notch under 1.27 um.
+# put their stubs on the wrong diffusions. The power-down logic goes first and the PMOS inverter
+# last, since a narrow unit between two wider ones leaves an nwell notch under 1.27 um.
 set switchP {
+    {0.84 0.15 1 vdd swp en} {0.84 0.15 1 swp sw pd} {0.84 0.15 1 vdd swb sw} {0.84 0.15 1 vdd pdb pd}
     {2 0.15 1 vcm vcp en} {2 0.15 1 vcp vcn en} {2 0.15 1 vcn vcm en}
-    {4 0.15 1 vdd upper en} {4 0.15 1 upper vdd en} {4 0.15 1 vdd upper en} {4 0.15 1 upper vdd en}
-    {4 0.15 1 vdd upper en} {0.84 0.15 1 vdd enb en}
+    {4 0.15 1 vdd upper swb} {4 0.15 1 upper vdd swb} {4 0.15 1 vdd upper swb} {4 0.15 1 upper vdd swb}
+    {4 0.15 1 vdd upper swb} {0.84 0.15 1 vdd enb en}
 }
 
 # Stack the rows and channels
@@ -202,13 +205,14 @@ set y [channel ch5 [expr {$yLoad + 5.42 + 0.7}]]
 set ySwitchP [expr {$y + 0.6 + 2.92}]
 channel ch6 [expr {$ySwitchP + 2.92 + 0.7}]
 
-# Switches centred on the axis with the divider switches and the inverter at the right
-row n $ySwitchN [expr {$X0 - 2.58}] $switchN ch0 ch1
+# Switches centred on the axis with the divider switches and the inverter at the right, and the
+# power-down logic at the left; every unit of the switch rows is 1.58 um wide
+row n $ySwitchN [expr {$X0 - 2.58 - 6 * 1.58}] $switchN ch0 ch1
 row n $ySense [expr {$X0 - [rowwidth n $sense] / 2}] $sense ch1 ch2
 row n $yMirror [expr {$X0 - [rowwidth n $mirror] / 2}] $mirror ch2 ch3
 row n $yCommon [expr {$X0 - [rowwidth n $common] / 2}] $common ch3 ch4
 row p $yLoad [expr {$X0 - [rowwidth p $load] / 2}] $load ch4 ch5
-row p $ySwitchP [expr {$X0 - 2.635}] $switchP ch5 ch6
+row p $ySwitchP [expr {$X0 - 2.635 - 4 * 1.58}] $switchP ch5 ch6
 
 # Resistors as series pairs of equal bars with the ends at the bottom
 set yR [expr {$ty(ch0,cd) + 1.0}]
@@ -231,11 +235,11 @@ respair 0p69 25.5 26 ca cb
 respair 0p69 30.5 26 cc cd
 
 # Place the switched divider right of the sense-filter capacitor
-respair 0p69 117.0 1.5 upper vcm
-respair 0p69 122.0 1.5 vcm lower
+respair 0p69 121.0 1.5 upper vcm
+respair 0p69 126.0 1.5 vcm lower
 
 # Reference and sense-filter capacitors above the right end of ch0
-foreach {w net x} {10 vcm 95.0 7 s 110.0} {
+foreach {w net x} {10 vcm 99.0 7 s 114.0} {
     set h [expr {$w / 2.0 + 0.2}]
     set yc [expr {$ty(ch0,cd) + 2.5 + $h}]
     place sky130_fd_pr__cap_mim_m3_1 $x $yc "" w $w l $w
@@ -253,8 +257,8 @@ foreach {w net x} {10 vcm 95.0 7 s 110.0} {
 
 # Spines in metal3 beside the rows
 # vss and vdd get a spine on each side, so that vcp and vcn see mirrored neighbours.
-set left {vcp vss vdd vcm s dacp ca cb}
-set right {vcn vss vdd enb en pb ibias dacn cc cd upper}
+set left {vcp vss vdd vcm s dacp ca cb pd pdb}
+set right {vcn vss vdd enb en pb nb dacn cc cd upper sw swb ibias}
 foreach side {-1 1} names [list $left $right] {
     set k 0
     foreach net $names {
@@ -302,7 +306,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin out metal1 3.87 $outpad 4.13 [expr {$outpad + 0.8}]
-foreach net {dacp dacn en ibias vcp vcn vdd vss} {
+foreach net {dacp dacn en pd ibias vcp vcn vdd vss} {
     set xs $spinex($net)
     set ys $spiney($net)
     pin $net metal3 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]

@@ -98,7 +98,7 @@ EDGE_INSTANCES = {"xrefbuf": ("refbuf", ["ref", "refck", "vdd", "0"]),
                   "xdiv": ("divider", ["ckp", "p3", "p2", "p1", "p0", "ext", "fb", "vdd", "0"]),
                   "xint1": ("dcc_integrator", ["ckp", "ckn", "o1p", "o1n", "vcp", "vcn", "ib_int1", "vdd", "0"]),
                   "xint2": ("dcc_integrator", ["o1p", "o1n", "o2p", "o2n", "vcp", "vcn", "ib_int2", "vdd", "0"]),
-                  "xbuf": ("out_buffer", ["o2p", "o2n", "out", "vdd", "0"])}
+                  "xbuf": ("out_buffer", ["o2p", "o2n", "vdd", "out", "vdd", "0"])}
 CHAINS = {
     "refbuf": ("reference", [("xrefbuf", "xrefbuf.mid", "fall", [("XMP1", 1), ("XMN1", 1)]),
                              ("xrefbuf", "refck", "rise", [("XMP2", 1), ("XMN2", 1)])]),
@@ -550,8 +550,8 @@ xsplit vout ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xint1 ckp ckn o1p o1n vcp vcn ib_int1 vdd 0 dcc_integrator
 xint2 o1p o1n o2p o2n vcp vcn ib_int2 vdd 0 dcc_integrator
-xbuf o2p o2n out vdd 0 out_buffer
-xpump out dacp dacn dcc_en ib_pump vcp vcn vdd 0 dcc_pump
+xbuf o2p o2n vdd out vdd 0 out_buffer
+xpump out dacp dacn dcc_en 0 ib_pump vcp vcn vdd 0 dcc_pump
 xdacp dacp3 dacp2 dacp1 dacp0 ib_dacp dacp vdd 0 dcc_dac
 xdacn dacn3 dacn2 dacn1 dacn0 ib_dacn dacn vdd 0 dcc_dac
 cout out 0 0.5p

@@ -1,14 +1,18 @@
 * DCC duty-sense charge pump
-.subckt dcc_pump out dacp dacn en ibias vcp vcn vdd vss
+.subckt dcc_pump out dacp dacn en pd ibias vcp vcn vdd vss
+
+* bias input, opened in power-down with the mirror gates grounded
+XSB ibias pdb nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops about 4 mV at 10 uA
+XNPD nb pd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, carries no current
 
 * bias mirrors
-XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ port diode, 10 uA, wide for low Vdsat in the tails
-XNTP dacp ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
-XNTN dacn ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
-XNC1 ca ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
-XNC2 cb ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
-XNC3 cc ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
-XNC4 cd ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNB nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ port diode, 10 uA, wide for low Vdsat in the tails
+XNTP dacp nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
+XNTN dacn nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
+XNC1 ca nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNC2 cb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNC3 cc nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+XNC4 cd nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
 
 * vdd/2 reference
 XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=90 $ about 40 kOhm, divider top
@@ -58,12 +62,23 @@ XSP2 vcp en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 XSN3 vcn enb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties vcn to the reference when en is low
 XSP3 vcn en vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement of XSN3
 
+* switched divider on only with en low and pd low
+XPN1 swp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum NOR of en and pd
+XPN2 sw pd swp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum NOR of en and pd
+XNN1 sw en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NOR of en and pd
+XNN2 sw pd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NOR of en and pd
+XPI2 swb sw vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter, drives only the static gate of XSP4
+XNI2 swb sw vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XPI3 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XNI3 pdb pd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+
 * stiff reference while disabled
 * The 40 kOhm divider alone takes about 200 ns to pull the two 5 pF capacitors to vdd/2,
-* and the pump's own current imbalance then holds them 40 mV above it.
-XSP4 upper en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 times XSN4, so both switches drop about 60 mV and the pair divides evenly
+* and the pump's own current imbalance then holds them 40 mV above it. In power-down the
+* pump carries no current, so the 40 kOhm divider alone holds vcm and the switched one is open.
+XSP4 upper swb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 times XSN4, so both switches drop about 60 mV and the pair divides evenly
 XRTS upper vcm vss sky130_fd_pr__res_high_po w=0.69 l=3 $ about 2.5 kOhm with its bar ends, 0.34 mA and 13 ns against 10 pF while en is low
 XRBS vcm lower vss sky130_fd_pr__res_high_po w=0.69 l=3 $ matched to XRTS
-XSN4 lower enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full gate drive keeps its share of the divider small
+XSN4 lower sw vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full gate drive keeps its share of the divider small
 
 .ends dcc_pump

@@ -20,6 +20,7 @@ xsplit vco_out ckp ckn vdd vss splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd vss divider
 
 * duty-cycle corrector and output buffer
-xdcc ckp ckn dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
+* The pump's power-down follows the IP's, and the buffer runs with the ring.
+xdcc ckp ckn dcc_en pd vco_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd vss dcc
 .ends ermdutysynth

@@ -14,8 +14,8 @@ xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid
 xload1 iref_vco 0 bias_load
 xload2 iref_cp 0 bias_load
 
-* corrector at code 0, correction off
-xdut ckp ckn en 0 0 0 0 0 0 0 0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
+* corrector at code 0, correction off, powered, buffer enabled
+xdut ckp ckn en 0 vdd 0 0 0 0 0 0 0 0 ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 
 * supply, enable and clocks as in the dcc bench
 Vdd vdd 0 {vdd}
