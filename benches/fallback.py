@@ -93,7 +93,7 @@ BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vm
 
 
 # Hierarchy files under the top level, whose leaf blocks get supply probes
-IP_HIERARCHY = ("vco_ring.sp", "divider.sp", "dcc.sp", "ermdutysynth.sp")
+IP_HIERARCHY = ("vco_ring.sp", "divider.sp", "dcc.sp", "quad.sp", "ermdutysynth.sp")
 
 
 def pfd_release(vdd, at=0.5e-9):
@@ -347,6 +347,7 @@ xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xdcc ckp ckn dcc_en 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 cout out 0 0.5p
+coutq outq 0 0.5p
 
 * PFD as the divider's load, held in reset with its reference input low
 vpfd_rst pfd_rst 0 {vdd}
@@ -633,9 +634,10 @@ vsupply vdd 0 {vdd}
 
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
-+ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
-+ out fb inwin vdd 0 ermdutysynth_probed
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0 0 vdd 0
++ out outq fb inwin vdd 0 ermdutysynth_probed
 cout out 0 0.5p
+coutq outq 0 0.5p
 cinwin inwin 0 5f
 
 .ic v(xip.vctrl)={vctrl_start:.6f} v(xip.xlf.c1)={c1_start:.6f}

@@ -283,9 +283,10 @@ vsupply vdd 0 {vdd}
 {source}
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
-+ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
-+ out fb inwin vdd 0 ermdutysynth
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0 0 vdd 0
++ out outq fb inwin vdd 0 ermdutysynth
 cout out 0 0.5p
+coutq outq 0 0.5p
 cinwin inwin 0 5f
 .ic v(xip.vctrl)={vlock} v(xip.xlf.c1)={vlock} v(xip.xdcc.vcp)={self.dcc_start} v(xip.xdcc.vcn)={self.dcc_start}
 + {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}
