@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ermdutysynth.toml
 
-.PHONY: setup test pytest signoff pending crossings loop-full buffer-skew lint bringup layout flow datasheet plots clean
+.PHONY: setup test pytest signoff pending crossings loop-full quad-presets quad buffer-skew lint bringup layout flow datasheet plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -75,6 +75,18 @@ buffer-skew:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/buffer-skew/copy
 	cd build/buffer-skew/copy && patch -p1 < tests/cases/buffer_skew.patch && $(MAKE) layout
 	cd build/buffer-skew/copy && signoff sim signoff/ermdutysynth.toml dcc -j 4 --corner ss_hot_low,ff_cold_high --out ../runs
+
+# Settle every quadrature case from the midpoint at the three corners and write the preset table, outside CI
+quad-presets:
+	rm -rf build/quad-presets
+	signoff sim benches/quad.toml quad_presets -j 3 --corner tt,ss_hot_low,ff_cold_high --out build/quad-presets
+	$(PYTHON) benches/quad.py --collect build/quad-presets > build/quad_presets.toml
+	mv build/quad_presets.toml benches/quad_presets.toml
+
+# Run the quadrature benches at the three corners and over five mismatch samples at tt, outside CI
+quad:
+	signoff sim benches/quad.toml quad -j 3 --corner tt,ss_hot_low,ff_cold_high --out build/quad
+	signoff sim benches/quad.toml quad_match -j 4 --corner tt --samples 5 --out build/quad-match
 
 pending:
 	@echo "open items (signoff/pending):"

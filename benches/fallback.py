@@ -286,6 +286,9 @@ class Fallback:
         self.dcc_state = {"vcp": 0.885 * self.vdd / 1.8, "vcn": 0.885 * self.vdd / 1.8, "xpump.s": self.vdd / 2}
         self.oscillator_state = {}
 
+        # Quadrature mode of the whole-IP runs: off, or on from a settled state of the Q path
+        self.quadrature_state = None
+
     def say(self, text):
         progress("fallback", text)
 
@@ -620,6 +623,11 @@ save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
                     **bits("band", self.band), **bits("icp", self.code), **divide_bits(self.n),
                     **bits("dacp", 0), **bits("dacn", 0)}
         source = reference_source(edges, vdd) if len(edges) else "vrefsrc ref 0 0"
+        quadrature = "0 vdd 0"
+        quadrature_ic = ""
+        if self.quadrature_state is not None:
+            quadrature = "vdd 0 vdd"
+            quadrature_ic = "\n+ " + state_ic("xip.xquad", self.quadrature_state)
         return f"""* whole IP, band {self.band}, pump code {self.code}, from the settled state
 {self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
 
@@ -634,7 +642,7 @@ vsupply vdd 0 {vdd}
 
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
-+ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0 0 vdd 0
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0 {quadrature}
 + out outq fb inwin vdd 0 ermdutysynth_probed
 cout out 0 0.5p
 coutq outq 0 0.5p
@@ -643,7 +651,7 @@ cinwin inwin 0 5f
 .ic v(xip.vctrl)={vctrl_start:.6f} v(xip.xlf.c1)={c1_start:.6f}
 + {state_ic("xip.xdcc", self.dcc_state)}
 + {self.oscillator_ic("xip.xvco")}
-+ {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}
++ {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}{quadrature_ic}
 .option method=trap klu
 {ITERATION_OPTIONS}
 .control
@@ -784,14 +792,16 @@ rusage all
             self.say(f"run {name}: {points} time points, {cpu:.1f} CPU s")
 
 
-def run_fallback(corner, params, band, code, n=24, work_dir=None):
+def run_fallback(corner, params, band, code, n=24, work_dir=None, quadrature_state=None):
     """Settling run with a phase-domain oscillator, then ten cycles of the whole transistor IP.
 
-    Returns the figures of both runs by name.
+    Returns the figures of both runs by name. A quadrature state turns the quadrature mode on in
+    the whole-IP runs, with the Q path's nodes started there.
     """
     if not (0 <= band <= 15 and 1 <= code <= 15):
         raise BenchError(f"band {band} or pump code {code} is out of range")
     fallback = Fallback(corner, params, band, code, n, work_dir if work_dir is not None else corner.work)
+    fallback.quadrature_state = quadrature_state
     fallback.say(f"corner {corner.name}, band {band}, code {code}, N = {n}")
     try:
         fallback.refine_tuning()
