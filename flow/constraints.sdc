@@ -20,7 +20,8 @@ set_timing_derate -late 1.05
 set host_inputs [get_ports {sel write addr[*] wdata[*]}]
 set async_inputs [get_ports {rst_n inwin}]
 set host_outputs [get_ports {rdata[*] locked}]
-set analog_outputs [get_ports {pd vco_en pfd_rst cp_en preset_en preset_sel[*] band[*] icp[*] p[*] ext dcc_en dacp[*] dacn[*]}]
+set analog_outputs [get_ports {pd vco_en pfd_rst cp_en preset_en preset_sel[*] band[*] icp[*] p[*] ext dcc_en dacp[*] dacn[*]
+                                  quad_en quad_pd quad_sense_en}]
 
 # Drivers and loads
 # refbuf and the divider drive the clocks, and the host and the PFD the other inputs.

@@ -9,6 +9,7 @@ module ermdutysynth_lock_detect (
     input  logic       window_done,
     input  logic [9:0] window_count,
     output logic       locked,
+    output logic       locked_next,
     output logic       lost
 );
 
@@ -27,6 +28,16 @@ module ermdutysynth_lock_detect (
     assign count_ok    = window_done ? !window_miss : count_good;
     assign inwin_lost  = !inwin && miss_run == MISS_CYCLES - 1'b1;
 
+    // Decide the next locked value, which the quadrature enables also take
+    always_comb begin
+        if (!active)
+            locked_next = 1'b0;
+        else if (locked)
+            locked_next = !(inwin_lost || window_miss);
+        else
+            locked_next = inwin && inwin_run == INWIN_CYCLES && count_ok;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             inwin_run  <= '0;
@@ -35,19 +46,18 @@ module ermdutysynth_lock_detect (
             locked     <= 1'b0;
             lost       <= 1'b0;
         end else begin
-            lost <= 1'b0;
+            lost   <= 1'b0;
+            locked <= locked_next;
 
             if (!active) begin
                 inwin_run  <= '0;
                 miss_run   <= '0;
                 count_good <= 1'b0;
-                locked     <= 1'b0;
 
             end else if (locked) begin
                 // Watch for missing inwin or a wrong count
                 miss_run <= inwin ? '0 : miss_run + 1'b1;
                 if (inwin_lost || window_miss) begin
-                    locked     <= 1'b0;
                     lost       <= 1'b1;
                     inwin_run  <= '0;
                     miss_run   <= '0;
@@ -63,8 +73,6 @@ module ermdutysynth_lock_detect (
                     inwin_run <= inwin_run + 1'b1;
 
                 count_good <= count_ok;
-                if (inwin && inwin_run == INWIN_CYCLES && count_ok)
-                    locked <= 1'b1;
             end
         end
     end

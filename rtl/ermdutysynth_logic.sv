@@ -6,7 +6,9 @@ module ermdutysynth_logic #(
     // 1.5 us of bias wait, because the oscillator's floor-current filter takes about 1.4 us to settle after enable
     parameter int BIAS_CYCLES          = 75,
     parameter int BAND_SETTLE_CYCLES   = 10,
-    parameter int PRESET_SETTLE_CYCLES = 15
+    parameter int PRESET_SETTLE_CYCLES = 15,
+    // 2.5 us for the quadrature loop to settle once it may integrate
+    parameter int QUAD_SETTLE_CYCLES   = 125
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,6 +32,9 @@ module ermdutysynth_logic #(
     output logic       dcc_en,
     output logic [3:0] dacp,
     output logic [3:0] dacn,
+    output logic       quad_en,
+    output logic       quad_pd,
+    output logic       quad_sense_en,
     output logic       locked
 );
 
@@ -48,6 +53,7 @@ module ermdutysynth_logic #(
 
     logic               ctrl_enable;
     logic               ctrl_manual;
+    logic               ctrl_quad_enable;
     logic [4:0]         divide;
     logic               lock_lost;
     logic               bad_write;
@@ -64,7 +70,15 @@ module ermdutysynth_logic #(
     logic               cal_done;
     logic               cal_error;
     logic signed [10:0] kvco_delta;
+    logic               locked_next;
     logic               lock_lost_event;
+
+    logic               quad_en_next;
+    logic               quad_restart;
+    logic               quad_active;
+    logic               quad_active_next;
+    logic [6:0]         quad_count;
+    logic               quad_ready;
 
     logic               write_strobe;
     logic               divide_valid;
@@ -104,6 +118,7 @@ module ermdutysynth_logic #(
         if (!rst_sync_n) begin
             ctrl_enable       <= 1'b0;
             ctrl_manual       <= 1'b0;
+            ctrl_quad_enable  <= 1'b0;
             dcc_en            <= 1'b0;
             divide            <= 5'd24;
             dacp              <= '0;
@@ -122,6 +137,7 @@ module ermdutysynth_logic #(
                         ctrl_enable       <= wdata[0];
                         dcc_en            <= wdata[2];
                         ctrl_manual       <= wdata[3];
+                        ctrl_quad_enable  <= wdata[4];
                         calibrate_request <= wdata[0] && wdata[1];
                     end
 
@@ -215,8 +231,42 @@ module ermdutysynth_logic #(
         .window_done  (count_done && running),
         .window_count (count),
         .locked       (locked),
+        .locked_next  (locked_next),
         .lost         (lock_lost_event)
     );
+
+    // Decode the quadrature enable and the writes that move out or its duty
+    assign quad_en_next = (write_strobe && addr == ADDR_CTRL) ? wdata[0] && wdata[4] : quad_en;
+    assign quad_restart = write_strobe && ((addr == ADDR_DIVIDE && divide_valid)
+                                        || (addr == ADDR_DUTY && duty_valid)
+                                        || (addr == ADDR_CTRL && wdata[2] != dcc_en));
+
+    assign quad_active      = quad_en && locked;
+    assign quad_active_next = quad_en_next && locked_next;
+    assign quad_pd          = !quad_en;
+
+    // Drive the Q path and count its settling. The enables take the next values of
+    // quad_en and locked, so that they change on the same edge as those flags.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            quad_en       <= 1'b0;
+            quad_sense_en <= 1'b0;
+            quad_count    <= '0;
+            quad_ready    <= 1'b0;
+        end else begin
+            quad_en       <= quad_en_next;
+            quad_sense_en <= quad_active_next;
+
+            if (!quad_active_next || !quad_active || quad_restart) begin
+                quad_count <= '0;
+                quad_ready <= 1'b0;
+            end else if (quad_count != 7'(QUAD_SETTLE_CYCLES - 1)) begin
+                quad_count <= quad_count + 1'b1;
+            end else begin
+                quad_ready <= 1'b1;
+            end
+        end
+    end
 
     // Show a start as busy from the cycle after its write
     assign busy      = sequencer_busy || calibrate_request || divide_change;
@@ -225,10 +275,10 @@ module ermdutysynth_logic #(
     // Read registers
     always_comb begin
         case (addr)
-            ADDR_CTRL:    rdata = {4'b0000, ctrl_manual, dcc_en, busy, ctrl_enable};
+            ADDR_CTRL:    rdata = {3'b000, ctrl_quad_enable, ctrl_manual, dcc_en, busy, ctrl_enable};
             ADDR_DIVIDE:  rdata = {3'b000, divide};
             ADDR_DUTY:    rdata = (dacn != 4'd0) ? -{4'b0000, dacn} : {4'b0000, dacp};
-            ADDR_STATUS:  rdata = {2'b00, bad_write, busy, cal_error, cal_done, lock_lost, locked};
+            ADDR_STATUS:  rdata = {1'b0, quad_ready, bad_write, busy, cal_error, cal_done, lock_lost, locked};
             ADDR_BAND:    rdata = {4'b0000, band};
             ADDR_PUMP:    rdata = {4'b0000, icp};
             ADDR_KVCO_LO: rdata = kvco_low;

@@ -5,7 +5,7 @@ import pytest
 from benches import reset
 from benches.spicerun import BenchError
 
-OUTPUT_BITS = 38
+OUTPUT_BITS = 41
 
 
 def test_reset_never_asserted_leaves_every_output_unknown(tmp_path, capsys):

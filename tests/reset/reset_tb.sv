@@ -5,7 +5,7 @@ module reset_tb;
 
     localparam int HOLD_CYCLES  = 4;
     localparam int AFTER_CYCLES = 16;
-    localparam int WIDTH        = 38;
+    localparam int WIDTH        = 41;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
@@ -30,6 +30,9 @@ module reset_tb;
     logic       dcc_en;
     logic [3:0] dacp;
     logic [3:0] dacn;
+    logic       quad_en;
+    logic       quad_pd;
+    logic       quad_sense_en;
     logic       locked;
 
     logic [WIDTH-1:0] outputs;
@@ -39,7 +42,7 @@ module reset_tb;
     ermdutysynth_logic dut (.*);
 
     assign outputs = {rdata, pd, vco_en, pfd_rst, cp_en, preset_en, preset_sel, band, icp, p, ext,
-                      dcc_en, dacp, dacn, locked};
+                      dcc_en, dacp, dacn, quad_en, quad_pd, quad_sense_en, locked};
 
     always #10 clk = !clk;
 
@@ -78,20 +81,23 @@ module reset_tb;
         $display("reset_tb: sampled %0d cycles with clk running and fb idle", AFTER_CYCLES);
 
         // Name the outputs with unknown bits
-        show("rdata", 30, 8);
-        show("pd", 29, 1);
-        show("vco_en", 28, 1);
-        show("pfd_rst", 27, 1);
-        show("cp_en", 26, 1);
-        show("preset_en", 25, 1);
-        show("preset_sel", 23, 2);
-        show("band", 19, 4);
-        show("icp", 15, 4);
-        show("p", 11, 4);
-        show("ext", 10, 1);
-        show("dcc_en", 9, 1);
-        show("dacp", 5, 4);
-        show("dacn", 1, 4);
+        show("rdata", 33, 8);
+        show("pd", 32, 1);
+        show("vco_en", 31, 1);
+        show("pfd_rst", 30, 1);
+        show("cp_en", 29, 1);
+        show("preset_en", 28, 1);
+        show("preset_sel", 26, 2);
+        show("band", 22, 4);
+        show("icp", 18, 4);
+        show("p", 14, 4);
+        show("ext", 13, 1);
+        show("dcc_en", 12, 1);
+        show("dacp", 8, 4);
+        show("dacn", 4, 4);
+        show("quad_en", 3, 1);
+        show("quad_pd", 2, 1);
+        show("quad_sense_en", 1, 1);
         show("locked", 0, 1);
 
         unknown_bits = 0;
