@@ -29,6 +29,7 @@ CTRL_ENABLE = 0x01
 CTRL_CALIBRATE = 0x02
 CTRL_DCC_ENABLE = 0x04
 CTRL_MANUAL = 0x08
+CTRL_QUAD_ENABLE = 0x10
 
 # STATUS bits
 STATUS_LOCKED = 0x01
@@ -37,6 +38,7 @@ STATUS_CAL_DONE = 0x04
 STATUS_CAL_ERROR = 0x08
 STATUS_BUSY = 0x10
 STATUS_BAD_WRITE = 0x20
+STATUS_QUAD_READY = 0x40
 STATUS_STICKY = STATUS_LOCK_LOST | STATUS_BAD_WRITE
 
 # fields
@@ -60,6 +62,8 @@ ERR_CAL = -3
 ERR_CAL_TIMEOUT = -4
 ERR_LOCK_TIMEOUT = -5
 ERR_BAD_ARGUMENT = -6
+ERR_QUAD_TIMEOUT = -7
+ERR_NOT_LOCKED = -8
 
 INT_MIN = -2 ** 31
 INT_MAX = 2 ** 31 - 1
@@ -174,6 +178,8 @@ class Bringup:
             "esy_enable_correction": [bus],
             "esy_set_duty": [bus, ctypes.c_int],
             "esy_relock": [bus, ctypes.c_int, ctypes.c_int],
+            "esy_enable_quadrature": [bus, ctypes.c_int],
+            "esy_disable_quadrature": [bus],
         }
         for name, arguments in prototypes.items():
             function = getattr(self._library, name)
@@ -248,3 +254,9 @@ class Bringup:
 
     def relock(self, n, max_polls):
         self._call("esy_relock", n, max_polls)
+
+    def enable_quadrature(self, max_polls):
+        self._call("esy_enable_quadrature", max_polls)
+
+    def disable_quadrature(self):
+        self._call("esy_disable_quadrature")

@@ -67,6 +67,28 @@ int calibrate_and_lock(const Device &device, int max_polls)
     return wait_lock(device, max_polls);
 }
 
+int wait_quadrature(const Device &device, int max_polls)
+{
+    for (int poll = 0; poll < max_polls; ++poll) {
+        const uint8_t status = device.poll_status();
+        if (status & ESY_STATUS_QUAD_READY)
+            return ESY_OK;
+        if (!(status & ESY_STATUS_LOCKED))
+            return ESY_ERR_NOT_LOCKED;
+    }
+    return ESY_ERR_QUAD_TIMEOUT;
+}
+
+// Rewrite CTRL with calibrate dropped, because it reads 1 while a calibration
+// runs and writing it back would start another one.
+void update_ctrl(const Device &device, unsigned set, unsigned clear)
+{
+    const unsigned kept = ESY_CTRL_ENABLE | ESY_CTRL_DCC_ENABLE | ESY_CTRL_MANUAL |
+                          ESY_CTRL_QUAD_ENABLE;
+    const unsigned ctrl = device.read(ESY_REG_CTRL) & kept;
+    device.write(ESY_REG_CTRL, static_cast<uint8_t>((ctrl | set) & ~clear));
+}
+
 }  // namespace
 
 extern "C" {
@@ -108,13 +130,7 @@ int esy_enable_correction(const esy_bus *bus) noexcept
 {
     if (!usable(bus))
         return ESY_ERR_BAD_ARGUMENT;
-    const Device device(*bus);
-
-    // Drop CTRL.calibrate from the read value, because it reads 1 while a
-    // calibration runs and writing it back would start another one.
-    const unsigned kept = ESY_CTRL_ENABLE | ESY_CTRL_MANUAL;
-    const unsigned ctrl = device.read(ESY_REG_CTRL) & kept;
-    device.write(ESY_REG_CTRL, static_cast<uint8_t>(ctrl | ESY_CTRL_DCC_ENABLE));
+    update_ctrl(Device(*bus), ESY_CTRL_DCC_ENABLE, 0);
     return ESY_OK;
 }
 
@@ -146,6 +162,35 @@ int esy_relock(const esy_bus *bus, int n, int max_polls) noexcept
     // Clear lock_lost only once the new lock holds, because the logic can
     // set it while it recalibrates.
     device.write(ESY_REG_STATUS, ESY_STATUS_LOCK_LOST);
+
+    // wait for the Q path again
+    if (!(device.read(ESY_REG_CTRL) & ESY_CTRL_QUAD_ENABLE))
+        return ESY_OK;
+    return wait_quadrature(device, max_polls);
+}
+
+int esy_enable_quadrature(const esy_bus *bus, int max_polls) noexcept
+{
+    if (!usable(bus) || max_polls < 1)
+        return ESY_ERR_BAD_ARGUMENT;
+    const Device device(*bus);
+
+    // refuse an open or unlocked loop
+    const uint8_t status = device.read(ESY_REG_STATUS);
+    if (status & ESY_STATUS_CAL_ERROR)
+        return ESY_ERR_CAL;
+    if (!(status & ESY_STATUS_LOCKED))
+        return ESY_ERR_NOT_LOCKED;
+
+    update_ctrl(device, ESY_CTRL_QUAD_ENABLE, 0);
+    return wait_quadrature(device, max_polls);
+}
+
+int esy_disable_quadrature(const esy_bus *bus) noexcept
+{
+    if (!usable(bus))
+        return ESY_ERR_BAD_ARGUMENT;
+    update_ctrl(Device(*bus), 0, ESY_CTRL_QUAD_ENABLE);
     return ESY_OK;
 }
 
@@ -166,6 +211,10 @@ const char *esy_error_text(int code) noexcept
         return "lock not reached within the poll limit";
     case ESY_ERR_BAD_ARGUMENT:
         return "null bus or callback, or a poll limit below 1";
+    case ESY_ERR_QUAD_TIMEOUT:
+        return "quadrature output not ready within the poll limit";
+    case ESY_ERR_NOT_LOCKED:
+        return "the loop is not locked";
     default:
         return "unknown error code";
     }

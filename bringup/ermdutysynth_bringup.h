@@ -22,6 +22,8 @@ extern "C" {
 #define ESY_ERR_CAL_TIMEOUT    (-4)
 #define ESY_ERR_LOCK_TIMEOUT   (-5)
 #define ESY_ERR_BAD_ARGUMENT   (-6)
+#define ESY_ERR_QUAD_TIMEOUT   (-7)
+#define ESY_ERR_NOT_LOCKED     (-8)
 
 /* Reference cycles waited before each STATUS read (one count window) */
 #define ESY_POLL_CYCLES  32u
@@ -47,8 +49,14 @@ int esy_enable_correction(const esy_bus *bus) ESY_NOEXCEPT;
 int esy_set_duty(const esy_bus *bus, int code) ESY_NOEXCEPT;
 
 /* Write a new N while enabled, wait for the rerun calibration and for lock,
-   then clear STATUS.lock_lost. */
+   then clear STATUS.lock_lost. With CTRL.quad_enable set it then waits for
+   STATUS.quad_ready as well. */
 int esy_relock(const esy_bus *bus, int n, int max_polls) ESY_NOEXCEPT;
+
+/* Set CTRL.quad_enable on a locked loop and wait for STATUS.quad_ready.
+   Nothing is written after a calibration error or without lock. */
+int esy_enable_quadrature(const esy_bus *bus, int max_polls) ESY_NOEXCEPT;
+int esy_disable_quadrature(const esy_bus *bus) ESY_NOEXCEPT;
 
 const char *esy_error_text(int code) ESY_NOEXCEPT;
 

@@ -18,6 +18,7 @@
 #define ESY_CTRL_CALIBRATE   0x02u
 #define ESY_CTRL_DCC_ENABLE  0x04u
 #define ESY_CTRL_MANUAL      0x08u
+#define ESY_CTRL_QUAD_ENABLE 0x10u
 
 /* STATUS bits (write 1 to clear the sticky ones) */
 #define ESY_STATUS_LOCKED     0x01u
@@ -26,6 +27,7 @@
 #define ESY_STATUS_CAL_ERROR  0x08u
 #define ESY_STATUS_BUSY       0x10u
 #define ESY_STATUS_BAD_WRITE  0x20u
+#define ESY_STATUS_QUAD_READY 0x40u
 #define ESY_STATUS_STICKY     (ESY_STATUS_LOCK_LOST | ESY_STATUS_BAD_WRITE)
 
 /* DIVIDE field */

@@ -19,6 +19,7 @@ HEADERS = ("ermdutysynth_regs.h", "ermdutysynth_bringup.h")
 
 CALIBRATION_CYCLES = 300
 LOCK_CYCLES = 200
+QUAD_CYCLES = 125
 MAX_POLLS = 40
 
 
@@ -27,14 +28,16 @@ class FakeLogic:
 
     outcome is "done", "error" or "never" for each calibration. busy_delay
     raises busy that many cycles after a start, and hold_result keeps the
-    previous result bits until the calibration ends.
+    previous result bits until the calibration ends. quad_ready rises
+    QUAD_CYCLES after lock and quad_enable are both set, unless quad is False.
     """
 
-    def __init__(self, outcome="done", lock=True, busy_delay=0, hold_result=False):
+    def __init__(self, outcome="done", lock=True, busy_delay=0, hold_result=False, quad=True):
         self.outcome = outcome
         self.lock = lock
         self.busy_delay = busy_delay
         self.hold_result = hold_result
+        self.quad = quad
 
         self.ctrl = 0
         self.divide = esy.DIVIDE_RESET
@@ -49,11 +52,14 @@ class FakeLogic:
         self.cal_error = False
         self.busy = False
         self.bad_write = False
+        self.quad_ready = False
 
         self.cycle = 0
         self.busy_at = None
         self.calibration_end = None
         self.lock_at = None
+        self.quad_at = None
+        self.quad_restarts = 0
         self.calibrations = 0
         self.locked_n = None
         self.accesses = []
@@ -71,6 +77,21 @@ class FakeLogic:
             self.lock_at = None
             self.locked = True
             self.locked_n = self.divide
+        self._update_quadrature()
+        if self.quad_at is not None and self.cycle >= self.quad_at:
+            self.quad_at = None
+            self.quad_ready = True
+
+    def _update_quadrature(self, restart=False):
+        quad_enable = esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE
+        active = self.locked and self.ctrl & quad_enable == quad_enable
+        if not active:
+            self.quad_ready = False
+            self.quad_at = None
+        elif restart or (self.quad_at is None and not self.quad_ready):
+            self.quad_restarts += 1
+            self.quad_ready = False
+            self.quad_at = self.cycle + QUAD_CYCLES if self.quad else None
 
     def _raise_busy(self):
         self.busy = True
@@ -111,7 +132,8 @@ class FakeLogic:
     def status(self):
         bits = ((self.locked, esy.STATUS_LOCKED), (self.lock_lost, esy.STATUS_LOCK_LOST),
                 (self.cal_done, esy.STATUS_CAL_DONE), (self.cal_error, esy.STATUS_CAL_ERROR),
-                (self.busy, esy.STATUS_BUSY), (self.bad_write, esy.STATUS_BAD_WRITE))
+                (self.busy, esy.STATUS_BUSY), (self.bad_write, esy.STATUS_BAD_WRITE),
+                (self.quad_ready, esy.STATUS_QUAD_READY))
         return sum(mask for flag, mask in bits if flag)
 
     def read(self, address):
@@ -135,11 +157,13 @@ class FakeLogic:
         if address == esy.REG_CTRL:
             enabled = bool(data & esy.CTRL_ENABLE)
             running = bool(self.ctrl & esy.CTRL_CALIBRATE)
-            self.ctrl = (data & 0x0F) & ~esy.CTRL_CALIBRATE
+            correction = (data ^ self.ctrl) & esy.CTRL_DCC_ENABLE
+            self.ctrl = (data & 0x1F) & ~esy.CTRL_CALIBRATE
             if running:
                 self.ctrl |= esy.CTRL_CALIBRATE
             if enabled and data & esy.CTRL_CALIBRATE:
                 self._start_calibration()
+            self._update_quadrature(restart=bool(correction))
         elif address == esy.REG_DIVIDE:
             if not esy.N_MIN <= data <= esy.N_MAX:
                 self.bad_write = True
@@ -148,12 +172,14 @@ class FakeLogic:
             self.divide = data
             if changed and self.ctrl & esy.CTRL_ENABLE:
                 self._start_calibration()
+            self._update_quadrature(restart=True)
         elif address == esy.REG_DUTY:
             code = data - 256 if data & 0x80 else data
             if not esy.DUTY_MIN <= code <= esy.DUTY_MAX:
                 self.bad_write = True
                 return
             self.duty = data
+            self._update_quadrature(restart=True)
         elif address == esy.REG_STATUS:
             if data & esy.STATUS_LOCK_LOST:
                 self.lock_lost = False
@@ -424,12 +450,163 @@ def test_set_duty_writes_twos_complement(library, code, byte):
     assert not fake.bad_write
 
 
+def test_enable_correction_keeps_quad_enable(library):
+    fake, device = started(library)
+    fake.ctrl = esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE
+    device.enable_correction()
+    assert fake.writes() == [(esy.REG_CTRL,
+                              esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE | esy.CTRL_DCC_ENABLE)]
+
+
+# quadrature
+
+QUAD_ON = esy.STATUS_LOCKED | esy.STATUS_CAL_DONE | esy.STATUS_QUAD_READY
+
+
+def test_enable_quadrature_sets_the_bit_and_waits_for_ready(library):
+    fake, device = started(library)
+    device.enable_quadrature(MAX_POLLS)
+
+    assert fake.accesses[:3] == [("read", esy.REG_STATUS, esy.STATUS_LOCKED | esy.STATUS_CAL_DONE),
+                                 ("read", esy.REG_CTRL, esy.CTRL_ENABLE),
+                                 ("write", esy.REG_CTRL, esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE)]
+    assert fake.writes() == [(esy.REG_CTRL, esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE)]
+    assert set(fake.waits()) == {esy.POLL_CYCLES}
+    reads = fake.status_reads()
+    assert reads[-1] == QUAD_ON
+    assert reads[1:-1] == [esy.STATUS_LOCKED | esy.STATUS_CAL_DONE] * (len(reads) - 2)
+    assert len(reads) - 1 == -(-QUAD_CYCLES // (esy.POLL_CYCLES + 1))
+
+
+@pytest.mark.parametrize("others", [esy.CTRL_DCC_ENABLE, esy.CTRL_MANUAL,
+                                    esy.CTRL_DCC_ENABLE | esy.CTRL_MANUAL])
+def test_enable_quadrature_keeps_the_other_bits(library, others):
+    fake, device = started(library)
+    fake.ctrl |= others
+    device.enable_quadrature(MAX_POLLS)
+    assert fake.writes() == [(esy.REG_CTRL, esy.CTRL_ENABLE | others | esy.CTRL_QUAD_ENABLE)]
+    assert fake.status() & esy.STATUS_QUAD_READY
+
+
+def test_enable_quadrature_drops_calibrate_read_back(library):
+    fake, device = started(library)
+    fake.ctrl |= esy.CTRL_CALIBRATE
+    device.enable_quadrature(MAX_POLLS)
+
+    assert fake.accesses[1] == ("read", esy.REG_CTRL, esy.CTRL_ENABLE | esy.CTRL_CALIBRATE)
+    assert fake.writes() == [(esy.REG_CTRL, esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE)]
+    assert fake.calibrations == 1
+
+
+@pytest.mark.parametrize("outcome, lock, code", [("error", True, esy.ERR_CAL),
+                                                 ("done", False, esy.ERR_NOT_LOCKED),
+                                                 ("never", True, esy.ERR_NOT_LOCKED)])
+def test_enable_quadrature_refuses_an_unlocked_loop(library, outcome, lock, code):
+    fake = FakeLogic(outcome=outcome, lock=lock)
+    fake.write(esy.REG_CTRL, esy.CTRL_ENABLE | esy.CTRL_CALIBRATE)
+    fake.wait(CALIBRATION_CYCLES + LOCK_CYCLES)
+    fake.accesses.clear()
+    with pytest.raises(BringupError) as caught:
+        attach(library, fake).enable_quadrature(MAX_POLLS)
+
+    assert caught.value.code == code
+    assert fake.writes() == []
+    assert not fake.ctrl & esy.CTRL_QUAD_ENABLE
+
+
+def test_enable_quadrature_time_out_after_exactly_max_polls(library):
+    fake, device = started(library, quad=False)
+    with pytest.raises(BringupError) as caught:
+        device.enable_quadrature(5)
+
+    assert caught.value.code == esy.ERR_QUAD_TIMEOUT
+    assert caught.value.text == "quadrature output not ready within the poll limit"
+    assert fake.status_reads()[1:] == [esy.STATUS_LOCKED | esy.STATUS_CAL_DONE] * 5
+    assert fake.waits() == [esy.POLL_CYCLES] * 5
+    assert fake.ctrl & esy.CTRL_QUAD_ENABLE
+
+
+def test_enable_quadrature_reports_a_lock_lost_while_waiting(library):
+    fake, device = started(library, quad=False)
+    original = fake.wait
+
+    def wait_and_lose(cycles):
+        original(cycles)
+        if len(fake.waits()) == 2:
+            fake.locked = False
+            fake.lock_lost = True
+
+    device = Bringup(library, fake.read, fake.write, wait_and_lose)
+    with pytest.raises(BringupError) as caught:
+        device.enable_quadrature(MAX_POLLS)
+
+    assert caught.value.code == esy.ERR_NOT_LOCKED
+    assert len(fake.waits()) == 2
+
+
+def test_enable_quadrature_bad_poll_limit(library):
+    fake, device = started(library)
+    with pytest.raises(BringupError) as caught:
+        device.enable_quadrature(0)
+    assert caught.value.code == esy.ERR_BAD_ARGUMENT
+    assert fake.accesses == []
+
+
+@pytest.mark.parametrize("ctrl", [esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE,
+                                  esy.CTRL_ENABLE | esy.CTRL_DCC_ENABLE | esy.CTRL_QUAD_ENABLE,
+                                  esy.CTRL_ENABLE | esy.CTRL_CALIBRATE | esy.CTRL_MANUAL
+                                  | esy.CTRL_QUAD_ENABLE])
+def test_disable_quadrature_clears_the_bit_alone(library, ctrl):
+    fake = FakeLogic()
+    fake.ctrl = ctrl
+    attach(library, fake).disable_quadrature()
+    kept = ctrl & ~(esy.CTRL_QUAD_ENABLE | esy.CTRL_CALIBRATE)
+    assert fake.accesses == [("read", esy.REG_CTRL, ctrl), ("write", esy.REG_CTRL, kept)]
+    assert fake.calibrations == 0
+
+
+def test_relock_waits_for_quadrature_again(library):
+    fake, device = started(library, n=18)
+    device.enable_quadrature(MAX_POLLS)
+    fake.accesses.clear()
+    restarts = fake.quad_restarts
+    device.relock(24, MAX_POLLS)
+
+    assert fake.writes() == [(esy.REG_DIVIDE, 24), (esy.REG_STATUS, esy.STATUS_LOCK_LOST)]
+    assert ("read", esy.REG_CTRL, esy.CTRL_ENABLE | esy.CTRL_QUAD_ENABLE) in fake.accesses
+    assert fake.quad_restarts > restarts
+    assert fake.status_reads()[-1] == QUAD_ON
+    assert fake.locked_n == 24
+
+
+def test_relock_without_quadrature_does_not_wait_for_it(library):
+    fake, device = started(library, n=18, quad=False)
+    device.relock(20, MAX_POLLS)
+    assert fake.accesses[-1] == ("read", esy.REG_CTRL, esy.CTRL_ENABLE)
+    assert fake.status_reads()[-1] == esy.STATUS_LOCKED | esy.STATUS_CAL_DONE | esy.STATUS_LOCK_LOST
+
+
+def test_relock_reports_quadrature_time_out(library):
+    fake, device = started(library, n=18)
+    device.enable_quadrature(MAX_POLLS)
+    fake.quad = False
+    fake.accesses.clear()
+    with pytest.raises(BringupError) as caught:
+        device.relock(12, MAX_POLLS)
+
+    assert caught.value.code == esy.ERR_QUAD_TIMEOUT
+    assert fake.locked_n == 12 and not fake.lock_lost
+    cleared = fake.accesses.index(("write", esy.REG_STATUS, esy.STATUS_LOCK_LOST))
+    assert fake.waits()[-MAX_POLLS:] == [esy.POLL_CYCLES] * MAX_POLLS
+    assert len([access for access in fake.accesses[cleared:] if access[0] == "wait"]) == MAX_POLLS
+
+
 # error text
 
 def test_error_text_for_every_code(library):
     device = attach(library, FakeLogic())
     codes = [esy.OK, esy.ERR_BAD_N, esy.ERR_BAD_DUTY, esy.ERR_CAL, esy.ERR_CAL_TIMEOUT,
-             esy.ERR_LOCK_TIMEOUT, esy.ERR_BAD_ARGUMENT]
+             esy.ERR_LOCK_TIMEOUT, esy.ERR_BAD_ARGUMENT, esy.ERR_QUAD_TIMEOUT, esy.ERR_NOT_LOCKED]
     texts = [device.error_text(code) for code in codes]
 
     assert len(set(texts)) == len(codes)
