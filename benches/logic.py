@@ -15,6 +15,7 @@ from benches.spicerun import progress, report  # noqa: E402
 TOPLEVEL = "ermdutysynth_logic"
 TESTS = ROOT / "tests" / "logic"
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.json"
+MODULES = ["test_logic", "test_registers", "test_calibration_rules", "test_quadrature"]
 
 
 class RunError(RuntimeError):
@@ -55,7 +56,7 @@ def build_bringup(work):
 
 
 def simulate(work, test_module, extra_env, results):
-    """Compile the RTL and run one cocotb module in Icarus; return the results file."""
+    """Compile the RTL and run cocotb modules in Icarus; return the results file."""
     from cocotb_tools.runner import get_runner
 
     sources = sorted((ROOT / "rtl").glob("*.sv"))
@@ -111,7 +112,7 @@ def main():
 
     say("running the cocotb cases in Icarus")
     environment = {"ERMDUTYSYNTH_MODEL": str(PARAMETERS), "ERMDUTYSYNTH_BRINGUP_LIB": str(library)}
-    results = simulate(work, "test_logic", environment, work / "results.xml")
+    results = simulate(work, MODULES, environment, work / "results.xml")
     cases, failed = read_results(results)
 
     for name in failed:

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from bringup.bringup import Bringup  # noqa: E402
+from bringup.bringup import REG_STATUS, Bringup  # noqa: E402
 from model.edge_model import EdgeLoop, divider_ratio, in_window  # noqa: E402
 from model.parameters import ModelParameters  # noqa: E402
 
@@ -22,6 +22,11 @@ PS = 1e-12
 # Outputs are read 1 ps after the rising edge that registers them
 SAMPLE_DELAY_PS = 1
 DEFAULT_PARAMETERS = os.path.join(ROOT, "tests", "cases", "model_tt.json")
+OUTPUTS = ("pd", "vco_en", "pfd_rst", "cp_en", "preset_en", "preset_sel", "band", "icp", "p", "ext",
+           "dcc_en", "dacp", "dacn", "quad_en", "quad_pd", "quad_sense_en", "locked")
+WINDOW_PS = 32 * PERIOD_PS
+# The clk fall that opens and closes a count window, which no synthetic fb edge may share
+WINDOW_EDGE_PS = HALF_PS
 
 
 def say(text):
@@ -32,10 +37,88 @@ def load_parameters():
     return ModelParameters.load(os.environ.get("ERMDUTYSYNTH_MODEL", DEFAULT_PARAMETERS))
 
 
+def cycle_of(time_ps):
+    """Index of the reference cycle that a time falls in."""
+    return time_ps // PERIOD_PS
+
+
+class CountOscillator:
+    """fb with an exact count per window, in place of the edge model.
+
+    With the loop open, counts(band, tap) gives the count of a 32-cycle window at
+    divide-by-8 (tap 0, 1, 2 for vlo, vmid, vhi), so fb is periodic with 640 ns over
+    that count. Once pfd_rst falls, fb follows the reference: closed(ref_time_ps)
+    gives the offsets of the fb edges of that reference cycle, one edge at 0 ps by default.
+    """
+
+    def __init__(self, counts, closed=None):
+        self.counts = counts
+        self.closed = closed if closed is not None else (lambda ref_time: (0,))
+        self.key = None
+        self.segments = []
+        self.pending = None
+        self.base = 0
+        self.index = 0
+        self.period = None
+        self.reference = 0
+        self.offsets = ()
+
+    def update(self, values, now):
+        running = bool(values["vco_en"]) and not values["pd"]
+        closed = running and not values["pfd_rst"]
+        tap = values["preset_sel"] if values["preset_en"] else 1
+        ratio = divider_ratio(values["p"], values["ext"])
+        key = (running, closed, values["band"], tap, ratio)
+        if key == self.key:
+            return
+        self.key = key
+        self.segments.append((now, running, closed, values["band"], tap, ratio))
+
+        # Restart the edges from now with the new period or schedule
+        self.pending = None
+        if not running:
+            self.period = None
+        elif closed:
+            self.period = PERIOD_PS
+            self.reference = (now // PERIOD_PS + 1) * PERIOD_PS
+            self.offsets = tuple(sorted(self.closed(self.reference)))
+        else:
+            count = self.counts(values["band"], tap)
+            if not 1 <= count <= 1000:
+                raise AssertionError(f"count table gives {count} for band {values['band']}, tap {tap}")
+            self.period = WINDOW_PS / count * ratio / 8
+            self.base = now
+            self.index = 1
+
+    def next_edge(self):
+        if self.period is None:
+            return None
+        if self.pending is None:
+            if self.key[1]:
+                while not self.offsets:
+                    self.reference += PERIOD_PS
+                    self.offsets = tuple(sorted(self.closed(self.reference)))
+                edge = self.reference + self.offsets[0]
+            else:
+                edge = self.base + round(self.index * self.period)
+            # Keep every edge off the window's clk fall so that the count is exact
+            if edge % PERIOD_PS == WINDOW_EDGE_PS:
+                edge += 1
+            self.pending = edge
+        return self.pending
+
+    def consume(self):
+        self.pending = None
+        if self.key[1]:
+            self.offsets = self.offsets[1:]
+        else:
+            self.index += 1
+
+
 class AnalogSide:
     """Drives clk, fb and inwin from the edge model and reads the logic outputs back."""
 
-    def __init__(self, dut, parameters, start_phase=0.0):
+    def __init__(self, dut, parameters, start_phase=0.0, oscillator=None):
         self.dut = dut
         self.parameters = parameters
         self.now = round(get_sim_time("ps"))
@@ -57,8 +140,11 @@ class AnalogSide:
         self.forced = None
         self.forced_index = 0
         self.force_at_close = None
+        self.oscillator = oscillator
 
         self.outputs = {}
+        self.trace = []
+        self.status_trace = []
         self.locked = 0
         self.lock_times = []
         self.lock_errors = []
@@ -99,16 +185,63 @@ class AnalogSide:
     def read_outputs(self):
         dut = self.dut
         values = {}
-        for name in ("pd", "vco_en", "pfd_rst", "cp_en", "preset_en", "preset_sel", "band", "icp",
-                     "p", "ext", "locked"):
+        for name in OUTPUTS:
             handle = getattr(dut, name)
             if not handle.value.is_resolvable:
                 raise AssertionError(f"{name} is {handle.value} at {self.now} ps")
             values[name] = int(handle.value)
+
+        # Check the Q path's enables on every cycle
+        if values["quad_pd"] != 1 - values["quad_en"]:
+            raise AssertionError(f"quad_pd {values['quad_pd']} with quad_en {values['quad_en']} "
+                                 f"at {self.now} ps")
+        if values["quad_sense_en"] != (values["quad_en"] & values["locked"]):
+            raise AssertionError(f"quad_sense_en {values['quad_sense_en']} with quad_en "
+                                 f"{values['quad_en']} and locked {values['locked']} at {self.now} ps")
         return values
+
+    def read_status(self):
+        """Record STATUS while the port idles on it, and a gap while it reads elsewhere."""
+        dut = self.dut
+        reading = dut.addr.value.is_resolvable and int(dut.addr.value) == REG_STATUS
+        value = int(dut.rdata.value) if reading and dut.rdata.value.is_resolvable else None
+        if not self.status_trace or self.status_trace[-1][1] != value:
+            self.status_trace.append((self.now, value))
+
+    def status_change(self, mask, level, after_ps=0):
+        """Clock edge of the first change of STATUS & mask to level after after_ps, or None."""
+        last = None
+        gap = False
+        for time, value in self.status_trace:
+            if value is None:
+                gap = True
+                continue
+            now = bool(value & mask)
+            if time > after_ps and last is not None and last != now and now == bool(level):
+                if gap:
+                    raise AssertionError(f"STATUS was not watched when it changed before {time} ps")
+                return time - SAMPLE_DELAY_PS
+            last = now
+            gap = False
+        return None
+
+    def output_changes(self, name, after_ps=0):
+        """Times (at the clock edge) and values of every change of one output after after_ps."""
+        changes = []
+        last = self.trace[0][1][name] if self.trace else None
+        for time, values in self.trace:
+            if values[name] != last and time > after_ps:
+                changes.append((time - SAMPLE_DELAY_PS, values[name]))
+            last = values[name]
+        return changes
 
     def apply_outputs(self):
         values = self.read_outputs()
+        self.read_status()
+        if not self.trace or self.trace[-1][1] != values:
+            self.trace.append((self.now, values))
+        if self.oscillator is not None:
+            self.oscillator.update(values, self.now)
         loop = self.loop
         loop.oscillator_on = bool(values["vco_en"]) and not values["pd"]
         loop.set_band(values["band"])
@@ -146,7 +279,9 @@ class AnalogSide:
         self.fb_times.append(time)
         self.dut.fb.value = 1
         self.fb_high = True
-        if self.forced is not None:
+        if self.oscillator is not None:
+            period = self.oscillator.period or PERIOD_PS
+        elif self.forced is not None:
             period = self.forced(self.forced_index) - time
         else:
             period = self.loop.ratio / max(self.loop.frequency(self.loop.vctrl), 1.0) / PS
@@ -165,7 +300,10 @@ class AnalogSide:
             external = min(pending)
 
             # Take an fb edge first if one comes before it
-            if self.forced is not None:
+            if self.oscillator is not None:
+                edge = self.oscillator.next_edge()
+                edge = edge if edge is not None and edge < external else None
+            elif self.forced is not None:
                 edge = self._next_forced()
                 edge = edge if edge < external else None
             else:
@@ -179,7 +317,9 @@ class AnalogSide:
                     self.fb_high = False
                     self.fb_fall = None
                 await self._advance(edge)
-                if self.forced is not None:
+                if self.oscillator is not None:
+                    self.oscillator.consume()
+                elif self.forced is not None:
                     self.forced_index += 1
                 self._rising_fb(edge)
                 continue
@@ -205,7 +345,7 @@ class AnalogSide:
                 self.next_rise += PERIOD_PS
                 if self._reference_running(external):
                     self.dut.clk.value = 1
-                    if self.forced is None:
+                    if self.forced is None and self.oscillator is None:
                         self.loop.reference_edge(external * PS)
                     self.next_sample = external + SAMPLE_DELAY_PS
                     self.inwin_updates.append((external + round(self.window_ps), external))
@@ -226,10 +366,11 @@ class RegisterPort:
         self.reads = 0
         dut.sel.value = 0
         dut.write.value = 0
-        dut.addr.value = 0
+        dut.addr.value = REG_STATUS
         dut.wdata.value = 0
 
-    async def write(self, address, data):
+    async def write(self, address, data, then_read=None):
+        """Write a register; with then_read, read that address in the very next cycle."""
         dut = self.dut
         await FallingEdge(dut.clk)
         dut.sel.value = 1
@@ -240,8 +381,22 @@ class RegisterPort:
         self.writes.append((address, data & 0xFF))
         self.write_times.append(round(get_sim_time("ps")))
         await FallingEdge(dut.clk)
-        dut.sel.value = 0
         dut.write.value = 0
+        if then_read is None:
+            dut.sel.value = 0
+            dut.addr.value = REG_STATUS
+            return None
+        dut.addr.value = then_read
+        await ReadOnly()
+        value = dut.rdata.value
+        if not value.is_resolvable:
+            raise AssertionError(f"register {then_read} reads {value}")
+        await RisingEdge(dut.clk)
+        self.reads += 1
+        await FallingEdge(dut.clk)
+        dut.sel.value = 0
+        dut.addr.value = REG_STATUS
+        return int(value)
 
     async def read(self, address):
         dut = self.dut
@@ -257,6 +412,7 @@ class RegisterPort:
         self.reads += 1
         await FallingEdge(dut.clk)
         dut.sel.value = 0
+        dut.addr.value = REG_STATUS
         return int(value)
 
     async def wait(self, cycles):
@@ -289,11 +445,11 @@ async def reset(dut, cycles=4):
     await ClockCycles(dut.clk, 2)
 
 
-async def start_bench(dut, parameters, start_phase=0.0, previous=None):
+async def start_bench(dut, parameters, start_phase=0.0, previous=None, oscillator=None):
     """Start the analog side and the port, and reset the logic; previous is a bench to replace."""
     if previous is not None:
         previous.task.cancel()
-    analog = AnalogSide(dut, parameters, start_phase)
+    analog = AnalogSide(dut, parameters, start_phase, oscillator)
     port = RegisterPort(dut)
     dut.rst_n.value = 0
     analog.start()
