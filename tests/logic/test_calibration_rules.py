@@ -44,11 +44,14 @@ class Schedule:
         self.first = None
         self.late = set()
         self.extra = set()
+        self.missing = set()
 
     def __call__(self, ref_time):
         if self.first is None:
             self.first = ref_time
         k = (ref_time - self.first) // PERIOD_PS
+        if k in self.missing:
+            return ()
         if k in self.late:
             return (5000,)
         if k in self.extra:
@@ -60,13 +63,49 @@ class Schedule:
         return cycle_of(self.first) + k
 
 
+def settings_from(analog, first, last=None):
+    """Output values in force on every clock edge from first up to, not including, last."""
+    found = []
+    for time, values in analog.trace:
+        cycle = cycle_of(time)
+        if cycle <= first:
+            found = [(first, values)]
+        elif last is None or cycle < last:
+            found.append((cycle, values))
+    return found
+
+
+def check_open_loop(analog, start, end):
+    """Check that the loop stays open at vmid and divide-by-8 from the cycle after start.
+
+    On a lock the PFD and pump are held off up to the close, the preset up to its release
+    and divide-by-8 up to the divider's change to N. STATUS shows busy and neither result
+    bit until the calibration ends.
+    """
+    closes = [cycle_of(time) for time, value in analog.output_changes("pfd_rst", start * PERIOD_PS)
+              if value == 0]
+    close = closes[0] if closes else None
+    for cycle, values in settings_from(analog, start + 1, close):
+        held = (values["pfd_rst"], values["cp_en"], values["preset_en"])
+        assert held == (1, 0, 1) or (close is not None and cycle >= close - 1 and held == (1, 0, 0)), \
+            f"loop not held open at cycle {cycle - start} of the calibration: {values}"
+        if close is None or cycle < close - 2:
+            assert (values["p"], values["ext"]) == (0, 1), \
+                f"divider not at 8 at cycle {cycle - start} of the calibration"
+    for time, value in analog.status_trace:
+        if value is not None and start < cycle_of(time) < end:
+            assert value & (STATUS_BUSY | STATUS_CAL_DONE | STATUS_CAL_ERROR) == STATUS_BUSY, \
+                f"STATUS {value:#04x} at cycle {cycle_of(time) - start} of the calibration"
+
+
 async def check_outcome(analog, port, oscillator, start, n, expected, bias=True):
     """Compare a calibration started at start with the rule's outcome at the port and in the registers.
 
     With bias, the first setting after start is the bias wait and is left out.
     """
     dut = analog.dut
-    await calibration_end(analog, start)
+    end = await calibration_end(analog, start)
+    check_open_loop(analog, start, end)
     open_loop = [(band, tap, ratio) for _, _, running, closed, band, tap, ratio
                  in stretches(oscillator, start) if running and not closed][1 if bias else 0:]
     seen = [(band, tap) for band, tap, _ in open_loop]
@@ -242,7 +281,7 @@ def lock_edges(analog):
 @cocotb.test()
 async def lock_rules(dut):
     say("lock at the first window that counts exactly 32 once 32 cycles have been in window; a "
-        "window of 33 or a late edge delays it")
+        "window of 33 or 31 or a late edge delays it")
     schedule = Schedule()
     analog, port, close = await closed_loop(dut, schedule)
     await ClockCycles(dut.clk, 100)
@@ -266,6 +305,14 @@ async def lock_rules(dut):
     say(f"  extra edge at 10: locked {[edge - close for edge, _ in lock_edges(analog)]}")
     assert lock_edges(analog) == [(close + FIRST_WINDOW_DONE + WINDOW_REPEAT, 1)]
 
+    # a missing fb edge at cycle 10 makes the first window count 31
+    schedule = Schedule()
+    schedule.missing = {10}
+    analog, port, close = await closed_loop(dut, schedule, analog)
+    await ClockCycles(dut.clk, 100)
+    say(f"  missing edge at 10: locked {[edge - close for edge, _ in lock_edges(analog)]}")
+    assert lock_edges(analog) == [(close + FIRST_WINDOW_DONE + WINDOW_REPEAT, 1)]
+
     # a second edge in every window
     schedule = Schedule()
     schedule.extra = set(range(5, 2000, 20))
@@ -278,8 +325,8 @@ async def lock_rules(dut):
 
 @cocotb.test()
 async def loss_rules(dut):
-    say("in lock: three late edges in a row keep the lock, the fourth loses it; a window of 33 "
-        "loses it at its count; lock_lost is set and stays through the relock")
+    say("in lock: three late edges in a row keep the lock, the fourth loses it; a window of 33 or "
+        "31 loses it at its count; lock_lost is set and stays through the relock")
     schedule = Schedule()
     schedule.late = {60, 61, 62, 80, 81, 82, 84, 85, 86} | {120, 121, 122, 123}
     schedule.extra = {290}
@@ -302,6 +349,20 @@ async def loss_rules(dut):
     say(f"  extra edge at 290: locked {[(edge - close, value) for edge, value in edges[3:]]}")
     assert edges[3] == (window, 0)
     assert cycle_of(analog.status_change(STATUS_LOCK_LOST, 1, after_ps=relock * PERIOD_PS)) == window + 1
+
+    # a missing edge at cycle 290 loses the lock at the same count
+    schedule = Schedule()
+    schedule.missing = {290}
+    analog, port, close = await closed_loop(dut, schedule, analog)
+    window = close + 7 * WINDOW_REPEAT + FIRST_WINDOW_DONE
+    await ClockCycles(dut.clk, window - cycle_of(analog.now) + 5)
+    edges = lock_edges(analog)
+    status = await port.read(REG_STATUS)
+    say(f"  missing edge at 290: locked {[(edge - close, value) for edge, value in edges]}, "
+        f"STATUS {status:#04x}")
+    assert edges[:2] == [(close + FIRST_WINDOW_DONE, 1), (window, 0)]
+    assert cycle_of(analog.status_change(STATUS_LOCK_LOST, 1)) == window + 1
+    assert status & STATUS_LOCK_LOST
 
 
 @cocotb.test()

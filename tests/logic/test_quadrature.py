@@ -7,6 +7,7 @@ from counts import calibration_end, cycles_until, linear, synthetic_start
 from harness import BringupBridge, bringup_library, cycle_of, load_parameters, say, start_bench
 from test_calibration_rules import INWIN_CYCLES, INWIN_DELAY, Schedule, closed_loop
 from test_logic import MAX_POLLS, short_by
+from test_registers import write_at
 
 from bringup.bringup import (CTRL_CALIBRATE, CTRL_DCC_ENABLE, CTRL_ENABLE, CTRL_MANUAL,
                              CTRL_QUAD_ENABLE, ERR_CAL, ERR_NOT_LOCKED, REG_CTRL, REG_DIVIDE,
@@ -122,6 +123,17 @@ async def writes_that_restart(dut):
     assert edges(analog, "quad_en", off - 1) == [(off, 0)] and edges(analog, "quad_sense_en", off - 1) == [(off, 0)]
     await expect_restart(analog, port, REG_CTRL, quad, "quad_enable set")
 
+    # a DUTY write 60 cycles into the count starts it again
+    await port.write(REG_DUTY, 1)
+    first = cycle_of(port.write_times[-1])
+    await write_at(port, first + 60, REG_DUTY, 2)
+    second = cycle_of(port.write_times[-1])
+    await ClockCycles(dut.clk, QUAD_CYCLES + 5)
+    rise = ready_rise(analog, first)
+    say(f"  DUTY written {second - first} cycles into the count: quad_ready {rise - second} cycles "
+        f"after the second write")
+    assert second - first == 60 and rise == second + QUAD_CYCLES
+
     # enable low powers the Q path down with the IP
     status = await port.write(REG_CTRL, CTRL_QUAD_ENABLE, then_read=REG_STATUS)
     down = cycle_of(port.write_times[-1])
@@ -132,8 +144,34 @@ async def writes_that_restart(dut):
 
 
 @cocotb.test()
+async def n_change_with_quadrature(dut):
+    say("a new N of 24 written on the port with quad_ready set: quad_ready falls on the write, "
+        "quad_en stays high, quad_sense_en follows locked, and quad_ready rises 125 cycles after "
+        "the new lock")
+    analog, port, oscillator, start = await synthetic_start(dut, linear(40, 5), 18, ctrl=CTRL_QUAD_ENABLE)
+    await calibration_end(analog, start)
+    await cycles_until(analog, lambda: ready_rise(analog, start), 300, "quad_ready")
+
+    status = await port.write(REG_DIVIDE, 24, then_read=REG_STATUS)
+    written = cycle_of(port.write_times[-1])
+    await calibration_end(analog, written)
+    await cycles_until(analog, lambda: len(analog.lock_times) == 2, LOCK_CYCLES, "lock at 24")
+    relocked = cycle_of(analog.lock_times[-1])
+    await ClockCycles(dut.clk, QUAD_CYCLES + 5)
+    locks = edges(analog, "locked", written - 1)
+    say(f"  STATUS {status:#04x} after the write, locked {[(edge - written, value) for edge, value in locks]}, "
+        f"quad_ready {ready_rise(analog, written) - relocked} cycles after the new lock")
+    assert status & STATUS_QUAD_READY == 0
+    assert [value for _, value in locks] == [0, 1] and analog.loop.ratio == 24
+    assert edges(analog, "quad_en", start) == [] and int(dut.quad_en.value) == 1
+    assert edges(analog, "quad_sense_en", written - 1) == locks
+    assert ready_rise(analog, written) == relocked + QUAD_CYCLES
+    assert await port.read(REG_STATUS) & STATUS_QUAD_READY
+
+
+@cocotb.test()
 async def bringup_quadrature(dut):
-    say("through the C++ bring-up code on the edge model: start at N = 18, correction on, quadrature "
+    say("through the C++ bring-up code on the edge model: start at N = 18, quadrature on, correction "
         "on, a duty code, a relock at N = 24 and quadrature off")
     analog, port = await start_bench(dut, load_parameters())
     device = BringupBridge(bringup_library(), port)
@@ -148,15 +186,26 @@ async def bringup_quadrature(dut):
     assert not port.writes
 
     await device.call("start", 18, MAX_POLLS)
-    await device.call("enable_correction")
     await device.call("enable_quadrature", MAX_POLLS)
     written = cycle_of(port.write_times[-1])
     status = await port.read(REG_STATUS)
     say(f"  CTRL written {port.writes[-1][1]:#04x}, quad_ready {ready_rise(analog, written) - written} "
         f"cycles later, STATUS {status:#04x} on return")
-    assert port.writes[-1] == (REG_CTRL, CTRL_ENABLE | CTRL_DCC_ENABLE | CTRL_QUAD_ENABLE)
+    assert port.writes[-1] == (REG_CTRL, CTRL_ENABLE | CTRL_QUAD_ENABLE)
     assert ready_rise(analog, written) == written + QUAD_CYCLES
-    assert status & STATUS_QUAD_READY and int(dut.quad_en.value) == 1 and int(dut.dcc_en.value) == 1
+    assert status & STATUS_QUAD_READY and int(dut.quad_en.value) == 1
+
+    # correction on keeps quad_enable and restarts the count
+    await device.call("enable_correction")
+    correction = cycle_of(port.write_times[-1])
+    assert port.writes[-1] == (REG_CTRL, CTRL_ENABLE | CTRL_DCC_ENABLE | CTRL_QUAD_ENABLE)
+    await device.call("enable_quadrature", MAX_POLLS)
+    say(f"  correction on: quad_ready {ready_rise(analog, correction) - correction} cycles after "
+        f"the write")
+    assert port.writes[-1] == (REG_CTRL, CTRL_ENABLE | CTRL_DCC_ENABLE | CTRL_QUAD_ENABLE)
+    assert ready_rise(analog, correction) == correction + QUAD_CYCLES
+    assert edges(analog, "quad_en", written) == [] and int(dut.dcc_en.value) == 1
+    assert await port.read(REG_STATUS) & STATUS_QUAD_READY
 
     # a duty code restarts the count, which enable_quadrature then waits out
     await device.call("set_duty", -7)
