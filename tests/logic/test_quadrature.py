@@ -258,3 +258,9 @@ async def calibration_fails_with_quadrature(dut):
     else:
         raise AssertionError("enable_quadrature returned without an error")
     assert len(port.writes) == writes and int(dut.quad_en.value) == 1
+
+    # power down, which keeps cal_error
+    status = await port.write(REG_CTRL, 0, then_read=REG_STATUS)
+    say(f"  CTRL 0: STATUS {status:#04x}, quad_en {int(dut.quad_en.value)}, pd {int(dut.pd.value)}")
+    assert status == STATUS_CAL_ERROR
+    assert (int(dut.quad_en.value), int(dut.quad_pd.value), int(dut.pd.value)) == (0, 1, 1)
