@@ -131,15 +131,25 @@ You reach the logic through an 8-bit register port (`sel`, `write`, `addr[3:0]`,
 
 | Address | Register | Fields |
 |---|---|---|
-| 0 | CTRL | bit 0 enable, bit 1 calibrate (a 1 starts a calibration and reads 1 while it runs), bit 2 dcc_enable, bit 3 manual (band and pump code from BAND and PUMP) |
+| 0 | CTRL | bit 0 enable, bit 1 calibrate (a 1 starts a calibration and reads 1 while it runs), bit 2 dcc_enable, bit 3 manual (band and pump code from BAND and PUMP), bit 4 quad_enable (the quadrature output) |
 | 1 | DIVIDE | N from 12 to 24, reset value 24; any other value is refused and sets STATUS.bad_write |
 | 2 | DUTY | signed duty code from −15 to +15 in two's complement; 0 is 50%, each step about 0.67% (see the results); other values are refused |
-| 3 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 cal_done, bit 3 cal_error, bit 4 busy, bit 5 bad_write (sticky); write 1 to clear a sticky bit |
+| 3 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 cal_done, bit 3 cal_error, bit 4 busy, bit 5 bad_write (sticky), bit 6 quad_ready; write 1 to clear a sticky bit |
 | 4 | BAND | band chosen by calibration, or written in manual mode |
 | 5 | PUMP | pump code chosen by calibration, or written in manual mode |
 | 6, 7 | KVCO | count difference between vhi and vlo, low and high byte |
 
 Writes in the first two reference cycles after `rst_n` rises are lost, because reset is released synchronously.
+
+The logic also drives the quadrature output's Q path. Its three enables change on the same reference edge as the register write or the `locked` change that moves them.
+
+| Output | Level |
+|---|---|
+| `quad_en` | High while CTRL.enable and CTRL.quad_enable are both set. It enables the Q path's interpolator, splitter, integrators and output buffer. |
+| `quad_pd` | The complement of `quad_en`, which powers the Q path's duty pump down. |
+| `quad_sense_en` | High while `quad_en` and `locked` are both high. While it is low the quadrature sensor holds vqp and vqn at their midpoint, so that the quadrature loop cannot integrate the sweeping frequency of a band search and rail. |
+
+STATUS.quad_ready rises once `quad_en` and `locked` have both been high for 125 reference cycles (2.5 µs), the time that the quadrature loop needs to settle. The count restarts, and quad_ready falls, when either of them rises, on every accepted write to DIVIDE or DUTY (even of the same value), and on every CTRL write that changes dcc_enable, because each of these moves `out` or its duty. quad_ready falls on the edge on which either of them falls. A refused write and a CTRL write that leaves dcc_enable as it was do not restart the count.
 
 ## Start-up and calibration
 
@@ -155,6 +165,8 @@ Write N to DIVIDE, then set enable and calibrate in CTRL. The logic then runs th
 
 A new N written while enabled reruns the calibration. With CTRL.manual set, the band and pump code come from BAND and PUMP, and the search and trim are skipped. The cold start takes about 10 µs (the `model` bench prints the worst over N = 12 to 24 at each corner).
 
+To use the quadrature output, set CTRL.quad_enable together with enable, either with the start or once the loop is locked, and wait for STATUS.quad_ready. It is ready 2.5 µs after lock, or after the write if the loop was already locked. After a new N, a duty code or a change of dcc_enable, wait for quad_ready again before you use `outq`.
+
 ## Bring-up code
 
 The C++ bring-up code in `bringup/` drives the register port through three callbacks that you provide (read, write, and wait a number of reference cycles). The register map is in `bringup/ermdutysynth_regs.h`. `make bringup` builds it as a shared library with g++.
@@ -165,11 +177,13 @@ The C++ bring-up code in `bringup/` drives the register port through three callb
 | `esy_wait_lock(bus, max_polls)` | polls STATUS.locked every 32 reference cycles, at most max_polls times |
 | `esy_enable_correction(bus)` | sets CTRL.dcc_enable |
 | `esy_set_duty(bus, code)` | writes a duty code from −15 to +15 |
-| `esy_relock(bus, n, max_polls)` | writes a new N, waits for the calibration and lock, then clears lock_lost |
+| `esy_relock(bus, n, max_polls)` | writes a new N, waits for the calibration and lock, then clears lock_lost, and with CTRL.quad_enable set waits for quad_ready as well |
+| `esy_enable_quadrature(bus, max_polls)` | sets CTRL.quad_enable on a locked loop and polls STATUS.quad_ready every 32 reference cycles, at most max_polls times |
+| `esy_disable_quadrature(bus)` | clears CTRL.quad_enable |
 | `esy_select_n(bus, n)` | writes DIVIDE alone |
 | `esy_error_text(code)` | the message of a return code |
 
-Every function returns 0 or a negative error code: bad N (−1), bad duty code (−2), calibration error (−3), calibration time-out (−4), lock time-out (−5) or a bad argument (−6). A bad N or duty code is refused before anything is written. `bringup/bringup.py` loads the library through ctypes, which is how the logic bench runs it against the model.
+Every function returns 0 or a negative error code: bad N (−1), bad duty code (−2), calibration error (−3), calibration time-out (−4), lock time-out (−5), a bad argument (−6), quad_ready time-out (−7) or a loop that is not locked (−8). A bad N or duty code is refused before anything is written, and so is quadrature on a loop that is not locked or whose calibration failed. The functions that change one CTRL bit (`esy_enable_correction`, `esy_enable_quadrature` and `esy_disable_quadrature`) read CTRL and write it back with the other bits kept and calibrate cleared, because calibrate reads 1 while a calibration runs and writing it back would start another one. `esy_start` writes CTRL whole, so it clears dcc_enable and quad_enable. `esy_enable_quadrature` also serves to wait for quad_ready after a duty code or a change of correction, since with the bit already set its write restarts nothing. `bringup/bringup.py` loads the library through ctypes, which is how the logic bench runs it against the model.
 
 ## Getting started
 
@@ -259,17 +273,19 @@ Run Y2, on commit 5530215 with these changes, also took 38.3 minutes (267 CPU mi
 
 Run Y3, on commit 22e3e81 with that order, took 35.8 minutes (270 CPU minutes, spec 30.0 and faults 5.7), within the aim of 45 on this machine. The time depends on the machine: the benches of run Y took 85 to 99 minutes on the machine of runs V and V2.
 
-### Logic flow (runs P and U)
+### Logic flow
 
 The `flow` bench runs the logic through the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty as its two corners, then times the routed block in one OpenSTA session per corner with its own extraction, maximum RC with the slow cells and minimum RC with the fast, with a 5% derate. The reference clock is 20 ns and the divider clock 3.21 ns. The window enable and the done toggle are held to 1.6 ns and the count to 10 ns, each as a max delay without clock latency. The flow's `make lvs` fails as installed and is not run.
 
+The figures below come from `signoff sim signoff/ermdutysynth.toml flow -j 2` on the RTL and flow files of commit 45791b7, which add the quadrature enables and quad_ready. Runs P and U, before them, read 0.502 ns of setup slack, 0.051 ns of hold slack and 2005 cells (204 flip-flops, 14,688 µm²).
+
 | Figure | Value |
 |---|---|
-| worst setup slack, slow corner (`flow.setup_slack_ns`) | 0.502 ns, on the fb counter's increment |
-| worst hold slack, fast corner (`flow.hold_slack_ns`) | 0.051 ns, a removal check from the fb reset synchroniser |
+| worst setup slack, slow corner (`flow.setup_slack_ns`) | 0.458 ns, on the fb counter's increment |
+| worst hold slack, fast corner (`flow.hold_slack_ns`) | 0.066 ns, a removal check from the reference reset synchroniser to the DAC code flip-flops |
 | routing and antenna violations after detailed routing (`flow.violations`) | 0 |
-| standard cells | 2005 with 402 taps (204 flip-flops), 14,688 µm² on a 183 × 183 µm die |
-| bench time | about 6.5 minutes on two cores |
+| standard cells | 2004 with 402 taps (215 flip-flops), 14,774 µm² on a 184 × 184 µm die |
+| bench time | 6.2 minutes on two cores |
 
 ### Whole transistor loop (make loop-full)
 
