@@ -264,6 +264,26 @@ async def manual_mode(dut):
     await cycles_until(analog, lambda: analog.lock_times, LOCK_CYCLES, "lock")
     assert analog.loop.ratio == 18
 
+    # a new N in manual mode skips the search too
+    await port.write(REG_DIVIDE, 24)
+    written = cycle_of(port.write_times[-1])
+    done = await calibration_end(analog, written)
+    settings = {(band, tap) for _, _, running, _, band, tap, _ in stretches(oscillator, written) if running}
+    say(f"  DIVIDE 24 in manual mode: loop closed {done - written} cycles after the write, band and "
+        f"tap {settings}")
+    assert settings == {(5, VMID)} and done >= written + 1 + PRESET_SETTLE_CYCLES + 2
+    await cycles_until(analog, lambda: len(analog.lock_times) == 2, LOCK_CYCLES, "lock at 24")
+    assert analog.loop.ratio == 24 and (await port.read(REG_BAND), await port.read(REG_PUMP)) == (5, 9)
+
+    # BAND and PUMP written in lock take effect at once
+    await port.write(REG_BAND, 0xF6)
+    band_written = cycle_of(port.write_times[-1])
+    await port.write(REG_PUMP, 0x04)
+    pump_written = cycle_of(port.write_times[-1])
+    assert analog.output_changes("band", written * PERIOD_PS)[-1] == (band_written * PERIOD_PS, 6)
+    assert analog.output_changes("icp", written * PERIOD_PS)[-1] == (pump_written * PERIOD_PS, 4)
+    assert (await port.read(REG_BAND), await port.read(REG_PUMP)) == (6, 4)
+
 
 async def closed_loop(dut, schedule, previous=None):
     """Calibrate at N = 18 with the scheduled fb; return the bench and the clock edge of the close."""
