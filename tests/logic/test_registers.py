@@ -258,3 +258,13 @@ async def busy_and_power_down(dut):
     trials = [cycle_of(time) for time, value in analog.output_changes("band") if cycle_of(time) > again]
     assert trials and trials[0] == cycle_of(analog.output_changes("pd")[-1][0]) + 75
     assert await port.read(REG_KVCO_HI) == 0
+
+    # power down during the search
+    await port.write(REG_CTRL, 0)
+    down = cycle_of(port.write_times[-1])
+    await ClockCycles(dut.clk, 3)
+    state = outputs(dut, POWERED_DOWN)
+    status = await port.read(REG_STATUS)
+    say(f"  enable low during the search: STATUS {status:#04x}, outputs {state}")
+    assert state == POWERED_DOWN and status & (STATUS_BUSY | STATUS_CAL_DONE) == 0
+    assert cycle_of(analog.output_changes("pd")[-1][0]) == down + 1
