@@ -93,7 +93,7 @@ INTEGRATOR_BIAS = "ibias"
 
 # Edge chains in signal order. Each stage is (instance, node or differential pair, direction, devices),
 # and each device carries its current gain into the node. The converter's diode loads mirror into x
-# with a current gain of 2 (XP1, XN1, XP2, XN2) or 1 (XP4, XN4).
+# with a current gain of 1 (XP1, XN1, XP2, XN2, XP4, XN4).
 EDGE_INSTANCES = {"xrefbuf": ("refbuf", ["ref", "refck", "vdd", "0"]),
                   "xdiv": ("divider", ["ckp", "p3", "p2", "p1", "p0", "ext", "fb", "vdd", "0"]),
                   "xint1": ("dcc_integrator", ["ckp", "ckn", "o1p", "o1n", "vcp", "vcn", "ib_int1", "vdd", "0"]),
@@ -109,8 +109,8 @@ CHAINS = {
                               ("xdiv.xcell1", "fb", "rise", [("XPC2", 1), ("XNC2", 1)])]),
     "output": ("output", [("xint1", ("o1p", "o1n"), None, None),
                           ("xint2", ("o2p", "o2n"), None, None),
-                          ("xbuf", "xbuf.x", None, [("XP3", 1), ("XN3", 1), ("XP1", 2), ("XN1", 2), ("XP2", 2),
-                                                    ("XN2", 2), ("XP4", 1), ("XN4", 1)]),
+                          ("xbuf", "xbuf.x", None, [("XP3", 1), ("XN3", 1), ("XP1", 1), ("XN1", 1), ("XP2", 1),
+                                                    ("XN2", 1), ("XP4", 1), ("XN4", 1)]),
                           ("xbuf", "xbuf.y1", None, [("XI1P", 1), ("XI1N", 1)]),
                           ("xbuf", "xbuf.y2", None, [("XI2P", 1), ("XI2N", 1)]),
                           ("xbuf", "xbuf.y3", None, [("XI3P", 1), ("XI3N", 1)]),

@@ -86,9 +86,9 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `div_cell` | cin modin p cout modout | TSPC 2/3 cell with keepers for slow clocks |
 | `div_ext` | modin ext modout | OR of cell 4's mode output and `ext` onto cell 3's mode input, which sets the ratios 8 to 15 |
 | `dcc_integrator` | inp inn outp outn vcp vcn ibias | clocked differential pair into PMOS loads about 20% stronger than the tail, clamps, and a degenerated offset pair driven by vcp − vcn (vcp above vcn raises the duty) |
-| `dcc_pump` | out dacp dacn en ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 and switches a 2.5 kΩ divider onto that reference, so that they settle within the correction-off case |
+| `dcc_pump` | out dacp dacn en pd ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 and switches a 2.5 kΩ divider onto that reference, so that they settle within the correction-off case. `pd` high keeps that divider open and cuts the bias, and the 80 kΩ divider alone (about 21 µA at tt) then holds vcp and vcn at vdd/2 |
 | `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC whose unit is a seventh of a V/R reference current (half vdd across six copies of the pump's XRD), 1.2 µA at tt |
-| `out_buffer` | inp inn out | differential-to-CMOS stage and four inverters tapered by 3 into the 0.5 pF spine |
+| `out_buffer` | inp inn en out | differential-to-CMOS stage with an 80 µA tail and four inverters tapered by about 3 into the 0.5 pF spine; `en` low switches the bias resistor off and parks `out` low |
 
 The hierarchy files `vco_ring.sp` (the oscillator: `vco_bias` and `vco_core`, with ports vctrl band3..0 en iref out tap1 tap2), `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
 
