@@ -6,93 +6,128 @@ XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.
 XEN enb en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
 * edge path from i
-* The NAND stops every node behind the pin from toggling while en is low.
+* The NAND stops every node behind the pin from toggling while en is low. The NOR turns the
+* rising edge into a pulse on a single device, so that sb never sees a stack node whose charge
+* depends on the level of i. The delayed input drives the top of the NOR's pull-up, so that its
+* middle node is precharged while i is low. In the other order that node floated, and the set
+* edge moved with the duty of i by about 0.4 degrees for 5% at 1200 MHz.
 XIAP ix i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the pin load small
 XIBP ix en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XIAN ix i ia vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ timed, twice minimum for delay matching
+XIAN ix i ia vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, as strong as one in a plain inverter
 XIBN ia en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XIAN
-XIYP iy ix vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slow rise, holds the pull-up window open
-XIYN iy ix vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XIWP iw iy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XIWN iw iy vss vss sky130_fd_pr__nfet_01v8_lvt L=0.4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, holds the pull-down window open
+XI1P id1 ix vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ window delay, minimum inverter
+XI1N id1 ix vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XI2P id2 id1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ window delay, minimum inverter
+XI2N id2 id1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XI3P iz id2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ window delay, minimum inverter
+XI3N iz id2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XIPA ipm iz vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ precharges ipm while i is low
+XIPB ip ix ipm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ timed, drives the set device's gate
+XINA ip ix vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds the pulse off while i is low
+XINB ip iz vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends the pulse, as XINA
+XIS sb ip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ several times XKRP, so the latch flips within the window
 
 * edge path from q, a copy of the path from i
 XQAP qx q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XIAP
 XQBP qx en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XIBP
 XQAN qx q qa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XIAN
-XQBN qa en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XIBN
-XQYP qy qx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XIYP
-XQYN qy qx vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XIYN
-XQWP qw qy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XIWP
-XQWN qw qy vss vss sky130_fd_pr__nfet_01v8_lvt L=0.4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XIWN
+XQBN qa en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XIAN
+XQ1P qd1 qx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XI1P
+XQ1N qd1 qx vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XI1N
+XQ2P qd2 qd1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XI2P
+XQ2N qd2 qd1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XI2N
+XQ3P qz qd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XI3P
+XQ3N qz qd2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XI3N
+XQPA qpm qz vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ matched to XIPA
+XQPB qp qx qpm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ matched to XIPB
+XQNA qp qx vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XINA
+XQNB qp qz vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XINA
+XQS rb qp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XIS
 
 * set/reset latch
-* An edge of i pulls sb down while iy has risen and iw has not yet fallen, and the cross-coupled
-* pair then raises rb. An edge of q does the same to rb. The two halves are mirror images, so set
-* and reset see the same delays, and only rising edges act.
-XSN1 sb iy sn1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ timed, pulls sb down at set
-XSN2 sn1 iw vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ window, series with XSN1
-XRN1 rb qy rn1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XSN1
-XRN2 rn1 qw vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XSN2
+XKSP rb sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ strong, because rb and lc must settle in the 208 ps from set to reset at 90 degrees
+XKSN rb sb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half of XKSP
+XKRP sb rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ matched to XKSP
+XKRN sb rb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ matched to XKSN
 
-* cross-coupled pair
-XKSP rb sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ raises rb after set, a third of the stack's strength
-XKSN rb sb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XKRP sb rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XKSP
-XKRN sb rb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XKSN
+* park the latch reset while en is low, with matched dummies on the other node
+XFRN rb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds rb low while en is low
+XFSN sb vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XFRN, always off
+XFSP sb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds sb high while en is low
+XFRP rb vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XFSP, always off
 
-* park set while en is low, with matched dummies on the other node
-XFSN sb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds sb low while en is low
-XFRN rb vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XFSN, always off
-XFRP rb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds rb high while en is low
-XFSP sb vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XFRP, always off
+* latch outputs
+* la is high from set to reset and lc from reset to set, both by a primary and a secondary
+* latch delay, so la - lc = vdd*(2*phase/period - 1) whatever those delays are.
+XLAP la sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 1 kOhm on, drives two branches
+XLAN la sb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kOhm on
+XLCP lc rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XLAP
+XLCN lc rb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XLAN
 
-* latch output buffers
-* la is high from i to q and lc is its complement. Averaging both cancels the latch's own
-* set and reset delays.
-XLAP la sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ about 1 kOhm on, small against the 300 kOhm branch
-XLAN la sb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 1 kOhm on
-XLCP lc rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ matched to XLAP
-XLCN lc rb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to XLAN
+* rail drivers
+* Each rail branch starts at a device of twice the length of the clock drivers, because each
+* clock driver feeds two branches. With en low they follow the parked latch, so that no branch
+* carries current.
+XDHP rh enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the on resistance of XLAP, on with en high
+XDHN rh enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the on resistance of XLAN
+XDL1 rl1 vdd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XDHN, always on
+XDL2P rl2 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XDHP
+XDL2N rl2 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XDHN, on with en high
+XDL3P rl3 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XDHP
+XDL3N rl3 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XDHN, on with en high
 
-* reference divider, always on
-XRD1 vdd r3 vss sky130_fd_pr__res_high_po w=0.35 l=513 $ about 500 kOhm, 2 MOhm in all keeps it within the off budget
-XRD2 r3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matched to XRD1
-XRD3 vmid r1 vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matched to XRD1
-XRD4 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matched to XRD1, r1 is the vdd/4 reference
+* phase sums
+* sp averages la, la, vdd and vss, and sn averages lc, lc, vss and vss, through eight equal
+* branches, so sp - sn = vdd*(phase/period - 1/4) with no resistor ratio in it. Each branch is a
+* short-tailed pair of equal resistors with a small capacitor between them, so that the second
+* resistor and the sense pair see only the average.
+XRSA la ja vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, narrow for little terminal capacitance
+XRLA ja sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XCJA ja vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, a 7.5 ns pole with the pair
+XRSD la jd vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLD jd sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XCJD jd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
+XRSH rh jh vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLH jh sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRSL1 rl1 jl1 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLL1 jl1 sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRSB lc jb vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLB jb sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XCJB jb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
+XRSC lc jc vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLC jc sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XCJC jc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
+XRSL2 rl2 jl2 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLL2 jl2 sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRSL3 rl3 jl3 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRLL3 jl3 sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+
+* midpoint divider, always on
+XRD1 vdd d3 vss sky130_fd_pr__res_high_po w=0.35 l=513 $ about 500 kOhm, 2 MOhm in all keeps it within the off budget
+XRD2 d3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matched to XRD1
+XRD3 vmid d1 vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matched to XRD1
+XRD4 d1 vss vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matched to XRD1
 XCMD vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the midpoint against the switches
 
-* sense averages
-* sp = (la + r3)/2 and sn = (lc + r1)/2, so sn - sp = vdd/4 - vdd*phase/period.
-* A short resistor takes the square wave and the long matched one carries only its average,
-* because the long resistor's own capacitance would cost about 0.2 mW if it were switched.
-* The branches draw equal and opposite currents from r3 and r1, which see the divider as
-* 250 kOhm each, so XRTP and XRTN make up the rest of 300 kOhm.
-XRFP la fa vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ about 47 kOhm, short for little switched capacitance
-XRAP fa sp vss sky130_fd_pr__res_high_po w=0.69 l=546 $ about 252 kOhm, long for matching
-XRTP r3 sp vss sky130_fd_pr__res_high_po w=0.69 l=107.4 $ about 50 kOhm, plus the divider's 250 kOhm
-XRFN lc fc vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ matched to XRFP
-XRAN fc sn vss sky130_fd_pr__res_high_po w=0.69 l=546 $ matched to XRAP
-XRTN r1 sn vss sky130_fd_pr__res_high_po w=0.69 l=107.4 $ matched to XRTP
-
 * bias mirrors
-XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ port diode, 10 uA
-XNT tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half, 5 uA, sets the slew with the 2.5 pF capacitors
-XNC1 ca ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
-XNC2 cb ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
-XNC3 cc ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
-XNC4 cd ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
+* ibias passes a switch before its diode, so with en low the source's mirror has no path and
+* delivers nothing, whether or not it is still switched on.
+XSBS ibias en ng vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, tens of mV at 10 uA
+XNB ng ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input diode, its width sets every current below and so the pump rate
+XNT tail ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of ibias, the pump current
+XNC1 ca ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
+XNC2 cb ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
+XNC3 cc ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
+XNC4 cd ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 
 * sense pair
-* Not degenerated: in weak inversion its linear range is about 20 degrees, so a mismatch of the
-* load currents refers to the input as that mismatch times 36 mV only.
-XMP vqp sp tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ large area for 1.4 mV of threshold mismatch
+XMP vqp sp tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, large area for matching
 XMN vqn sn tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP
 
 * loads
 XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long and narrow, strong inversion for current matching
 XPL2 vqn pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XPL1
-XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback diode, 2.5 uA when balanced
+XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback diode, half the tail when balanced
 
 * common-mode sense against the midpoint
 XC1 vdd vqp ca vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vqp side
@@ -109,7 +144,7 @@ XCN1 vqn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ matched to XCP1
 XCN2 vqn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ matched to XCP2
 
 * disable switches
-XSBN ibias enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the mirrors off, ibias is already off at its source
+XSBN ng enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the mirrors off
 XSBP pb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the loads off
 XSN4 vqp enb vqn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts vqp to vqn when en is low
 XSP4 vqp en vqn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement of XSN4
@@ -121,25 +156,34 @@ XSP6 vqn en vmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=
 * wire loads
 CWIX ix vss 1f $ wire-load estimate
 CWQX qx vss 1f $ wire-load estimate
-CWIY iy vss 1f $ wire-load estimate
-CWQY qy vss 1f $ wire-load estimate
-CWIW iw vss 0.5f $ wire-load estimate
-CWQW qw vss 0.5f $ wire-load estimate
-CWSB sb vss 1f $ wire-load estimate
-CWRB rb vss 1f $ wire-load estimate
-CWLA la vss 1f $ wire-load estimate
-CWLC lc vss 1f $ wire-load estimate
-CWFA fa vss 2f $ wire-load estimate
-CWFC fc vss 2f $ wire-load estimate
+CWID1 id1 vss 0.5f $ wire-load estimate
+CWQD1 qd1 vss 0.5f $ wire-load estimate
+CWID2 id2 vss 0.5f $ wire-load estimate
+CWQD2 qd2 vss 0.5f $ wire-load estimate
+CWIZ iz vss 1f $ wire-load estimate
+CWQZ qz vss 1f $ wire-load estimate
+CWIP ip vss 1f $ wire-load estimate
+CWQP qp vss 1f $ wire-load estimate
+CWSB sb vss 2f $ wire-load estimate
+CWRB rb vss 2f $ wire-load estimate
+CWLA la vss 2f $ wire-load estimate
+CWLC lc vss 2f $ wire-load estimate
+CWRH rh vss 1f $ wire-load estimate
+CWRL1 rl1 vss 1f $ wire-load estimate
+CWRL2 rl2 vss 1f $ wire-load estimate
+CWRL3 rl3 vss 1f $ wire-load estimate
+CWJA ja vss 2f $ wire-load estimate
+CWJD jd vss 2f $ wire-load estimate
+CWJB jb vss 2f $ wire-load estimate
+CWJC jc vss 2f $ wire-load estimate
 CWSP sp vss 3f $ wire-load estimate
 CWSN sn vss 3f $ wire-load estimate
-CWR3 r3 vss 2f $ wire-load estimate
-CWR1 r1 vss 2f $ wire-load estimate
-CWMD vmid vss 3f $ wire-load estimate
-CWEB enb vss 2f $ wire-load estimate
-CWT tail vss 2f $ wire-load estimate
+CWVMID vmid vss 3f $ wire-load estimate
+CWENB enb vss 2f $ wire-load estimate
+CWNG ng vss 2f $ wire-load estimate
+CWTAIL tail vss 2f $ wire-load estimate
 CWPB pb vss 2f $ wire-load estimate
-CWQP vqp vss 10f $ wire-load estimate, route to the interpolator
-CWQN vqn vss 10f $ wire-load estimate, route to the interpolator
+CWVQP vqp vss 10f $ wire-load estimate, route to the interpolator
+CWVQN vqn vss 10f $ wire-load estimate, route to the interpolator
 CWB ibias vss 5f $ wire-load estimate
 .ends quad_sense
