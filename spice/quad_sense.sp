@@ -83,7 +83,7 @@ XDL3N rl3 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 ad=0.29 as=0.29 pd=2.
 * resistor and the sense pair see only the average.
 XRSA la ja vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, narrow for little terminal capacitance
 XRLA ja sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XCJA ja vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, a 7.5 ns pole with the pair
+XCJA ja vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, a 7.5 ns pole with its two resistors
 XRSD la jd vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
 XRLD jd sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
 XCJD jd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
@@ -112,7 +112,7 @@ XCMD vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the midpoint 
 * bias mirrors
 * ibias passes a switch before its diode, so with en low the source's mirror has no path and
 * delivers nothing, whether or not it is still switched on.
-XSBS ibias en ng vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, tens of mV at 10 uA
+XSBS ibias en ng vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, a few mV at 10 uA
 XNB ng ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input diode, its width sets every current below and so the pump rate
 XNT tail ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of ibias, the pump current
 XNC1 ca ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail

@@ -6,14 +6,14 @@
 .csparam vsup={vdd}
 .csparam mismatch_sample={MC_MM_SWITCH}
 
-* supplies, the sensor on its own
+* supply the sensor on its own
 Vdd vdd 0 {vdd}
 Vdq vdq 0 {vdd}
 Ven en 0 {enable*vdd}
 Vqe quad_en 0 {source*vdd}
 Vpd pd 0 0
 
-* bias with the quadrature outputs switched by quad_en, unused outputs into consumer diodes
+* bias the quadrature outputs through quad_en, unused outputs into consumer diodes
 xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi
 + quad_en ibq_int1 ibq_int2 ibq_pump ibq_sense vdd 0 bias_cgm
 .include ../bias_loads.inc
@@ -28,13 +28,13 @@ xload8 ibq_int1 0 bias_load
 xload9 ibq_int2 0 bias_load
 xload10 ibq_pump 0 bias_load
 
-* out and outq through the output buffer's source impedance
+* drive out and outq through the output buffer's source impedance
 Vis is 0 pulse(0 {vdd} 0 {edge} {edge} {duty_i*per-edge} {per})
 Vqs qs 0 pulse(0 {vdd} {delay} {edge} {edge} {duty_q*per-edge} {per})
 Ri is i 300
 Rq qs q 300
 
-* sensor, outputs held at the midpoint or free when rhold is large
+* hold the sensor outputs at the midpoint, or free them when rhold is large
 Vib ibq_sense ib 0
 xdut i q en ib vqp vqn vdq 0 quad_sense
 Rhp vqp hp {rhold}
@@ -42,7 +42,7 @@ Rhn vqn hn {rhold}
 Vhp hp 0 {vdd/2}
 Vhn hn 0 {vdd/2}
 
-* start the latch reset, and the sums and their junctions near their settled values for the delay
+* start the latch reset, and the sums and their junctions near their settled values
 * The sums settle with a time constant of about 45 ns, so a start away from their common mode
 * (about 0.415 vdd at tt) or from the junctions' averages would still show after 100 ns. The
 * latch outputs are taken as 0.07 of a period wider than the phase.
@@ -65,7 +65,8 @@ let tstop = settle + 2 * window
 let t1 = settle
 let t2 = settle + window
 
-* define every vector before the first run, so that each survives the runs
+* define every vector before the first run
+* A vector that is first made after a run is lost at the next run.
 compose duties_i values 0.50 0.45 0.55
 compose duties_q values 0.50 0.55 0.45
 compose degrees values 89 91
@@ -104,7 +105,7 @@ let worst_drift = 0
 let ncases = 3
 let icase = 0
 
-* offset: net current into the held outputs at 89 and 91 degrees, three duty pairs
+* find the offset from the held outputs' current at 89 and 91 degrees, three duty pairs
 if mismatch_sample = 1
   let ncases = 1
 end
@@ -164,7 +165,7 @@ print offset_deg offset_worst_deg current_na_per_deg drift_worst_na
 if mismatch_sample = 0
   print on_power_uw bias_ua
 
-  * capacitance: free outputs from the midpoint at 60 degrees against the held current there
+  * find the capacitance from free outputs at 60 degrees against the held current there
   alterparam duty_i = 0.5
   alterparam duty_q = 0.5
   alterparam delay = 138.89e-12
@@ -185,7 +186,7 @@ if mismatch_sample = 0
   let rate_v_per_us_per_deg = 2 * current_na_per_deg * 1e-9 / (cap_pf * 1e-12) * 1e-6
   print slew_60_v_per_us cap_pf rate_v_per_us_per_deg
 
-  * rate over the phase, held outputs
+  * measure the rate over the phase with the outputs held
   let rates[0] = slew_60_v_per_us
   alterparam rhold = 100
   let k = 0
@@ -213,7 +214,7 @@ if mismatch_sample = 0
   let r5 = rates[5]
   echo "rate in V/us at 60 75 89 91 105 120 degrees: $&r0 $&r1 $&r2 $&r3 $&r4 $&r5"
 
-  * loop settling to within 1 degree, Euler steps through the rate curve
+  * settle the loop to within 1 degree by Euler steps through the rate curve
   * The interpolator is taken as linear over the steering range and flat outside it.
   let dt = 5e-9
   let ig = 0
@@ -261,7 +262,7 @@ if mismatch_sample = 0
     let ig = ig + 1
   end
 
-  * en low with the source still on: i and q toggle, outputs free from 0.3 V and vdd - 0.3 V
+  * drop en with the source still on, i and q toggling and the outputs free from 0.3 V and vdd - 0.3 V
   alterparam enable = 0
   alterparam rhold = 1e12
   alterparam delay = 208.33e-12
