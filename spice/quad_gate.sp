@@ -18,8 +18,8 @@ XMK y enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 
 * inverter drives the interpolator input
 * Both edges are timed: the interpolator's drivers on b act only while a and b agree, so an edge of a
 * that came late against b's would narrow that overlap.
-XMPO out y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 11 fF of interpolator input and wire
-XMNO out y vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-up width for equal edges
+XMPO out y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 11 fF of interpolator input and wire
+XMNO out y vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half the pull-up width for equal edges
 
 * wire loads
 CWIN in vss 1.5f $ wire-load estimate, gate placed beside the core's buffer

@@ -50,22 +50,22 @@ XMONA nda enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1
 XMONB ndb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only, minimum size
 
 * driver on a
-XMSA ua pda vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 18x XMPDA, about 250 uA with all the current on a
+XMSA ua pda vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 18x XMPDA, about 250 uA with all the current on a
 XMPA x a ua vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switch, small for a light shared node, wide enough that the source sets the edge
 XMNA x a da vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, as XMPA
-XMKA da nda vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 18x XMNDA, as XMSA
+XMKA da nda vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 18x XMNDA, as XMSA
 
 * driver on b, which moves the node only in the direction that a has already taken
 * A free pull-up on b would fight a's pull-down whenever b carries more current than a, and hold the
 * node until b's own edge, so the phase would stop moving over that half of the control. XMGP and XMGN
 * open b's paths only once a has switched, so the two drivers never fight. b's edge must then finish
 * its ramp before a's next edge, within the overlap of a's and b's high (or low) times.
-XMSB ub pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as XMSA
+XMSB ub pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as XMSA
 XMGP ug a ub vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ opens b's pull-up once a is low, as XMPA
 XMPB x b ug vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPA
 XMNB x b dg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNA
 XMGN dg a db vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens b's pull-down once a is high, as XMNA
-XMKB db ndb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as XMKA
+XMKB db ndb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as XMKA
 
 * dummy gates on b, so that a and b carry the same load
 XMDP vdd b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of XMGP's gate
