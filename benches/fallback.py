@@ -18,6 +18,7 @@ from model import MeasurementError  # noqa: E402
 from model.loop_model import LoopParameters, crossover, model_error_pct, phase_step_response  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
 from model.spur import reference_spur_dbc  # noqa: E402
+from model.supply import block_key, power_by_block, probed_hierarchy  # noqa: E402
 from model.transistor_loop import (F_REF, LAST_CYCLES, STEP_S, correction_sign, count_error,  # noqa: E402
                                    divide_bits, drift_per_cycle, edge_errors, polynomial_root,
                                    reference_edges, settle_window, tuning_polynomial)
@@ -88,7 +89,11 @@ EDGE_MODEL_LEAD_CYCLES = 30
 # Sample the filter this long before a reference edge, when the pump is idle
 QUIET_BEFORE_EDGE = 1e-9
 
-BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi vdd 0 bias_cgm"
+BIAS = "xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi 0 0 0 0 0 vdd 0 bias_cgm"
+
+
+# Hierarchy files under the top level, whose leaf blocks get supply probes
+IP_HIERARCHY = ("vco_ring.sp", "divider.sp", "dcc.sp", "quad.sp", "ermdutysynth.sp")
 
 
 def pfd_release(vdd, at=0.5e-9):
@@ -104,6 +109,17 @@ def ring_release(vdd):
 def state_ic(instance, state):
     """.ic assignments of saved node voltages under an instance."""
     return " ".join(f"v({instance}.{node})={value:.6f}" for node, value in state.items())
+
+
+def oscillator_net(instance, node):
+    """Net of an oscillator node under a vco_ring instance.
+
+    nb is a port of vco_ring, so its net is the ring_nb of the level above, not a node of the instance.
+    """
+    if node != "nb":
+        return f"{instance}.{node}"
+    parent = instance.rpartition(".")[0]
+    return f"{parent}.ring_nb" if parent else "ring_nb"
 
 
 def consumer_diodes(nodes):
@@ -274,7 +290,8 @@ class Fallback:
         progress("fallback", text)
 
     def oscillator_ic(self, instance):
-        return state_ic(instance, {"xbias.td": self.vdd, **self.oscillator_state})
+        state = {"xbias.td": self.vdd, **self.oscillator_state}
+        return " ".join(f"v({oscillator_net(instance, node)})={value:.6f}" for node, value in state.items())
 
     def run(self, name, deck):
         text, cpu = run_counted(self.work, name, deck)
@@ -306,7 +323,7 @@ class Fallback:
                        f"meas tran tlast{index} when v(ckp)={vdd / 2} rise={periods + 1} td={lead:.4e}",
                        f"let fosc{index} = {periods}/(tlast{index} - tfirst{index})",
                        f"print fosc{index}"]
-        nodes = [f"xvco.{node}" for node in OSCILLATOR_NODES] + [f"xdcc.{node}" for node in DCC_NODES]
+        nodes = [oscillator_net("xvco", node) for node in OSCILLATOR_NODES] + [f"xdcc.{node}" for node in DCC_NODES]
         for index, node in enumerate(nodes):
             counts.append(f"meas tran state{index} avg v({node}) from={stop - STATE_AVERAGE_S:.6e} to={stop:.6e}")
         counts = "\n".join(counts)
@@ -324,12 +341,13 @@ vctrl vctrl 0 {vctrl:.6f}
 {consumer_diodes(["iref_cp"])}
 
 * oscillator, splitter, divider and DCC as in the top level
-xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 vdd 0 vco_ring
+xvco vctrl band3 band2 band1 band0 vco_en iref_vco vco_out tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vco_out ckp ckn vdd 0 splitter
 xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
-xdcc ckp ckn dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
+xdcc ckp ckn dcc_en 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 cout out 0 0.5p
+coutq outq 0 0.5p
 
 * PFD as the divider's load, held in reset with its reference input low
 vpfd_rst pfd_rst 0 {vdd}
@@ -596,6 +614,7 @@ save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
 
     def ip_deck(self, edges, stop, save, raw_name, start, pfd_at=0.5e-9):
         vdd = self.vdd
+        hierarchy, probes = probed_hierarchy([ROOT / "spice" / name for name in IP_HIERARCHY])
         vctrl_start, c1_start = start
         controls = {"pd": 0, "cp_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "dcc_en": 1,
                     **bits("band", self.band), **bits("icp", self.code), **divide_bits(self.n),
@@ -604,6 +623,8 @@ save v(ref) v(refck) v(fb) v(vctrl) v(xlf.c1) v(excess)
         return f"""* whole IP, band {self.band}, pump code {self.code}, from the settled state
 {self.corner.includes("divider.sp", "dcc.sp", "ermdutysynth.sp")}
 
+* hierarchy with a supply probe on every leaf block
+{hierarchy}
 * supply, controls and reference
 vsupply vdd 0 {vdd}
 {self.corner.levels(controls)}
@@ -613,9 +634,10 @@ vsupply vdd 0 {vdd}
 
 xip ref pd vco_en pfd_rst cp_en preset_en preset_sel1 preset_sel0
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 ext
-+ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
-+ out fb inwin vdd 0 ermdutysynth
++ dcc_en dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0 0 vdd 0
++ out outq fb inwin vdd 0 ermdutysynth_probed
 cout out 0 0.5p
+coutq outq 0 0.5p
 cinwin inwin 0 5f
 
 .ic v(xip.vctrl)={vctrl_start:.6f} v(xip.xlf.c1)={c1_start:.6f}
@@ -669,7 +691,9 @@ rusage all
         # Run the ten cycles, with the PFD held in reset until just before the first reference edge,
         # and beside it the same run with the reference started early, whose extra pump charge is
         # taken against the ten-cycle run's. Neither reads the other, so they run at once.
-        save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply)"
+        probes = probed_hierarchy([ROOT / "spice" / name for name in IP_HIERARCHY])[1]["ermdutysynth"]
+        save = "v(xip.refck) v(fb) v(out) v(xip.vctrl) v(xip.xlf.c1) i(vsupply) " + " ".join(
+            f"i(v.xip.{probe})" for probe in probes.values())
         pfd_at = first_edge - PFD_LEAD
         correction_edges = reference_edges(first_edge - CORRECTION_STEP_S, LAST_CYCLES + 1)
         (text, cpu), (correction_text, correction_cpu) = self.run_side_by_side([
@@ -691,6 +715,16 @@ rusage all
         # Supply power over the ten cycles
         inside = (time >= window[0]) & (time <= window[1])
         current = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0])
+
+        # Supply power of each block over the same cycles, which must add up to the whole
+        blocks = power_by_block(time, {leaf: raw[f"i(v.xip.{probe})"] for leaf, probe in probes.items()},
+                                vdd, *window)
+        total = sum(blocks.values())
+        if abs(total - current * vdd) > 0.005 * current * vdd:
+            raise BenchError(f"the blocks' power adds up to {total * 1e3:.3f} mW against "
+                             f"{current * vdd * 1e3:.3f} mW from the supply")
+        self.say("power by block: " + ", ".join(f"{block} {power * 1e3:.3f} mW" for block, power in blocks.items()))
+        self.figures.update({block_key(block): power * 1e3 for block, power in blocks.items()})
 
         # Extra pump charge against the extra error of a run started off the ten-cycle run's point
         correction_points = time_points(correction_text)
