@@ -27,6 +27,10 @@ xload5 ib_int2 0 bias_load
 xvco vctrl band3 band2 band1 band0 en iref vout tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit vout ckp ckn vdd 0 splitter
 
+* quadrature input gates on out and tap2, with the mode off
+xgatea vout 0 qa vdd 0 quad_gate
+xgateb tap2 0 qb vdd 0 quad_gate
+
 * first divider cell as at N = 24, where p0 = 0 makes it a plain divide-by-2
 * Cells 2 to 4 load only this cell, and simulating them quadruples the run time,
 * so 15 fF stands in for the clock input of cell 2 and 10 fF for the PFD and counter on fb.
