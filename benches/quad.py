@@ -37,7 +37,7 @@ STATE_NODES = ("xquad.vqp", "xquad.vqn", "xquad.vcp", "xquad.vcn", "xquad.xpump.
 # Time steps, and the window of cycles that a phase or a duty is averaged over
 STEPS_PER_CYCLE = 50
 WINDOW_CYCLES = 16
-LEAD = 10e-9
+LEAD = 30e-9
 
 # Close of a case: three phase windows 0.1 us apart agree within 0.05 degrees, checked every 20 ns
 # from the first time that the three fit, and bounded by a count of output cycles
@@ -47,7 +47,7 @@ CLOSE_DEG = 0.05
 CHECK_EVERY = 20e-9
 PRESET_BOUND_CYCLES = 1200
 SETTLE_BOUND_CYCLES = 2580
-PRESET_GENERATION_BOUND_CYCLES = 4000
+PRESET_GENERATION_BOUND_CYCLES = 2400
 
 # Drift over the last 20 ns, from two windows of eight cycles at its ends
 DRIFT_SPAN = 20e-9
