@@ -28,11 +28,13 @@ PHASE_STEPS_PER_CYCLE = 64
 SEARCH_SETTLE = 2e-9
 SEARCH_CYCLES = 8
 
-# Cycles of each sweep: both duty loops settle from their presets, then every control step is held
+# Cycles of each sweep: both duty loops settle from their presets, then every control step is held.
+# Each step moves the interpolator's duty by up to 20%, and the Q duty loop had not followed it after
+# 43 ns at 1200 MHz, so every step is held for at least 80 ns.
 START_CYCLES = {600: 60, 1200: 100}
-HOLD_CYCLES = {600: 36, 1200: 52}
+HOLD_CYCLES = {600: 60, 1200: 100}
 MEASURED_CYCLES = 8
-STEERING = (-0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4)
+STEERING = (-0.4, -0.2, 0.0, 0.1, 0.2, 0.4)
 SETTLED_DEG = 90
 
 # Toggling capacitance with quad_en low, at 1200 MHz

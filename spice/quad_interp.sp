@@ -36,18 +36,19 @@ XMONA nda enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1
 XMONB ndb enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only, minimum size
 
 * driver on a
-XMSA ua pda vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 86x XMPDA, so that the untimed rise keeps pace with the timed fall and the duty of out stays near the ring's
+XMSA ua pda vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 86x XMPDA, so that the untimed rise keeps pace with the timed fall
 XMPA x a ua vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide enough that the source sets the untimed rise
 XMNA x a da vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch, wide enough that the sink sets the timed fall
 XMKA da nda vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 38x XMNDA, sets the timed fall
 
 * driver on b
-* b's pull-down waits for a high. b's pull-up is free, so that the untimed rise follows b's falling
-* edge as the timed fall follows its rising edge, and the duty of out stays near the ring's over the
-* whole control. A gated pull-up would leave the rise on a alone at the b end, and the Q duty loop's
+* b's pull-down waits for a high. b's pull-up is free, so that at the b end the untimed rise follows
+* b's falling edge as the timed fall follows its rising edge, and the duty of out stays near the
+* ring's. A gated pull-up would leave the rise on a alone at the b end, and the Q duty loop's
 * correction of the shorter duty would then pull outq's edge back by half as much as the control
-* moved it. The free pull-up pulls against a's pull-down until b rises, which only slows the fall
-* further as the current moves to b, so the phase stays monotonic.
+* moved it. In between, the free pull-up pulls against a's pull-down until b rises, which slows the
+* fall further as the current moves to b, so the phase stays monotonic, but the duty dips on the way
+* (to about 36% at 600 MHz).
 XMSB ub pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as XMSA
 XMPB x b ub vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPA
 XMNB x b dg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMNA
