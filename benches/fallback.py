@@ -350,7 +350,8 @@ xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
 xdcc ckp ckn dcc_en 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
 cout out 0 0.5p
-coutq outq 0 0.5p
+xgatea vco_out 0 qa vdd 0 quad_gate
+xgateb tap2 0 qb vdd 0 quad_gate
 
 * PFD as the divider's load, held in reset with its reference input low
 vpfd_rst pfd_rst 0 {vdd}

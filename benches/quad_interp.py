@@ -431,6 +431,12 @@ def main():
         raise MeasurementError("no phase at " + ", ".join(f"{target} MHz, vqp - vqn {control:+.2f} V"
                                                            for target, control in failed))
 
+    # Range at the pins over both frequencies: the later of the low ends, the earlier of the high ends
+    # and the smallest step of the phase over the control
+    report("range_low_deg", max(rows[0]["phase"] for *_, rows, _ in results))
+    report("range_high_deg", min(rows[-1]["phase"] for *_, rows, _ in results))
+    report("smallest_step_deg", min(float(np.min(np.diff([row["phase"] for row in rows]))) for *_, rows, _ in results))
+
 
 if __name__ == "__main__":
     try:

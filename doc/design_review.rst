@@ -150,12 +150,12 @@ Fourth round
      - The Q path's interpolator delay has no match on ``out``. With a linear ramp the interpolator crosses at its inputs' midpoint plus half the ramp, so an interpolator sized for 600 MHz puts its equal split at 120° or more at 1200 MHz, and its 60° to 120° range never reaches 90°.
      - high
      - An identical ``quad_interp`` on ``out`` with both inputs on the 0° edge, drive copied from the ring's starving bias, a/b mismatch held to 5°.
-     - ``quad_interp`` bench and the quadrature rows: pending (``quadrature_output``). The ring core's equal tap buffers on n1 and n2, which the interpolators will use: built.
+     - Superseded by W6: one interpolator on the Q path only, mixing ``out`` and ``tap2``, with the loop closed on the pins so that its insertion is corrected. The ring core's equal tap buffers on n1 and n2: built.
    * - W2
      - The disabled Q path draws 0.49 to 1.2 mW against 0.1 mW, because ``out_buffer`` has no enable and the pump's divider draws 22.5 µA whatever ``en`` is.
      - high
      - ``out_buffer`` gains an enable in both instances, the Q integrators' outputs are parked, and the pump's divider is counted within the 0.1 mW.
-     - Row ``quadrature_off_power``: pending (``quadrature_output``). Note that the disabled ``dcc_pump`` now switches a 2.5 kΩ divider onto its reference (about 0.34 mA), which a disabled Q path must not draw.
+     - ``out_buffer`` with its enable: built (0.011 µA with ``en`` low at tt, run QP's dev decks). Row ``quadrature_off_power``: pending (``quadrature_output``). The pump's power-down is W7.
    * - W3
      - At ss, 1.71 V and −40 °C the schematic ring reached 1179.6 MHz with about 5 fF of estimated wiring a node. A first drawn layout of that stage carried about 149 fF a node (72 to 76 fF of it wiring) and ran at 374 MHz there, because the PMOS stack of starving source and switch shares 1.71 V with a threshold of up to 0.93 V.
      - high
@@ -165,10 +165,49 @@ Fourth round
      - ``quad_ready`` rose only once after ``quad_en`` rose while locked, so after an N change it never returned, an enable before lock timed out, and a DUTY write moved ``out`` by up to 36° while ready stayed high.
      - medium
      - Count 125 cycles while both ``locked`` and ``quad_enable`` are high, restart on either rising and on every DIVIDE, DUTY or dcc_enable write, and hold ``quad_sense`` at its midpoint while ``locked`` is low.
-     - Logic bench cases for the quadrature mode: pending (``quadrature_output``).
+     - Logic bench cases for the quadrature mode (an N change with the mode on, an enable before lock, DUTY writes, a dcc_enable toggle, a failed calibration, a restart during the count, on the port and through the bring-up code): built, row ``logic_bench`` (55 cases). ``quad_sense_en`` follows ``locked``: built.
    * - W5
      - The quadrature rows as first written cost about 6.7 CPU hours of CI.
      - medium
      - Nominal cases at every corner, mismatch at tt with two cases, every case but the settle cases preset at its settled point, about 10 CPU minutes a run.
-     - CI time with the quadrature benches: pending (``quadrature_output``).
-
+     - Superseded by W12. The quadrature benches are built (``benches/quad.py``, run outside CI by ``make quad``), and their CI time is pending (``quadrature_output``).
+   * - W6
+     - No ring edge sits at 60°. With only the fall starved, n1 falls 76 to 99° after ``out`` rises on the extracted core, so a mix of tap1's fall and tap2's rise spans only 10 to 22° either side of its midpoint.
+     - high
+     - One ``quad_interp`` on the Q path mixes the two rising edges ``out`` (0°) and ``tap2`` (120°), which the ring keeps a third of a period apart. No interpolator is placed on ``out``, and the loop senses the pins.
+     - Rows ``quad_interp_low_end``, ``quad_interp_high_end`` and ``quad_interp_monotonic`` of the ``quad_interp`` bench at 600 and 1200 MHz at every corner: built (run QI, 64.7° at worst against 65° and 132.4° against 115°).
+   * - W7
+     - The Q pump could not be switched off through ``en``: its switched 2.5 kΩ divider draws 0.34 mA, 0.61 mW against the 0.1 mW off budget.
+     - high
+     - ``dcc_pump`` gains ``pd``, which opens the switched divider and cuts the bias, in both instances. The pump is redrawn.
+     - ``signoff/dcc_core.toml`` on the changed pump: built (SIGNOFF PASS on commit a03de9c). With ``pd`` high and ``en`` low the pump draws 20.7 µA at tt (run QP's dev decks). Row ``quadrature_off_power``: pending.
+   * - W8
+     - With the mode off, the Q path's loads would still toggle on the running ring, 33 to 70 fF, 0.13 to 0.3 mW.
+     - high
+     - Identical transmission gates held by ``quad_en`` at ``out`` and ``tap2``, with no dummy load.
+     - Row ``quad_off_toggling`` (at most 12 fF) of the ``quad_interp`` bench: built (run QI, 11.1 fF at worst). Row ``quadrature_off_power``: pending.
+   * - W9
+     - A 20 ns drift window cannot show that the slow quadrature loop has settled.
+     - high
+     - Each quad case runs until three phase windows 0.1 µs apart agree within 0.05°, bounded by a count of cycles, mismatch samples start from the nominal preset, and each case prints its distance from its preset.
+     - ``benches/quad.py``: built. Rows ``quadrature_phase``, ``quadrature_phase_mismatch`` and ``quadrature_drift``: pending (``quadrature_output``).
+   * - W10
+     - The 2 µs settle row leaves no time for the Q path's own start.
+     - medium
+     - ``pd`` opens only the switched divider, so the 80 kΩ divider holds vcp and vcn at vcm through the off state, and the loop settles from a rail within 0.6 to 1.2 µs.
+     - The held vcm: built. The loop's settling: pending, because in run QA the loop runs about as fast as the Q duty loop and oscillates at 1200 MHz with code −15.
+   * - W11
+     - With the mode on, the IP would exceed the specification's 20 mW.
+     - medium
+     - The output buffer gives up power in both paths (the main output path from 6.71 to 5.50 mW at tt, run QP), and the loop bench prints the IP's power by block.
+     - Power by block in the loop bench: built. Row ``quadrature_ip_power``: pending.
+   * - W12
+     - The settle cases alone would overrun the quadrature benches' CI budget.
+     - medium
+     - Settle cases with a stop rule and a count bound just past 2 µs, 150 CPU minutes for the quadrature benches in all, their rows first in the run order.
+     - The stop rule and bounds in ``benches/quad.py``: built. The deck costs 12.5 CPU minutes a simulated µs at tt (10.0 without the Q path), so the CI budget is pending (``quadrature_output``).
+   * - W13
+     - The ring's 3 mW budget left only 0.2 mW above the charging power of its drawn nodes, and the pump's trim picks codes 2 to 3 against a ring gain of 409 to 504 MHz/V.
+     - medium
+     - The ring's budget is 4 mW. The pump's unit current and trim are to be set for codes of 5 or more.
+     - The ring at 3.46 mW at 1201 MHz at tt (run R): met, and printed by block in the loop bench. The finer trim: pending (``phase_path_drawn``).

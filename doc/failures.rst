@@ -221,6 +221,9 @@ Duty-cycle corrector
    * - The pump then failed nwell.2a (nwell spacing under 1.27 µm) in KLayout and Magic.
      - The 0.84 µm PMOS of the enable inverter sat between the 2 µm short switches and the 4 µm divider switches, so its shorter nwell left a notch on each side.
      - The inverter goes last in its row.
+   * - With the output buffer's converter tail cut to 60 µA and its mirrors to 3 µm and 1.25 µm, the 1200 MHz ``dcc`` cases at ss_hot_low ran to their 150 ns bound and ``dcc_drift`` reached 0.074%.
+     - The smaller mirrors shifted the uncorrected duty and spread it further with mismatch, so the settled vcp − vcn moved up to 35 mV from the bench's preset.
+     - The tail is 80 µA with 4 µm and 1.6 µm mirrors. Every case closes again, with ``dcc_drift`` at most 0.0199% at ss_hot_low.
 
 Divider
 -------
@@ -488,6 +491,32 @@ Layout of the duty-cycle corrector core
    * - A 5 pF integrating capacitor could not be drawn as one 50 x 50 um MIM.
      - The kit's MIM generator stops at 30 um a side.
      - Each capacitor is four 25 x 25 um units in parallel, in the schematic as in the layout.
+
+Quadrature output
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The first interpolator reached only 87.7 to 149.9° at the pins at 1200 MHz and 45.1 to 103.7° at 600 MHz (tt), against 65 to 115°.
+     - Input b's pull-up and pull-down opened only after input a had switched, so the untimed edge stayed on a. The output duty swung from 65% to 35% over the control, and the Q duty loop pulled outq back by about half of each move.
+     - b's pull-up is free and the steering offsets are gone, so the duty follows the ring's over the control.
+   * - The interpolator's a end sat 77° after ``out`` at 1200 MHz (tt).
+     - An inverting gate and a two-stage output buffer added their delays to the Q path's insertion.
+     - Each input gate is a bare transmission gate, and the timed edge is the drivers' fall on their NMOS sinks, through one output inverter.
+   * - The first sensor never reset: in the first whole quadrature deck at tt the phase sat at 150° while vqp − vqn rose steadily.
+     - Its stacked set window of about 50 ps could not overpower the latch's cross-coupled pull-up, so the latch stayed set and the pump railed.
+     - Each rising pin edge becomes a short pulse on a single W = 6 µm pull-down of the latch, with a stronger cross-coupled pair.
+   * - The sensor's latch was 8.6 ps asymmetric, and then its set edge moved by about 0.4° per 5% of the duty of ``out`` at 1200 MHz.
+     - The middle node of the set stack, charged by the level of ``i``, loaded the latch only at reset. With a single device on the latch, the NOR's middle node then floated.
+     - One device on each latch node, and the NOR's pull-up has the delayed input at its top, so its middle node is precharged while ``i`` is low.
+   * - The sensor's null moved by about 1° per 0.28% of its divider ratio, up to 0.9° over the corners.
+     - Its w = 0.35 and w = 0.69 µm resistors drift apart by 1.6 to 3% at ss and ff.
+     - The phase sums use eight equal w = 0.35 µm branches and no ratio.
+   * - The cases of the first quadrature bench failed at 1200 MHz with periods of ``out`` that held no edge of ``outq``.
+     - The Q path starts about 13 ns after ``quad_en``, and the phase was read from 10 ns.
+     - The phase is read from 30 ns on.
 
 Continuous integration time
 ---------------------------

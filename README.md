@@ -75,7 +75,7 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 
 | Block | Ports | Function |
 |---|---|---|
-| `bias_cgm` | pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi | constant-gm core on res_high_po with a start-up that acts after every release of `pd`, two V/R currents (vdd/2 across res_high_po) for the oscillator and the pump, and the preset ladder at 0.25, 0.5 and 0.75 of vdd, each tap through its own follower |
+| `bias_cgm` | pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi quad_en ibq_int1 ibq_int2 ibq_pump ibq_sense | constant-gm core on res_high_po with a start-up that acts after every release of `pd`, two V/R currents (vdd/2 across res_high_po) for the oscillator and the pump, the preset ladder at 0.25, 0.5 and 0.75 of vdd, each tap through its own follower, and four 10 µA outputs for the Q path that a switch opens while `quad_en` is low |
 | `refbuf` | in out | two inverters that square the reference |
 | `pfd` | ref fb rst up upb dn dnb inwin | two static resettable flip-flops with an AOI reset (150 to 300 ps), make-before-break pump drives whose dummy switch stays on until its pump switch is on, and `inwin` from two samples taken 1.2 ns after ref and after fb |
 | `cp` | up upb dn dnb en icp3..0 iref out | current-steering pump built from repeated 10 µA unit devices, dummy node held within 1 mV of the output by a rail-to-rail unity-gain amplifier with wide-swing cascode mirrors |
@@ -89,8 +89,11 @@ Every leaf block is one file in `spice/`, a hand-written subcircuit whose device
 | `dcc_pump` | out dacp dacn en pd ibias vcp vcn | senses the output pin's average (40 kΩ and 0.1 pF) against vdd/2 from a res_high_po divider and integrates the difference on two 5 pF MIM capacitors with common-mode feedback; `en` low ties vcp and vcn together at vdd/2 and switches a 2.5 kΩ divider onto that reference, so that they settle within the correction-off case. `pd` high keeps that divider open and cuts the bias, and the 80 kΩ divider alone (about 21 µA at tt) then holds vcp and vcn at vdd/2 |
 | `dcc_dac` | code3..0 ibias iout | 4-bit PMOS current DAC whose unit is a seventh of a V/R reference current (half vdd across six copies of the pump's XRD), 1.2 µA at tt |
 | `out_buffer` | inp inn en out | differential-to-CMOS stage with an 80 µA tail and four inverters tapered by about 3 into the 0.5 pF spine; `en` low switches the bias resistor off and parks `out` low |
+| `quad_gate` | in quad_en out | transmission gate (3 µm devices) that passes a ring edge to the interpolator while `quad_en` is high and holds `out` low otherwise; with the mode off the ring sees only its junctions and overlaps |
+| `quad_interp` | a b vqp vqn en nb out | two drivers with shorted outputs whose NMOS sinks copy the ring's sink bias `nb` and share a tail current steered by vqp − vqn, so the shared node falls between the edges of a (`out`, 0°) and b (`tap2`, 120°); b's pull-down waits for a, b's pull-up is free, and one inverter drives `out`. vqp above vqn makes `out` later. `en` low draws no current and parks `out` |
+| `quad_sense` | i q en ibias vqp vqn | rising edges of `i` and `q` set and reset a latch through identical pulse paths; its outputs and the rails are summed through eight equal res_high_po branches so that their difference is vdd·(φ/T − 1/4), and an integrating pump with common-mode feedback drives two 2.5 pF MIM capacitors, vqp and vqn. `en` low parks the latch, cuts the bias and ties vqp and vqn to vdd/2 from a 1.9 MΩ divider |
 
-The hierarchy files `vco_ring.sp` (the oscillator: `vco_bias` and `vco_core`, with ports vctrl band3..0 en iref out tap1 tap2), `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
+The hierarchy files `vco_ring.sp` (the oscillator: `vco_bias` and `vco_core`, with ports vctrl band3..0 en iref out tap1 tap2 nb), `divider.sp` (ratio N = 16 + P with `ext` low, N = 8 + P[2:0] with `ext` high), `dcc.sp`, `dcc_core.sp` (the DCC without its DACs, for the drawn core's bench), `quad.sp` (the Q path: the two input gates, the interpolator, a second splitter, two `dcc_integrator`, an `out_buffer` into `outq`, a `dcc_pump` sensing `outq` with its adjust inputs idle, and the sensor) and the whole IP `ermdutysynth.sp` instantiate these leaves only.
 
 ### Where the design departs from the plan
 
@@ -185,6 +188,33 @@ The C++ bring-up code in `bringup/` drives the register port through three callb
 
 Every function returns 0 or a negative error code: bad N (−1), bad duty code (−2), calibration error (−3), calibration time-out (−4), lock time-out (−5), a bad argument (−6), quad_ready time-out (−7) or a loop that is not locked (−8). A bad N or duty code is refused before anything is written, and so is quadrature on a loop that is not locked or whose calibration failed. The functions that change one CTRL bit (`esy_enable_correction`, `esy_enable_quadrature` and `esy_disable_quadrature`) read CTRL and write it back with the other bits kept and calibrate cleared, because calibrate reads 1 while a calibration runs and writing it back would start another one. `esy_start` writes CTRL whole, so it clears dcc_enable and quad_enable. `esy_enable_quadrature` also serves to wait for quad_ready after a duty code or a change of correction, since with the bit already set its write restarts nothing. `bringup/bringup.py` loads the library through ctypes, which is how the logic bench runs it against the model.
 
+## Quadrature output
+
+`outq` runs at the output frequency, and its rising edge follows that of `out` by a quarter period, for a strobe. It is a mode: with `quad_en` low the Q path draws no bias and `outq` is held low. The Q path (`spice/quad.sp`) takes the ring's `out` (n3 rising, 0°) and `tap2` (n2 rising, 120°) through two identical transmission gates into `quad_interp`, whose output falls between the two edges as its control vqp − vqn steers the tail current from one input to the other. After the interpolator the Q path repeats the main output path cell for cell: a splitter, two drawn `dcc_integrator`, an `out_buffer` into 0.5 pF and a drawn `dcc_pump` that corrects the duty of `outq` with its adjust inputs idle. `quad_sense` compares the rising edges of `out` and `outq` at the pins and integrates their phase error against 90° onto vqp and vqn, so the quadrature loop also corrects the Q path's own delay.
+
+| Pin | Level |
+|---|---|
+| `quad_en` | high to run the Q path (the logic drives it from CTRL.enable and CTRL.quad_enable) |
+| `quad_pd` | the complement of `quad_en`; it powers the Q duty pump down, whose 80 kΩ divider then holds vcp and vcn at vdd/2 |
+| `quad_sense_en` | high to run the sensor; low holds vqp and vqn at their midpoint |
+| `outq` | the strobe, into 0.5 pF |
+
+You turn the mode on through CTRL.quad_enable and wait for STATUS.quad_ready, as the registers and the bring-up code above describe.
+
+The mode is built but not signed off. The rows of `signoff/quadrature.limits.toml` are not included yet, and `signoff/pending` (`quadrature_output`) says why. The figures so far come from development runs on the schematic Q path with the extracted ring and DCC cells:
+
+| Figure | Value | Run |
+|---|---|---|
+| outq − out at the pins over vqp − vqn = −0.4 to +0.4 V, 1200 MHz | 49.5 to 162.1° (tt), 64.7 to 177.8° (ss_hot_low), 38.0 to 149.6° (ff_cold_high), monotonic | QI |
+| outq − out at the pins over the control, 600 MHz | 26.6 to 138.0° (tt), 35.2 to 140.8° (ss_hot_low), 20.8 to 132.4° (ff_cold_high), monotonic | QI |
+| interpolator gain near 90° at 1200 MHz | 456°/V (tt), 110°/V (ss_hot_low), 555°/V (ff_cold_high) | QI |
+| capacitance toggling at 1200 MHz with `quad_en` low | 10.4 fF (tt), 11.1 fF (ss_hot_low), 10.1 fF (ff_cold_high), limit 12 fF | QI |
+| interpolator current | 118 to 221 µA at tt, up to 276 µA at ff_cold_high | QI |
+| sensor offset at 1200 MHz | 0.28° (tt), 1.83° (ss_hot_low), 0.09° (ff_cold_high); 0.24 to 1.94° over five mismatch samples at tt | QS |
+| sensor power | 0.70 mW with `en` high, 1.8 µW with `en` low (tt) | QS |
+| phase after settling from the midpoint, tt | 90.07° at 1200 MHz code 0, 89.76° at code +15; code −15 oscillates between 70.9 and 113.2°, and 600 MHz wanders between 87.9 and 91.5° | QA |
+| main output path with the reduced buffer, tt, 1200 MHz | 5.50 mW (splitter 0.39, integrators 1.23, pump 0.17, DACs 0.15, buffer 3.56) | QP |
+
 ## Getting started
 
 You need the machine's tools (ngspice, Icarus Verilog, Yosys, Magic, KLayout, g++, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. With `make` installed (`.ci/run` installs it), two commands set up and test a fresh checkout:
@@ -204,6 +234,10 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| QI | `signoff sim signoff/ermdutysynth.toml quad_interp` at each of the three corners on commit 9738f79: outq − out at the pins over the interpolator's control at 600 and 1200 MHz, and the capacitance toggling with `quad_en` low |
+| QS | the sensor's development deck `benches/dev/quad_sense.sp` (the sensor alone, ideal 1200 MHz clocks, now the `quad_sense_dev` bench of `benches/quad.toml`) through `signoff sim` at the three corners and with five mismatch samples at tt on commit ccb45a2 |
+| QP | `signoff sim benches/dev/dcc_dev.toml dcc_power` at tt on commit a03de9c: the main output path's power by block at 1200 MHz with the reduced buffer |
+| QA | `signoff sim benches/quad.toml quad_presets --corner tt` on commit 06dadf1 (the interpolator of commit 761965c, since reworked as in QI): the four quadrature cases settled from the midpoint, stopped after 0.6 to 1.5 µs |
 | Y3 | `bash .ci/run` on a clean clone of commit 22e3e81 (the short benches' rows reordered) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 35.8 minutes (270 CPU minutes) |
 | Y2 | `bash .ci/run` on a clean clone of commit 5530215 (the held pump average in the dcc cases and the edge deck) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 38.3 minutes. The datasheet, the README table and the plots are made from its tables |
 | Y | `bash .ci/run` on a clean clone of commit bac7491 with an empty HOME and the shared lock beside it, alone on an idle machine with eight cores: SIGNOFF PASS on all three configurations in 38.3 minutes, with every row's worst figure equal to run V's |
@@ -340,8 +374,8 @@ The top band at ss and −40 °C, which was 1179.6 MHz on the schematic ring wit
 - The ring's output duty is about 57% at `out` and 57 to 61% at the splitter's `ckp` (development runs on the extracted core, bands 0 and 15 at both ends of the control range, three corners at −40 and 125 °C), because only the fall of each stage is tuned. The DCC corrects it, but it sits at the top of the 40 to 60% input range of `duty_correction` and inside the 35 to 65% range of `duty_correction_wide`.
 - When the floor filter's bypass opens 2.1 µs after enable, its switch charge steps `fl` by about 35 µV (−70 ppm of frequency at tt), which recovers through the 14 µs filter. It falls during the band search and is corrected by the loop.
 - `pb` is tied to vdd through 1 Ω in `vco_bias`, and the core no longer uses it, but the jitter estimate still steps a current into it and reads a frequency sensitivity from a 1 µV step (−75.9 GHz/V at ff_cold_high in run C2), which is noise. Its product with the tied line's noise stays small (the control-path line reads 2.70 ps at both tt and ff_cold_high in run C2), and the route should be dropped.
-- The disabled `dcc_pump` draws about 0.34 mA through its switched 2.5 kΩ divider. A disabled second pump (for a quadrature output) must not draw it.
-- The quadrature strobe output is not built. Development runs of first drafts found that the ring gives no 60° edge for it: the starved fall puts the falling edge of `tap1` 76 to 99° after `out` rises, so the plan's mix of the 60° and 120° edges cannot reach 90° ± 30°, and the interpolator must mix other edges or hold a fixed offset (see `signoff/pending`, `quadrature_output`).
+- The disabled `dcc_pump` draws about 0.34 mA through its switched 2.5 kΩ divider while `pd` is low. With `pd` high it draws 20.7 µA at tt (run QP), which is how the Q path's pump is held while the mode is off.
+- The quadrature output is built but not signed off. Its loop oscillates at 1200 MHz with duty code −15 and wanders between 87.9 and 91.5° at 600 MHz at tt, because it runs about as fast as the Q duty loop, and its rows, benches and planted fault are not in CI yet (see Quadrature output above and `signoff/pending`, `quadrature_output`).
 - Four planted faults are wired: the pump unit current halved (caught by `bandwidth_n24`), the band bank bit order swapped in the drawn core's schematic and layout (caught by the short `band_order` bench), the band search compare inverted (caught by the logic bench), and a missing gate via in the drawn integrator (caught by LVS in `signoff/dcc_core.toml`).
 - The DCC's integrator and pump and the ring core are drawn. The buffer, the DACs, the oscillator bias and every other block of the PLL are schematics with estimated wire loads, and no layout above the drawn cells exists. The logic is placed and routed by the stock OpenROAD flow, and its layout is judged by the flow's own routing and antenna checks; the flow's `make lvs` fails as installed and is not run.
 
@@ -351,12 +385,12 @@ Everything that is not met or not built is listed in `signoff/pending`, which `m
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one leaf block a file, and the hierarchy files `vco_ring.sp`, `divider.sp`, `dcc.sp`, `dcc_core.sp` and `ermdutysynth.sp` |
+| `spice/` | one leaf block a file, and the hierarchy files `vco_ring.sp`, `divider.sp`, `dcc.sp`, `dcc_core.sp`, `quad.sp` and `ermdutysynth.sp` |
 | `layout/` | the Magic scripts of the drawn DCC cells and ring core, and the generator of their pictures |
 | `rtl/` | the calibration and lock logic in SystemVerilog, and its lint script |
 | `flow/` | the OpenROAD flow configuration of the logic, its constraints and its timing script, run by `benches/flow.py` |
 | `bringup/` | the C++ bring-up code, its register header and its ctypes binding |
-| `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches with the transistor loop runs in `fallback.py`, `logic.py`, `reset.py`, `ring.sp` with `ring_caps.py` for the drawn ring core), `loop_full.py` with its own configuration for `make loop-full`; `benches/dev/` holds development decks that no row reads |
+| `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches with the transistor loop runs in `fallback.py`, `logic.py`, `reset.py`, `ring.sp` with `ring_caps.py` for the drawn ring core), `quad_interp.py` for the interpolator's range at the pins, `loop_full.py` with its own configuration for `make loop-full`, and `quad.py` with its own configuration `quad.toml` for `make quad-presets` and `make quad`; `benches/dev/` holds development decks that no row reads |
 | `model/` | waveform, duty-cycle and spur measurement, the block measurements (`measure.py`), the jitter estimate (`jitter.py`), the transistor loop runs' measurements (`transistor_loop.py`), the fitted parameters, the calibration rule, the linear loop model and the edge-by-edge model |
 | `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/`, among them the skewed-buffer patch of `make buffer-skew`, and the datasheet generator's and flow bench's tests |
 | `doc/` | the datasheet `datasheet.rst`, generated by `datasheet.py` from its template `datasheet.in.rst` and a whole run's tables, the design review table, design failure notes, and plots with their generators (`plots/tuning.py`, `plots/lock.py`, `plots/phase_noise.py`, and `layout/plot.py` for the cells) |
