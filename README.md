@@ -192,6 +192,14 @@ Every function returns 0 or a negative error code: bad N (−1), bad duty code (
 
 `outq` runs at the output frequency, and its rising edge follows that of `out` by a quarter period, for a strobe. It is a mode: with `quad_en` low the Q path draws no bias and `outq` is held low. The Q path (`spice/quad.sp`) takes the ring's `out` (n3 rising, 0°) and `tap2` (n2 rising, 120°) through two identical transmission gates into `quad_interp`, whose output falls between the two edges as its control vqp − vqn steers the tail current from one input to the other. After the interpolator the Q path repeats the main output path cell for cell: a splitter, two drawn `dcc_integrator`, an `out_buffer` into 0.5 pF and a drawn `dcc_pump` that corrects the duty of `outq` with its adjust inputs idle. `quad_sense` compares the rising edges of `out` and `outq` at the pins and integrates their phase error against 90° onto vqp and vqn, so the quadrature loop also corrects the Q path's own delay.
 
+```
+ vco_core ─ out (n3↑, 0°) ───┬─► splitter ─► main output path ─► out ──────────────────────────────────────┐
+                             └─► quad_gate ─► a ┐                                                          │
+          ─ tap2 (n2↑, 120°) ──► quad_gate ─► b ┴► quad_interp ─► splitter ─► dcc_integrator ×2 ─► out_buffer ─► outq
+                                                   ▲ vqp/vqn                  ▲ vcp/vcn ◄ dcc_pump ◄ outq   │
+                                                   └──── quad_sense (out↑ sets, outq↑ resets) ◄─────────────┘
+```
+
 | Pin | Level |
 |---|---|
 | `quad_en` | high to run the Q path (the logic drives it from CTRL.enable and CTRL.quad_enable) |
