@@ -242,6 +242,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| QL | `signoff sim signoff/ermdutysynth.toml loop --corner tt` on commit 0b05633 (the Q path in the top level with the mode off, and the reduced output buffer): lock 4.53 ps, count error 0, spur −69.2 dBc, power 12.22 mW by block |
 | QI | `signoff sim signoff/ermdutysynth.toml quad_interp` at each of the three corners on commit 9738f79: outq − out at the pins over the interpolator's control at 600 and 1200 MHz, and the capacitance toggling with `quad_en` low |
 | QS | the sensor's development deck `benches/dev/quad_sense.sp` (the sensor alone, ideal 1200 MHz clocks, now the `quad_sense_dev` bench of `benches/quad.toml`) through `signoff sim` at the three corners and with five mismatch samples at tt on commit ccb45a2 |
 | QP | `signoff sim benches/dev/dcc_dev.toml dcc_power` at tt on commit a03de9c: the main output path's power by block at 1200 MHz with the reduced buffer |
@@ -314,6 +315,27 @@ Three changes since run Y cut the time further and keep every row, corner, sampl
 Run Y2, on commit 5530215 with these changes, also took 38.3 minutes (267 CPU minutes). Its faults took 6.5 minutes instead of 9.5, because the pump fault's model runs ended sooner, and its spec 31.6 minutes instead of 28.6: the benches whose decks had not changed ran 7 to 18% longer than in run Y (the `vco`, `loop` and `flow` benches), and the `cp` runs still came last. signoff starts the runs in the order of the rows that read them, not by their guards, so since run Y2 the rows of the `cp`, `pfd`, `offset` and `divider` benches stand ahead of the other short benches, longest run first, and the `cp` guard is back to 20 minutes.
 
 Run Y3, on commit 22e3e81 with that order, took 35.8 minutes (270 CPU minutes, spec 30.0 and faults 5.7), within the aim of 45 on this machine. The time depends on the machine: the benches of run Y took 85 to 99 minutes on the machine of runs V and V2.
+
+### Power by block
+
+The `loop` bench prints the IP's supply power by block over its ten-cycle run in lock at 1200 MHz, from a zero-volt probe on the supply of every leaf block of a probed copy of the hierarchy, and checks that the blocks add up to the supply's power within 0.5%. With the quadrature mode off (run QL, tt):
+
+| Block | Power |
+|---|---|
+| bias | 0.651 mW |
+| reference buffer and PFD | 0.071 mW |
+| pump and filter | 0.103 mW |
+| ring bias | 2.050 mW |
+| ring core | 3.503 mW |
+| divider | 0.283 mW |
+| splitter | 0.400 mW |
+| DCC integrators | 1.225 mW |
+| DCC pump and DACs | 0.325 mW |
+| output buffer | 3.567 mW |
+| quadrature path, off | 0.039 mW |
+| **whole IP** | **12.216 mW** |
+
+The output buffer took 4.80 mW before its converter bias and last two stages were reduced for the quadrature mode, and the IP 13.37 mW (run Y2). The ring core's 3.50 mW meets the plan's 4 mW budget. The quadrature path's 0.039 mW with the mode off is the Q pump's 80 kΩ divider and the sensor's midpoint divider.
 
 ### Logic flow
 
