@@ -46,6 +46,7 @@ VIEWS = {
     "logic": "logic and bring-up code against the model",
     "reset": "logic in Icarus",
     "flow": "logic after place and route",
+    "quad_interp": "extracted ring and DCC cores, schematic Q path and bias, control from sources",
 }
 
 # The loop bench's settling run has a phase-domain oscillator and divider
