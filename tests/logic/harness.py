@@ -387,16 +387,7 @@ class RegisterPort:
             dut.addr.value = REG_STATUS
             return None
         dut.addr.value = then_read
-        await ReadOnly()
-        value = dut.rdata.value
-        if not value.is_resolvable:
-            raise AssertionError(f"register {then_read} reads {value}")
-        await RisingEdge(dut.clk)
-        self.reads += 1
-        await FallingEdge(dut.clk)
-        dut.sel.value = 0
-        dut.addr.value = REG_STATUS
-        return int(value)
+        return await self._sample(then_read)
 
     async def read(self, address):
         dut = self.dut
@@ -404,6 +395,11 @@ class RegisterPort:
         dut.sel.value = 1
         dut.write.value = 0
         dut.addr.value = address
+        return await self._sample(address)
+
+    async def _sample(self, address):
+        """Read rdata for an address already on the port, then release the port."""
+        dut = self.dut
         await ReadOnly()
         value = dut.rdata.value
         if not value.is_resolvable:
