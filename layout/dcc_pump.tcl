@@ -167,9 +167,9 @@ set sense {
     {4 0.5 2 dacn vcn vcm} {4 0.5 2 dacp vcp s} {4 0.5 2 vss vss tie}
 }
 set mirror {
-    {4 1 1 vss vss tie} {4 1 1 vss ca nb} {4 1 1 vss cc nb} {4 1 1 vss dacp nb}
-    {4 1 1 vss dacn nb} {4 1 1 vss nb nb} {4 1 1 vss dacn nb} {4 1 1 vss dacp nb}
-    {4 1 1 vss cd nb} {4 1 1 vss cb nb} {4 1 1 vss vss tie}
+    {8 2 1 vss vss tie} {8 2 1 vss ca nb} {8 2 1 vss cc nb} {8 2 1 vss dacp nb}
+    {8 2 1 vss dacn nb} {8 2 1 vss nb nb} {8 2 1 vss dacn nb} {8 2 1 vss dacp nb}
+    {8 2 1 vss cd nb} {8 2 1 vss cb nb} {8 2 1 vss vss tie}
 }
 set common {
     {1 0.5 1 vss vss tie} {1 0.5 1 ca vdd vcpg} {1 0.5 1 cb pb vcm} {1 0.5 1 cc vdd vcng}
@@ -196,8 +196,8 @@ set ySwitchN [expr {$y + 0.6 + 2.84}]
 set y [channel ch1 [expr {$ySwitchN + 2.84 + 0.7}]]
 set ySense [expr {$y + 0.6 + 2.84}]
 set y [channel ch2 [expr {$ySense + 2.84 + 0.7}]]
-set yMirror [expr {$y + 0.6 + 2.84}]
-set y [channel ch3 [expr {$yMirror + 2.84 + 0.7}]]
+set yMirror [expr {$y + 0.6 + 4.84}]
+set y [channel ch3 [expr {$yMirror + 4.84 + 0.7}]]
 set yCommon [expr {$y + 0.6 + 1.34}]
 set y [channel ch4 [expr {$yCommon + 1.34 + 0.7}]]
 set yLoad [expr {$y + 0.6 + 5.42}]

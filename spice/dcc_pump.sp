@@ -6,13 +6,14 @@ XSB ibias pdb nb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4
 XNPD nb pd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, carries no current
 
 * bias mirrors
-XNB nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ port diode, 10 uA, wide for low Vdsat in the tails
-XNTP dacp nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
-XNTN dacn nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x, 20 uA split tail
-XNC1 ca nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
-XNC2 cb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
-XNC3 cc nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
-XNC4 cd nb vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, common-mode sense split tail
+* The mirrors are 2 um long, since the tails' mismatch drives a current through XRD that offsets the sensed duty.
+XNB nb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ port diode, 10 uA, wide for low Vdsat in the tails
+XNTP dacp nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x, 20 uA split tail
+XNTN dacn nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x, 20 uA split tail
+XNC1 ca nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x, common-mode sense split tail
+XNC2 cb nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x, common-mode sense split tail
+XNC3 cc nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x, common-mode sense split tail
+XNC4 cd nb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x, common-mode sense split tail
 
 * vdd/2 reference
 XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=90 $ about 40 kOhm, divider top
