@@ -221,6 +221,9 @@ Duty-cycle corrector
    * - The pump then failed nwell.2a (nwell spacing under 1.27 µm) in KLayout and Magic.
      - The 0.84 µm PMOS of the enable inverter sat between the 2 µm short switches and the 4 µm divider switches, so its shorter nwell left a notch on each side.
      - The inverter goes last in its row.
+   * - Once the pump had its power-down devices, ``duty_correction`` read 1.819% at ss_hot_low in mismatch sample 5 (1.739% before the output buffer was reduced), against 1.5% (``signoff sim`` of the ``dcc`` bench on commit a03de9c).
+     - The new devices changed every mismatch draw, and the draw exposed the pump's tail mirrors: at L = 1 µm their current mismatch flows through the 17 kΩ XRD and gave 0.70% of the 1.48% in that sample, ahead of the loads (0.31%), the sense pair (0.26%) and the vcm divider (0.09%). By the kit's mismatch parameters the pump's offset was 0.46% of duty, one sigma.
+     - The bias mirror family (XNB, XNTP, XNTN and XNC1 to XNC4) is 2 µm long with twice the width, the same W/L, and the pump is redrawn 4 µm taller. Its offset is 0.31% of duty by the same estimate, and ``duty_correction`` reads 0.755% at worst at ss_hot_low (run QM).
    * - With the output buffer's converter tail cut to 60 µA and its mirrors to 3 µm and 1.25 µm, the 1200 MHz ``dcc`` cases at ss_hot_low ran to their 150 ns bound and ``dcc_drift`` reached 0.074%.
      - The smaller mirrors shifted the uncorrected duty and spread it further with mismatch, so the settled vcp − vcn moved up to 35 mV from the bench's preset.
      - The tail is 80 µA with 4 µm and 1.6 µm mirrors. Every case closes again, with ``dcc_drift`` at most 0.0199% at ss_hot_low.

@@ -112,7 +112,7 @@ Three cells are drawn: the two that set the duty, `dcc_integrator` and `dcc_pump
 | Cell | Size | Matching | Extracted wiring |
 |---|---|---|---|
 | `dcc_integrator` | 28.4 × 40.0 µm (1136 µm²) | clocked pair, offset pair with its split tails, and PMOS loads each in ABBA order with dummies at both ends; clamps mirrored about the centre line; outp and outn on tracks of equal span in every row | 143.8 fF in all; outp 32.34 fF, outn 32.18 fF |
-| `dcc_pump` | 122.6 × 133.1 µm (16,318 µm²) | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs, the switched divider right of the sense-filter capacitor | 880 fF in all; vcp 274.2 fF, vcn 273.9 fF (mostly the MIM top plates' own wiring) |
+| `dcc_pump` | 126.6 × 146.1 µm (18,496 µm²), with the power-down logic at the left of both switch rows | sense pair, loads with their diode, and common-mode pairs in common-centroid rows with dummies; each 5 pF capacitor four 25 µm MIM units, the two side by side as mirror images with equal routing to vcp and vcn; divider and common-mode resistors as matched bar pairs, the switched divider right of the sense-filter capacitor | 880 fF in all; vcp 274.2 fF, vcn 273.9 fF (mostly the MIM top plates' own wiring), measured before the power-down was drawn |
 | `vco_core` | 124.5 × 106.6 µm (13,272 µm²) | three identical stage slices in ring order, each with its stage devices, its own band bank (the MIM units of a bit in one column, each switch and keeper under its bottom plate) and its tap or output buffer at the same place; the n1, n2 and n3 tracks of equal span, so n3 to n1 is as long as n1 to n2 | 729 fF in all; n1 98.4 fF, n2 99.6 fF, n3 99.2 fF, of which 40.6 fF each is wire to the node's own plates (run C3, printed by the `ring` bench) |
 
 The ring node's capacitance by part, from the extracted netlist and the kit model's gate and junction capacitances at ss, 1.71 V and −40 °C (run E, before bit 3 gained its two units), shows where the headroom went and came from:
@@ -242,6 +242,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| QM | the pump with its bias mirrors at L = 2 µm, on commit f0f3fef: `signoff sim signoff/ermdutysynth.toml dcc --samples 5` and `dcc_adjust` at each of the three corners, and `signoff run signoff/dcc_core.toml` (SIGNOFF PASS, `core_duty_correction` 0.858% at worst) |
 | QL | `signoff sim signoff/ermdutysynth.toml loop --corner tt` on commit 0b05633 (the Q path in the top level with the mode off, and the reduced output buffer): lock 4.53 ps, count error 0, spur −69.2 dBc, power 12.22 mW by block |
 | QI | `signoff sim signoff/ermdutysynth.toml quad_interp` at each of the three corners on commit 9738f79: outq − out at the pins over the interpolator's control at 600 and 1200 MHz, and the capacitance toggling with `quad_en` low |
 | QS | the sensor's development deck `benches/dev/quad_sense.sp` (the sensor alone, ideal 1200 MHz clocks, now the `quad_sense_dev` bench of `benches/quad.toml`) through `signoff sim` at the three corners and with five mismatch samples at tt on commit ccb45a2 |
