@@ -653,6 +653,10 @@ cinwin inwin 0 5f
 + {state_ic("xip.xdcc", self.dcc_state)}
 + {self.oscillator_ic("xip.xvco")}
 + {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}{quadrature_ic}
+
+* Start the lock-window sampler's slave latch, whose clock is stopped through the operating point,
+* in one of its two states. Newton hung between them at tt and fell back to a transient operating point.
+.nodeset v(xip.xpfd.rs1)={vdd} v(xip.xpfd.rs3)={vdd} v(xip.xpfd.rq)=0
 .option method=trap klu
 {ITERATION_OPTIONS}
 .control

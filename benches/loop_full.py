@@ -290,6 +290,7 @@ coutq outq 0 0.5p
 cinwin inwin 0 5f
 .ic v(xip.vctrl)={vlock} v(xip.xlf.c1)={vlock} v(xip.xdcc.vcp)={self.dcc_start} v(xip.xdcc.vcn)={self.dcc_start}
 + {ring_kick("xip.xvco", vdd)} {divider_state("xip.xdiv", vdd)}
+.nodeset v(xip.xpfd.rs1)={vdd} v(xip.xpfd.rs3)={vdd} v(xip.xpfd.rq)=0
 .option method=trap klu
 {ITERATION_OPTIONS}
 .control

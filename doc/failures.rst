@@ -520,6 +520,9 @@ Quadrature output
    * - The cases of the first quadrature bench failed at 1200 MHz with periods of ``out`` that held no edge of ``outq``.
      - The Q path starts about 13 ns after ``quad_en``, and the phase was read from 10 ns.
      - The phase is read from 30 ns on.
+   * - In the clean-clone CI of commit 78c4ea8 the loop bench failed at tt: the whole-IP decks' operating point fell back to a transient operating point, which drops their .ic state. The same deck had converged by gmin stepping before the pump's bias mirrors were lengthened (run QL).
+     - The lock-window sampler's slave latch in the PFD holds either state while its clock is stopped, and Newton hung between the two. The Q path was not the cause: the deck without it failed too.
+     - The whole-IP decks set the latch's nodes with ``.nodeset``, and the operating point converges by gmin stepping again (the failing deck rerun alone).
 
 Continuous integration time
 ---------------------------
