@@ -3,7 +3,7 @@
 import numpy as np
 
 from model import MeasurementError
-from model.waveform import _checked_waveform, crossings
+from model.waveform import _checked_waveform, crossings, settled_index
 
 MIN_CYCLES = 3
 
@@ -63,10 +63,5 @@ def settling_time(starts, phases, start, band_deg, final_cycles):
     starts, phases = starts[keep], phases[keep]
     if phases.size < final_cycles + 1:
         raise MeasurementError(f"settling needs {final_cycles + 1} periods after the start, found {phases.size}")
-    final = float(np.mean(phases[-final_cycles:]))
-    outside = np.flatnonzero(np.abs(phases - final) > band_deg)
-    if outside.size and outside[-1] >= phases.size - final_cycles:
-        raise MeasurementError(f"the phase is still outside {band_deg} degrees of {final:.3f} "
-                               f"in the last {final_cycles} periods")
-    first = 0 if outside.size == 0 else outside[-1] + 1
+    first, final = settled_index(phases, band_deg, final_cycles, "phase", " degrees")
     return float(starts[first] - start), final

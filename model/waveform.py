@@ -117,13 +117,22 @@ def duty_settling_time(t, v, level, band_pct, final_periods=8):
     if duty.size < final_periods + 1:
         raise MeasurementError(f"settling needs {final_periods + 1} whole periods, "
                                f"found {duty.size}")
-    final = float(np.mean(duty[-final_periods:]))
-    outside = np.flatnonzero(np.abs(duty - final) > band_pct)
-    if outside.size and outside[-1] >= duty.size - final_periods:
-        raise MeasurementError(f"the duty is still outside {band_pct}% of {final:.3f}% "
-                               f"in the last {final_periods} periods")
-    settled = 0 if outside.size == 0 else outside[-1] + 1
+    settled, final = settled_index(duty, band_pct, final_periods, "duty", "%")
     return float(starts[settled] - np.asarray(t, dtype=np.float64)[0]), final
+
+
+def settled_index(values, band, final_periods, name, unit):
+    """First period from which every value stays within band of the mean of the last final_periods.
+
+    Returns that index and the final mean. Values that still leave the band within the last
+    final_periods have not settled and raise MeasurementError.
+    """
+    final = float(np.mean(values[-final_periods:]))
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size and outside[-1] >= values.size - final_periods:
+        raise MeasurementError(f"the {name} is still outside {band}{unit} of {final:.3f}{unit} "
+                               f"in the last {final_periods} periods")
+    return (0 if outside.size == 0 else outside[-1] + 1), final
 
 
 def frequency(t, v, level, start=None, stop=None):
