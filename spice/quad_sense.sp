@@ -114,19 +114,21 @@ XCMD vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the midpoint 
 * delivers nothing, whether or not it is still switched on.
 XSBS ibias en ng vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, a few mV at 10 uA
 XNB ng ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input diode, its width sets every current below and so the pump rate
-XNT tail ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of ibias, the pump current
+XNTA ta ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of ibias, one side's share of the pump current
+XNTB tb ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XNTA
 XNC1 ca ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 XNC2 cb ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 XNC3 cc ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 XNC4 cd ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 
 * sense pair
-XMP vqp sp tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, large area for matching
-XMN vqn sn tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP
+XMP vqp sp ta vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, small enough that the sums' pole stays short
+XMN vqn sn tb vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMP
+XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=73 $ about 73 kOhm, cuts the small-signal rate to a third and keeps the full slew
 
 * loads
-XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long and narrow, strong inversion for current matching
-XPL2 vqn pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XPL1
+XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and narrow, strong inversion for current matching
+XPL2 vqn pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XPL1
 XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback diode, half the tail when balanced
 
 * common-mode sense against the midpoint
@@ -136,6 +138,14 @@ XRC1 ca cb vss sky130_fd_pr__res_high_po w=0.35 l=482 $ about 470 kOhm, linear t
 XC3 vdd vqn cc vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vqn side
 XC4 pb vmid cd vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side feeds the diode
 XRC2 cc cd vss sky130_fd_pr__res_high_po w=0.35 l=482 $ matched to XRC1
+
+* anti-windup clamp
+* Two stacked diodes each way hold |vqp - vqn| under about 0.9 V, so the control never winds past
+* the interpolator's range, about 0.4 V each way, by more than the loop can slew back quickly.
+XKA1 vqp vqp kam vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and narrow, leaks little at the settled control
+XKA2 kam kam vqn vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XKA1
+XKB1 vqn vqn kbm vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XKA1, other way
+XKB2 kbm kbm vqp vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XKA1
 
 * integrating capacitors
 XCP1 vqp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of 2.5 pF
@@ -181,7 +191,8 @@ CWSN sn vss 3f $ wire-load estimate
 CWVMID vmid vss 3f $ wire-load estimate
 CWENB enb vss 2f $ wire-load estimate
 CWNG ng vss 2f $ wire-load estimate
-CWTAIL tail vss 2f $ wire-load estimate
+CWTA ta vss 1f $ wire-load estimate
+CWTB tb vss 1f $ wire-load estimate
 CWPB pb vss 2f $ wire-load estimate
 CWVQP vqp vss 10f $ wire-load estimate, route to the interpolator
 CWVQN vqn vss 10f $ wire-load estimate, route to the interpolator
