@@ -140,12 +140,11 @@ XC4 pb vmid cd vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 p
 XRC2 cc cd vss sky130_fd_pr__res_high_po w=0.35 l=482 $ matched to XRC1
 
 * anti-windup clamp
-* Two stacked diodes each way hold |vqp - vqn| under about 0.9 V, so the control never winds past
-* the interpolator's range, about 0.4 V each way, by more than the loop can slew back quickly.
-XKA1 vqp vqp kam vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and narrow, leaks little at the settled control
-XKA2 kam kam vqn vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XKA1
-XKB1 vqn vqn kbm vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XKA1, other way
-XKB2 kbm kbm vqp vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XKA1
+* A diode each way holds |vqp - vqn| near 0.8 V (7 uA at every corner), so the control never winds
+* past the interpolator's range of about 0.4 V each way by more than the loop slews back quickly.
+* At the 0.2 V or so of a settled control it leaks under 0.1 nA, 0.002 degrees of offset.
+XKA vqp vqp vqn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 7 uA at 0.8 V, 1.5 nA at 0.4 V (tt)
+XKB vqn vqn vqp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XKA, other way
 
 * integrating capacitors
 XCP1 vqp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of 2.5 pF
