@@ -35,7 +35,7 @@ STATE_NODES = ("xquad.vqp", "xquad.vqn", "xquad.vcp", "xquad.vcn", "xquad.xpump.
                "xdcc.vcp", "xdcc.vcn", "xdcc.xpump.s")
 
 # Time steps, and the window of cycles that a phase or a duty is averaged over
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 25
 WINDOW_CYCLES = 16
 LEAD = 30e-9
 

@@ -81,26 +81,26 @@ XDL3N rl3 en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 ad=0.29 as=0.29 pd=2.
 * branches, so sp - sn = vdd*(phase/period - 1/4) with no resistor ratio in it. Each branch is a
 * short-tailed pair of equal resistors with a small capacitor between them, so that the second
 * resistor and the sense pair see only the average.
-XRSA la ja vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, narrow for little terminal capacitance
-XRLA ja sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XCJA ja vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, a 7.5 ns pole with its two resistors
-XRSD la jd vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLD jd sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XCJD jd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
-XRSH rh jh vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLH jh sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRSL1 rl1 jl1 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLL1 jl1 sp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRSB lc jb vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLB jb sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XCJB jb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
-XRSC lc jc vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLC jc sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XCJC jc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XCJA
-XRSL2 rl2 jl2 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLL2 jl2 sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRSL3 rl3 jl3 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
-XRLL3 jl3 sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ matched to XRSA
+XRSA la ja vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 300 kOhm, narrow for little terminal capacitance
+XRLA ja sp vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XCJA ja vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
+XRSD la jd vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLD jd sp vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XCJD jd vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to XCJA
+XRSH rh jh vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLH jh sp vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRSL1 rl1 jl1 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLL1 jl1 sp vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRSB lc jb vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLB jb sn vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XCJB jb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to XCJA
+XRSC lc jc vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLC jc sn vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XCJC jc vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to XCJA
+XRSL2 rl2 jl2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLL2 jl2 sn vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRSL3 rl3 jl3 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
+XRLL3 jl3 sn vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XRSA
 
 * midpoint divider, always on
 XRD1 vdd d3 vss sky130_fd_pr__res_high_po w=0.35 l=513 $ about 500 kOhm, 2 MOhm in all keeps it within the off budget
