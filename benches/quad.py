@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.fallback import PausedRun, consumer_diodes, ring_release  # noqa: E402
-from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, divider_state, progress,  # noqa: E402
+from benches.spicerun import (ITERATION_OPTIONS, BenchError, Corner, bits, progress,  # noqa: E402
                               report, ring_kick, run_ngspice_timed, values)
 from model import MeasurementError  # noqa: E402
 from model.quadrature import cycle_phases, settled, settling_time, window_phase  # noqa: E402
@@ -35,7 +35,7 @@ STATE_NODES = ("xquad.vqp", "xquad.vqn", "xquad.vcp", "xquad.vcn", "xquad.xpump.
                "xdcc.vcp", "xdcc.vcn", "xdcc.xpump.s")
 
 # Time steps, and the window of cycles that a phase or a duty is averaged over
-STEPS_PER_CYCLE = 25
+STEPS_PER_CYCLE = 50
 WINDOW_CYCLES = 16
 LEAD = 30e-9
 
@@ -132,7 +132,10 @@ xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn vlo vmid vhi
 {consumer_diodes(["iref_cp"])}
 xvco vctrl band3 band2 band1 band0 vco_en iref_vco ring tap1 tap2 ring_nb vdd 0 vco_ring
 xsplit ring ckp ckn vdd 0 splitter
-xdiv ckp p3 p2 p1 p0 ext fb vdd 0 divider
+* the divider's first cell, the only load that the divider puts on ckp, held to divide by two
+* With the whole divider the rising edges of out moved by 0.09 ps on average over 60 cycles at tt
+* (development run), and its cells took 30% of the deck's time.
+xdiv1 ckp 0 p0 clk2 fb vdd 0 div_cell
 cfb fb 0 10f
 xdcc ckp ckn vdd 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
 + ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
@@ -141,7 +144,7 @@ cout out 0 0.5p
 * quadrature path
 {quadrature}
 
-.ic {ring_kick("xvco", vdd)} {divider_state("xdiv", vdd)}
+.ic {ring_kick("xvco", vdd)} v(xdiv1.a)={vdd:g} v(xdiv1.m)=0
 + {ic}
 .option method=trap klu
 {ITERATION_OPTIONS}
@@ -325,58 +328,81 @@ def nominal(corner, presets, workers, only=None):
     return results
 
 
-def power_rows(corner, presets, on_result, params_work):
-    """Power that the Q path adds on and off, and the whole IP with the mode on."""
+def power_runs(corner, presets, params_work):
+    """Power runs that need no case's result, started beside the cases.
+
+    The Q path off and left out, their operating points, and the whole IP in lock with the mode on,
+    started from the settled quadrature state of the 1200 MHz preset with code 0.
+    """
     from benches.model import LOOP_N
     from benches.fallback import run_fallback
     from model.calibration import calibrate
     from model.measure import measure_blocks
 
     preset = presets[SETTLE_FROM]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         off = pool.submit(short_power, corner, "power_off", preset, "off", preset.state)
         none = pool.submit(short_power, corner, "power_none", preset, "none", preset.state)
-        off_power, none_power = off.result()[0], none.result()[0]
+
+        def whole_ip():
+            params = measure_blocks(corner, loop_n=LOOP_N)
+            calibration = calibrate(params, LOOP_N)
+            quadrature = {node.removeprefix("xquad."): value for node, value in preset.state.items()
+                          if node.startswith("xquad.")}
+            return run_fallback(corner, params, calibration.band, calibration.code, n=LOOP_N,
+                                work_dir=params_work, quadrature_state=quadrature)
+
+        ip = pool.submit(whole_ip)
+        static_off = static_power(corner, "static_off", preset, "off", preset.state)
+        static_none = static_power(corner, "static_none", preset, "none", preset.state)
+        return {"off": off.result()[0], "none": none.result()[0], "static_off": static_off,
+                "static_none": static_none, "ip": ip.result()}
+
+
+def power_rows(corner, preset, powers, on_result):
+    """Power that the Q path adds on and off, and the whole IP with the mode on."""
+    off_power, none_power = powers["off"], powers["none"]
     report("power_on_mw", (on_result.power_w - none_power) * 1e3)
     report("power_off_mw", (off_power - none_power) * 1e3)
 
     # Capacitance that still toggles with the mode off: the off power above its static part
-    static_off = static_power(corner, "static_off", preset, "off", preset.state)
-    static_none = static_power(corner, "static_none", preset, "none", preset.state)
-    dynamic = (off_power - none_power) - (static_off - static_none)
-    say(f"mode off: {(static_off - static_none) * 1e6:.1f} uW static, {dynamic * 1e6:.1f} uW toggling")
-    report("power_off_static_mw", (static_off - static_none) * 1e3)
+    static = powers["static_off"] - powers["static_none"]
+    dynamic = (off_power - none_power) - static
+    say(f"mode off: {static * 1e6:.1f} uW static, {dynamic * 1e6:.1f} uW toggling")
+    report("power_off_static_mw", static * 1e3)
     report("toggling_off_ff", dynamic / (corner.vdd ** 2 * preset.frequency_hz) * 1e15)
 
-    # Whole IP in lock with the mode on, from the loop bench's runs
-    params = measure_blocks(corner, loop_n=LOOP_N)
-    calibration = calibrate(params, LOOP_N)
-    quadrature = {node.removeprefix("xquad."): value for node, value in on_result.state.items()
-                  if node.startswith("xquad.")}
-    figures = run_fallback(corner, params, calibration.band, calibration.code, n=LOOP_N,
-                           work_dir=params_work, quadrature_state=quadrature)
+    figures = powers["ip"]
     report("ip_power_on_mw", figures["power_mw"])
     report("ip_power_on_quadrature_mw", figures["power_quadrature_path_mw"])
     report("ip_power_on_count_error", figures["count_error"])
 
 
-def generate_presets(corner, workers):
-    """Settle every case from the midpoint at its frequency and print its state as a preset."""
+def generate_presets(corner, workers, start=None):
+    """Settle every case at its frequency and print its state as a preset.
+
+    Each case starts from the midpoint, or from its entry in a start table, whose band and control
+    voltage it then keeps.
+    """
     from benches.quad_interp import search
 
     vdd = corner.vdd
-    settings = {}
-    for target in sorted({target for target, _ in CASES.values()}):
-        setting, frequency, _, _ = search(corner, target)
-        settings[target] = (setting, frequency)
-    lines = [f"[{corner.name}]"]
     jobs = []
-    for name, (target, code) in CASES.items():
-        setting, frequency = settings[target]
-        mid = 0.885 * vdd / 1.8
-        state = {"xquad.vqp": vdd / 2, "xquad.vqn": vdd / 2, "xquad.vcp": vdd / 2, "xquad.vcn": vdd / 2,
-                 "xquad.xpump.s": vdd / 2, "xdcc.vcp": mid, "xdcc.vcn": mid, "xdcc.xpump.s": vdd / 2}
-        jobs.append((name, Preset(setting.band, setting.vctrl, frequency, state), code))
+    if start is not None:
+        starts = read_presets(corner.name, start)
+        jobs = [(name, starts[name], code) for name, (_, code) in CASES.items()]
+    else:
+        settings = {}
+        for target in sorted({target for target, _ in CASES.values()}):
+            setting, frequency, _, _ = search(corner, target)
+            settings[target] = (setting, frequency)
+        for name, (target, code) in CASES.items():
+            setting, frequency = settings[target]
+            mid = 0.885 * vdd / 1.8
+            state = {"xquad.vqp": vdd / 2, "xquad.vqn": vdd / 2, "xquad.vcp": vdd / 2, "xquad.vcn": vdd / 2,
+                     "xquad.xpump.s": vdd / 2, "xdcc.vcp": mid, "xdcc.vcn": mid, "xdcc.xpump.s": vdd / 2}
+            jobs.append((name, Preset(setting.band, setting.vctrl, frequency, state), code))
+    lines = [f"[{corner.name}]"]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_case, corner, f"preset_{name}", preset, code, preset.state,
                                PRESET_GENERATION_BOUND_CYCLES) for name, preset, code in jobs]
@@ -411,10 +437,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--match", action="store_true", help="the mismatch cases of one sample")
     parser.add_argument("--presets", action="store_true", help="settle every case and write its preset")
-    parser.add_argument("--workers", type=int, default=3, help="cases run at once")
+    parser.add_argument("--workers", type=int, default=6, help="cases run at once")
     parser.add_argument("--table", type=Path, default=PRESETS, help="preset table (development runs)")
     parser.add_argument("--cases", help="comma-separated cases of a development run")
     parser.add_argument("--collect", type=Path, help="print the preset table from a quad_presets run folder")
+    parser.add_argument("--start", type=Path, help="with --presets: start each case from this table, not the midpoint")
     arguments = parser.parse_args()
 
     if arguments.collect:
@@ -424,7 +451,7 @@ def main():
     corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V, seed {corner.seed}")
     if arguments.presets:
-        generate_presets(corner, arguments.workers)
+        generate_presets(corner, arguments.workers, arguments.start)
     elif arguments.match:
         presets = read_presets(corner.name, arguments.table)
         jobs = [(name, presets[name], CASES[name][1], presets[name].state, PRESET_BOUND_CYCLES) for name in MATCH_CASES]
@@ -439,9 +466,13 @@ def main():
     else:
         presets = read_presets(corner.name, arguments.table)
         only = arguments.cases.split(",") if arguments.cases else None
-        results = nominal(corner, presets, arguments.workers, only)
         if corner.name == "tt" and only is None:
-            power_rows(corner, presets, results[SETTLE_FROM], corner.work / "ip_power")
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                powers = pool.submit(power_runs, corner, presets, corner.work / "ip_power")
+                results = nominal(corner, presets, arguments.workers, only)
+                power_rows(corner, presets[SETTLE_FROM], powers.result(), results[SETTLE_FROM])
+        else:
+            nominal(corner, presets, arguments.workers, only)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("child_cpu_s", usage.ru_utime + usage.ru_stime)

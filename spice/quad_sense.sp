@@ -127,9 +127,9 @@ XMN vqn sn tb vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 p
 XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=73 $ about 73 kOhm, cuts the small-signal rate to a third and keeps the full slew
 
 * loads
-XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and narrow, strong inversion for current matching
+XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, strong inversion for current matching, twice XPD for one side's tail
 XPL2 vqn pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XPL1
-XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback diode, half the tail when balanced
+XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback diode, half of XPL1's current when balanced
 
 * common-mode sense against the midpoint
 XC1 vdd vqp ca vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vqp side
