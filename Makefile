@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ermdutysynth.toml
 
-.PHONY: setup test pytest signoff pending crossings loop-full quad-presets quad buffer-skew lint bringup layout flow datasheet plots clean
+.PHONY: setup test pytest signoff pending crossings loop-full quad-presets quad quad-plot quad-fault buffer-skew lint bringup layout flow datasheet plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -87,6 +87,18 @@ quad-presets:
 quad:
 	signoff sim benches/quad.toml quad -j 3 --corner tt,ss_hot_low,ff_cold_high --out build/quad
 	signoff sim benches/quad.toml quad_match -j 4 --corner tt --samples 5 --out build/quad-match
+
+# Draw the quadrature phase settling from enable from the last make quad run
+quad-plot:
+	$(PYTHON) doc/plots/quadrature.py build/quad/spec/quad doc/plots/quadrature.png
+
+# Run the quad bench on a copy whose sensor compares with vdd/2 instead of vdd/4, outside CI
+quad-fault:
+	rm -rf build/quad-fault
+	mkdir -p build/quad-fault/copy
+	git ls-files | tar -cf - -T - | tar -xf - -C build/quad-fault/copy
+	cd build/quad-fault/copy && patch -p1 < tests/cases/quad_sense_reference.patch && $(MAKE) layout
+	cd build/quad-fault/copy && signoff sim benches/quad.toml quad -j 3 --corner tt,ss_hot_low,ff_cold_high --out ../runs
 
 pending:
 	@echo "open items (signoff/pending):"

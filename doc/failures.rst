@@ -523,6 +523,12 @@ Quadrature output
    * - In the clean-clone CI of commit 78c4ea8 the loop bench failed at tt: the whole-IP decks' operating point fell back to a transient operating point, which drops their .ic state. The same deck had converged by gmin stepping before the pump's bias mirrors were lengthened (run QL).
      - The lock-window sampler's slave latch in the PFD holds either state while its clock is stopped, and Newton hung between the two. The Q path was not the cause: the deck without it failed too.
      - The whole-IP decks set the latch's nodes with ``.nodeset``, and the operating point converges by gmin stepping again (the failing deck rerun alone).
+   * - Settled from the midpoint at tt (run QA), the quadrature phase at 1200 MHz and code −15 swung between 70.9 and 113.2° with a period of about 230 ns, and at 600 MHz it wandered between 87.9 and 91.5°.
+     - The interpolator's gain near 90° is 456 and 555°/V at tt and ff_cold_high at 1200 MHz (run QI), and at 600 MHz the phase jumped from 57 to 99° within about 20 mV of control. With the sensor's 0.091 V/µs a degree the loop crossed over near 40 rad/µs, beyond the 37 ns pole of the phase sums, which their 50 fF junction capacitors, their 300 kΩ resistors and the sense pair's 32 µm² of gate set.
+     - The sense pair has a tail on each side with 73 kΩ between its sources, which cuts the small-signal rate to 0.036 V/µs a degree and leaves the slew at 1.19 V/µs for 30° of error (1.60 before). The sums' resistors are half as long, their junction capacitors 20 fF and the sense pair 16 µm², which brings the sums' pole to about 9 ns. A diode each way between vqp and vqn holds their difference near 0.8 V, beyond the interpolator's ±0.4 V, so the control cannot wind up far from its range. Settled from the midpoint in run QP2, every case at every corner ends within the rows' 3° without swinging (sensor alone: run QD).
+   * - With 25 time steps a cycle the single-cycle phase of ``outq`` scattered by 1.2 to 1.6° (standard deviation) at tt and ss_hot_low, and its 16-cycle windows by about 0.6°, so no case could close within 0.05°.
+     - The edges were interpolated across steps of up to 33 ps, 14° at 1200 MHz, from a waveform whose step the truncation error sets edge by edge.
+     - The quadrature decks keep 50 steps a cycle, at which the cycle phases follow a smooth trajectory (lag-one autocorrelation 0.97 to 0.995, against 0.29 to 0.49 at 25 steps) and the cases close.
 
 Continuous integration time
 ---------------------------
