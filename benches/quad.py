@@ -60,6 +60,16 @@ DRIFT_CYCLES = 8
 SETTLE_BAND_DEG = 1.0
 TARGET_DEG = 90.0
 
+# Holds at the start of a case, as the dcc bench holds its pump's average: the main pump's average for
+# 5 ns, and in a preset case the Q path's preset nodes until its sensor's sums have settled. The Q path
+# starts about 13 ns after the ring, and until outq toggles the sensor's latch stays set and the Q
+# pump sees a static pin, so both pumps would otherwise push the preset away before the first phase
+# window (by 15 to 30 degrees at tt in the first preset runs, run QP2).
+MAIN_HOLD = 5e-9
+PRESET_HOLD = 40e-9
+MAIN_HOLD_NODES = ("xdcc.xpump.s",)
+PRESET_HOLD_NODES = ("xquad.vqp", "xquad.vqn", "xquad.vcp", "xquad.vcn", "xquad.xpump.s")
+
 # Short runs of the power cases, and the window their supply power is averaged over
 POWER_RUN = 60e-9
 POWER_WINDOW = 20e-9
@@ -102,10 +112,17 @@ def read_presets(corner_name, path=PRESETS):
     return presets
 
 
-def deck(corner, title, preset, code, mode, state, ring=True):
-    """Bias, the ring held at the preset's band and vctrl, the divider, the main corrector and the Q path.
+def holds(state, nodes, until):
+    """Conductances that hold nodes at their values in state until a time, then let go."""
+    return "\n".join(f"bhold{index} {node} 0 i=(time < {until:.4e} ? 0.01*(v({node}) - {state[node]:.6f}) : 0)"
+                     for index, node in enumerate(nodes))
+
+
+def deck(corner, title, preset, code, mode, state, ring=True, hold=()):
+    """Bias, the ring held at the preset's band and vctrl, the divider's first cell, the main corrector and the Q path.
 
     mode is "on" (quadrature enabled, its sensor running), "off" (disabled) or "none" (no Q path).
+    hold lists (nodes, time) pairs that the deck holds at their values in state until that time.
     """
     vdd = corner.vdd
     n = 24 if preset.frequency_hz > 900e6 else 12
@@ -117,6 +134,7 @@ def deck(corner, title, preset, code, mode, state, ring=True):
                       "ibq_sense outq vdd 0 quad_path\ncoutq outq 0 0.5p")
     ic = " ".join(f"v({node})={value:.6f}" for node, value in state.items()
                   if mode != "none" or not node.startswith("xquad."))
+    held = "\n".join(holds(state, nodes, until).replace("bhold", f"bhold{index}_") for index, (nodes, until) in enumerate(hold))
     return f"""* {title}
 {corner.includes("divider.sp", "dcc.sp", "quad.sp")}
 
@@ -146,6 +164,9 @@ cout out 0 0.5p
 
 * quadrature path
 {quadrature}
+
+* start holds
+{held}
 
 .ic {ring_kick("xvco", vdd)} v(xdiv1.a)={vdd:g} v(xdiv1.m)=0
 + {ic}
@@ -195,7 +216,8 @@ def run_case(corner, name, preset, code, state, bound_cycles, settle_case=False)
     period = 1 / preset.frequency_hz
     step = MAX_STEP
     bound = LEAD + bound_cycles * period
-    text = deck(corner, f"quadrature case {name}", preset, code, "on", state)
+    hold = [(MAIN_HOLD_NODES, MAIN_HOLD)] + ([] if settle_case else [(PRESET_HOLD_NODES, PRESET_HOLD)])
+    text = deck(corner, f"quadrature case {name}", preset, code, "on", state, hold=hold)
     tran = f"tran {step:.4e} {bound:.6e} 0 {step:.4e}"
     saves = "v(out) v(outq) i(vsupply) " + " ".join(f"v({node})" for node in STATE_NODES)
     run = PausedRun(corner.work, name, text.replace(".end\n", f".control\nset num_threads=1\nsave {saves}\n.endc\n.end\n"),
