@@ -114,22 +114,25 @@ XCMD vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the midpoint 
 * delivers nothing, whether or not it is still switched on.
 XSBS ibias en ng vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, a few mV at 10 uA
 XNB ng ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input diode, its width sets every current below and so the pump rate
-XNTA ta ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of ibias, one side's share of the pump current
-XNTB tb ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XNTA
+XNT tail ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of ibias, the pump current, shared so that its mismatch is common to both sides
 XNC1 ca ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 XNC2 cb ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 XNC3 cc ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 XNC4 cd ng vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eighth, common-mode sense tail
 
 * sense pair
-XMP vqp sp ta vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, small enough that the sums' pole stays short
-XMN vqn sn tb vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMP
-XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=73 $ about 73 kOhm, cuts the small-signal rate to a third and keeps the full slew
+* Each source has its own resistor to the shared tail. At about 22 kOhm against the pair's 1/gm of
+* 15 kOhm it cuts the small-signal rate to 0.4 of the bare pair's, while the full tail still steers
+* to one side beyond about 50 degrees of error, so the slew from a rail is kept. It drops 55 mV.
+XMP vqp sp dsp vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, large area for matching
+XMN vqn sn dsn vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP
+XRSP dsp tail vss sky130_fd_pr__res_high_po w=0.35 l=22 $ about 22 kOhm of degeneration
+XRSN dsn tail vss sky130_fd_pr__res_high_po w=0.35 l=22 $ matched to XRSP
 
 * loads
-XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, strong inversion for current matching, twice XPD for one side's tail
-XPL2 vqn pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XPL1
-XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback diode, half of XPL1's current when balanced
+XPL1 vqp pb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, strong inversion and 32 um2 for current matching, whose error the degenerated pair refers to its input 2.5 times larger
+XPL2 vqn pb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XPL1
+XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback diode, half the tail when balanced
 
 * common-mode sense against the midpoint
 XC1 vdd vqp ca vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vqp side
@@ -190,8 +193,9 @@ CWSN sn vss 3f $ wire-load estimate
 CWVMID vmid vss 3f $ wire-load estimate
 CWENB enb vss 2f $ wire-load estimate
 CWNG ng vss 2f $ wire-load estimate
-CWTA ta vss 1f $ wire-load estimate
-CWTB tb vss 1f $ wire-load estimate
+CWTAIL tail vss 2f $ wire-load estimate
+CWDSP dsp vss 1f $ wire-load estimate
+CWDSN dsn vss 1f $ wire-load estimate
 CWPB pb vss 2f $ wire-load estimate
 CWVQP vqp vss 10f $ wire-load estimate, route to the interpolator
 CWVQN vqn vss 10f $ wire-load estimate, route to the interpolator
