@@ -40,7 +40,9 @@ STATE_NODES = ("xquad.vqp", "xquad.vqn", "xquad.vcp", "xquad.vcn", "xquad.xpump.
 # 0.08 degrees and the means agreed within 0.02 degrees (150 ns runs at ff_cold_high from one state, run QT).
 MAX_STEP = 1 / 1200e6 / 100
 WINDOW_CYCLES = 16
-LEAD = 30e-9
+# Phases are read from 50 ns on: the Q path starts 4 to 21 ns after the ring, and at ss_hot_low a
+# preset case's outq paused for 25 ns before its duty loop had started (run QP2's first attempt)
+LEAD = 50e-9
 
 # Close of a case: three phase windows 0.1 us apart agree within 0.05 degrees, checked every 20 ns
 # from the first time that the three fit, and bounded by a count of output cycles

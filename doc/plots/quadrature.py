@@ -24,8 +24,8 @@ from saving import save  # noqa: E402
 CORNERS = {"tt": 1.8, "ss_hot_low": 1.71, "ff_cold_high": 1.89}
 COLOURS = {"tt": "tab:blue", "ss_hot_low": "tab:red", "ff_cold_high": "tab:green"}
 CASES = {"settle_mid": "from the midpoint", "settle_rail": "from a rail"}
-# The bench reads phases from 30 ns on, once the Q path has started
-LEAD = 30e-9
+# The bench reads phases from 50 ns on, once the Q path has started
+LEAD = 50e-9
 TARGET_DEG = 90
 ROW_DEG = 3
 
