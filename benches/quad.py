@@ -227,7 +227,8 @@ def run_case(corner, name, preset, code, state, bound_cycles, settle_case=False)
     try:
         stop = LEAD + (CLOSE_WINDOWS - 1) * CLOSE_SPACING + (WINDOW_CYCLES + 2) * period
         while True:
-            stop = min(stop, bound)
+            # the transient ends at the bound, so the last pause comes a step before it
+            stop = min(stop, bound - step)
             run.run_to(stop)
             raw = run.write(f"{name}.raw", saves)
             time = raw["time"]
@@ -235,7 +236,7 @@ def run_case(corner, name, preset, code, state, bound_cycles, settle_case=False)
             starts, phases = cycle_phases(time[keep], raw["v(out)"][keep], raw["v(outq)"][keep], vdd / 2)
             closed, values = settled(starts, phases, stop, WINDOW_CYCLES, CLOSE_SPACING, CLOSE_WINDOWS, CLOSE_DEG)
             say(f"{name}: {stop * 1e9:.0f} ns, windows " + ", ".join(f"{value:.3f}" for value in values))
-            if closed or stop >= bound:
+            if closed or stop >= bound - step:
                 break
             stop += CHECK_EVERY
     finally:

@@ -190,12 +190,12 @@ Fourth round
      - A 20 ns drift window cannot show that the slow quadrature loop has settled.
      - high
      - Each quad case runs until three phase windows 0.1 µs apart agree within 0.05°, bounded by a count of cycles, mismatch samples start from the nominal preset, and each case prints its distance from its preset.
-     - ``benches/quad.py``: built. Rows ``quadrature_phase``, ``quadrature_phase_mismatch`` and ``quadrature_drift``: pending (``quadrature_output``).
+     - ``benches/quad.py``: built, with the preset table ``benches/quad_presets.toml`` (run QP2) and the preset nodes held for the first 40 ns. In run QQ every case at tt and ff_cold_high started within 2.3° of its preset, closed after 0.35 to 0.77 µs, and drifted by at most 0.013° over its last 20 ns. Rows ``quadrature_phase``, ``quadrature_phase_mismatch`` and ``quadrature_drift``: pending in CI (``quadrature_output``).
    * - W10
      - The 2 µs settle row leaves no time for the Q path's own start.
      - medium
      - ``pd`` opens only the switched divider, so the 80 kΩ divider holds vcp and vcn at vcm through the off state, and the loop settles from a rail within 0.6 to 1.2 µs.
-     - The held vcm: built. The loop's settling: pending, because in run QA the loop runs about as fast as the Q duty loop and oscillates at 1200 MHz with code −15.
+     - The held vcm: built. The loop's settling: the sensor's degenerated pair, faster sums and control clamp (design failure notes) replaced the sensor that oscillated in run QA; outside CI (run QQ) it settles within 1° from a rail in 0.85 µs at tt and 0.54 µs at ff_cold_high, five to ten times the Q duty loop's 50 to 120 ns, and from the midpoint in 0.37 and 0.17 µs; at ss_hot_low, where the interpolator's gain near 90° is lowest (110°/V, run QI), it settles from the midpoint in 0.63 µs but from a rail only after about 2.16 µs, over the row's 2 µs. Row ``quadrature_settle``: pending, because the quadrature rows are not in CI (W12).
    * - W11
      - With the mode on, the IP would exceed the specification's 20 mW.
      - medium
@@ -205,7 +205,7 @@ Fourth round
      - The settle cases alone would overrun the quadrature benches' CI budget.
      - medium
      - Settle cases with a stop rule and a count bound just past 2 µs, 150 CPU minutes for the quadrature benches in all, their rows first in the run order.
-     - The stop rule and bounds in ``benches/quad.py``: built. The deck costs 12.5 CPU minutes a simulated µs at tt (10.0 without the Q path), so the CI budget is pending (``quadrature_output``).
+     - The stop rule and bounds in ``benches/quad.py``: built, run outside CI by ``make quad``. The deck needs steps of at most 8.3 ps for a clean phase (run QT) and carries only the divider's first cell (run QK); a simulated µs at 1200 MHz costs about 16 CPU minutes with four runs side by side, and the quadrature benches with the fifth fault would need two to four times their 150 CPU minutes (run QQ, README's CI time). The CI budget is pending (``quadrature_output``).
    * - W13
      - The ring's 3 mW budget left only 0.2 mW above the charging power of its drawn nodes, and the pump's trim picks codes 2 to 3 against a ring gain of 409 to 504 MHz/V.
      - medium

@@ -524,11 +524,20 @@ Quadrature output
      - The lock-window sampler's slave latch in the PFD holds either state while its clock is stopped, and Newton hung between the two. The Q path was not the cause: the deck without it failed too.
      - The whole-IP decks set the latch's nodes with ``.nodeset``, and the operating point converges by gmin stepping again (the failing deck rerun alone).
    * - Settled from the midpoint at tt (run QA), the quadrature phase at 1200 MHz and code −15 swung between 70.9 and 113.2° with a period of about 230 ns, and at 600 MHz it wandered between 87.9 and 91.5°.
-     - The interpolator's gain near 90° is 456 and 555°/V at tt and ff_cold_high at 1200 MHz (run QI), and at 600 MHz the phase jumped from 57 to 99° within about 20 mV of control. With the sensor's 0.091 V/µs a degree the loop crossed over near 40 rad/µs, beyond the 37 ns pole of the phase sums, which their 50 fF junction capacitors, their 300 kΩ resistors and the sense pair's 32 µm² of gate set.
-     - The sense pair has a tail on each side with 73 kΩ between its sources, which cuts the small-signal rate to 0.036 V/µs a degree and leaves the slew at 1.19 V/µs for 30° of error (1.60 before). The sums' resistors are half as long, their junction capacitors 20 fF and the sense pair 16 µm², which brings the sums' pole to about 9 ns. A diode each way between vqp and vqn holds their difference near 0.8 V, beyond the interpolator's ±0.4 V, so the control cannot wind up far from its range. Settled from the midpoint in run QP2, every case at every corner ends within the rows' 3° without swinging (sensor alone: run QD).
-   * - With 25 time steps a cycle the single-cycle phase of ``outq`` scattered by 1.2 to 1.6° (standard deviation) at tt and ss_hot_low, and its 16-cycle windows by about 0.6°, so no case could close within 0.05°.
-     - The edges were interpolated across steps of up to 33 ps, 14° at 1200 MHz, from a waveform whose step the truncation error sets edge by edge.
-     - The quadrature decks keep 50 steps a cycle, at which the cycle phases follow a smooth trajectory (lag-one autocorrelation 0.97 to 0.995, against 0.29 to 0.49 at 25 steps) and the cases close.
+     - The interpolator's gain near 90° is 456 and 555°/V at tt and ff_cold_high at 1200 MHz (run QI), and at 600 MHz the phase jumped from 57 to 99° within about 20 mV of control. With the sensor's 0.091 V/µs a degree the loop crossed over near 40 rad/µs, beyond the 37 ns pole of the phase sums, which their 50 fF junction capacitors, their 300 kΩ resistors and the sense pair's gate set.
+     - The sense pair's sources each have 22 kΩ to the shared tail, which cuts the small-signal rate to 0.040 V/µs a degree at tt and leaves the slew at 1.16 V/µs for 30° of error (1.60 before). The sums' resistors are half as long and their junction capacitors 20 fF, which brings the sums' pole from 37 to about 13 ns. A diode each way between vqp and vqn holds their difference near 0.8 V, beyond the interpolator's ±0.4 V, so the control cannot wind up far from its range (sensor alone: run QD). Outside CI (run QQ) every case at the three corners settles without swinging, but from a rail at ss_hot_low it takes about 2.16 µs, which the pending list carries.
+   * - With a tail on each side of the degenerated sense pair and 73 kΩ between its sources, the sensor's offset spread from −2.68 to 4.24° over five mismatch samples at tt, against 0.24 to 1.94° before.
+     - The two tails' mismatch current crossed the resistor between the sources, about 5 mV of offset a percent.
+     - One shared tail, a resistor under each source, whose mismatch is a fraction of a millivolt at 2.5 µA, and 32 µm² loads: −0.32 to 1.86° over the same five samples (run QD).
+   * - With 25 time steps a cycle the single-cycle phase of ``outq`` scattered by 1.2 to 1.6° (standard deviation) at tt and ss_hot_low, its 16-cycle windows by about 0.6°, and no case could close within 0.05°. At 50 steps a cycle the scatter was still 0.42° at ff_cold_high.
+     - The edges were interpolated across steps of up to 33 ps (14° at 1200 MHz), from a waveform whose steps the truncation error sets edge by edge.
+     - The quadrature decks take steps of at most 8.3 ps, a hundredth of the 1200 MHz period, at every frequency: the scatter is then 0.08°, as at 200 steps a cycle, and the mean phase agrees with 200 steps within 0.02° (run QT).
+   * - Started from their presets, the first preset-refining runs began 15 to 30° away from their settled phase at tt.
+     - The Q path starts about 13 ns after the ring, and until ``outq`` toggles the sensor's latch stays set and the Q duty pump sees a static pin, so both pumps pushed their capacitors off the preset before the first phase window.
+     - Each preset case holds vqp, vqn and the Q pump's nodes at their preset values for its first 40 ns, as the ``dcc`` bench holds its pump's average, and starts within about 1° of its preset.
+   * - At ss_hot_low the quad bench's settle case from a rail stopped with an error at its bound of 2580 cycles instead of reporting that it had not closed (run QQ).
+     - The last pause was asked for at the transient's own stop time, which the transient reaches without passing, so its stop condition never held.
+     - The last pause comes a time step before the bound, and the case then reports its figures as unclosed.
 
 Continuous integration time
 ---------------------------
