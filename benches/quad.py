@@ -114,10 +114,14 @@ def read_presets(corner_name, path=PRESETS):
     return presets
 
 
-def holds(state, nodes, until):
-    """Conductances that hold nodes at their values in state until a time, then let go."""
+def holds(state, hold):
+    """Conductances that hold nodes at their values in state until a time, then let go.
+
+    hold lists (nodes, time) pairs.
+    """
+    held = [(node, until) for nodes, until in hold for node in nodes]
     return "\n".join(f"bhold{index} {node} 0 i=(time < {until:.4e} ? 0.01*(v({node}) - {state[node]:.6f}) : 0)"
-                     for index, node in enumerate(nodes))
+                     for index, (node, until) in enumerate(held))
 
 
 def deck(corner, title, preset, code, mode, state, ring=True, hold=()):
@@ -136,7 +140,7 @@ def deck(corner, title, preset, code, mode, state, ring=True, hold=()):
                       "ibq_sense outq vdd 0 quad_path\ncoutq outq 0 0.5p")
     ic = " ".join(f"v({node})={value:.6f}" for node, value in state.items()
                   if mode != "none" or not node.startswith("xquad."))
-    held = "\n".join(holds(state, nodes, until).replace("bhold", f"bhold{index}_") for index, (nodes, until) in enumerate(hold))
+    held = holds(state, hold)
     return f"""* {title}
 {corner.includes("divider.sp", "dcc.sp", "quad.sp")}
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches.quad import LEAD, TARGET_DEG  # noqa: E402
 from model import MeasurementError, RawFileError  # noqa: E402
 from model.quadrature import cycle_phases  # noqa: E402
 from model.rawfile import read_raw  # noqa: E402
@@ -24,9 +25,7 @@ from saving import save  # noqa: E402
 CORNERS = {"tt": 1.8, "ss_hot_low": 1.71, "ff_cold_high": 1.89}
 COLOURS = {"tt": "tab:blue", "ss_hot_low": "tab:red", "ff_cold_high": "tab:green"}
 CASES = {"settle_mid": "from the midpoint", "settle_rail": "from a rail"}
-# The bench reads phases from 50 ns on, once the Q path has started
-LEAD = 50e-9
-TARGET_DEG = 90
+# The phase row's limit about the target, drawn as a band
 ROW_DEG = 3
 
 
@@ -55,7 +54,7 @@ def main(arguments):
                 return 1
             axis.plot(starts * 1e6, values, color=COLOURS[corner], linewidth=0.8, label=corner)
         axis.axhspan(TARGET_DEG - ROW_DEG, TARGET_DEG + ROW_DEG, color="0.85", zorder=0,
-                     label=f"{TARGET_DEG} ± {ROW_DEG}°")
+                     label=f"{TARGET_DEG:g} ± {ROW_DEG}°")
         axis.set_title(f"1200 MHz, code 0, {title}")
         axis.set_xlabel("time from quad_en rising (µs)")
         axis.grid(True, linewidth=0.3)
