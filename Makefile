@@ -104,10 +104,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# Run each block's short bench at the two crossings of the corners, outside CI
-crossings:
+# Run each block's short bench at the two crossings of the corners, and the ring's band edges and the
+# logic's cold starts at every crossing of the supply and temperature ends, outside CI
+crossings: layout
 	-signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ss_hot_low --at temp=-40 --out build/crossings/ss-cold
 	-signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ff_cold_high --at temp=125 --at vdd=1.71 --out build/crossings/ff-hot-low
+	-signoff sim signoff/vco_core.toml ring -j 4 --at vdd=1.71,1.89 --out build/crossings/ring
+	-signoff sim benches/crossings.toml calibration -j 3 --out build/crossings/calibration
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ def model_rows(corner, params):
         report(f"kvco_n{n}_mhz_per_v", params.kvco(calibration.band, calibration.lock_voltage) / 1e6)
 
 
-def cold_lock_rows(corner, params):
+def cold_starts(corner, params):
     from benches.cold_start import cold_start
 
     parameter_file = corner.work / "model_parameters.json"
@@ -59,6 +59,11 @@ def cold_lock_rows(corner, params):
     results = cold_start(parameter_file, list(COLD_START_N), corner.work / "cold_start")
     if len(results) != len(COLD_START_N):
         raise BenchError(f"cold start returned {len(results)} runs for {len(COLD_START_N)} ratios")
+    return results
+
+
+def cold_lock_rows(corner, params):
+    results = cold_starts(corner, params)
     worst_time, worst_error = 0.0, 0.0
     for n, lock_time, phase_error, cal_error in results:
         if cal_error or lock_time is None:
@@ -68,6 +73,31 @@ def cold_lock_rows(corner, params):
         worst_error = max(worst_error, abs(phase_error))
     report("cold_lock_us", worst_time * 1e6)
     report("lock_flag_error_ps", worst_error * 1e12)
+
+
+def calibration_rows(corner, params):
+    """Cold starts of the logic at every N, counting those that end in cal_error or never lock."""
+    failures = 0
+    for n, lock_time, _, cal_error in cold_starts(corner, params):
+        if cal_error or lock_time is None:
+            failures += 1
+            say(f"cold start N = {n}: " + ("cal_error" if cal_error else "no lock"))
+        else:
+            say(f"cold start N = {n}: lock after {lock_time * 1e6:.2f} us")
+        report(f"locked_n{n}", 0 if cal_error or lock_time is None else 1)
+    report("failed_ratios", failures)
+
+    # Bandwidth and phase margin where the ratio calibrates
+    for n in MODEL_N:
+        try:
+            calibration = calibrate(params, n)
+        except MeasurementError as error:
+            say(f"N = {n}: {error}")
+            continue
+        for code in calibration.codes_at_count_error:
+            bandwidth, margin = crossover(loop_parameters(params, calibration, code))
+            report(f"bw_n{n}_mhz", bandwidth / 1e6)
+            report(f"pm_n{n}_deg", margin)
 
 
 def jitter_rows(corner, params):
@@ -99,7 +129,10 @@ def loop_rows(corner, params):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--loop", action="store_true", help="go on to the transistor loop runs")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--loop", action="store_true", help="go on to the transistor loop runs")
+    mode.add_argument("--calibration", action="store_true",
+                      help="cold start the logic at every N and count the ratios that do not lock")
     arguments = parser.parse_args()
 
     from model.measure import measure_blocks
@@ -114,12 +147,17 @@ def main():
     if problems:
         raise BenchError(f"the band map is not trusted ({len(problems)} problems): " + "; ".join(problems[:3]))
     disorder = band_order_errors(params)
-    if disorder:
+    if arguments.calibration:
+        # The logic searches whatever map the crossing gives, so a band step that falls is counted, not refused
+        report("band_order_errors", disorder)
+    elif disorder:
         # The search and the fitted curves assume a monotonic map
         raise BenchError(f"{disorder} band steps do not raise the frequency at vmid, so the model is not fitted")
 
     if arguments.loop:
         loop_rows(corner, params)
+    elif arguments.calibration:
+        calibration_rows(corner, params)
     else:
         model_rows(corner, params)
         cold_lock_rows(corner, params)

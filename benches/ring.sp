@@ -1,4 +1,4 @@
-* Ring core top band testbench
+* Ring core band edge testbench
 .include $ROOT/spice/vco_ring.sp
 .include $ROOT/spice/vco_bias.sp
 .include $ROOT/spice/bias_cgm.sp
@@ -8,7 +8,7 @@
 
 .csparam vsup={vdd}
 
-* supply, top of the control range and band 15
+* supply, top of the control range and band 15 for the first case
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vdd-0.4}
 Vb3 band3 0 {vdd}
@@ -47,40 +47,72 @@ Cint2 ckn 0 8f
 .control
 set num_threads=1
 
-* settle 6 ns after the release, then ten cycles at 64 steps a cycle
-* A run whose tenth cycle falls past the stop time is repeated once from the frequency it saw.
+* band 15 at vdd - 0.4 V, then band 0 at 0.4 V, each settled 6 ns after the release and timed over
+* ten cycles at 64 steps a cycle
+* A run that holds fewer than eleven rising edges, or that ran much faster than its guess, is repeated
+* from the frequency it saw, at most three times.
 let fguess = 1.3e9
-let fhigh = -1
-let tries = 0
-while tries < 2
-  let tstep = 1 / (64 * fguess)
-  let tstop = 6e-9 + 12 / fguess
-  tran $&tstep $&tstop 0 $&tstep
-  let t1 = -1
-  let t2 = -1
-  let t3 = -1
-  meas tran t1 when v(vout)=$&vsup/2 rise=1 td=6n
-  meas tran t3 when v(vout)=$&vsup/2 rise=3 td=6n
-  meas tran t2 when v(vout)=$&vsup/2 rise=11 td=6n
-  if t2 > t1
-    if t1 > 0
-      let fhigh = 10 / (t2 - t1) / 1e6
-      let tries = 2
-    end
+let fcase = vector(2)
+let case = 0
+while case < 2
+  if case = 1
+    alter vctrl = 0.4
+    alter vb3 = 0
+    alter vb2 = 0
+    alter vb1 = 0
+    alter vb0 = 0
+    let fguess = 0.6e9
   end
-  if fhigh < 0
-    if t3 > t1
+  let fnow = -1
+  let tries = 0
+  while tries < 4
+    let tstep = 1 / (64 * fguess)
+    let tstop = 6e-9 + 12 / fguess
+    tran $&tstep $&tstop 0 $&tstep
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    meas tran t1 when v(vout)=$&vsup/2 rise=1 td=6n
+    meas tran t3 when v(vout)=$&vsup/2 rise=3 td=6n
+    meas tran t2 when v(vout)=$&vsup/2 rise=11 td=6n
+    let fnow = -1
+    if t2 > t1
       if t1 > 0
-        let fguess = 0.9 * 2 / (t3 - t1)
+        let fnow = 10 / (t2 - t1)
       end
     end
+    if fnow > 0
+      if fnow > 1.28 * fguess
+        let fguess = fnow
+        let fnow = -1
+      else
+        let tries = 4
+      end
+    else
+      let fguess = fguess / 3
+      if t3 > t1
+        if t1 > 0
+          let fguess = 0.9 * 2 / (t3 - t1)
+        end
+      end
+    end
+    let tries = tries + 1
   end
-  let tries = tries + 1
+  let fcase[case] = fnow
+  let case = case + 1
 end
-if fhigh > 0
+
+if fcase[0] > 0
+  let fhigh = fcase[0] / 1e6
   echo "f_high_mhz = $&fhigh"
 else
-  echo "ring bench: ten cycles of out not found"
+  echo "ring bench: ten cycles of out not found in band 15"
+end
+if fcase[1] > 0
+  let flow = fcase[1] / 1e6
+  echo "f_low_mhz = $&flow"
+else
+  echo "ring bench: ten cycles of out not found in band 0"
 end
 .endc
 .end
