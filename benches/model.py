@@ -139,7 +139,8 @@ def main():
 
     corner = Corner()
     say(f"corner {corner.name}, vdd {corner.vdd} V")
-    params = measure_blocks(corner, loop_n=LOOP_N if arguments.loop else None)
+    params = measure_blocks(corner, loop_n=LOOP_N if arguments.loop else None,
+                            ratios=COLD_START_N if arguments.calibration else None)
     params.save(corner.work / "model_parameters.json")
 
     # Check the band map before any figure rests on it

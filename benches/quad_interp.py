@@ -46,8 +46,8 @@ OP_FAILURE = re.compile(r"(?im)^.*(source stepping failed|transient op started).
 ITERATION_LIMITS = ".option itl1=300 itl2=200 itl4=50 gminsteps=1 srcsteps=20"
 
 # Starting bands of the search. The band's frequency at a fixed vctrl goes roughly as 1/(19 - band) on
-# the extracted core (band 12 near 1200 MHz and band 5 near 600 MHz at tt), which sets each jump.
-START_BAND = {600: 5, 1200: 12}
+# the extracted core (band 13 near 1200 MHz and band 8 near 600 MHz at tt), which sets each jump.
+START_BAND = {600: 8, 1200: 13}
 BAND_OFFSET = 19
 
 # Duty-loop presets, as in the dcc bench: the common mode scaled with vdd, and the split for the

@@ -120,10 +120,10 @@ while band < nband
     else
       let fguess = fnow
       let freq[band * npoint + point] = fnow
-      * the top end of a band runs 1.39 to 1.57 times as fast as its bottom end over the corners,
+      * the top end of a band runs 1.34 to 1.75 times as fast as its bottom end over the corners,
       * so its run is sized from that ratio rather than retried at a finer step
       if pstep > 1
-        let fguess = 1.45 * fnow
+        let fguess = 1.55 * fnow
       end
     end
     let point = point + pstep

@@ -35,8 +35,9 @@ DCC_COMMON_FRACTION = 0.885 / 1.8
 # Band map
 STEPS_PER_CYCLE = 50
 STEP_MARGIN = 1.03
-# The guesses at vhi fall up to 9% low below band 15 (tt), so the lower bands' step has this margin
-LOWER_STEP_MARGIN = 1.12
+# The guesses at vhi fall up to 29% low below band 15 (tt, 1.89 V, 125 C), so the lower bands' step has
+# this margin
+LOWER_STEP_MARGIN = 1.3
 SIZING_STEP = 10e-12
 WINDOW_PERIODS = 4
 WINDOW_MARGIN = 1.15
@@ -47,6 +48,9 @@ SETTLE_START = 10e-9
 SETTLE_VCTRL = 8e-9
 SETTLE_BAND = 4e-9
 SETTLE_BAND_BIT = 2e-9
+# At ss and -40 C some windows still drift 10 ns after a start or a band change, so a window that is
+# measured again settles this long
+RETRY_SETTLE = 40e-9
 CONTROL_EDGE = 0.2e-9
 
 # Phase detector decks
@@ -369,7 +373,9 @@ def band_map(corner, log, taps):
     error, so that the bench reports the map before it fails on them.
     """
     sizing = []
-    for band, tap, settle, window in ((15, 2, 4e-9, 3e-9), (15, 0, 6e-9, 3e-9), (0, 0, 6e-9, 16e-9)):
+    # Each window holds at least three periods of the slowest crossing of the corners (band 15 at vlo
+    # 729 MHz and band 0 at vlo 132 MHz, ss, 1.71 V, -40 C)
+    for band, tap, settle, window in ((15, 2, 4e-9, 3e-9), (15, 0, 6e-9, 5e-9), (0, 0, 6e-9, 24e-9)):
         begin = sizing[-1].stop if sizing else 1e-9
         sizing.append(Segment(band, tap, begin, begin + settle, begin + settle + window))
     _, edges = run_segments(corner, log, "band_sizing", sizing, taps, SIZING_STEP)
@@ -424,7 +430,7 @@ def band_map(corner, log, taps):
             running_c.update(half_running)
             coarse += half_coarse
 
-    # Measure again, each after a start's settling time, the windows that came out short or drifting
+    # Measure again, each after the longer retry settling time, the windows that came out short or drifting
     # A map whose period is not linear in the code (a crossing corner, a wrong bit order) makes some
     # windows shorter than their guess and some band changes longer than their settling time.
     again = [index for index, (segment, result) in enumerate(measured)
@@ -434,7 +440,7 @@ def band_map(corner, log, taps):
             segment, result = measured[index]
             guesses[segment.band][segment.tap] = result[0] if result else guesses[segment.band][segment.tap] / 4
         order = [(measured[index][0].band, measured[index][0].tap) for index in again]
-        retry = band_schedule(guesses, start=1e-9, order=order, least_settle=SETTLE_START)
+        retry = band_schedule(guesses, start=1e-9, order=order, least_settle=RETRY_SETTLE)
         say(f"band map: {len(retry)} windows measured again over {retry[-1].stop * 1e9:.0f} ns")
         _, retry_edges = run_segments(corner, log, "band_map_retry", retry, taps, step)
         for index, segment, result in zip(again, retry, window_results(retry_edges, retry)):
@@ -956,12 +962,30 @@ def table_column(text, name):
 
 # All blocks
 
-def measure_blocks(corner, loop_n=None):
+def picked_codes(params, ratios):
+    """Every pump code from the lowest to the highest that the logic can pick for the ratios, with two counts of error.
+
+    A ratio that no band holds picks no code, because the logic ends it in cal_error.
+    """
+    codes = set()
+    for n in ratios:
+        try:
+            calibration = calibrate(params, n)
+        except MeasurementError:
+            continue
+        codes.update((calibration.code, *calibration.codes_at_count_error))
+    return list(range(min(codes), max(codes) + 1)) if codes else []
+
+
+def measure_blocks(corner, loop_n=None, ratios=None):
     """Every block figure of the loop model at the corner set by signoff.
 
     With loop_n, only the figures that the loop runs at that ratio read: the lock window,
     divider and preset decks are left out, and the static offset is measured at the pump
     code that the logic picks for loop_n and at the reset pulse's code.
+    With ratios, every figure is measured, but the static offset only at the codes that
+    the logic can pick for those ratios and at the reset pulse's code, so that a code
+    the logic never uses at a crossing of the corners cannot fail the measurement.
     """
     corner.work.mkdir(parents=True, exist_ok=True)
     log = DeckLog(corner)
@@ -988,7 +1012,8 @@ def measure_blocks(corner, loop_n=None):
             window_job = pool.submit(lock_window, corner, log, vmid, ref_delay)
             divider_job = pool.submit(divider_delay, corner, log)
             preset_job = pool.submit(preset_time_constant, corner, log)
-            offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, OFFSET_CODES)
+            if ratios is None:
+                offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay, OFFSET_CODES)
         freqs, halves, map_problems, running_c = map_job.result()
         say("oscillator input while running: "
             + ", ".join(f"{pair} {c * 1e15:.1f} fF" for pair, c in running_c.items()))
@@ -1007,6 +1032,15 @@ def measure_blocks(corner, loop_n=None):
             offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay,
                                                   (loop_code, RESET_PULSE_CODE))
         else:
+            if ratios is not None:
+                trial = ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps,
+                                        band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1,
+                                        c2_f=c2, static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None,
+                                        divider_delay_s=None, refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
+                codes = picked_codes(trial, ratios)
+                say(f"N = {min(ratios)} to {max(ratios)} pick pump codes {codes}")
+                offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay,
+                                                      codes + [RESET_PULSE_CODE])
             window, window_sides = window_job.result()
             div_delay = divider_job.result()
             tau = preset_job.result()
