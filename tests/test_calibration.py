@@ -133,3 +133,29 @@ def test_gain_constant_is_read_once(tmp_path):
         gain_k16(source)
     with pytest.raises(MeasurementError):
         gain_k16(tmp_path / "missing.sv")
+
+
+# Codes the logic can pick, for the static offset runs at a crossing
+
+def test_picked_codes_span_every_ratio_and_count_error():
+    from model.measure import picked_codes
+
+    params = parameters()
+    expected = set()
+    for n in (12, 18, 24):
+        calibration = calibrate(params, n)
+        expected.update((calibration.code, *calibration.codes_at_count_error))
+    codes = picked_codes(params, (12, 18, 24))
+    assert codes == list(range(min(expected), max(expected) + 1))
+    assert len(codes) >= 2
+
+
+def test_picked_codes_leave_out_a_ratio_that_no_band_holds():
+    from model.measure import picked_codes
+
+    short = parameters(band_freq_hz=band_map(bottom=700e6))
+    with pytest.raises(MeasurementError):
+        calibrate(short, 12)
+    assert picked_codes(short, (12,)) == []
+    assert picked_codes(short, (24,))
+    assert picked_codes(short, (12, 24)) == picked_codes(short, (24,))
