@@ -31,7 +31,7 @@ First round
      - With a ±30% spread the top band is 1155 MHz at ss_hot_low. A constant-gm starving current moves as 1/(µR²), so coverage would need 5:1.
      - high
      - Starving current referred to a vdd-proportional voltage across res_high_po, so the frequency follows 1/(R·C). Bands from at most 440 to at least 1750 MHz at tt, fine range of at least 22%.
-     - ``vco`` bench rows ``band_low_edge``, ``band_high_edge``, ``band_overlap`` at three corners: built. Crossing runs of the ``vco`` bench (``make crossings``, recorded in the README): 178 to 1267 MHz at ss and −40 °C, 507 to 1993 MHz at ff and 125 °C, 1.71 V.
+     - ``vco`` bench rows ``band_low_edge``, ``band_high_edge``, ``band_overlap`` at three corners: built. Crossing runs of the ``vco`` bench (``make crossings``, recorded in the README): 177 to 1364 MHz at ss and −40 °C, 410 to 2214 MHz at ff and 125 °C, 1.71 V (run X1).
    * - R4
      - A four-step binary search can end on a band that cannot reach N, and a threshold of "more than the fine range" lets a band four counts short pass, so the loop rails and no error is reported.
      - high
@@ -211,3 +211,8 @@ Fourth round
      - medium
      - The ring's budget is 4 mW. The pump's unit current and trim are to be set for codes of 5 or more.
      - The ring at 3.46 mW at 1201 MHz at tt (run R): met, and printed by block in the loop bench. The finer trim: pending (``phase_path_drawn``).
+   * - W14
+     - At ff, 1.89 V, 125 °C a short PMOS copy doubled the ring's floor, so band 0 read 642 MHz and N = 12, 13 failed calibration.
+     - high
+     - 0.5 µm mirrors, larger floor.
+     - ``core_band_low_edge``: built; ``calibration_crossings`` in ``make crossings``.
