@@ -216,3 +216,8 @@ Fourth round
      - high
      - 0.5 µm mirrors, larger floor.
      - ``core_band_low_edge``: built; ``calibration_crossings`` in ``make crossings``.
+   * - W15
+     - A band chosen at ss, 1.71 V and 125 °C loses lock at −40 °C for 11 of the 13 ratios (run X1), and ``esy_relock`` with the same N starts no calibration.
+     - medium
+     - Datasheet and README say how to recalibrate.
+     - Documents only.

@@ -170,6 +170,8 @@ Write N to DIVIDE, then set enable and calibrate in CTRL. The logic then runs th
 6. It presets vmid, sets the divider to N, releases the preset and enables the PFD and the pump, and sets STATUS.cal_done.
 7. It declares lock after 32 consecutive reference cycles with `inwin` high and one 32-cycle count of exactly 32. Four cycles without `inwin`, or a count other than 32, clear `locked` and set `lock_lost`.
 
+The band is chosen for the temperature and supply at calibration. A band chosen at one end of the temperature or supply range does not always hold lock at the other end, so `lock_lost` can set as the die warms or cools. To choose the band again, write CTRL with `enable` and `calibrate` set and the other bits as they were. `esy_relock` with the N already set starts no calibration.
+
 A new N written while enabled reruns the calibration. With CTRL.manual set, the band and pump code come from BAND and PUMP, and the search and trim are skipped. The cold start takes about 10 µs (the `model` bench prints the worst over N = 12 to 24 at each corner).
 
 To use the quadrature output, set CTRL.quad_enable together with enable, either with the start or once the loop is locked, and wait for STATUS.quad_ready. It is ready 2.5 µs after lock, or after the write if the loop was already locked. After a new N, a duty code or a change of dcc_enable, wait for quad_ready again before you use `outq`.
@@ -184,7 +186,7 @@ The C++ bring-up code in `bringup/` drives the register port through three callb
 | `esy_wait_lock(bus, max_polls)` | polls STATUS.locked every 32 reference cycles, at most max_polls times |
 | `esy_enable_correction(bus)` | sets CTRL.dcc_enable |
 | `esy_set_duty(bus, code)` | writes a duty code from −15 to +15 |
-| `esy_relock(bus, n, max_polls)` | writes a new N, waits for the calibration and lock, then clears lock_lost, and with CTRL.quad_enable set waits for quad_ready as well |
+| `esy_relock(bus, n, max_polls)` | with a new N, writes it, waits for the calibration and lock, then clears lock_lost, and with CTRL.quad_enable set waits for quad_ready as well |
 | `esy_enable_quadrature(bus, max_polls)` | sets CTRL.quad_enable on a locked loop and polls STATUS.quad_ready every 32 reference cycles, at most max_polls times |
 | `esy_disable_quadrature(bus)` | clears CTRL.quad_enable |
 | `esy_select_n(bus, n)` | writes DIVIDE alone |
