@@ -125,8 +125,8 @@ Oscillator and splitter
      - Bit 3 has ten units a node. Band 8 is now 12% above band 7 at ss_hot_low and 16% at ff_cold_high, and ``band_order`` reads 0 at every corner. A 10.4 µm switch also restored the order but its junction took the top band at ss and −40 °C from 1318 to 1254 MHz (``ring`` bench), against 1299 MHz with ten units.
    * - At ff, 1.89 V and 125 °C with low R and C (a crossing of the corners) band 0 ran at 641.9 MHz at vctrl = 0.4 V, over the 600 MHz of ``core_band_low_edge`` (``ring`` bench, run B1), and the logic's cold starts around the model fitted there ended N = 12 and 13 in ``cal_error`` (``calibration`` bench, run B2).
      - The floor's PMOS diode and its copy were 0.15 µm long. The copy drains into ``ps``, about 0.8 V above ground, while the diode sits one vsg below vdd, so the copy ran at 0.96 to 2.21 times the floor over the crossings (2.21 at this one, 1.72 at ff, 1.89 V and −40 °C), and the master current at 0.4 V was 668 µA on a 240 µA floor. The ring therefore followed the supply and the temperature through the copy. The sign-off corners pair ff with −40 °C, where the copy was smaller.
-     - The floor's mirror is 0.5 µm long and copies within 3% at every crossing, and the V-to-I's is 0.3 µm long and copies within 7% at the top of the range. With the floor no longer inflated at the fast corners, it is raised from 19 to 27 times ``iref`` and the degeneration from about 1.2 to 1.8 kΩ, which keeps each band's fine range at 1.34 to 1.75 times and the trim's codes at 2 and 3. Over the twelve crossings band 0 at 0.4 V is at most 451.8 MHz (ff, 1.89 V, 125 °C) and band 15 at vdd − 0.4 V at least 1364.9 MHz (ss, 1.71 V, −40 °C), from 1283.2 MHz before (``ring`` bench, run X1).
-   * - With both PMOS mirrors 0.5 µm long, the model's band map drifted by up to 2.3% in its first window at vlo after the ring's release (125 °C crossings, development run C1).
+     - The floor's mirror is 0.5 µm long and copies within 3% at every crossing, and the V-to-I's is 0.3 µm long and copies within 7% at the top of the range. With the floor no longer inflated at the fast corners, it is raised from 19 to 27 times ``iref`` and the degeneration from about 1.2 to 1.8 kΩ, which keeps each band's fine range at 1.34 to 1.75 times and the trim's codes at 2 and 3. Over the twelve crossings band 0 at 0.4 V is at most 451.8 MHz (ff, 1.89 V, 125 °C) and band 15 at vdd − 0.4 V at least 1364.9 MHz (ss, 1.71 V, −40 °C), from 1283.2 MHz before (``ring`` bench, run X1). The jitter estimate rose from 4.33 to 7.39 ps at tt, within its 12 ps (runs B6 and K1).
+   * - With both PMOS mirrors 0.5 µm long, the model's band map drifted by up to 2.3% in its first window at vlo after the ring's release (125 °C crossings, development run B3).
      - While ``en`` is low XMSW leaves the V-to-I's diode without current, so ``pv`` rose toward vdd, and at vlo the few µA that XMV carries took tens of ns to slew it back across the longer devices' gates.
      - The V-to-I's mirror is 0.3 µm long and 120 µm wide, and a 5 µA bleed from the floor's gate line keeps its diode biased while ``en`` is low. Ten cycles from 6 ns after the release now agree with the settled frequency within 0.03% at vlo at every crossing (development runs).
 
@@ -385,10 +385,10 @@ Model bench and block measurements
    * - The ladder taps read 1.87, 1.19 and 0.145 V at ff_cold_high, and the pump currents came out of order.
      - ``gminsteps=20`` selects fixed gmin stepping, which fails on ``bias_cgm`` and falls through to a transient operating point in a wrong state.
      - Dynamic gmin stepping, and any measurement deck whose log shows failed source stepping or a transient operating point fails.
-   * - The calibration bench could not fit the model at four crossings of the corners: the band sizing run found one period in its 3 ns window at ss, 1.71 V and −40 °C, two windows measured again 10 ns after a band change drifted by 0.056% and 0.087% there, and at 125 °C the lower bands' runs were run again at a finer step (development runs C1 and C3).
+   * - The calibration bench could not fit the model at four crossings of the corners: the band sizing run found one period in its 3 ns window at ss, 1.71 V and −40 °C, two windows measured again 10 ns after a band change drifted by 0.056% and 0.087% there, and at 125 °C the lower bands' runs were run again at a finer step (development runs B3 and B5).
      - The sizing windows were set at the three corners, where band 15 runs above 900 MHz at vlo, against 729 MHz at that crossing. At ss and −40 °C some windows still drift 10 ns after a start or a band change. The lower bands' guesses at vhi, scaled by band 15's own tuning ratio, fell up to 29% low at 125 °C, because the lower bands tune over a wider ratio than band 15.
      - The sizing windows are 5 and 24 ns, each three periods or more at that crossing, the windows measured again settle for 40 ns, and the lower bands' step has a margin of 1.3. Every crossing's map is trusted (run X1).
-   * - At tt and ff, 1.71 V and 125 °C, with an interim bias whose gain was about 1.5 times the present one, the calibration bench stopped on the static offset at code 1, whose charge slope was 1.20 and 1.45 times the pump current (development run C2).
+   * - At tt and ff, 1.71 V and 125 °C, with an interim bias whose gain was about 1.5 times the present one, the calibration bench stopped on the static offset at code 1, whose charge slope was 1.20 and 1.45 times the pump current (development run B4).
      - The logic picked code 1 at those crossings, and there the pump's charge slope at code 1 is further from its current than the 20% that the measurement trusts. The cause of that slope is not found.
      - The calibration bench measures the static offset only at the codes that the logic can pick at the crossing, codes 2 and 3 with the present bias (run X1). The code-1 slope is listed under the README's open problems.
    * - The divider's operating point did not converge at ff_cold_high.

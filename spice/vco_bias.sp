@@ -23,7 +23,7 @@ XMBY iref fast fl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1
 
 * control V-to-I
 XMV vd vctrl vdeg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short for a small load on vctrl, wide so vgs stays near vth up to about 600 uA
-XRD vdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ about 1.8 kOhm degeneration, sets Kvco near 460 MHz/V at the 1200 MHz band at tt
+XRD vdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ about 1.8 kOhm degeneration, sets Kvco near 540 MHz/V at the 1200 MHz band at tt
 * keep the V-to-I's diode biased
 * While en is low XMSW leaves XMPV without current, and pv then rose toward vdd and took tens of ns to
 * slew back on the few uA that XMV carries at vlo. The bleed's copy adds about 5 uA to the floor.
