@@ -29,6 +29,14 @@ def loop_parameters(params, calibration, code):
                           c2_f=params.c2_f, n=calibration.n, f_ref_hz=F_REF, delay_s=SAMPLING_DELAY)
 
 
+def crossover_rows(params, calibration):
+    """Bandwidth and phase margin at both count-error extremes of a calibration."""
+    for code in calibration.codes_at_count_error:
+        bandwidth, margin = crossover(loop_parameters(params, calibration, code))
+        report(f"bw_n{calibration.n}_mhz", bandwidth / 1e6)
+        report(f"pm_n{calibration.n}_deg", margin)
+
+
 def band_order_errors(params):
     """Adjacent bands whose frequency at vmid does not rise with the code."""
     vmid = [row[1] for row in params.band_freq_hz]
@@ -42,10 +50,7 @@ def model_rows(corner, params):
         say(f"N = {n}: band {calibration.band}, lock at {calibration.lock_voltage:.3f} V, "
             f"count difference {calibration.delta_count:.1f}, code {calibration.code}, "
             f"codes {calibration.codes_at_count_error} at -2 and +2 counts")
-        for code in calibration.codes_at_count_error:
-            bandwidth, margin = crossover(loop_parameters(params, calibration, code))
-            report(f"bw_n{n}_mhz", bandwidth / 1e6)
-            report(f"pm_n{n}_deg", margin)
+        crossover_rows(params, calibration)
         report(f"band_n{n}", calibration.band)
         report(f"code_n{n}", calibration.code)
         report(f"kvco_n{n}_mhz_per_v", params.kvco(calibration.band, calibration.lock_voltage) / 1e6)
@@ -94,10 +99,7 @@ def calibration_rows(corner, params):
         except MeasurementError as error:
             say(f"N = {n}: {error}")
             continue
-        for code in calibration.codes_at_count_error:
-            bandwidth, margin = crossover(loop_parameters(params, calibration, code))
-            report(f"bw_n{n}_mhz", bandwidth / 1e6)
-            report(f"pm_n{n}_deg", margin)
+        crossover_rows(params, calibration)
 
 
 def jitter_rows(corner, params):

@@ -962,6 +962,14 @@ def table_column(text, name):
 
 # All blocks
 
+def band_map_parameters(corner, taps, freqs, pump_up, pump_dn, r, c1, c2):
+    """A loop-only set from the band map, pump and filter, enough for the logic's search and trim."""
+    return ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps, band_freq_hz=freqs,
+                           pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1, c2_f=c2,
+                           static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None, divider_delay_s=None,
+                           refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
+
+
 def picked_codes(params, ratios):
     """Every pump code from the lowest to the highest that the logic can pick for the ratios, with two counts of error.
 
@@ -1020,10 +1028,7 @@ def measure_blocks(corner, loop_n=None, ratios=None):
 
         if loop_only:
             # The loop's offset codes: its own, picked from the band map, and the reset pulse's
-            trial = ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps,
-                                    band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1,
-                                    c2_f=c2, static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None,
-                                    divider_delay_s=None, refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
+            trial = band_map_parameters(corner, taps, freqs, pump_up, pump_dn, r, c1, c2)
             try:
                 loop_code = calibrate(trial, loop_n).code
             except MeasurementError as error:
@@ -1033,10 +1038,7 @@ def measure_blocks(corner, loop_n=None, ratios=None):
                                                   (loop_code, RESET_PULSE_CODE))
         else:
             if ratios is not None:
-                trial = ModelParameters(corner=corner.name, vdd=corner.vdd, run="band map", ladder_v=taps,
-                                        band_freq_hz=freqs, pump_up_a=pump_up, pump_dn_a=pump_dn, r_ohm=r, c1_f=c1,
-                                        c2_f=c2, static_offset_s=[None] * CODES, reset_pulse_s=None, window_s=None,
-                                        divider_delay_s=None, refbuf_delay_s=None, preset_tau_s=None, loop_only=True)
+                trial = band_map_parameters(corner, taps, freqs, pump_up, pump_dn, r, c1, c2)
                 codes = picked_codes(trial, ratios)
                 say(f"N = {min(ratios)} to {max(ratios)} pick pump codes {codes}")
                 offsets, reset_pulse = static_offsets(corner, log, vmid, pump_up, pump_dn, ref_delay,
