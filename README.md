@@ -260,9 +260,9 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 | K1 | `bash .ci/run` on a clean clone of commit 8094af0 (the oscillator bias with long PMOS mirrors) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 55.1 minutes (spec 48.3, faults 6.5), with all 51 rows of the models configuration and both rows of `signoff/vco_core.toml` met and the four planted faults caught. The datasheet, the README table and the plots are made from its tables |
 | X1 | `make crossings` on a clean clone of commit e77dbbd: the short benches at the two crossings of the corners, and the `ring` and `calibration` benches at the twelve crossings of 1.71 and 1.89 V with −40 and 125 °C at tt, ss and ff |
 | B1, B2 | the faults of the earlier oscillator bias on commit 3cc2ea1: `signoff sim signoff/vco_core.toml ring` at the three corners (band 0 at 641.9 MHz at ff_cold_high and 125 °C), and `signoff sim benches/crossings.toml calibration` at ff, 1.89 V and 125 °C (N = 12 and 13 in `cal_error`) |
-| B6 | `signoff sim signoff/ermdutysynth.toml model --corner tt` on commit 3cc2ea1, before the bias change, for the jitter estimate's lines by device: control path 2.70 ps of 4.33 ps |
-| B7 | `signoff sim signoff/ermdutysynth.toml loop --corner tt` on commits 3cc2ea1 and 8094af0 side by side on an otherwise idle machine: 1273 and 1243 CPU seconds |
 | B3 to B5 | development runs of the `calibration` bench at the twelve crossings on interim biases: B3 with both mirrors 0.5 µm long, B4 with the V-to-I's mirror 0.3 µm long, B5 with the present bias and a 10 ns retry settling |
+| B6 | `signoff sim signoff/ermdutysynth.toml model --corner tt` on commit 3cc2ea1, before the bias change, for the jitter estimate's lines by device: control path 2.70 ps of 4.33 ps |
+| B7 | `signoff sim signoff/ermdutysynth.toml loop --corner tt` on commits 3cc2ea1 and 8094af0 side by side, beside run B6: 1273 and 1243 CPU seconds |
 | QC3 | `bash .ci/run` on a clean clone of commit 2ca2150 (the reworked quadrature sensor in the top level with the mode off) with an empty HOME and the shared lock beside it, beside the quadrature preset runs at the lowest priority: SIGNOFF PASS on all three configurations in 44.7 minutes (spec 38.8, faults 5.7), with all 51 rows met and the three planted faults caught |
 | QQ | the quadrature benches on commit 56eac32 with the preset table of run QP2: `signoff sim benches/quad.toml quad` at tt and at ff_cold_high (all six cases and, at tt, the power runs), and at ss_hot_low the four preset cases and the two settle cases as two development runs of the same bench (`--cases`, the settle cases from the table that QP2 started from, whose band, control voltage and main-path state they use), all at once beside the preset runs, on up to about 30 processes sharing the eight cores. At ss_hot_low the settle cases and the preset cases were read from their raw files with the bench's own functions, because a development run with `--cases` prints no settling time and the settle-from-rail case stopped with an error at its bound (since fixed in `benches/quad.py`), and the preset cases at 1200 MHz with codes 0 and +15 were stopped unclosed at 1.05 µs. `doc/plots/quadrature.png` is drawn from these settle cases by `doc/plots/quadrature.py`. The `quad_match` bench was started and stopped unfinished for want of time, so no mismatch figure comes from it |
 | QP2 | the preset table `benches/quad_presets.toml`: `benches/quad.py --presets` at the three corners on commits 2ca2150 (tt, ff_cold_high) and 56eac32 (ss_hot_low, after its first attempt failed on a pause of `outq` at the start), each case started from the end state of a development run and settled until its phase closed, then `--collect` |
@@ -348,7 +348,7 @@ Run Y3, on commit 22e3e81 with that order, took 35.8 minutes (270 CPU minutes, s
 
 Run QC2, on commit 28ba651 with the quadrature circuits in the top level and the `quad_interp` bench, took 51.8 minutes: the models configuration's spec 44.9 minutes and its faults 5.3. That is within CI's aim of 55 minutes but above the 45 minutes of runs Y to Y3. The `quad_interp` bench adds three runs of 11 to 15 CPU minutes, and the whole-IP decks of the `loop` bench now carry the Q path with the mode off (its ten-cycle run at tt took 504 s against 327 s in run QL on a lightly loaded machine). The `quad_interp` rows stand after the `loop` rows, so their runs start late. The quadrature benches of `benches/quad.py` are not in CI, because at 12.5 CPU minutes a simulated µs they would take it past 55 minutes.
 
-Run K1, on commit 8094af0 with the mended oscillator bias, took 55.1 minutes: the models configuration's spec 48.3 minutes and its faults 6.5. Its loop runs ended after 31.9 to 34.5 minutes, and the `quad_interp` runs, which start after them, after 46.2 to 48.3. The bias change added no simulation work: the loop bench at tt took 1243 CPU seconds on commit 8094af0 and 1273 on commit 3cc2ea1 side by side (run B7). In run K1 the same loop run took 1715 CPU seconds and the `flow` bench, which the change does not touch, 12.8 minutes against 5.6 in run Y, so the machine ran slower than in run QC3, and on it the 55-minute budget has no margin left.
+Run K1, on commit 8094af0 with the mended oscillator bias, took 55.1 minutes: the models configuration's spec 48.3 minutes and its faults 6.5. Its loop runs ended after 31.9 to 34.5 minutes, and the `quad_interp` runs, which start after them, after 46.2 to 48.3. The bias change added no simulation work: the loop bench at tt took 1243 CPU seconds on commit 8094af0 and 1273 on commit 3cc2ea1, run side by side (run B7). In run K1 the same loop run took 1715 CPU seconds and the `flow` bench, which the change does not touch, 12.8 minutes against 5.6 in run Y, so the machine ran slower than in run QC3, and on it the 55-minute budget has no margin left.
 
 Run QQ measured the quadrature benches outside CI. Their cases simulated 4.1 µs in all at tt and 2.9 µs at ff_cold_high (each preset case 0.35 to 0.77 µs until it closed, the settle cases 0.47 to 1.23 µs), and more at ss_hot_low, where the loop is slowest. A clean phase needs steps of at most 8.3 ps (run QT), which cost 1.4 times the 50 steps a cycle of run QK, so a simulated µs at 1200 MHz costs about 16 CPU minutes with four runs side by side (runs QK and QT) and more on a fully loaded machine. The `quad` bench at the three corners and the `quad_match` bench's ten cases simulate about 17 µs, or about 270 to 430 CPU minutes, and the fifth fault, which reruns the `quad` bench at every corner, about 7 µs more: two to four times the 150 CPU minutes that the plan budgets for them (W12), on a machine whose eight cores CI already keeps busy for 45 to 55 minutes (runs QC3 and K1). They stay outside CI until either the deck or the budget changes, and `signoff/pending` says so (`quadrature_output`).
 
