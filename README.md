@@ -257,6 +257,7 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| K2 | `bash .ci/run` on a clean clone of commit ee88273 (run K1's benches, with the documents generated from run K1) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 43.1 minutes (spec 37.9, faults 5.0), with every row's worst figure equal to run K1's |
 | K1 | `bash .ci/run` on a clean clone of commit 8094af0 (the oscillator bias with long PMOS mirrors) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 55.1 minutes (spec 48.3, faults 6.5), with all 51 rows of the models configuration and both rows of `signoff/vco_core.toml` met and the four planted faults caught. The datasheet, the README table and the plots are made from its tables |
 | X1 | `make crossings` on a clean clone of commit e77dbbd: the short benches at the two crossings of the corners, and the `ring` and `calibration` benches at the twelve crossings of 1.71 and 1.89 V with −40 and 125 °C at tt, ss and ff |
 | B1, B2 | the faults of the earlier oscillator bias on commit 3cc2ea1: `signoff sim signoff/vco_core.toml ring` at the three corners (band 0 at 641.9 MHz at ff_cold_high and 125 °C), and `signoff sim benches/crossings.toml calibration` at ff, 1.89 V and 125 °C (N = 12 and 13 in `cal_error`) |
@@ -348,7 +349,7 @@ Run Y3, on commit 22e3e81 with that order, took 35.8 minutes (270 CPU minutes, s
 
 Run QC2, on commit 28ba651 with the quadrature circuits in the top level and the `quad_interp` bench, took 51.8 minutes: the models configuration's spec 44.9 minutes and its faults 5.3. That is within CI's aim of 55 minutes but above the 45 minutes of runs Y to Y3. The `quad_interp` bench adds three runs of 11 to 15 CPU minutes, and the whole-IP decks of the `loop` bench now carry the Q path with the mode off (its ten-cycle run at tt took 504 s against 327 s in run QL on a lightly loaded machine). The `quad_interp` rows stand after the `loop` rows, so their runs start late. The quadrature benches of `benches/quad.py` are not in CI, because at 12.5 CPU minutes a simulated µs they would take it past 55 minutes.
 
-Run K1, on commit 8094af0 with the mended oscillator bias, took 55.1 minutes: the models configuration's spec 48.3 minutes and its faults 6.5. Its loop runs ended after 31.9 to 34.5 minutes, and the `quad_interp` runs, which start after them, after 46.2 to 48.3. The bias change added no simulation work: the loop bench at tt took 1243 CPU seconds on commit 8094af0 and 1273 on commit 3cc2ea1, run side by side (run B7). In run K1 the same loop run took 1715 CPU seconds and the `flow` bench, which the change does not touch, 12.8 minutes against 5.6 in run Y, so the machine ran slower than in run QC3, and on it the 55-minute budget has no margin left.
+Run K1, on commit 8094af0 with the mended oscillator bias, took 55.1 minutes: the models configuration's spec 48.3 minutes and its faults 6.5. Its loop runs ended after 31.9 to 34.5 minutes, and the `quad_interp` runs, which start after them, after 46.2 to 48.3. The bias change added no simulation work: the loop bench at tt took 1243 CPU seconds on commit 8094af0 and 1273 on commit 3cc2ea1, run side by side (run B7). In run K1 the same loop run took 1715 CPU seconds and the `flow` bench, which the change does not touch, 12.8 minutes against 5.6 in run Y, so the machine ran slower than in run QC3, and on it the 55-minute budget had no margin left. Run K2, on the same benches alone on the machine, took 43.1 minutes (spec 37.9, faults 5.0) with every worst figure equal to run K1's.
 
 Run QQ measured the quadrature benches outside CI. Their cases simulated 4.1 µs in all at tt and 2.9 µs at ff_cold_high (each preset case 0.35 to 0.77 µs until it closed, the settle cases 0.47 to 1.23 µs), and more at ss_hot_low, where the loop is slowest. A clean phase needs steps of at most 8.3 ps (run QT), which cost 1.4 times the 50 steps a cycle of run QK, so a simulated µs at 1200 MHz costs about 16 CPU minutes with four runs side by side (runs QK and QT) and more on a fully loaded machine. The `quad` bench at the three corners and the `quad_match` bench's ten cases simulate about 17 µs, or about 270 to 430 CPU minutes, and the fifth fault, which reruns the `quad` bench at every corner, about 7 µs more: two to four times the 150 CPU minutes that the plan budgets for them (W12), on a machine whose eight cores CI already keeps busy for 45 to 55 minutes (runs QC3 and K1). They stay outside CI until either the deck or the budget changes, and `signoff/pending` says so (`quadrature_output`).
 
