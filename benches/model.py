@@ -84,12 +84,13 @@ def calibration_rows(corner, params):
     """Cold starts of the logic at every N, counting those that end in cal_error or never lock."""
     failures = 0
     for n, lock_time, _, cal_error in cold_starts(corner, params):
-        if cal_error or lock_time is None:
+        locked = not cal_error and lock_time is not None
+        if locked:
+            say(f"cold start N = {n}: lock after {lock_time * 1e6:.2f} us")
+        else:
             failures += 1
             say(f"cold start N = {n}: " + ("cal_error" if cal_error else "no lock"))
-        else:
-            say(f"cold start N = {n}: lock after {lock_time * 1e6:.2f} us")
-        report(f"locked_n{n}", 0 if cal_error or lock_time is None else 1)
+        report(f"locked_n{n}", int(locked))
     report("failed_ratios", failures)
 
     # Bandwidth and phase margin where the ratio calibrates
