@@ -105,9 +105,11 @@ pending:
 	@cat signoff/pending
 
 # Run each block's short bench at the two crossings of the corners, and the ring's band edges and the
-# logic's cold starts at every crossing of the supply and temperature ends, outside CI
+# logic's cold starts at every crossing of the supply and temperature ends, and the adjust codes at
+# ss, 1.71 V and -40 C held until each settles, outside CI
 crossings: layout
-	-signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ss_hot_low --at temp=-40 --out build/crossings/ss-cold
+	-signoff sim $(CONFIG) $(filter-out dcc_adjust,$(SHORT_BENCHES)) -j 4 --corner ss_hot_low --at temp=-40 --out build/crossings/ss-cold
+	-signoff sim benches/crossings.toml dcc_adjust_settled -j 6 --out build/crossings/dcc-adjust
 	-signoff sim $(CONFIG) $(SHORT_BENCHES) -j 4 --corner ff_cold_high --at temp=125 --at vdd=1.71 --out build/crossings/ff-hot-low
 	-signoff sim signoff/vco_core.toml ring -j 4 --at vdd=1.71,1.89 --out build/crossings/ring
 	-signoff sim benches/crossings.toml calibration -j 3 --out build/crossings/calibration

@@ -1,26 +1,7 @@
 * DCC duty adjust testbench
 .include ../spice/dcc.sp
 
-.param per=833.33p edge=35p
-.csparam vh={vdd/2}
-.csparam vsup={vdd}
-
-* supply and enable
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-
-* 50% complementary clocks through the splitter's source impedance
-Vckp sp 0 pulse(0 {vdd} 0 {edge} {edge} {0.5*per-edge} {per})
-Vckn sn 0 pulse({vdd} 0 0 {edge} {edge} {0.5*per-edge} {per})
-Rckp sp ckp 300
-Rckn sn ckn 300
-
-* bias, its V/R outputs into consumer diodes
-Vpd pd 0 0
-xbias pd iref_vco iref_cp ib_int1 ib_int2 ib_pump ib_dacp ib_dacn tap_lo tap_mid tap_hi 0 0 0 0 0 vdd 0 bias_cgm
-.include benches/bias_loads.inc
-xload1 iref_vco 0 bias_load
-xload2 iref_cp 0 bias_load
+.include benches/dcc_adjust_drive.inc
 
 * signed code from -15 to +15, 150 ns on the first code and 35 ns on each next one
 Vdacp3 dacp3 0 pwl(0.000n 0 920.000n 0 920.100n {vdd})
@@ -48,16 +29,6 @@ Vdacn0 dacn0 0 pwl(0.000n {vdd} 150.000n {vdd} 150.100n 0 185.000n 0 185.100n {v
 + 535.100n {vdd} 570.000n {vdd} 570.100n 0 605.000n 0 605.100n {vdd} 640.000n {vdd}
 + 640.100n 0)
 
-* corrector driving the output spine
-xdut ckp ckn en 0 vdd dacp3 dacp2 dacp1 dacp0 dacn3 dacn2 dacn1 dacn0
-+ ib_int1 ib_int2 ib_pump ib_dacp ib_dacn out vdd 0 dcc
-Cspine out 0 0.5p
-
-* start the pump capacitors at the code -15 point
-* The point is where code -15 settles at tt. At ss and -40 C the loop slews vcp - vcn by only about 1 mV/ns, so a start further away leaves the first code unsettled after its 150 ns.
-.ic v(xdut.vcp)={1.074*vdd/1.8-0.0155} v(xdut.vcn)={1.074*vdd/1.8+0.0155} v(xdut.xpump.s)={vdd/2}
-
-.option method=trap
 .control
 set num_threads=1
 let first = 150e-9
