@@ -31,9 +31,9 @@ end
 * the duty over the last ncycles periods is read every window; a code is settled when three readings
 * in a row lie within tol of each other, and is held for at most nfirst (the first code) or nnext windows
 * Two readings alike can straddle a turning point of the duty, which the loop overshoots once.
-* The first reading comes 40 ns after the start, once the output toggles.
+* The first reading comes 60 ns after the start: the output starts to toggle after about 32 ns.
 let window = 20e-9
-let tfirst = 40e-9
+let tfirst = 60e-9
 let tol = 0.005
 let nfirst = 60
 let nnext = 30
