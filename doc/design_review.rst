@@ -221,3 +221,8 @@ Fourth round
      - medium
      - Datasheet and README say how to recalibrate.
      - Documents only.
+   * - W16
+     - At ss, 1.71 V, −40 °C the ``dcc_adjust`` deck's 16.7 ps step rings numerically, misordering its readings.
+     - low
+     - 5 ps, each code held until settled.
+     - ``duty_adjust_crossing`` in ``make crossings``: met (run A3).

@@ -233,6 +233,9 @@ Duty-cycle corrector
    * - With the output buffer's converter tail cut to 60 µA and its mirrors to 3 µm and 1.25 µm, the 1200 MHz ``dcc`` cases at ss_hot_low ran to their 150 ns bound and ``dcc_drift`` reached 0.074%.
      - The smaller mirrors shifted the uncorrected duty and spread it further with mismatch, so the settled vcp − vcn moved up to 35 mV from the bench's preset.
      - The tail is 80 µA with 4 µm and 1.6 µm mirrors. Every case closes again, with ``dcc_drift`` at most 0.0199% at ss_hot_low.
+   * - At ss, 1.71 V and −40 °C (a crossing of the corners) the ``dcc_adjust`` bench read codes −15 to −13 as 40.28, 42.41 and 41.53% and codes 8 and 9 as 56.39 and 56.36%, so ``duty_adjust_monotonic`` read −0.878% there (``make crossings``, run X1), where run G had read 0.47% on an earlier pump.
+     - The deck's step of a fiftieth of a cycle (16.7 ps). At that step the trapezoidal integration of the duty loop rings numerically at this crossing, so the duty of a held code swings by about ±1% (code −15 read 38.9 to 41.1% in readings 20 ns apart from 118 to 198 ns, run A1) and each 35 ns reading samples the swing. At 5 ps a held code settles. The circuit's settled codes are in order, and at the three CI corners the same step reads them in order.
+     - At this crossing the codes are read by the ``dcc_adjust_settled`` deck of ``make crossings``: a 5 ps step, each code held until three readings 20 ns apart agree within 0.005%, and the 31 codes as six runs of six side by side, each started from vcp − vcn scaled to its first code from the tt point of code −15. Run A3: 40.52 to 60.70%, in steps of 0.624 to 0.707%. Halving the step to 2.5 ps moves codes −15 to −12 by 0.021 to 0.039% and their steps by at most 0.018% (run A1). The circuit is unchanged.
 
 Divider
 -------

@@ -249,7 +249,7 @@ make test
 
 `make test` runs the Python tests, prints the open items in `signoff/pending`, draws the three drawn cells, and runs `signoff run` whole on each configuration in `signoff/` at once: `ermdutysynth.toml` on eight cores, with `dcc_core.toml` on three and `vco_core.toml` on two beside it. Each configuration's log goes to `build/signoff-NAME.log` and is printed when its run ends, followed by the last line of each. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While designing, run one bench at one corner, for example `signoff sim signoff/ermdutysynth.toml vco --corner tt`.
 
-Other targets: `make layout` draws the DCC cells and the ring core into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset until it has settled, then through a reference step until it has settled again, at the three corners (outside CI), `make crossings` runs each block's short bench at the crossings of the corners and the ring's band edges and the logic's cold starts at every crossing of the supply and temperature ends (outside CI), and `make flow` runs the logic through the stock OpenROAD flow into `build/flow`. `make datasheet RUN=name COMMIT=hash` writes `doc/datasheet.rst` from the tables that the last `signoff run signoff/ermdutysynth.toml` left in `build/signoff/ermdutysynth/spec/`, and `make plots` redraws `doc/plots/tuning.png`, `lock.png` and `phase_noise.png` from the same run's bench folders. `make datasheet` also rewrites the table of binding rows below the block diagram at the top of this README.
+Other targets: `make layout` draws the DCC cells and the ring core into `build/gds/` (`make test` does it first), `make buffer-skew` runs the `dcc` bench at ss_hot_low and ff_cold_high on a copy whose last buffer PMOS is weakened (outside CI), `make bringup` builds the bring-up library, `make lint` checks the logic with Yosys's SystemVerilog reader and a sky130_fd_sc_hd mapping, `make loop-full` runs the whole transistor loop from preset until it has settled, then through a reference step until it has settled again, at the three corners (outside CI), `make crossings` runs each block's short bench at the crossings of the corners, the adjust codes at ss, 1.71 V and −40 °C with each code held until it settles, and the ring's band edges and the logic's cold starts at every crossing of the supply and temperature ends (outside CI), and `make flow` runs the logic through the stock OpenROAD flow into `build/flow`. `make datasheet RUN=name COMMIT=hash` writes `doc/datasheet.rst` from the tables that the last `signoff run signoff/ermdutysynth.toml` left in `build/signoff/ermdutysynth/spec/`, and `make plots` redraws `doc/plots/tuning.png`, `lock.png` and `phase_noise.png` from the same run's bench folders. `make datasheet` also rewrites the table of binding rows below the block diagram at the top of this README.
 
 ## Results
 
@@ -257,6 +257,9 @@ The table of binding rows above, the datasheet `doc/datasheet.rst` and the plots
 
 | Run | What was run |
 |---|---|
+| A3 | `signoff sim benches/crossings.toml dcc_adjust_settled -j 6`, as `make crossings` runs it, on commit 728cd89: the 31 adjust codes at ss, 1.71 V and −40 °C, high R and C, at a 5 ps step, as six runs side by side; all three rows met |
+| A2 | the same on commit c2ff09c, whose first reading came 40 ns after the start: in the runs from codes 0 and 5 that reading found too few crossings, and signoff voided both runs although the deck takes such a reading as unsettled; every code's duty and hold in the six runs' logs equals run A3's |
+| A1 | development copies of the first form of the `dcc_adjust_settled` deck, which ran the 31 codes in one run from code −15 with the drive, step, readings and settle rule of the first of the six runs of commit c2ff09c, changed only in step, tolerance or count: at 16.7 ps with each code moved on after three readings within 1% (which gives the readings of a held code), and at 10 and 2.5 ps for codes −15 to −12, against the 5 ps figures of the same codes in runs A2 and A3 |
 | K2 | `bash .ci/run` on a clean clone of commit ee88273 (run K1's benches, with the documents generated from run K1) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 43.1 minutes (spec 37.9, faults 5.0), with every row's worst figure equal to run K1's |
 | K1 | `bash .ci/run` on a clean clone of commit 8094af0 (the oscillator bias with long PMOS mirrors) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 55.1 minutes (spec 48.3, faults 6.5), with all 51 rows of the models configuration and both rows of `signoff/vco_core.toml` met and the four planted faults caught. The datasheet, the README table and the plots are made from its tables |
 | X1 | `make crossings` on a clean clone of commit e77dbbd: the short benches at the two crossings of the corners, and the `ring` and `calibration` benches at the twelve crossings of 1.71 and 1.89 V with −40 and 125 °C at tt, ss and ff |
@@ -412,7 +415,7 @@ In run Y2 the adjust range is 39.92 to 60.43% over the three corners, with a sma
 
 ### Crossings
 
-`make crossings` runs each block's short bench at the two crossings of the corners that the ranges allow, and the `ring` bench and the `calibration` bench of `benches/crossings.toml` at all twelve crossings of 1.71 and 1.89 V with −40 and 125 °C at tt, ss and ff. Run X1 made every figure below except the duty-correction and drift rows, which come from run X2 on an earlier pump.
+`make crossings` runs each block's short bench at the two crossings of the corners that the ranges allow, the `dcc_adjust_settled` bench of `benches/crossings.toml` in place of the `dcc_adjust` bench at ss, 1.71 V and −40 °C, and the `ring` and `calibration` benches of the same file at all twelve crossings of 1.71 and 1.89 V with −40 and 125 °C at tt, ss and ff. Run X1 made every figure below except the duty-correction and drift rows, which come from run X2 on an earlier pump, and the adjust rows at ss and −40 °C, which come from run A3.
 
 | Row | Limit | ss, −40 °C, 1.71 V, high R and C | ff, 125 °C, 1.71 V, low R and C |
 |---|---|---|---|
@@ -420,9 +423,9 @@ In run Y2 the adjust range is 39.92 to 60.43% over the three corners, with a sma
 | band_high_edge | ≥ 1200 MHz | 1363.5 | 2214.2 |
 | band_overlap | ≥ 10% | 43.7 | 53.9 |
 | band_order | 0 | 0 | 0 |
-| duty_adjust_low | ≤ 42% | 40.28 | 40.78 |
-| duty_adjust_high | ≥ 58% | 60.57 | 60.68 |
-| duty_adjust_monotonic | ≥ 0% | −0.88, missed | 0.48 |
+| duty_adjust_low | ≤ 42% | 40.52 (A3) | 40.78 |
+| duty_adjust_high | ≥ 58% | 60.70 (A3) | 60.68 |
+| duty_adjust_monotonic | ≥ 0% | 0.624 (A3) | 0.48 |
 | preset_error | ≤ 10 mV | 3.07 | 2.55 |
 | preset_settle | ≤ 0.3 µs | 0.213 | 0.138 |
 | divider_ratios | 0 | 0 | 0 |
@@ -434,7 +437,7 @@ In run Y2 the adjust range is 39.92 to 60.43% over the three corners, with a sma
 | duty_correction (X2, nominal) | ≤ 1.5% | 0.53 | 0.31 |
 | dcc_drift (X2, nominal) | ≤ 0.1% | 0.085 | 0.056 |
 
-At ss, 1.71 V and −40 °C the adjust codes −15 to −13 read 40.28, 42.41 and 41.53%, and codes 8 and 9 read 56.39 and 56.36%, so `duty_adjust_monotonic` misses there. Run G read 0.47% at the same crossing on commit 5fbc42f. The bench drives the DCC from sources and holds no oscillator, and the cause is not found yet, so `signoff/pending` lists it (`duty_adjust_crossing`).
+At ss, 1.71 V and −40 °C the `dcc_adjust` deck's step of a fiftieth of a cycle (16.7 ps) lets the trapezoidal integration of the duty loop ring numerically, so its 35 ns readings put the codes out of order there (−0.878% in run X1). The `dcc_adjust_settled` deck reads that crossing at a 5 ps step, holds each code until three readings of the duty over eight periods, 20 ns apart, agree within 0.005%, and runs the 31 codes as six runs of six codes side by side, each started from vcp − vcn scaled to its first code from the tt point of code −15, with each adjacent pair in one run (rows `duty_adjust_crossing_low`, `duty_adjust_crossing_high` and `duty_adjust_crossing`). In run A3 the codes span 40.52 to 60.70% in steps of 0.624 to 0.707%, each settled after 180 to 400 ns, and the six runs took 35 to 41 minutes side by side. A code that ends one run and starts the next reads alike in both within 0.03%, and halving the step to 2.5 ps moves codes −15 to −12 by 0.021 to 0.039% and their steps by at most 0.018% (run A1).
 
 The `ring` bench gives the band edges of the extracted core with the schematic bias at each crossing (run X1, MHz):
 
@@ -455,7 +458,6 @@ Before the oscillator bias was mended, band 0 ran at 641.9 MHz at ff, 1.89 V and
 - When the floor filter's bypass opens 2.1 µs after enable, its switch charge steps `fl` by about 35 µV (−70 ppm of frequency at tt), which recovers through the 14 µs filter. It falls during the band search and is corrected by the loop. The step was measured with the earlier floor of 19 times `iref` and not again since.
 - The jitter estimate's control-path line, the noise of the oscillator bias's own devices, rose from 2.70 to 6.16 ps at tt with the mended bias, and the total from 4.33 to 7.39 ps (limit 12 ps, stretch 9 ps; runs B6 and K1). At 1 MHz the floor path's devices (XMF, XRF and the floor's PMOS mirror) give 2 to 4 times their earlier frequency noise, which goes with the larger floor (27 instead of 19 times `iref`) and with 1200 MHz now locking in band 13 instead of band 12 at tt. Source degeneration of the floor's NMOS copy would cut that part and has not been tried.
 - At tt and ff, 1.71 V and 125 °C the pump's net charge per unit of phase at code 1 is 1.20 and 1.45 times its current (development run B4), where the measurement trusts 20%. The logic picks codes 2 and 3 at every crossing (run X1), and the cause is not found.
-- At ss, 1.71 V and −40 °C the duty adjust codes are out of order (see Crossings), which `signoff/pending` lists.
 - `pb` is tied to vdd through 1 Ω in `vco_bias`, and the core no longer uses it, but the jitter estimate still steps a current into it and reads a frequency sensitivity from a 1 µV step (−75.9 GHz/V at ff_cold_high in run C2), which is noise. Its product with the tied line's noise stays small (the control-path line reads 2.70 ps at both tt and ff_cold_high in run C2), and the route should be dropped.
 - The disabled `dcc_pump` draws about 0.34 mA through its switched 2.5 kΩ divider while `pd` is low. With `pd` high it draws 20.7 µA at tt (run QP), which is how the Q path's pump is held while the mode is off.
 - The quadrature output is built but not signed off. Its reworked loop settles outside CI (run QQ, see Quadrature output above), but its rows, benches and planted fault are not in CI, because at the 8.3 ps step that a clean phase needs they cost several times the CPU time that CI has left (see CI time and `signoff/pending`, `quadrature_output`).
@@ -473,7 +475,7 @@ Everything that is not met or not built is listed in `signoff/pending`, which `m
 | `rtl/` | the calibration and lock logic in SystemVerilog, and its lint script |
 | `flow/` | the OpenROAD flow configuration of the logic, its constraints and its timing script, run by `benches/flow.py` |
 | `bringup/` | the C++ bring-up code, its register header and its ctypes binding |
-| `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches with the transistor loop runs in `fallback.py`, `logic.py`, `reset.py`, `ring.sp` with `ring_caps.py` for the drawn ring core), `quad_interp.py` for the interpolator's range at the pins, `loop_full.py` with its own configuration for `make loop-full`, `quad.py` with its own configuration `quad.toml` for `make quad-presets` and `make quad`, and `crossings.toml`, whose `calibration` bench (`model.py --calibration`) runs in `make crossings`; `benches/dev/` holds development decks that no row reads |
+| `benches/` | ngspice decks and the command benches that `signoff` runs (`model.py` for the model and loop benches with the transistor loop runs in `fallback.py`, `logic.py`, `reset.py`, `ring.sp` with `ring_caps.py` for the drawn ring core), `quad_interp.py` for the interpolator's range at the pins, `loop_full.py` with its own configuration for `make loop-full`, `quad.py` with its own configuration `quad.toml` for `make quad-presets` and `make quad`, and `crossings.toml`, whose `dcc_adjust_settled` bench (`dcc_adjust_settled.sp`, with the drive it shares with `dcc_adjust.sp` in `dcc_adjust_drive.inc`) and `calibration` bench (`model.py --calibration`) run in `make crossings`; `benches/dev/` holds development decks that no row reads |
 | `model/` | waveform, duty-cycle and spur measurement, the block measurements (`measure.py`), the jitter estimate (`jitter.py`), the transistor loop runs' measurements (`transistor_loop.py`), the fitted parameters, the calibration rule, the linear loop model and the edge-by-edge model |
 | `tests/` | pytest cases of the measurement, model and bring-up code, the cocotb logic bench (`tests/logic/`), the reset testbench, planted faults (`tests/faults/`); inputs in `tests/cases/`, among them the skewed-buffer patch of `make buffer-skew`, and the datasheet generator's and flow bench's tests |
 | `doc/` | the datasheet `datasheet.rst`, generated by `datasheet.py` from its template `datasheet.in.rst` and a whole run's tables, the design review table, design failure notes, and plots with their generators (`plots/tuning.py`, `plots/lock.py`, `plots/phase_noise.py`, and `layout/plot.py` for the cells) |
