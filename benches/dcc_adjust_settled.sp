@@ -1,6 +1,6 @@
 * DCC duty adjust testbench, each code held until its duty settles, at a fine time step
 * At ss, 1.71 V and -40 C the trapezoidal integration of the duty loop rings at a step of a fiftieth
-* of a cycle (16.7 ps), so the dcc_adjust deck's 35 ns readings sample a swing of about 1.5%. At 5 ps
+* of a cycle (16.7 ps), so the dcc_adjust deck's 35 ns readings sample a swing of about 1%. At 5 ps
 * a held code's duty settles, and halving the step again moves it by a few hundredths of a percent.
 * A run steps six codes from first (a parameter, -15 to 10), so that the 31 codes run as six runs side
 * by side, each adjacent pair of codes in one of them.
@@ -153,13 +153,12 @@ while k <= nstops
     let limit = nfirst
   end
   let settled = 0
+  * from the third reading of a code, last and last2 are its own; a reading of -1 never agrees
   if nread >= 3
     if duty >= 0
-      if last2 >= 0
-        let agree = (abs(duty - last) <= tol) + (abs(duty - last2) <= tol) + (abs(last - last2) <= tol)
-        if agree = 3
-          let settled = 1
-        end
+      let agree = (abs(duty - last) <= tol) + (abs(duty - last2) <= tol) + (abs(last - last2) <= tol)
+      if agree = 3
+        let settled = 1
       end
     end
   end
