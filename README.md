@@ -258,7 +258,7 @@ The table of binding rows above and the datasheet `doc/datasheet.rst` are genera
 | Run | What was run |
 |---|---|
 | K3 | `bash .ci/run` on a clean clone of commit 6d32d7d (run K1's benches, with the `dcc_adjust` deck's drive moved into `benches/dcc_adjust_drive.inc` with the same netlist) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 114.6 minutes (spec 99.1, faults 14.9), with every row's worst figure equal to run K1's. The datasheet and the README table are made from its tables |
-| A3 | `signoff sim benches/crossings.toml dcc_adjust_settled -j 6`, as `make crossings` runs it, on commit 728cd89: the 31 adjust codes at ss, 1.71 V and −40 °C, high R and C, at a 5 ps step, as six runs side by side; all three rows met |
+| A3 | `signoff sim benches/crossings.toml dcc_adjust_settled -j 6`, as `make crossings` runs it, on commit 728cd89: the 31 adjust codes at ss, 1.71 V and −40 °C, high R and C, at a 5 ps step, as six runs side by side, on the extracted integrators and pump with the schematic buffer, DACs and bias; all three rows met |
 | A2 | the same on commit c2ff09c, whose first reading came 40 ns after the start: in the runs from codes 0 and 5 that reading found too few crossings, and signoff voided both runs although the deck takes such a reading as unsettled; every code's duty and hold in the six runs' logs equals run A3's |
 | A1 | development copies of the first form of the `dcc_adjust_settled` deck, which ran the 31 codes in one run from code −15 with the drive, step, readings and settle rule of the first of the six runs of commit c2ff09c, changed only in step, tolerance or count: at 16.7 ps with each code moved on after three readings within 1% (which gives the readings of a held code), and at 10 and 2.5 ps for codes −15 to −12, against the 5 ps figures of the same codes in runs A2 and A3 |
 | K2 | `bash .ci/run` on a clean clone of commit ee88273 (run K1's benches, with the documents generated from run K1) with an empty HOME and the shared lock beside it, alone on the machine: SIGNOFF PASS on all three configurations in 43.1 minutes (spec 37.9, faults 5.0), with every row's worst figure equal to run K1's |
